@@ -1,0 +1,135 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Super source follower onto the pass gate} 0 -920 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -840 0 0 {name=p1 lab=vin}
+C {iopin.sym} 0 -820 0 0 {name=p2 lab=gnd}
+C {iopin.sym} 0 -800 0 0 {name=p3 lab=vlogic}
+C {ipin.sym} 0 -780 0 0 {name=p4 lab=en}
+C {ipin.sym} 0 -760 0 0 {name=p5 lab=boot}
+C {ipin.sym} 0 -740 0 0 {name=p6 lab=a}
+C {opin.sym} 0 -720 0 0 {name=p7 lab=gate}
+C {ipin.sym} 0 -700 0 0 {name=p8 lab=vbn}
+C {ipin.sym} 0 -680 0 0 {name=p9 lab=vbp}
+C {ipin.sym} 0 -660 0 0 {name=p10 lab=env}
+T {pull-up source, 20 units, 100 uA;
+no cascode, gate may reach vin - 0.37 V} 240 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 1 {name=l1 lab=vin}
+C {lab_pin.sym} 180 -600 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 220 -570 0 1 {name=l3 lab=gate}
+C {lab_pin.sym} 220 -600 0 1 {name=l4 lab=vin}
+T {follower in its own n-well, 20 uA at
+0.1 uA/um keeps VSG near 0.45 V} 240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M2 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -470 0 1 {name=l5 lab=gate}
+C {lab_pin.sym} 180 -440 0 0 {name=l6 lab=a}
+C {lab_pin.sym} 220 -410 0 1 {name=l7 lab=x}
+C {lab_pin.sym} 220 -440 0 1 {name=l8 lab=gate}
+T {follower sink, 4 units, 20 uA} 240 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -280 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -310 0 1 {name=l9 lab=x}
+C {lab_pin.sym} 180 -280 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 220 -250 0 1 {name=l11 lab=gnd}
+C {lab_pin.sym} 220 -280 0 1 {name=l12 lab=gnd}
+T {shunt cascode, gate at en keeps
+the shunt drain under 1.32 V} 540 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -600 0 0 {name=M4 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -630 0 1 {name=l13 lab=gate}
+C {lab_pin.sym} 480 -600 0 0 {name=l14 lab=en}
+C {lab_pin.sym} 520 -570 0 1 {name=l15 lab=shunt}
+C {lab_pin.sym} 520 -600 0 1 {name=l16 lab=gnd}
+T {shunt, 80 uA, VGS 0.4 to 0.55 V leaves
+the follower its VSD at slow_cold} 540 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=shunt}
+C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=x}
+C {lab_pin.sym} 520 -410 0 1 {name=l19 lab=limit}
+C {lab_pin.sym} 520 -440 0 1 {name=l20 lab=gnd}
+T {boot limit, 20 units at vbn;
+fully on at en otherwise} 540 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -280 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=limit}
+C {lab_pin.sym} 480 -280 0 0 {name=l22 lab=vlim}
+C {lab_pin.sym} 520 -250 0 1 {name=l23 lab=gnd}
+C {lab_pin.sym} 520 -280 0 1 {name=l24 lab=gnd}
+T {limit gate mux} 840 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -630 0 1 {name=l25 lab=en}
+C {lab_pin.sym} 780 -600 0 0 {name=l26 lab=bootb}
+C {lab_pin.sym} 820 -570 0 1 {name=l27 lab=vlim}
+C {lab_pin.sym} 820 -600 0 1 {name=l28 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -440 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -470 0 1 {name=l29 lab=en}
+C {lab_pin.sym} 780 -440 0 0 {name=l30 lab=boot}
+C {lab_pin.sym} 820 -410 0 1 {name=l31 lab=vlim}
+C {lab_pin.sym} 820 -440 0 1 {name=l32 lab=vlogic}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -630 0 1 {name=l33 lab=vbn}
+C {lab_pin.sym} 980 -600 0 0 {name=l34 lab=boot}
+C {lab_pin.sym} 1020 -570 0 1 {name=l35 lab=vlim}
+C {lab_pin.sym} 1020 -600 0 1 {name=l36 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -440 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -470 0 1 {name=l37 lab=vbn}
+C {lab_pin.sym} 980 -440 0 0 {name=l38 lab=bootb}
+C {lab_pin.sym} 1020 -410 0 1 {name=l39 lab=vlim}
+C {lab_pin.sym} 1020 -440 0 1 {name=l40 lab=vlogic}
+T {boot inverter} 840 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -280 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -310 0 1 {name=l41 lab=vlogic}
+C {lab_pin.sym} 780 -280 0 0 {name=l42 lab=boot}
+C {lab_pin.sym} 820 -250 0 1 {name=l43 lab=bootb}
+C {lab_pin.sym} 820 -280 0 1 {name=l44 lab=vlogic}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -190 0 1 {name=l45 lab=bootb}
+C {lab_pin.sym} 780 -160 0 0 {name=l46 lab=boot}
+C {lab_pin.sym} 820 -130 0 1 {name=l47 lab=gnd}
+C {lab_pin.sym} 820 -160 0 1 {name=l48 lab=gnd}
+T {shutdown clamps: pass gate and node a to vin,
+x to vlogic so no lv pair sees vin} 1240 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=M13 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 1 {name=l49 lab=vin}
+C {lab_pin.sym} 1180 -600 0 0 {name=l50 lab=env}
+C {lab_pin.sym} 1220 -570 0 1 {name=l51 lab=gate}
+C {lab_pin.sym} 1220 -600 0 1 {name=l52 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -440 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -470 0 1 {name=l53 lab=vin}
+C {lab_pin.sym} 1180 -440 0 0 {name=l54 lab=env}
+C {lab_pin.sym} 1220 -410 0 1 {name=l55 lab=a}
+C {lab_pin.sym} 1220 -440 0 1 {name=l56 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -280 0 0 {name=M15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -310 0 1 {name=l57 lab=vlogic}
+C {lab_pin.sym} 1180 -280 0 0 {name=l58 lab=env}
+C {lab_pin.sym} 1220 -250 0 1 {name=l59 lab=x}
+C {lab_pin.sym} 1220 -280 0 1 {name=l60 lab=vin}
+T {bleeds the follower's leakage so x
+stays just under vlogic} 1540 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -280 0 0 {name=M18 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -310 0 1 {name=l75 lab=x}
+C {lab_pin.sym} 1480 -280 0 0 {name=l76 lab=enb}
+C {lab_pin.sym} 1520 -250 0 1 {name=l77 lab=gnd}
+C {lab_pin.sym} 1520 -280 0 1 {name=l78 lab=gnd}
+T {en inverter} 1240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -150 0 1 {name=l67 lab=vlogic}
+C {lab_pin.sym} 1180 -120 0 0 {name=l68 lab=en}
+C {lab_pin.sym} 1220 -90 0 1 {name=l69 lab=enb}
+C {lab_pin.sym} 1220 -120 0 1 {name=l70 lab=vlogic}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l71 lab=enb}
+C {lab_pin.sym} 1180 0 0 0 {name=l72 lab=en}
+C {lab_pin.sym} 1220 30 0 1 {name=l73 lab=gnd}
+C {lab_pin.sym} 1220 0 0 1 {name=l74 lab=gnd}
+T {wire loads, gate line to the pass array} 240 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 -80 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 200 -110 0 1 {name=l61 lab=gate}
+C {lab_pin.sym} 200 -50 0 1 {name=l62 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 320 -80 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 320 -110 0 1 {name=l63 lab=x}
+C {lab_pin.sym} 320 -50 0 1 {name=l64 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 440 -80 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 440 -110 0 1 {name=l65 lab=shunt}
+C {lab_pin.sym} 440 -50 0 1 {name=l66 lab=gnd}
