@@ -3,9 +3,11 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
+CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
+SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist
-all: netlist
+.PHONY: all netlist rtl rtl-test sim test clean
+all: netlist build/jorldo_core.spice rtl
 
 netlist: $(NETLISTS)
 
@@ -16,5 +18,33 @@ build/%.spice: xschem/%.sch | build
 	  -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# core level with its leaves, one cell for sign-off
+build/jorldo_core.spice: spice/jorldo_core.spice $(addprefix build/,$(addsuffix .spice,$(CORE_LEAVES)))
+	cat $^ > $@
+
+# calibration FSM for d_cosim
+rtl: build/jorldo_cal.vvp
+
+build/jorldo_cal.vvp: rtl/jorldo_cal.sv | build
+	iverilog -g2012 -s jorldo_cal -o $@ $<
+
+rtl-test: build/jorldo_cal.vvp
+	mkdir -p build/cal
+	iverilog -g2012 -o build/cal/jorldo_cal_tb.vvp rtl/jorldo_cal.sv tb/jorldo_cal_tb.sv
+	vvp -n build/cal/jorldo_cal_tb.vvp
+	python3 scripts/cal_reset.py
+
+# wake-up with calibration at the typical corner
+sim: all
+	signoff sim signoff/jorldo.toml startup --corner tt
+
+test: all rtl-test
+	python3 -m pytest -q tests
+	signoff run signoff/jorldo.toml -j $(SIGNOFF_JOBS) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass"; exit 1; }
+
 build:
 	mkdir -p build
+
+clean:
+	rm -rf build

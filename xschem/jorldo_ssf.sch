@@ -49,9 +49,9 @@ C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=shunt}
 C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=x}
 C {lab_pin.sym} 520 -410 0 1 {name=l19 lab=limit}
 C {lab_pin.sym} 520 -440 0 1 {name=l20 lab=gnd}
-T {boot limit, 20 units at vbn;
+T {boot limit, 30 units at vbn, 50 uA over the pull-up;
 fully on at en otherwise} 540 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -280 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -280 0 0 {name=M6 l=1u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=limit}
 C {lab_pin.sym} 480 -280 0 0 {name=l22 lab=vlim}
 C {lab_pin.sym} 520 -250 0 1 {name=l23 lab=gnd}

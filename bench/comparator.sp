@@ -1,0 +1,76 @@
+Comparator offset behind the swap switches
+.options method=gear reltol=1e-4
+
+* supplies
+Vlogic vlogic 0 {vlogic}
+
+* VOUT ramps 40 mV in each half, 0.5 mV a strobe
+Vvout vout_source 0 PWL(0 1.18 1u 1.18 97u 1.22 97.01u 1.18 193u 1.22)
+Rvout vout_source vout 1
+
+* regulator output capacitor, 300 pF
+Xcout vout 0 cap_cmim w=447e-6 l=447e-6
+
+* VREF behind 10 kohm
+Vvref vref_source 0 1.2
+Rvref vref_source vref 10k
+
+* strobe every 1.2 us from 1.1 us, through 100 ohm and a kit buffer
+* The FSM strobes once a bit, so the VREF pin has recovered from the last kick
+Vstrobe strobe_source 0 PULSE(0 {vlogic} 1.1u 2n 2n 98n 1.2u)
+Rstrobe strobe_source strobe_in 100
+Xstrobe strobe strobe_in vlogic 0 sg13g2_buf_2
+
+* swap high for the second half
+Vswap swap_source 0 PULSE(0 {vlogic} 97u 2n 2n 200u 400u)
+Rswap swap_source swap_in 100
+Xswap_buffer swap swap_in vlogic 0 sg13g2_buf_2
+
+* enable after 0.2 us so the latch starts cleared
+Venable enable_source 0 PWL(0 0 0.2u 0 0.202u {vlogic})
+Renable enable_source enable_in 100
+Xenable cmp_en enable_in vlogic 0 sg13g2_buf_2
+
+Xswap vlogic 0 vout vref swap outp outn jorldo_swap
+Xcmp vlogic 0 outp outn strobe cmp_en dout jorldo_comparator
+
+* FSM flop input as the load on dout
+Xload dout_load dout vlogic 0 sg13g2_buf_1
+
+.control
+save v(vout) v(vref) v(vref_source) v(dout) v(vlogic)
+tran 100n 193u
+
+* set the logic threshold and the input difference
+let half = 0.5*v(vlogic)[0]
+let difference = v(vout) - v(vref_source)
+
+* find the first flip in each half
+meas tran flip_low when v(dout)=$&half rise=1 from=1u to=97u
+meas tran flip_high when v(dout)=$&half fall=1 from=97.05u to=193u
+
+* sample the input against the VREF source just before the strobe that flipped
+let strobe_low = 1.1e-6 + 1.2e-6*floor((flip_low - 1.1e-6)/1.2e-6) - 1e-9
+let strobe_high = 1.1e-6 + 1.2e-6*floor((flip_high - 1.1e-6)/1.2e-6) - 1e-9
+meas tran difference_low find difference at=$&strobe_low
+meas tran difference_high find difference at=$&strobe_high
+
+* kickback on the VREF pin over ten strobes in each half
+meas tran vref_max_low max v(vref) from=48u to=60u
+meas tran vref_min_low min v(vref) from=48u to=60u
+meas tran vref_max_high max v(vref) from=144u to=156u
+meas tran vref_min_high min v(vref) from=144u to=156u
+
+* report the midpoint of the flipping step
+let offset_mv = 1e3*difference_low - 0.25
+let offset_swapped_mv = 1e3*difference_high - 0.25
+let offset_mean_mv = 0.5*(offset_mv + offset_swapped_mv)
+let kick_low = vref_max_low - vref_min_low
+let kick_high = vref_max_high - vref_min_high
+let kick_mv = 500*(kick_low + kick_high + abs(kick_low - kick_high))
+echo "offset_mv = $&offset_mv"
+echo "offset_swapped_mv = $&offset_swapped_mv"
+echo "offset_mean_mv = $&offset_mean_mv"
+echo "kick_mv = $&kick_mv"
+.endc
+.end

@@ -1,0 +1,48 @@
+jorldo load step from 0.1 to 5 mA
+.options method=gear reltol=1e-4
+
+* supplies, references and fixed controls at mid-scale, calibration off
+vin vin 0 {vdd}
+vlogic vlogic 0 {vlogic}
+iref vin iref 10u
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en 0 {vlogic}
+vt4 trim4 0 {vlogic}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vswap swap 0 0
+vstrobe strobe 0 0
+vcmp cmp_en 0 0
+
+* 0.1 mA base, step to 5 mA at 2 us with 20 ns edges, back at 6 us
+iload vout 0 pwl(0 0.1m 2u 0.1m 2.02u 5m 6u 5m 6.02u 0.1m)
+
+* regulator with its loop-break ports joined
+xdut vin 0 vout vout gate gate vref iref vlogic en
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot jorldo_analog
+.include $ROOT/spice/jorldo_analog.spice
+
+* start the operating point near regulation
+.nodeset v(vout)=1.2 v(xdut.set)=0.5 v(xdut.xcore.a)=0.83 v(gate)=1.15
+
+.control
+save v(vout)
+tran 1n 10u
+
+* levels before the step and at the end of the high-load interval
+meas tran vout_before avg v(vout) from=1.5u to=2u
+meas tran vout_low min v(vout) from=2u to=6u
+meas tran vout_loaded avg v(vout) from=5.5u to=6u
+meas tran vout_high max v(vout) from=6u to=10u
+let undershoot_mv = (vout_before - vout_low) * 1000
+let overshoot_mv = (vout_high - vout_before) * 1000
+
+* settling into 2 mV of the loaded level
+let outside = (abs(v(vout) - vout_loaded) gt 0.002) * (time ge 2u) * (time le 6u)
+let settle_us = (vecmax(time * outside) - 2u) * 1e6
+print undershoot_mv settle_us overshoot_mv
+.endc
+.end

@@ -1,0 +1,81 @@
+jorldo inner and outer loop gain by double injection
+.options method=gear reltol=1e-4
+
+* supplies, references and fixed controls at mid-scale, calibration off
+vin vin 0 {vdd}
+vlogic vlogic 0 {vlogic}
+iref vin iref 10u
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en 0 {vlogic}
+vt4 trim4 0 {vlogic}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vswap swap 0 0
+vstrobe strobe 0 0
+vcmp cmp_en 0 0
+iload vout 0 {iload}
+
+xdut vin 0 vout fb gate pgate vref iref vlogic en
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot jorldo_analog
+.include $ROOT/spice/jorldo_analog.spice
+
+* inner break: voltage in series from gate to pgate, current into pgate
+vinj_inner pgate gate dc 0 ac 0
+iinj_inner 0 pgate dc 0 ac 0
+
+* outer break from vout to fb; the hold network keeps fb at its operating point
+* for the inner run and is shrunk to a wire for the outer run (bench fixture)
+vinj_outer sense vout dc 0 ac 0
+iinj_outer 0 sense dc 0 ac 0
+lhold sense fb 1
+chold fb 0 1
+
+* start the operating point near regulation
+.nodeset v(vout)=1.2 v(xdut.set)=0.5 v(xdut.xcore.a)=0.83 v(gate)=1.15
+
+.control
+op
+let vout_dc_v = v(vout)
+print vout_dc_v
+
+* inner loop, fb held
+alter vinj_inner acmag=1
+ac dec 20 1k 2g
+let inner_a = v(pgate)
+alter vinj_inner acmag=0
+alter iinj_inner acmag=1
+ac dec 20 1k 2g
+let inner_d = -i(vinj_inner)
+let loopgain = -(ac1.inner_a + inner_d) / (ac1.inner_a + inner_d + 1)
+let gain_db = db(loopgain)
+let phase_deg = 180 / pi * cph(loopgain)
+meas ac ugb_inner when gain_db=0 fall=1
+meas ac phase_inner find phase_deg when gain_db=0 fall=1
+let pm_inner_deg = 180 + phase_inner
+let ugb_inner_mhz = ugb_inner / 1e6
+print pm_inner_deg ugb_inner_mhz
+alter iinj_inner acmag=0
+
+* outer loop, fb joined
+alter lhold = 1e-12
+alter chold = 1e-18
+alter vinj_outer acmag=1
+ac dec 20 10 2g
+let outer_a = v(sense)
+alter vinj_outer acmag=0
+alter iinj_outer acmag=1
+ac dec 20 10 2g
+let outer_d = -i(vinj_outer)
+let loopgain = -(ac3.outer_a + outer_d) / (ac3.outer_a + outer_d + 1)
+let gain_db = db(loopgain)
+let phase_deg = 180 / pi * cph(loopgain)
+meas ac ugb_outer when gain_db=0 fall=1
+meas ac phase_outer find phase_deg when gain_db=0 fall=1
+let pm_outer_deg = 180 + phase_outer
+let ugb_outer_mhz = ugb_outer / 1e6
+print pm_outer_deg ugb_outer_mhz
+.endc
+.end

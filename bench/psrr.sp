@@ -1,0 +1,39 @@
+jorldo supply rejection at 5 mA
+.options method=gear reltol=1e-4
+
+* supplies, references and fixed controls at mid-scale, calibration off
+vin vin 0 dc {vdd} ac 1
+vlogic vlogic 0 {vlogic}
+iref vin iref 10u
+vref vref_source 0 1.2
+rref vref_source vref 10k
+ven en 0 {vlogic}
+vt4 trim4 0 {vlogic}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vswap swap 0 0
+vstrobe strobe 0 0
+vcmp cmp_en 0 0
+iload vout 0 5m
+
+* regulator with its loop-break ports joined
+xdut vin 0 vout vout gate gate vref iref vlogic en
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot jorldo_analog
+.include $ROOT/spice/jorldo_analog.spice
+
+* start the operating point near regulation
+.nodeset v(vout)=1.2 v(xdut.set)=0.5 v(xdut.xcore.a)=0.83 v(gate)=1.15
+
+.control
+op
+let vout_dc_v = v(vout)
+print vout_dc_v
+ac dec 20 1 100meg
+let rejection_db = -db(v(vout))
+meas ac psrr_dc_db find rejection_db at=1
+meas ac psrr_100k_db find rejection_db at=100k
+meas ac psrr_1m_db find rejection_db at=1meg
+.endc
+.end

@@ -1,0 +1,66 @@
+jorldo wake-up with calibration, whole circuit
+.options method=gear reltol=1e-4
+
+* supplies, reference current and reference voltage behind 10 kohm
+vin vin 0 {vdd}
+vlogic vlogic 0 {vlogic}
+iref vin iref 10u
+vref vref_source 0 1.2
+rref vref_source vref 10k
+
+* EN at 1 us with 10 ns edges through 1 kohm
+ven en_source 0 pwl(0 0 1u 0 1.01u {vlogic})
+ren en_source en 1k
+
+* 10 MHz clock, 2 ns edges, 100 ohm
+vclk clk_source 0 pulse(0 {vlogic} 50n 2n 2n 48n 100n)
+rclk clk_source clk 100
+
+* 1 mA load at 1.2 V, resistive so that it lets go while the rail is down
+rload vout 0 1.2k
+
+* regulator with its loop-break ports joined
+xdut vin 0 vout vout gate gate vref iref vlogic en
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot jorldo_analog
+.include $ROOT/spice/jorldo_analog.spice
+
+* calibration FSM in Icarus
+abridge_in [clk en boot dout] [clk_d en_d boot_d dout_d] input_bridge
+.model input_bridge adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=100p fall_delay=100p
+acal [clk_d en_d boot_d dout_d] [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d done_d] fsm
+.model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/jorldo_cal.vvp"]
+abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d done_d]
++ [trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en done] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=200p t_fall=200p
+
+.csparam half = {vlogic/2}
+
+.control
+save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdut.trim1_b) v(xdut.trim0_b)
++ v(xdut.set) v(xdut.xcore.a) v(gate) v(xdut.xcore.xfvf.fold) v(xdut.xcore.xssf.x) v(boot)
+tran 2n 26u
+
+* EN to ready: done raised and vout inside 1 %
+meas tran t_en when v(en)=half rise=1
+meas tran t_done when v(done)=half rise=1
+let outside = abs(v(vout) - 1.2) gt 0.012
+let t_outside = vecmax(time * outside)
+let t_ready_us = (max(t_done, t_outside) - t_en) * 1e6
+
+* error over the last 0.5 us
+meas tran vout_final avg v(vout) from=25.5u to=26u
+let vout_error_mv = abs(vout_final - 1.2) * 1000
+
+* final code from the buffered trim lines
+let last = length(time) - 1
+let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt half) + 4 * (v(xdut.trim2_b)[last] gt half) + 2 * (v(xdut.trim1_b)[last] gt half) + (v(xdut.trim0_b)[last] gt half)
+
+* wake-up stress
+let vout_peak_v = vecmax(v(vout))
+let pair_m1 = vecmax(max(max(v(vout), v(xdut.set)), v(xdut.xcore.xfvf.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.xfvf.fold)))
+let pair_follower = vecmax(max(max(v(gate), v(xdut.xcore.a)), v(xdut.xcore.xssf.x)) - min(min(v(gate), v(xdut.xcore.a)), v(xdut.xcore.xssf.x)))
+let lv_pair_max_v = max(pair_m1, pair_follower)
+
+print t_ready_us vout_error_mv code vout_peak_v lv_pair_max_v
+.endc
+.end

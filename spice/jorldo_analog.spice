@@ -1,0 +1,42 @@
+* jorldo analog top
+
+.subckt jorldo_analog vin gnd vout fb gate pgate vref iref vlogic en
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot
+
+* bias and start-up
+xbias vin gnd vlogic iref en vbn vbnc vbp vbpc env envb jorldo_bias
+xstartup vlogic gnd en boot set jorldo_startup
+
+* regulator core
+xcore vin gnd vlogic en boot vref fb vout set gate trim4_b trim3_b trim2_b trim1_b trim0_b
++ vbn vbnc vbp vbpc env envb jorldo_core
+
+* pass device, 4 mm for gate headroom at slow_cold and 5 mA
+xpass vout pgate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200
+
+* output capacitor, 4 x 75 pF
+xcout1 vout gnd cap_cmim w=224u l=224u
+xcout2 vout gnd cap_cmim w=224u l=224u
+xcout3 vout gnd cap_cmim w=224u l=224u
+xcout4 vout gnd cap_cmim w=224u l=224u
+
+* offset comparator behind its swap switches
+xswap vlogic gnd vout vref swap_b cmp_p cmp_n jorldo_swap
+xcmp vlogic gnd cmp_p cmp_n strobe_b cmp_en_b dout jorldo_comparator
+
+* buffers on the calibration outputs
+xbuf_trim4 trim4_b trim4 vlogic gnd sg13g2_buf_1
+xbuf_trim3 trim3_b trim3 vlogic gnd sg13g2_buf_1
+xbuf_trim2 trim2_b trim2 vlogic gnd sg13g2_buf_1
+xbuf_trim1 trim1_b trim1 vlogic gnd sg13g2_buf_1
+xbuf_trim0 trim0_b trim0 vlogic gnd sg13g2_buf_1
+xbuf_swap swap_b swap vlogic gnd sg13g2_buf_1
+xbuf_strobe strobe_b strobe vlogic gnd sg13g2_buf_1
+xbuf_cmp_en cmp_en_b cmp_en vlogic gnd sg13g2_buf_1
+
+* wire loads of the output and sense lines
+xwire_vout vout gnd cparasitic C=200f
+xwire_fb fb gnd cparasitic C=50f
+xwire_vref vref gnd cparasitic C=50f
+
+.ends jorldo_analog

@@ -1,0 +1,129 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {StrongARM comparator} -800 -720 0 0 0.5 0.5 {}
+T {input pair, 9.6 um2 a device, 1.8 mV sigma of the pair} -420 250 0 0 0.2 0.2 {}
+T {NMOS pair because inputs sit at 1.2 V on a 1.08 V rail} -420 280 0 0 0.2 0.2 {}
+T {tail, long channel, about 65 uA} 60 440 0 0 0.2 0.2 {}
+T {The tail stays on while cmp_en is high, so the pair's gate charge does not move at the strobe.} -220 480 0 0 0.2 0.2 {}
+T {This keeps kickback into the VREF side small during the decision.} -220 505 0 0 0.2 0.2 {}
+T {latch NMOS, small so the pair keeps control, 0.4 of their offset reaches the input} 260 -10 0 0 0.2 0.2 {}
+T {latch PMOS} 260 -210 0 0 0.2 0.2 {}
+T {reset, minimum length} 460 -210 0 0 0.2 0.2 {}
+T {buffers give both latch nodes the same load} 940 -160 0 0 0.2 0.2 {}
+T {cmp_en low forces q low and holds the clock off} 1200 180 0 0 0.2 0.2 {}
+C {ipin.sym} -800 -600 0 0 {name=p1 lab=vlogic}
+C {ipin.sym} -800 -560 0 0 {name=p2 lab=gnd}
+C {ipin.sym} -800 -520 0 0 {name=p3 lab=inp}
+C {ipin.sym} -800 -480 0 0 {name=p4 lab=inn}
+C {ipin.sym} -800 -440 0 0 {name=p5 lab=strobe}
+C {ipin.sym} -800 -400 0 0 {name=p6 lab=cmp_en}
+C {opin.sym} -800 -360 0 0 {name=p7 lab=dout}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M1 l=1.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 170 0 1 {name=l1 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -220 200 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -180 230 0 1 {name=l3 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -180 200 0 1 {name=l4 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=1.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=cmp_en}
+C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -30 0 1 {name=l13 sig_type=std_logic lab=lm}
+C {lab_pin.sym} -220 0 0 0 {name=l14 sig_type=std_logic lab=lp}
+C {lab_pin.sym} -180 30 0 1 {name=l15 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -180 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l17 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=lm}
+C {lab_pin.sym} 220 30 0 1 {name=l19 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 220 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -230 0 1 {name=l21 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -220 -200 0 0 {name=l22 sig_type=std_logic lab=lp}
+C {lab_pin.sym} -180 -170 0 1 {name=l23 sig_type=std_logic lab=lm}
+C {lab_pin.sym} -180 -200 0 1 {name=l24 sig_type=std_logic lab=vlogic}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l25 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} 180 -200 0 0 {name=l26 sig_type=std_logic lab=lm}
+C {lab_pin.sym} 220 -170 0 1 {name=l27 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 220 -200 0 1 {name=l28 sig_type=std_logic lab=vlogic}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -230 0 1 {name=l29 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -420 -200 0 0 {name=l30 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -380 -170 0 1 {name=l31 sig_type=std_logic lab=lm}
+C {lab_pin.sym} -380 -200 0 1 {name=l32 sig_type=std_logic lab=vlogic}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l33 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} 380 -200 0 0 {name=l34 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 420 -170 0 1 {name=l35 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 420 -200 0 1 {name=l36 sig_type=std_logic lab=vlogic}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -30 0 1 {name=l37 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -420 0 0 0 {name=l38 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -380 30 0 1 {name=l39 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -380 0 0 1 {name=l40 sig_type=std_logic lab=vlogic}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l41 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} 380 0 0 0 {name=l42 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 420 30 0 1 {name=l43 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 420 0 0 1 {name=l44 sig_type=std_logic lab=vlogic}
+T {integration caps, 200 fF, stretch the first phase} -760 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -800 200 0 0 {name=C7 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -800 170 0 1 {name=l75 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -800 230 0 1 {name=l76 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C8 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 1 {name=l77 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 800 230 0 1 {name=l78 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -600 200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -600 170 0 1 {name=l45 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -600 230 0 1 {name=l46 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 170 0 1 {name=l47 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 600 230 0 1 {name=l48 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -600 0 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} -600 -30 0 1 {name=l49 sig_type=std_logic lab=lm}
+C {lab_pin.sym} -600 30 0 1 {name=l50 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l51 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 600 30 0 1 {name=l52 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 570 0 1 {name=l53 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 0 630 0 1 {name=l54 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 200 570 0 1 {name=l55 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 200 630 0 1 {name=l56 sig_type=std_logic lab=gnd}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 -400 0 0 {name=x1 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 940 -420 0 0 {name=l57 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 940 -380 0 0 {name=l58 sig_type=std_logic lab=cmp_en}
+C {lab_pin.sym} 1060 -400 0 1 {name=l59 sig_type=std_logic lab=clk}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 -250 0 0 {name=x2 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 960 -250 0 0 {name=l60 sig_type=std_logic lab=cmp_en}
+C {lab_pin.sym} 1040 -250 0 1 {name=l61 sig_type=std_logic lab=enb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 -100 0 0 {name=x3 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 960 -100 0 0 {name=l62 sig_type=std_logic lab=lm}
+C {lab_pin.sym} 1040 -100 0 1 {name=l63 sig_type=std_logic lab=sp}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 50 0 0 {name=x4 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 960 50 0 0 {name=l64 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 1040 50 0 1 {name=l65 sig_type=std_logic lab=sn}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1300 -100 0 0 {name=x5 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 1240 -120 0 0 {name=l66 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1240 -80 0 0 {name=l67 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1360 -100 0 1 {name=l68 sig_type=std_logic lab=qb}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1300 100 0 0 {name=x6 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 1240 60 0 0 {name=l69 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1240 100 0 0 {name=l70 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1240 140 0 0 {name=l71 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1360 100 0 1 {name=l72 sig_type=std_logic lab=q}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1600 100 0 0 {name=x7 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 1560 100 0 0 {name=l73 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1640 100 0 1 {name=l74 sig_type=std_logic lab=dout}
