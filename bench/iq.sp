@@ -1,5 +1,7 @@
 jorldo quiescent current at no load
 .options method=gear reltol=1e-4
+* 1 Tohm from every node to ground keeps Newton away from floating nodes
+.options rshunt=1e12
 
 * supplies, references and fixed controls at mid-scale, calibration off
 vin vin 0 {vdd}

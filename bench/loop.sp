@@ -1,5 +1,7 @@
 jorldo inner and outer loop gain by double injection
 .options method=gear reltol=1e-4
+* 1 Tohm from every node to ground keeps Newton away from floating nodes
+.options rshunt=1e12
 
 * supplies, references and fixed controls at mid-scale, calibration off
 vin vin 0 {vdd}
@@ -33,8 +35,7 @@ iinj_outer 0 sense dc 0 ac 0
 lhold sense fb 1
 chold fb 0 1
 
-* start the operating point near regulation
-.nodeset v(vout)=1.2 v(xdut.set)=0.5 v(xdut.xcore.a)=0.83 v(gate)=1.15
+
 
 .control
 op

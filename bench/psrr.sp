@@ -1,5 +1,7 @@
 jorldo supply rejection at 5 mA
 .options method=gear reltol=1e-4
+* 1 Tohm from every node to ground keeps Newton away from floating nodes
+.options rshunt=1e12
 
 * supplies, references and fixed controls at mid-scale, calibration off
 vin vin 0 dc {vdd} ac 1
@@ -23,8 +25,7 @@ xdut vin 0 vout vout gate gate vref iref vlogic en
 + trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
-* start the operating point near regulation
-.nodeset v(vout)=1.2 v(xdut.set)=0.5 v(xdut.xcore.a)=0.83 v(gate)=1.15
+
 
 .control
 op

@@ -1,5 +1,7 @@
 jorldo wake-up with calibration, whole circuit
 .options method=gear reltol=1e-4
+* 1 Tohm from every node to ground keeps Newton away from floating nodes
+.options rshunt=1e12
 
 * supplies, reference current and reference voltage behind 10 kohm
 vin vin 0 {vdd}

@@ -1,5 +1,7 @@
 jorldo trim span at vout
 .options method=gear reltol=1e-4
+* 1 Tohm from every node to ground keeps Newton away from floating nodes
+.options rshunt=1e12
 
 * supplies and references, calibration off, 1 mA load
 vin vin 0 {vdd}
@@ -24,8 +26,7 @@ xdut vin 0 vout vout gate gate vref iref vlogic en
 + trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
-* start the operating point near regulation
-.nodeset v(vout)=1.2 v(xdut.set)=0.5 v(xdut.xcore.a)=0.83 v(gate)=1.15
+
 
 .control
 save v(vout)

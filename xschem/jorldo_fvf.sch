@@ -15,7 +15,7 @@ C {ipin.sym} 0 -560 0 0 {name=p7 lab=vbp}
 C {ipin.sym} 0 -540 0 0 {name=p8 lab=vbpc}
 C {ipin.sym} 0 -520 0 0 {name=p9 lab=envb}
 T {control device, 30 uA at Vov 0.25 V,
-gm 0.24 mS gives node-a gain 3 with Ra} 240 -520 0 0 0.2 0.2 {}
+gm 0.24 mS gives node-a gain 2 with Ra} 240 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l1 lab=vout}
 C {lab_pin.sym} 180 -440 0 0 {name=l2 lab=set}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 1120 -470 0 1 {name=l27 lab=pcas}
 C {lab_pin.sym} 1080 -440 0 0 {name=l28 lab=vbpc}
 C {lab_pin.sym} 1120 -410 0 1 {name=l29 lab=a}
 C {lab_pin.sym} 1120 -440 0 1 {name=l30 lab=vin}
-T {Ra 12 kohm sets the inner gain above the
+T {Ra 8 kohm sets the inner gain above the
 zero of Ra and Cb, Cb holds node a's own level} 1440 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1420 -440 0 0 {name=R2 w=0.5e-6 l=23e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -440 0 0 {name=R2 w=0.5e-6 l=15.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -470 0 1 {name=l31 lab=a}
 C {lab_pin.sym} 1420 -410 0 1 {name=l32 lab=track}
-T {Cb 10 pF to vin, zero near 1.3 MHz} 1440 -320 0 0 0.2 0.2 {}
+T {Cb 10 pF to vin, zero near 2 MHz} 1440 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1420 -280 0 0 {name=C1 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -310 0 1 {name=l33 lab=vin}
 C {lab_pin.sym} 1420 -250 0 1 {name=l34 lab=track}
@@ -83,6 +83,11 @@ C {lab_pin.sym} 1720 -470 0 1 {name=l49 lab=vfs}
 C {lab_pin.sym} 1680 -440 0 0 {name=l50 lab=vfs}
 C {lab_pin.sym} 1720 -410 0 1 {name=l51 lab=gnd}
 C {lab_pin.sym} 1720 -440 0 1 {name=l52 lab=gnd}
+T {feed-forward 0.5 pF from vout to fold,
+a zero that holds the 5 mA inner phase margin} 2040 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2020 -440 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 -470 0 1 {name=l53 lab=vout}
+C {lab_pin.sym} 2020 -410 0 1 {name=l54 lab=fold}
 T {discharges vout while off} 240 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -120 0 0 {name=M8 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l35 lab=vout}

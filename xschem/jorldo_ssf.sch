@@ -23,8 +23,8 @@ C {lab_pin.sym} 180 -600 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 -570 0 1 {name=l3 lab=gate}
 C {lab_pin.sym} 220 -600 0 1 {name=l4 lab=vin}
 T {follower in its own n-well, 20 uA at
-0.1 uA/um keeps VSG near 0.45 V} 240 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M2 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+0.2 uA/um, small gate on node a} 240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M2 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} 180 -440 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 220 -410 0 1 {name=l7 lab=x}
@@ -123,6 +123,13 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l71 lab=enb}
 C {lab_pin.sym} 1180 0 0 0 {name=l72 lab=en}
 C {lab_pin.sym} 1220 30 0 1 {name=l73 lab=gnd}
 C {lab_pin.sym} 1220 0 0 1 {name=l74 lab=gnd}
+T {limits the follower's VSG to an hv threshold
+while node a is pulled low} 1540 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -630 0 1 {name=l79 lab=gate}
+C {lab_pin.sym} 1480 -600 0 0 {name=l80 lab=a}
+C {lab_pin.sym} 1520 -570 0 1 {name=l81 lab=a}
+C {lab_pin.sym} 1520 -600 0 1 {name=l82 lab=vin}
 T {wire loads, gate line to the pass array} 240 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 -80 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 200 -110 0 1 {name=l61 lab=gate}

@@ -185,7 +185,7 @@ def trim_dac(path):
 
 if __name__ == "__main__":
     root = sys.argv[1]
-    c1_side = sys.argv[2] if len(sys.argv) > 2 else "58u"
+    c1_side = sys.argv[2] if len(sys.argv) > 2 else "100u"
     bias(root + "/xschem/jorldo_bias.sch")
     ea(root + "/xschem/jorldo_ea.sch", c1_side)
     trim_dac(root + "/xschem/jorldo_trim_dac.sch")
