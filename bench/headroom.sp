@@ -6,29 +6,33 @@ vin vin 0 {vdd}
 vlogic vlogic 0 {vlogic}
 ven en 0 {vlogic}
 vboot boot 0 0
-venv env 0 {vdd}
-venvb envb 0 0
 
-* bias stand-in: ideal 5 uA units into diode devices, a bench fixture until the bias cell lands
-ibn vin vbn 5u
-xbn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1
-ibp vbp 0 5u
-xbp vbp vbp vin vin sg13_hv_pmos w=4u l=1u ng=1
-ibpc vbpc 0 5u
-xbpc vbpc vbpc vin vin sg13_hv_pmos w=1u l=1u ng=1
+* bias cell from a 10 uA reference
+iref vin iref 10u
+xbias vin 0 vlogic iref en vbn vbnc vbp vbpc env envb jorldo_bias
 
-* error amplifier stand-in: high-gain VCVS from vref to set, off with en, a bench fixture
+* trim at mid-scale
+vt4 trim4 0 {vlogic}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
 vref vref 0 1.2
-eset set 0 vol='v(en) > 0.5 ? max(0, min({vdd}, 0.55 + 300*(v(vref)-v(vout)))) : 0'
 
-* power stage and pass device
-xfvf vin 0 vout set a vbn vbp vbpc envb jorldo_fvf
-xssf vin 0 vlogic en boot a gate vbn vbp env jorldo_ssf
+* regulator core, pass device and output capacitor
+xcore vin 0 vlogic en boot vref vout vout set gate trim4 trim3 trim2 trim1 trim0
++ vbn vbnc vbp vbpc env envb jorldo_core
 xpass vout gate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200
+xcout1 vout 0 cap_cmim w=224u l=224u
+xcout2 vout 0 cap_cmim w=224u l=224u
+xcout3 vout 0 cap_cmim w=224u l=224u
+xcout4 vout 0 cap_cmim w=224u l=224u
 iload vout 0 5m
 
-.nodeset v(vout)=1.2 v(set)=0.55 v(a)=0.6 v(gate)=1.0
 .control
+* reach each operating point through a transient, as the whole loop defeats Newton at slow_cold
+optran 0 0 0 5n 30u 0
+
 let margin_min = 1
 let pair_max = 0
 
@@ -36,79 +40,74 @@ let pair_max = 0
 foreach load 5m 0.14m
   alter iload dc = $load
   op
-  echo "load $load: vout $&v(vout) set $&v(set) a $&v(a) gate $&v(gate) x $&v(xssf.x) fold $&v(xfvf.fold)"
+  echo "load $load: vout $&v(vout) set $&v(set) a $&v(xcore.a) gate $&v(gate) x $&v(xcore.xssf.x) fold $&v(xcore.xfvf.fold)"
   * saturation margins
   let margin = 1
-  let margin = min(margin, @n.xfvf.xm1.nsg13_lv_pmos[vds] - @n.xfvf.xm1.nsg13_lv_pmos[vdss])
-  echo "  sat xfvf.xm1 $&@n.xfvf.xm1.nsg13_lv_pmos[vds] $&@n.xfvf.xm1.nsg13_lv_pmos[vdss]"
-  let margin = min(margin, @n.xfvf.xm2.nsg13_lv_nmos[vds] - @n.xfvf.xm2.nsg13_lv_nmos[vdss])
-  echo "  sat xfvf.xm2 $&@n.xfvf.xm2.nsg13_lv_nmos[vds] $&@n.xfvf.xm2.nsg13_lv_nmos[vdss]"
-  let margin = min(margin, @n.xfvf.xm3.nsg13_hv_nmos[vds] - @n.xfvf.xm3.nsg13_hv_nmos[vdss])
-  echo "  sat xfvf.xm3 $&@n.xfvf.xm3.nsg13_hv_nmos[vds] $&@n.xfvf.xm3.nsg13_hv_nmos[vdss]"
-  let margin = min(margin, @n.xfvf.xm6.nsg13_hv_pmos[vds] - @n.xfvf.xm6.nsg13_hv_pmos[vdss])
-  echo "  sat xfvf.xm6 $&@n.xfvf.xm6.nsg13_hv_pmos[vds] $&@n.xfvf.xm6.nsg13_hv_pmos[vdss]"
-  let margin = min(margin, @n.xfvf.xm7.nsg13_hv_pmos[vds] - @n.xfvf.xm7.nsg13_hv_pmos[vdss])
-  echo "  sat xfvf.xm7 $&@n.xfvf.xm7.nsg13_hv_pmos[vds] $&@n.xfvf.xm7.nsg13_hv_pmos[vdss]"
-  let margin = min(margin, @n.xssf.xm1.nsg13_hv_pmos[vds] - @n.xssf.xm1.nsg13_hv_pmos[vdss])
-  echo "  sat xssf.xm1 $&@n.xssf.xm1.nsg13_hv_pmos[vds] $&@n.xssf.xm1.nsg13_hv_pmos[vdss]"
-  let margin = min(margin, @n.xssf.xm2.nsg13_lv_pmos[vds] - @n.xssf.xm2.nsg13_lv_pmos[vdss])
-  echo "  sat xssf.xm2 $&@n.xssf.xm2.nsg13_lv_pmos[vds] $&@n.xssf.xm2.nsg13_lv_pmos[vdss]"
-  let margin = min(margin, @n.xssf.xm3.nsg13_hv_nmos[vds] - @n.xssf.xm3.nsg13_hv_nmos[vdss])
-  echo "  sat xssf.xm3 $&@n.xssf.xm3.nsg13_hv_nmos[vds] $&@n.xssf.xm3.nsg13_hv_nmos[vdss]"
-  let margin = min(margin, @n.xssf.xm4.nsg13_hv_nmos[vds] - @n.xssf.xm4.nsg13_hv_nmos[vdss])
-  echo "  sat xssf.xm4 $&@n.xssf.xm4.nsg13_hv_nmos[vds] $&@n.xssf.xm4.nsg13_hv_nmos[vdss]"
-  let margin = min(margin, @n.xssf.xm5.nsg13_lv_nmos[vds] - @n.xssf.xm5.nsg13_lv_nmos[vdss])
-  echo "  sat xssf.xm5 $&@n.xssf.xm5.nsg13_lv_nmos[vds] $&@n.xssf.xm5.nsg13_lv_nmos[vdss]"
+  let margin = min(margin, @n.xcore.xfvf.xm1.nsg13_lv_pmos[vds] - @n.xcore.xfvf.xm1.nsg13_lv_pmos[vdss])
+  echo "  sat xcore.xfvf.xm1 $&@n.xcore.xfvf.xm1.nsg13_lv_pmos[vds] $&@n.xcore.xfvf.xm1.nsg13_lv_pmos[vdss]"
+  let margin = min(margin, @n.xcore.xfvf.xm2.nsg13_lv_nmos[vds] - @n.xcore.xfvf.xm2.nsg13_lv_nmos[vdss])
+  echo "  sat xcore.xfvf.xm2 $&@n.xcore.xfvf.xm2.nsg13_lv_nmos[vds] $&@n.xcore.xfvf.xm2.nsg13_lv_nmos[vdss]"
+  let margin = min(margin, @n.xcore.xfvf.xm3.nsg13_hv_nmos[vds] - @n.xcore.xfvf.xm3.nsg13_hv_nmos[vdss])
+  echo "  sat xcore.xfvf.xm3 $&@n.xcore.xfvf.xm3.nsg13_hv_nmos[vds] $&@n.xcore.xfvf.xm3.nsg13_hv_nmos[vdss]"
+  let margin = min(margin, @n.xcore.xfvf.xm6.nsg13_hv_pmos[vds] - @n.xcore.xfvf.xm6.nsg13_hv_pmos[vdss])
+  echo "  sat xcore.xfvf.xm6 $&@n.xcore.xfvf.xm6.nsg13_hv_pmos[vds] $&@n.xcore.xfvf.xm6.nsg13_hv_pmos[vdss]"
+  let margin = min(margin, @n.xcore.xfvf.xm7.nsg13_hv_pmos[vds] - @n.xcore.xfvf.xm7.nsg13_hv_pmos[vdss])
+  echo "  sat xcore.xfvf.xm7 $&@n.xcore.xfvf.xm7.nsg13_hv_pmos[vds] $&@n.xcore.xfvf.xm7.nsg13_hv_pmos[vdss]"
+  let margin = min(margin, @n.xcore.xssf.xm1.nsg13_hv_pmos[vds] - @n.xcore.xssf.xm1.nsg13_hv_pmos[vdss])
+  echo "  sat xcore.xssf.xm1 $&@n.xcore.xssf.xm1.nsg13_hv_pmos[vds] $&@n.xcore.xssf.xm1.nsg13_hv_pmos[vdss]"
+  let margin = min(margin, @n.xcore.xssf.xm2.nsg13_lv_pmos[vds] - @n.xcore.xssf.xm2.nsg13_lv_pmos[vdss])
+  echo "  sat xcore.xssf.xm2 $&@n.xcore.xssf.xm2.nsg13_lv_pmos[vds] $&@n.xcore.xssf.xm2.nsg13_lv_pmos[vdss]"
+  let margin = min(margin, @n.xcore.xssf.xm3.nsg13_hv_nmos[vds] - @n.xcore.xssf.xm3.nsg13_hv_nmos[vdss])
+  echo "  sat xcore.xssf.xm3 $&@n.xcore.xssf.xm3.nsg13_hv_nmos[vds] $&@n.xcore.xssf.xm3.nsg13_hv_nmos[vdss]"
+  let margin = min(margin, @n.xcore.xssf.xm4.nsg13_hv_nmos[vds] - @n.xcore.xssf.xm4.nsg13_hv_nmos[vdss])
+  echo "  sat xcore.xssf.xm4 $&@n.xcore.xssf.xm4.nsg13_hv_nmos[vds] $&@n.xcore.xssf.xm4.nsg13_hv_nmos[vdss]"
+  let margin = min(margin, @n.xcore.xssf.xm5.nsg13_lv_nmos[vds] - @n.xcore.xssf.xm5.nsg13_lv_nmos[vdss])
+  echo "  sat xcore.xssf.xm5 $&@n.xcore.xssf.xm5.nsg13_lv_nmos[vds] $&@n.xcore.xssf.xm5.nsg13_lv_nmos[vdss]"
   * lv terminal pairs
   let pair = 0
-  let pair = max(pair, max(max(v(xfvf.fold),v(set)),max(v(vout),v(vout))) - min(min(v(xfvf.fold),v(set)),min(v(vout),v(vout))))
-  let pair = max(pair, max(max(v(xfvf.fold),v(xfvf.vfs)),max(0,0)) - min(min(v(xfvf.fold),v(xfvf.vfs)),min(0,0)))
-  let pair = max(pair, max(max(v(xfvf.vfs),v(xfvf.vfs)),max(0,0)) - min(min(v(xfvf.vfs),v(xfvf.vfs)),min(0,0)))
-  let pair = max(pair, max(max(v(xssf.x),v(a)),max(v(gate),v(gate))) - min(min(v(xssf.x),v(a)),min(v(gate),v(gate))))
-  let pair = max(pair, max(max(v(xssf.shunt),v(xssf.x)),max(v(xssf.limit),0)) - min(min(v(xssf.shunt),v(xssf.x)),min(v(xssf.limit),0)))
-  let pair = max(pair, max(max(v(en),v(xssf.bootb)),max(v(xssf.vlim),0)) - min(min(v(en),v(xssf.bootb)),min(v(xssf.vlim),0)))
-  let pair = max(pair, max(max(v(xssf.vlim),v(boot)),max(v(en),v(vlogic))) - min(min(v(xssf.vlim),v(boot)),min(v(en),v(vlogic))))
-  let pair = max(pair, max(max(v(vbn),v(boot)),max(v(xssf.vlim),0)) - min(min(v(vbn),v(boot)),min(v(xssf.vlim),0)))
-  let pair = max(pair, max(max(v(xssf.vlim),v(xssf.bootb)),max(v(vbn),v(vlogic))) - min(min(v(xssf.vlim),v(xssf.bootb)),min(v(vbn),v(vlogic))))
-  let pair = max(pair, max(max(v(xssf.bootb),v(boot)),max(v(vlogic),v(vlogic))) - min(min(v(xssf.bootb),v(boot)),min(v(vlogic),v(vlogic))))
-  let pair = max(pair, max(max(v(xssf.bootb),v(boot)),max(0,0)) - min(min(v(xssf.bootb),v(boot)),min(0,0)))
-  let pair = max(pair, max(max(v(xssf.enb),v(en)),max(v(vlogic),v(vlogic))) - min(min(v(xssf.enb),v(en)),min(v(vlogic),v(vlogic))))
-  let pair = max(pair, max(max(v(xssf.enb),v(en)),max(0,0)) - min(min(v(xssf.enb),v(en)),min(0,0)))
+  let pair = max(pair, max(max(v(xcore.xfvf.fold),v(set)),max(v(vout),v(vout))) - min(min(v(xcore.xfvf.fold),v(set)),min(v(vout),v(vout))))
+  let pair = max(pair, max(max(v(xcore.xfvf.fold),v(xcore.xfvf.vfs)),max(0,0)) - min(min(v(xcore.xfvf.fold),v(xcore.xfvf.vfs)),min(0,0)))
+  let pair = max(pair, max(max(v(xcore.xfvf.vfs),v(xcore.xfvf.vfs)),max(0,0)) - min(min(v(xcore.xfvf.vfs),v(xcore.xfvf.vfs)),min(0,0)))
+  let pair = max(pair, max(max(v(xcore.xssf.x),v(xcore.a)),max(v(gate),v(gate))) - min(min(v(xcore.xssf.x),v(xcore.a)),min(v(gate),v(gate))))
+  let pair = max(pair, max(max(v(xcore.xssf.shunt),v(xcore.xssf.x)),max(v(xcore.xssf.limit),0)) - min(min(v(xcore.xssf.shunt),v(xcore.xssf.x)),min(v(xcore.xssf.limit),0)))
+  let pair = max(pair, max(max(v(en),v(xcore.xssf.bootb)),max(v(xcore.xssf.vlim),0)) - min(min(v(en),v(xcore.xssf.bootb)),min(v(xcore.xssf.vlim),0)))
+  let pair = max(pair, max(max(v(xcore.xssf.vlim),v(boot)),max(v(en),v(vlogic))) - min(min(v(xcore.xssf.vlim),v(boot)),min(v(en),v(vlogic))))
+  let pair = max(pair, max(max(v(vbn),v(boot)),max(v(xcore.xssf.vlim),0)) - min(min(v(vbn),v(boot)),min(v(xcore.xssf.vlim),0)))
+  let pair = max(pair, max(max(v(xcore.xssf.vlim),v(xcore.xssf.bootb)),max(v(vbn),v(vlogic))) - min(min(v(xcore.xssf.vlim),v(xcore.xssf.bootb)),min(v(vbn),v(vlogic))))
+  let pair = max(pair, max(max(v(xcore.xssf.bootb),v(boot)),max(v(vlogic),v(vlogic))) - min(min(v(xcore.xssf.bootb),v(boot)),min(v(vlogic),v(vlogic))))
+  let pair = max(pair, max(max(v(xcore.xssf.bootb),v(boot)),max(0,0)) - min(min(v(xcore.xssf.bootb),v(boot)),min(0,0)))
+  let pair = max(pair, max(max(v(xcore.xssf.enb),v(en)),max(v(vlogic),v(vlogic))) - min(min(v(xcore.xssf.enb),v(en)),min(v(vlogic),v(vlogic))))
+  let pair = max(pair, max(max(v(xcore.xssf.enb),v(en)),max(0,0)) - min(min(v(xcore.xssf.enb),v(en)),min(0,0)))
   echo "load $load: margin $&margin pair $&pair"
   let margin_min = min(margin_min, margin)
   let pair_max = max(pair_max, pair)
 end
 
-let vin_level = v(vin)
 alter ven dc = 0
-alter venv dc = 0
-alter venvb dc = vin_level
-alter ibn dc = 0
-alter ibp dc = 0
-alter ibpc dc = 0
 alter iload dc = 0
 op
-echo "shutdown: vout $&v(vout) a $&v(a) gate $&v(gate) x $&v(xssf.x)"
+echo "shutdown: vout $&v(vout) a $&v(xcore.a) gate $&v(gate) x $&v(xcore.xssf.x)"
 * lv terminal pairs
 let pair = 0
-let pair = max(pair, max(max(v(xfvf.fold),v(set)),max(v(vout),v(vout))) - min(min(v(xfvf.fold),v(set)),min(v(vout),v(vout))))
-let pair = max(pair, max(max(v(xfvf.fold),v(xfvf.vfs)),max(0,0)) - min(min(v(xfvf.fold),v(xfvf.vfs)),min(0,0)))
-let pair = max(pair, max(max(v(xfvf.vfs),v(xfvf.vfs)),max(0,0)) - min(min(v(xfvf.vfs),v(xfvf.vfs)),min(0,0)))
-let pair = max(pair, max(max(v(xssf.x),v(a)),max(v(gate),v(gate))) - min(min(v(xssf.x),v(a)),min(v(gate),v(gate))))
-let pair = max(pair, max(max(v(xssf.shunt),v(xssf.x)),max(v(xssf.limit),0)) - min(min(v(xssf.shunt),v(xssf.x)),min(v(xssf.limit),0)))
-let pair = max(pair, max(max(v(en),v(xssf.bootb)),max(v(xssf.vlim),0)) - min(min(v(en),v(xssf.bootb)),min(v(xssf.vlim),0)))
-let pair = max(pair, max(max(v(xssf.vlim),v(boot)),max(v(en),v(vlogic))) - min(min(v(xssf.vlim),v(boot)),min(v(en),v(vlogic))))
-let pair = max(pair, max(max(v(vbn),v(boot)),max(v(xssf.vlim),0)) - min(min(v(vbn),v(boot)),min(v(xssf.vlim),0)))
-let pair = max(pair, max(max(v(xssf.vlim),v(xssf.bootb)),max(v(vbn),v(vlogic))) - min(min(v(xssf.vlim),v(xssf.bootb)),min(v(vbn),v(vlogic))))
-let pair = max(pair, max(max(v(xssf.bootb),v(boot)),max(v(vlogic),v(vlogic))) - min(min(v(xssf.bootb),v(boot)),min(v(vlogic),v(vlogic))))
-let pair = max(pair, max(max(v(xssf.bootb),v(boot)),max(0,0)) - min(min(v(xssf.bootb),v(boot)),min(0,0)))
-let pair = max(pair, max(max(v(xssf.enb),v(en)),max(v(vlogic),v(vlogic))) - min(min(v(xssf.enb),v(en)),min(v(vlogic),v(vlogic))))
-let pair = max(pair, max(max(v(xssf.enb),v(en)),max(0,0)) - min(min(v(xssf.enb),v(en)),min(0,0)))
+let pair = max(pair, max(max(v(xcore.xfvf.fold),v(set)),max(v(vout),v(vout))) - min(min(v(xcore.xfvf.fold),v(set)),min(v(vout),v(vout))))
+let pair = max(pair, max(max(v(xcore.xfvf.fold),v(xcore.xfvf.vfs)),max(0,0)) - min(min(v(xcore.xfvf.fold),v(xcore.xfvf.vfs)),min(0,0)))
+let pair = max(pair, max(max(v(xcore.xfvf.vfs),v(xcore.xfvf.vfs)),max(0,0)) - min(min(v(xcore.xfvf.vfs),v(xcore.xfvf.vfs)),min(0,0)))
+let pair = max(pair, max(max(v(xcore.xssf.x),v(xcore.a)),max(v(gate),v(gate))) - min(min(v(xcore.xssf.x),v(xcore.a)),min(v(gate),v(gate))))
+let pair = max(pair, max(max(v(xcore.xssf.shunt),v(xcore.xssf.x)),max(v(xcore.xssf.limit),0)) - min(min(v(xcore.xssf.shunt),v(xcore.xssf.x)),min(v(xcore.xssf.limit),0)))
+let pair = max(pair, max(max(v(en),v(xcore.xssf.bootb)),max(v(xcore.xssf.vlim),0)) - min(min(v(en),v(xcore.xssf.bootb)),min(v(xcore.xssf.vlim),0)))
+let pair = max(pair, max(max(v(xcore.xssf.vlim),v(boot)),max(v(en),v(vlogic))) - min(min(v(xcore.xssf.vlim),v(boot)),min(v(en),v(vlogic))))
+let pair = max(pair, max(max(v(vbn),v(boot)),max(v(xcore.xssf.vlim),0)) - min(min(v(vbn),v(boot)),min(v(xcore.xssf.vlim),0)))
+let pair = max(pair, max(max(v(xcore.xssf.vlim),v(xcore.xssf.bootb)),max(v(vbn),v(vlogic))) - min(min(v(xcore.xssf.vlim),v(xcore.xssf.bootb)),min(v(vbn),v(vlogic))))
+let pair = max(pair, max(max(v(xcore.xssf.bootb),v(boot)),max(v(vlogic),v(vlogic))) - min(min(v(xcore.xssf.bootb),v(boot)),min(v(vlogic),v(vlogic))))
+let pair = max(pair, max(max(v(xcore.xssf.bootb),v(boot)),max(0,0)) - min(min(v(xcore.xssf.bootb),v(boot)),min(0,0)))
+let pair = max(pair, max(max(v(xcore.xssf.enb),v(en)),max(v(vlogic),v(vlogic))) - min(min(v(xcore.xssf.enb),v(en)),min(v(vlogic),v(vlogic))))
+let pair = max(pair, max(max(v(xcore.xssf.enb),v(en)),max(0,0)) - min(min(v(xcore.xssf.enb),v(en)),min(0,0)))
 echo "shutdown: pair $&pair"
 let pair_max = max(pair_max, pair)
+let shutdown_pair_max_v = pair
 
 let margin_min_mv = margin_min * 1000
 let lv_pair_max_v = pair_max
-print margin_min_mv lv_pair_max_v
+print margin_min_mv lv_pair_max_v shutdown_pair_max_v
 .endc
 .end

@@ -28,19 +28,24 @@ xdut vin 0 vout fb gate pgate vref iref vlogic en
 vinj_inner pgate gate dc 0 ac 0
 iinj_inner 0 pgate dc 0 ac 0
 
-* outer break from vout to fb; the hold network keeps fb at its operating point
-* for the inner run and is shrunk to a wire for the outer run (bench fixture)
+* outer break from vout to fb. For the inner run fb is held at the operating
+* level of vout by a DC source, for the outer run it follows sense (bench fixture)
 vinj_outer sense vout dc 0 ac 0
 iinj_outer 0 sense dc 0 ac 0
-lhold sense fb 1
-chold fb 0 1
-
-
+efollow fb hold_low sense 0 1
+ehold hold_low 0 hold 0 0
+vhold hold 0 dc 1.2
 
 .control
+* reach the operating point through a 30 us transient, since Newton and stepping fail at slow_cold
+optran 0 0 0 5n 30u 0
+
 op
 let vout_dc_v = v(vout)
 print vout_dc_v
+alter vhold dc = vout_dc_v
+alter efollow gain = 0
+alter ehold gain = 1
 
 * inner loop, fb held
 alter vinj_inner acmag=1
@@ -61,8 +66,8 @@ print pm_inner_deg ugb_inner_mhz
 alter iinj_inner acmag=0
 
 * outer loop, fb joined
-alter lhold = 1e-12
-alter chold = 1e-18
+alter efollow gain = 1
+alter ehold gain = 0
 alter vinj_outer acmag=1
 ac dec 20 10 2g
 let outer_a = v(sense)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Calibration FSM reset test in Icarus"""
+# Calibration FSM reset test in Icarus
 
 import os
 import re

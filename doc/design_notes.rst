@@ -1,0 +1,134 @@
+Design notes
+============
+
+Each entry records a failure met while the first cut was built: what failed,
+its cause and the fix. Figures name the bench and corner that printed them.
+
+Fold node collapsed at the first operating point
+------------------------------------------------
+
+The first headroom run (tt, 5 mA) settled with VOUT at 0.21 V and set at the
+rail. The fold sink was an hv NMOS mirrored from vbn, whose VDSsat of about
+0.2 V would not fit under a fold node held at 0.17 V, so the sink fell into
+triode, M1 turned off and node a lost its drive. The sink is now an lv NMOS
+(80u/0.5u) near weak inversion with its own reference, and the fold node sits
+at 0.15 V.
+
+Follower in triode at slow_cold
+-------------------------------
+
+With a 10u/0.13u shunt device, x sat at 0.66 V at slow_cold and left the lv
+follower only 60 mV of VSD under a pass gate at 0.72 V. The shunt is now
+40u/0.13u, so x sits at 0.58 V at slow_cold and 0.33 V at fast_hot, where the
+follower's VSD stays under 1.32 V.
+
+Shutdown clamp of x
+-------------------
+
+The first clamp on x was an hv NMOS follower from vin, which can only source
+current. The follower's leakage then charged x to vin, 1.8 V across the lv
+shunt's gate. x is now switched to vlogic by an hv PMOS, with a weak bleed to
+ground that keeps x just under vlogic at fast_hot.
+
+Headroom at the extremes
+------------------------
+
+The headroom bench (bench fixtures for the bias lines and the error
+amplifier) printed these figures for the first cut. The margin is the
+smallest VDS minus VDSsat over the devices that must be saturated, taken at
+5 mA and 0.14 mA. The lv pair is the largest terminal-pair voltage of any lv
+device, shutdown included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_min_mv
+     - lv_pair_max_v
+     - Device at the margin
+   * - tt
+     - 27.9
+     - 1.20
+     - fold sink at 0.15 V
+   * - slow_cold
+     - 0.3
+     - 1.08
+     - common-gate device, node a at 0.25 V at 5 mA
+   * - fast_hot
+     - -13.9
+     - 1.32
+     - node-a cascode source at 0.14 mA, and the fold sink (VDSsat of
+       4 kT/q when hot)
+
+At slow_cold and 5 mA node a sits at 0.25 V, which leaves the common-gate
+device at the edge of saturation. At fast_hot the fold sink, in weak
+inversion, needs 4 kT/q (0.15 V at 105 C), just above the 0.145 V that the
+fold node gives it. A fold level that tracks temperature would fix both ends.
+The margins are still open.
+
+Wake-up overshoot to 1.79 V
+---------------------------
+
+The first whole-circuit wake-up at tt rose to 1.79 V when boot fell. The
+error amplifier drove set up at 0.6 V/us, faster than the boot-limited pass
+gate let VOUT follow, so M1 turned off and set wound up to 1.5 V. At the end
+of boot the limiter let go, the shunt pulled the gate down hard and VOUT
+jumped to vin. Two changes fixed it. C2 grew from 10 pF to 40 pF, so set
+slews at about 0.2 V/us during boot. The limiter now carries 50 uA more than
+the 100 uA pull-up, so the gate follows M1. VOUT now rises under M1's control
+and peaks at 1.201 V (startup bench, tt).
+
+C2 loaded set through its plate resistor
+----------------------------------------
+
+The first one-shot held C2's plate at ground through 2 Mohm while boot was
+low, which put 2 Mohm across the amplifier's output above 2 kHz. An lv switch
+now shorts C2 while boot is low.
+
+Inner loop unstable at 5 mA
+---------------------------
+
+With a 12 kohm node-a load and a 200 um follower, the loop bench gave an
+inner phase margin of -24 degrees at tt and 5 mA (UGB 61 MHz), and the
+loadstep bench rang at 180 mV peak to peak. The pole at node a lay near the
+crossover, because the follower's gate and the drains of the common-gate
+device and the node-a cascode load it with 150 fF or so. The fix has three
+parts: an 8 kohm load, a 100 um follower, and a 0.5 pF capacitor from vout to
+the fold node, which adds a zero near the crossover. The inner margin is now
+55, 80 and 65 degrees at 0.1, 1 and 5 mA (loop bench, tt). The lower inner
+gain costs undershoot, which rose to 191 mV (loadstep, tt).
+
+Outer loop too fast at light load
+---------------------------------
+
+With C1 at 5 pF the outer UGB was 2.5 MHz, close to the inner UGB of 2.6 MHz
+at 0.1 mA, and the outer margin fell to 22 degrees. C1 is now 15 pF, which
+puts the outer UGB near 0.9 MHz and its margin at 80 degrees (loop bench, tt,
+0.1 mA). Each SAR bit still settles, since ten clock cycles are five outer
+time constants.
+
+Follower overstress at the wake-up edge
+---------------------------------------
+
+In the startup bench, x falls to ground within 30 ns of EN while node a is
+still near vin, so the lv follower sees 1.73 V from source to drain for about
+50 ns. An hv clamp from the gate to node a limits the follower's VSG, but
+nothing yet holds x up until node a has fallen. This case is open and the
+startup bench prints it as lv_pair_max_v.
+
+Bench load let go of VOUT
+-------------------------
+
+A 1 mA current sink in the startup bench pulled VOUT to -1.3 V while the
+regulator was off. The wake-up bench now loads VOUT with 1.2 kohm.
+
+Operating points of the whole circuit
+-------------------------------------
+
+Newton's method did not find the whole circuit's operating point from the
+default start at tt, and ngspice fell back to a transient operating point
+that ran for minutes. Rows computed from a transient (startup, loadstep,
+trim_span, iq) start from EN low or from a converged point. The AC benches
+set rshunt to 1 Tohm, which is 1 pA at 1 V and moves no figure. The trim span
+is measured in one transient that counts the code up, 1 us a code, because
+32 separate operating points took over ten minutes a corner.

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, and a second
+reading of the plan added four cases. Each row gives the failing case, its
+severity, the fix, and the bench or test that covers it. "Not yet" names the
+part that will cover it once built.
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - No hv follower can drive a 2 mm pass gate at slow_cold, 1.62 V and
+       5 mA, because the gate sits at 0.64 V and an hv follower needs 0.7 to
+       0.8 V of VSG.
+     - critical
+     - Folded FVF into node a with an lv PMOS follower in its own n-well and
+       a 4 mm pass device. The first cut also needed a near-weak-inversion lv
+       fold sink, so the fold node can sit at 0.15 V.
+     - headroom bench at every corner (both load extremes and shutdown),
+       then startup, loadstep and psrr at slow_cold
+   * - R2
+     - With an inner gain of 11 the 5 mA inner UGB reaches 180 to 470 MHz
+       and the phase margin falls under 45 degrees.
+     - critical
+     - Inner gain of about 2 at node a (8 kohm load returned to its own
+       level through 10 pF), a 0.5 pF feed-forward capacitor from vout to
+       the fold node, and a follower half as wide.
+     - loop bench at 0.1, 1 and 5 mA at every corner; loadstep
+   * - R3
+     - 15 steps of 2.1 mV miss the 32 mV span, and a truncated mean of the
+       two SAR codes can cost 1.5 LSB.
+     - high
+     - Step of 2.2 to 3.5 mV and a round-half-up mean.
+     - trim_span at every corner; RTL self-check with ideal codes at
+       n + 0.49 and n + 0.99 and offsets of plus and minus 0.5 LSB
+   * - R4
+     - VOUT overshoots to about VIN at wake-up, and lv devices on VOUT and
+       set see up to 1.98 V.
+     - high
+     - Current-limited release of the pass gate while boot is high, class-A
+       pull-up of 100 uA, set, C1 and C2 tied low while EN is low, and a
+       40 pF C2 that holds the slew of set below the ramp of VOUT.
+     - startup prints vout_peak_v and lv_pair_max_v at every corner
+   * - R5
+     - A short EN low does not re-arm the one-shot, and an FSM that waits
+       for a boot edge hangs.
+     - medium
+     - EN low empties the RC node in under 20 ns, and the FSM waits for boot
+       low as a level with a 100-cycle timeout after a synchronised reset.
+     - oneshot bench prints rearm_pulse_us after 0.1 us low; RTL self-check
+       with boot stuck high and stuck low
+   * - R6
+     - Kickback on the high-impedance VREF input is trimmed into VOUT, and
+       the swap cannot cancel it.
+     - medium
+     - 24 pF of MIM on the VREF side of the swap switches, and a comparator
+       tail that stays on while enabled.
+     - comparator bench prints offset_mv, offset_swapped_mv and kick_mv;
+       startup prints the final code
+   * - R7
+     - The outer UGB and PSRR budget lines contradicted each other.
+     - medium
+     - Outer UGB of about 1 MHz (C1 15 pF), a third or less of the 0.1 mA
+       inner UGB.
+     - psrr and loop at every corner
+   * - R8
+     - Eight clock cycles a bit leave 0.33 LSB of an 8 LSB step at a 45
+       degree outer margin.
+     - medium
+     - Settle count of 10 cycles, a parameter, and an outer phase margin
+       above 55 degrees at typical.
+     - startup; a settle-count sweep at slow_cold is not yet recorded
+   * - R9
+     - An hv switch in series with C2, gated at vlogic, cannot conduct with
+       set near 0.7 V.
+     - low
+     - C2's bottom plate is switched to ground, and an lv switch shorts C2
+       while boot is low.
+     - startup at typical
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A dead comparator gives codes 31 and 0, whose mean is mid-scale, so
+       a startup deck without mismatch passes both whole-circuit rows.
+     - high
+     - Not yet fixed. A startup run on a fixed mismatch sample whose
+       amplifier offset is 5 LSB or more, with its own row on the final
+       error, is listed as pending.
+     - not yet
+   * - S2
+     - In shutdown, pass-device leakage charges an unloaded VOUT towards
+       VIN and overstresses M1 and the swap switches.
+     - high
+     - An hv NMOS discharges VOUT while EN is low.
+     - headroom bench, shutdown state, prints lv_pair_max_v
+   * - S3
+     - A current-source load at node a gives an inner gain above 100 and
+       no phase margin at 5 mA.
+     - high
+     - Node a is loaded by 8 kohm returned to its own level through 10 pF,
+       so the gain is resistive above about 2 MHz and the DC level follows
+       the loop.
+     - loop bench at 5 mA
+   * - S4
+     - Synchroniser flops that reset to 0 let the FSM see boot low two
+       clocks after EN and calibrate during the start-up pulse.
+     - medium
+     - The boot synchroniser resets to 1.
+     - RTL self-check with a 4 us boot that fails on any strobe before boot
+       falls
