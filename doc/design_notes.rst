@@ -33,11 +33,11 @@ ground that keeps x just under vlogic at fast_hot.
 Headroom at the extremes
 ------------------------
 
-The headroom bench (bench fixtures for the bias lines and the error
-amplifier) printed these figures for the first cut. The margin is the
-smallest VDS minus VDSsat over the devices that must be saturated, taken at
-5 mA and 0.14 mA. The lv pair is the largest terminal-pair voltage of any lv
-device, shutdown included.
+The headroom bench runs the bias cell, jorldo_core at mid-scale code and the
+pass device with its 300 pF. The margin is the smallest VDS minus VDSsat over
+the devices that must be saturated, taken at 5 mA and at 0.14 mA. The lv pair
+is the largest terminal-pair voltage of any lv device of the power stage,
+shutdown included.
 
 .. list-table::
    :header-rows: 1
@@ -47,24 +47,25 @@ device, shutdown included.
      - lv_pair_max_v
      - Device at the margin
    * - tt
-     - 27.9
+     - 16.6
      - 1.20
-     - fold sink at 0.15 V
+     - node-a source, fold node at 0.16 V
    * - slow_cold
-     - 0.3
+     - -36.1
      - 1.08
-     - common-gate device, node a at 0.25 V at 5 mA
+     - common-gate device, node a at 0.23 V at 5 mA
    * - fast_hot
-     - -13.9
+     - 6.5
      - 1.32
-     - node-a cascode source at 0.14 mA, and the fold sink (VDSsat of
-       4 kT/q when hot)
+     - fold sink, whose VDSsat is 4 kT/q when hot
 
-At slow_cold and 5 mA node a sits at 0.25 V, which leaves the common-gate
-device at the edge of saturation. At fast_hot the fold sink, in weak
-inversion, needs 4 kT/q (0.15 V at 105 C), just above the 0.145 V that the
-fold node gives it. A fold level that tracks temperature would fix both ends.
-The margins are still open.
+At slow_cold and 5 mA node a sits at 0.23 V, which puts the common-gate
+device 36 mV into triode. The regulator still holds VOUT at 1.2013 V there,
+because the fold node is a low-impedance node, but the FVF gain at that
+point is lower. At fast_hot the fold sink, in weak inversion, needs 4 kT/q
+(0.15 V at 105 C), just under the 0.155 V that the fold node gives it. A fold
+level that tracks temperature, or a wider pass device that lifts node a at
+slow_cold, would fix both ends. The margins are open.
 
 Wake-up overshoot to 1.79 V
 ---------------------------

@@ -31,8 +31,10 @@ level above jorldo_analog joins them, except the loop bench.
 All figures are from schematic simulations of the whole circuit, every
 analog block on transistors, at the three corners of the specification
 (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V,
-105 C). Each was made by `signoff sim signoff/jorldo.toml BENCH --corner C`
-on the commit that carries this table. The core is not drawn yet, so no
+105 C). The figures come from the `signoff run` of the commit that carries this
+table (spec/table.md of that run), and the per-load margins from
+`signoff sim signoff/jorldo.toml loop --corner C --at iload=I` on the same
+netlists. The core is not drawn yet, so no
 figure is from an extracted layout, and the rows that the specification
 holds on the extracted core are open until it is.
 
@@ -48,9 +50,16 @@ holds on the extracted core are open until it is.
 | PSRR at 5 mA, DC | 55 dB min | 103 dB | 88 dB | 126 dB | schematic, psrr |
 | PSRR at 5 mA, 100 kHz | 30 dB min | 58 dB | 40 dB | 50 dB | schematic, psrr |
 | PSRR at 5 mA, 1 MHz | 20 dB (stretch) | 36 dB | 22 dB | 31 dB | schematic, psrr |
-| Quiescent current, no load, calibration off | 300 uA max | 148 uA | | | schematic, iq |
+| Quiescent current, no load, calibration off | 300 uA max | 229 uA | | | schematic, iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | schematic, trim_span |
 | Comparator offset sigma, 30 samples | 4 mV max | 2.85 mV | | | schematic, comparator |
+| Largest lv terminal pair in shutdown, no load | 1.32 V max (project row) | 1.20 V | 1.08 V | 1.32 V | schematic, headroom |
+
+The wake-up bench also prints the largest lv terminal pair during the
+transient, which is over the 1.32 V rating for about 50 ns at the EN edge
+(1.79 V at tt); the design notes give the cause. The AC benches and the
+load step reach their operating point through a 30 us transient, because
+Newton's method and its stepping fail on the whole circuit at slow_cold.
 
 The loop-gain figures are by double injection (a series voltage and a shunt
 current at the break), with the outer loop held at its operating point for
