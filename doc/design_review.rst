@@ -129,3 +129,68 @@ Cases from the second reading
      - The boot synchroniser resets to 1.
      - RTL self-check with a 4 us boot that fails on any strobe before boot
        falls
+
+Review of the first-cut changes
+-------------------------------
+
+The first cut changed the plan in several places: node a loaded by 8 kohm
+returned through 10 pF (inner gain about 2), a 0.5 pF feed-forward capacitor
+to the fold node, a 100 um follower, C1 of 15 pF (outer UGB about 0.85 MHz),
+C2 of 40 pF and a VOUT discharge switch. A reviewer who had only the
+specification and the changed plan worked the cases below by hand. None is
+fixed in the first cut. Each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - C1
+     - 0.1 to 5 mA in 20 ns. With a gain of about 1.6 at node a in the first
+       80 ns, the droop is the pass device's VSG change over 1.6, 155 to
+       250 mV. Node a can only fall 240 mV below its level, and only once M1
+       is off.
+     - critical
+     - A gain of 5 or more between 10 and 100 ns without moving the 5 mA
+       crossover, for example a normally-off hv PMOS from VIN into the shunt
+       gate, coupled to VOUT through about 1 pF.
+     - loadstep at every corner (undershoot row, missed)
+   * - C2
+     - No external load at fast_hot. The pass device carries only M1's
+       30 uA, the inner crossover falls near 1.1 MHz, where the 2 MHz Ra-Cb
+       zero leaves about 33 degrees, and the outer loop crosses near
+       1.25 MHz with 5 to 10 degrees. A ring that outlasts the 1.1 us bit
+       can turn the upper SAR decisions.
+     - high
+     - An internal minimum load of about 60 uA and 20 pF for Cb (zero at
+       1 MHz), and a loop run at zero load at every corner.
+     - not yet: loop and startup at zero external load
+   * - C3
+     - 5 to 0.1 mA in 20 ns. Node a can rise only I_P times Ra (160 mV)
+       before it follows Cb at 2 V/us, so VOUT overshoots by 140 to 210 mV
+       and the lv fold sink and swap switches see 1.34 to 1.41 V.
+     - high
+     - An NMOS from VOUT to ground gated by the fold node, off at its 0.15 V
+       rest level, or a larger I_P and I_F, and a limit on the release peak.
+     - loadstep prints overshoot_mv (120 mV at tt); no row holds it yet
+   * - C4
+     - The model's single FVF pole cannot fit node a's pole, zero and pole
+       with the feed-forward zero, so the fit misplaces one inner crossover
+       by 10 dB or more and the root check can flag a stable circuit.
+     - medium
+     - Two states for the FVF block (node a and track) and a feed-through
+       term, fitted from the block bench's AC sweep and checked at both
+       crossovers.
+     - not yet: model bench
+   * - C5
+     - fast_hot, 1.98 V, no load. The pass gate rises to about 1.68 V while
+       x sits near 0.33 V, so the lv follower sees 1.33 to 1.38 V from source
+       to drain.
+     - medium
+     - Lift x at hot by 50 to 80 mV with the limiter's drop, and the minimum
+       load of C2. A zero-load headroom point at fast_hot.
+     - not yet: the headroom bench runs 0.14 mA, not zero load
