@@ -31,10 +31,8 @@ level above jorldo_analog joins them, except the loop bench.
 All figures are from schematic simulations of the whole circuit, every
 analog block on transistors, at the three corners of the specification
 (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V,
-105 C). The figures come from the `signoff run` of the commit that carries this
-table (spec/table.md of that run), and the per-load margins from
-`signoff sim signoff/jorldo.toml loop --corner C --at iload=I` on the same
-netlists. The core is not drawn yet, so no
+105 C). The figures come from the whole `signoff run` that `.ci/run` made on a
+clean clone of this commit's netlists (its spec/table.md and run logs). The core is not drawn yet, so no
 figure is from an extracted layout, and the rows that the specification
 holds on the extracted core are open until it is.
 
@@ -46,10 +44,10 @@ holds on the extracted core are open until it is.
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 191 mV | 154 mV | 255 mV | schematic, loadstep (missed) |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.82 us | 0.83 us | 0.82 us | schematic, loadstep |
 | Inner loop phase margin, 0.1/1/5 mA | 45 deg min | 55/80/65 | 63/83/61 | 47/75/71 | schematic, loop |
-| Outer loop phase margin, 0.1/1/5 mA | 45 deg min | 81/87/88 | 81/87/88 | 81/87/88 | schematic, loop |
+| Outer loop phase margin, 0.1/1/5 mA | 45 deg min | 80/87/88 | 81/87/88 | 81/87/88 | schematic, loop |
 | PSRR at 5 mA, DC | 55 dB min | 103 dB | 88 dB | 126 dB | schematic, psrr |
-| PSRR at 5 mA, 100 kHz | 30 dB min | 58 dB | 40 dB | 50 dB | schematic, psrr |
-| PSRR at 5 mA, 1 MHz | 20 dB (stretch) | 36 dB | 22 dB | 31 dB | schematic, psrr |
+| PSRR at 5 mA, 100 kHz | 30 dB min | 49 dB | 40 dB | 50 dB | schematic, psrr |
+| PSRR at 5 mA, 1 MHz | 20 dB (stretch) | 30 dB | 22 dB | 31 dB | schematic, psrr |
 | Quiescent current, no load, calibration off | 300 uA max | 229 uA | | | schematic, iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | schematic, trim_span |
 | Comparator offset sigma, 30 samples | 4 mV max | 2.85 mV | | | schematic, comparator |
