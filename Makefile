@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist rtl rtl-test sim test clean
+.PHONY: all netlist rtl rtl-check rtl-test sim test clean
 all: netlist build/jorldo_core.spice rtl
 
 netlist: $(NETLISTS)
@@ -28,17 +28,20 @@ rtl: build/jorldo_cal.vvp
 build/jorldo_cal.vvp: rtl/jorldo_cal.sv | build
 	iverilog -g2012 -s jorldo_cal -o $@ $<
 
-rtl-test: build/jorldo_cal.vvp
+rtl-check: build/jorldo_cal.vvp
 	mkdir -p build/cal
 	iverilog -g2012 -o build/cal/jorldo_cal_tb.vvp rtl/jorldo_cal.sv tb/jorldo_cal_tb.sv
 	vvp -n build/cal/jorldo_cal_tb.vvp
+
+rtl-test: rtl-check
 	python3 scripts/cal_reset.py
 
 # wake-up with calibration at the typical corner
 sim: all
 	signoff sim signoff/jorldo.toml startup --corner tt
 
-test: all rtl-test
+# the reset test runs under signoff and pytest, so only the self-check is added here
+test: all rtl-check
 	python3 -m pytest -q tests
 	signoff run signoff/jorldo.toml -j $(SIGNOFF_JOBS) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass"; exit 1; }

@@ -126,10 +126,12 @@ regulator was off. The wake-up bench now loads VOUT with 1.2 kohm.
 Operating points of the whole circuit
 -------------------------------------
 
-Newton's method did not find the whole circuit's operating point from the
-default start at tt, and ngspice fell back to a transient operating point
-that ran for minutes. Rows computed from a transient (startup, loadstep,
-trim_span, iq) start from EN low or from a converged point. The AC benches
-set rshunt to 1 Tohm, which is 1 pA at 1 V and moves no figure. The trim span
-is measured in one transient that counts the code up, 1 us a code, because
-32 separate operating points took over ten minutes a corner.
+Newton's method, gmin stepping and source stepping all failed on the whole
+circuit at slow_cold, and ngspice's default transient fallback stopped with
+a time step too small. The startup and iq benches start from EN low, which
+converges. The other benches reach their operating point through a 30 us
+transient with EN high (ngspice's optran command), and set rshunt to
+1 Tohm, which is 1 pA at 1 V and moves no figure. Each AC sweep repeats that
+transient, so one loop-bench run takes about five minutes. The trim span is
+measured in one transient that counts the code up, 1 us a code, because 32
+separate operating points took over ten minutes a corner.

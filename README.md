@@ -98,7 +98,7 @@ under `$PDK_ROOT`.
 |---|---|
 | `make` | netlists every leaf, builds the core netlist and compiles the FSM for d_cosim |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
-| `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test |
+| `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
 | `make test` | the test command: pytest, then `signoff run signoff/jorldo.toml -j 8`, failing unless signoff ends in PASS or OPEN |
 
 `.ci/run` installs what the tests need and calls `make test`.
