@@ -39,7 +39,7 @@ Xcmp vlogic 0 outp outn strobe cmp_en dout jorldo_comparator
 Xload dout_load dout vlogic 0 sg13g2_buf_1
 
 .control
-save v(vout) v(vref) v(vref_source) v(dout) v(vlogic) v(xcmp.lm) v(xcmp.lp)
+save v(vout) v(vref) v(vref_source) v(dout) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
 tran 100n 193u
 
 * set the logic threshold and the input difference
@@ -74,8 +74,10 @@ echo "offset_swapped_mv = $&offset_swapped_mv"
 echo "offset_mean_mv = $&offset_mean_mv"
 echo "kick_mv = $&kick_mv"
 
-* latch nodes against ground, the largest pair of the lv latch devices
+* inner nodes against ground, the largest pair of the lv latch, pair and tail devices
 let latch_peak_v = vecmax(max(v(xcmp.lm), v(xcmp.lp)))
-echo "latch_peak_v = $&latch_peak_v"
+let pair_peak_v = vecmax(max(max(v(xcmp.xp), v(xcmp.xn)), v(xcmp.tail)))
+let lv_peak_v = max(latch_peak_v, pair_peak_v)
+echo "lv_peak_v = $&lv_peak_v"
 .endc
 .end

@@ -152,7 +152,49 @@ nodes removed the first kick but injected more charge on the second
 (1.445 V). The kept fix is 0.5 um reset devices and a 0.5 um equaliser,
 which gives 1.376 V, with an offset sigma of 3.23 mV over 30 samples at tt
 (2.85 mV before). The kit's own AND gate that drives the strobe overshoots
-to 1.342 V at the same edge. The latch-node stress stays on the pending list.
+to 1.342 V at the same edge.
+
+The remaining kick comes at the rising strobe. Both latch nodes sit at the
+rail with nothing to hold them once the reset devices turn off, so the
+edge's charge lifts them by 56 mV. A 60 kohm rppd between the AND gate and
+the reset gates stretches the edge to about 1 ns, and the reset devices
+absorb most of the charge while they still conduct. A short strobe bench
+(fast_hot, no mismatch) gave these peaks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset clock
+     - Latch peak
+     - Offset sigma, samples 1 to 15 (tt)
+   * - direct from the AND gate
+     - 1.376 V
+     - 3.48 mV
+   * - through 20 kohm
+     - 1.342 V
+     - not run
+   * - through 60 kohm (kept)
+     - 1.324 V
+     - 3.57 mV
+   * - through 150 kohm, 24 fF MIM on each latch node
+     - 1.322 V
+     - 3.94 mV (4.45 mV over 30 samples)
+   * - 60 kohm to the latch reset only, the pair's reset direct
+     - 1.418 V
+     - not run
+   * - direct, with half-size dummy PMOS on an inverted clock
+     - 1.347 V
+     - not run
+
+A slower edge leaves the reset devices partly on while the pair starts
+to integrate, so their mismatch enters the offset, and the 150 kohm
+version cost too much of the 4 mV limit. The same bench showed that the
+tail rose to 1.43 V when cmp_en went high. The tail floats near 1.16 V
+while the comparator is off, and the gate edge of the tail device lifts
+it. A 54 fF MIM from the tail to ground holds it at 1.22 V. The 1.324 V
+latch peak is 4 mV over the rating, about what the bench's own kit buffers
+show on the same 1.32 V rail (1.323 to 1.325 V), and it stays on the
+pending list.
 
 VREF fed the VOUT wells in shutdown
 -----------------------------------

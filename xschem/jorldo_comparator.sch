@@ -105,7 +105,7 @@ C {lab_pin.sym} 200 630 0 1 {name=l56 sig_type=std_logic lab=gnd}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 -400 0 0 {name=x1 VDD=vlogic VSS=gnd prefix=sg13g2_}
 C {lab_pin.sym} 940 -420 0 0 {name=l57 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 940 -380 0 0 {name=l58 sig_type=std_logic lab=cmp_en}
-C {lab_pin.sym} 1060 -400 0 1 {name=l59 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1060 -400 0 1 {name=l59 sig_type=std_logic lab=clka}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 -250 0 0 {name=x2 VDD=vlogic VSS=gnd prefix=sg13g2_}
 C {lab_pin.sym} 960 -250 0 0 {name=l60 sig_type=std_logic lab=cmp_en}
 C {lab_pin.sym} 1040 -250 0 1 {name=l61 sig_type=std_logic lab=enb}
@@ -126,9 +126,18 @@ C {lab_pin.sym} 1240 140 0 0 {name=l71 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1360 100 0 1 {name=l72 sig_type=std_logic lab=q}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1600 100 0 0 {name=x7 VDD=vlogic VSS=gnd prefix=sg13g2_}
 C {lab_pin.sym} 1560 100 0 0 {name=l73 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1640 100 0 1 {name=l74 sig_type=std_logic lab=dout}T {equaliser, shorts the latch nodes at reset so neither is kicked over the rail} 1200 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1640 100 0 1 {name=l74 sig_type=std_logic lab=dout}
+T {equaliser, shorts the latch nodes at reset so neither is kicked over the rail} 1200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l79 sig_type=std_logic lab=lm}
 C {lab_pin.sym} 1180 -200 0 0 {name=l80 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1220 -170 0 1 {name=l81 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1220 -200 0 1 {name=l82 sig_type=std_logic lab=vlogic}
+T {slow clock edge, about 1 ns, so the reset devices still hold the latch nodes while the edge couples in} 1400 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -480 0 0 {name=R1 w=0.5e-6 l=115e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -510 0 1 {name=l90 sig_type=std_logic lab=clka}
+C {lab_pin.sym} 1400 -450 0 1 {name=l91 sig_type=std_logic lab=clk}
+T {holds the tail against the kick of cmp_en} 400 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C9 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 1 {name=l92 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 400 630 0 1 {name=l93 sig_type=std_logic lab=gnd}
