@@ -619,6 +619,7 @@ proc ssf_block {x0 y0 map} {
         [list invn $lvn 0.5 0.13 1 {bootb gnd} {boot}] \
         [list enn $lvn 0.5 0.13 1 {enb gnd} {en}] \
         [list leak $hvn 0.5 10 1 {x gnd} {enb}] \
+        [list offx $hvn 4 0.45 1 {vlogic x} {envb}] \
         ] $m ssf 2.0] x2 y
     set nright [expr {max($x0r, $x1, $x2) + 2.0}]
     ptap_ring $x0 $y0 $nright [expr {$y + 0.5}]
@@ -630,7 +631,6 @@ proc ssf_block {x0 y0 map} {
         [list bias $hvp 12 1 8 {gate vin gate vin gate vin gate vin gate} {vbp}] \
         [list offg $hvp 4 0.45 1 {gate vin} {env}] \
         [list offa $hvp 1 0.45 1 {a vin} {env}] \
-        [list offx $hvp 4 0.45 1 {x vlogic} {env}] \
         [list clampa $hvp 1 0.45 1 {a gate} {a}] \
         [list replica $hvp 16 0.45 2 {a replica a} {gate}] \
         ] $m ssf] x3 y
@@ -709,18 +709,18 @@ proc draw_cell {top} {
             set ports {vin gnd vout set a vbn vbp vbpc envb fold}
         }
         jorldo_ssf {
-            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit}] right ytop
+            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}] right ytop
             set right [local_field $right $::power_nets]
             lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
             set right [expr {max($right, $capx) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
-            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit}
+            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb}
         }
         jorldo_core {
             set ea {inp vref inn fb out set vbn vbn vbp vbp vbpc vbpc envb envb foldp foldp foldn foldn}
             set dac {trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 vbn vbn foldp foldp foldn foldn}
             set fvf {vout vout set set a a vbn vbn vbp vbp vbpc vbpc envb envb fold fold}
-            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit}
+            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}
             lassign [dac_block 0 0 $dac] r1 y
             lassign [ea_block 0 [expr {$y + 2.0}] $ea] r2 y
             set fy [expr {$y + 2.0}]

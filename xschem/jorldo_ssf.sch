@@ -19,6 +19,7 @@ C {opin.sym} 0 -640 0 0 {name=p11 lab=x}
 C {ipin.sym} 0 -620 0 0 {name=p12 lab=xg}
 C {iopin.sym} 0 -600 0 0 {name=p13 lab=shunt}
 C {iopin.sym} 0 -580 0 0 {name=p14 lab=limit}
+C {ipin.sym} 0 -560 0 0 {name=p15 lab=envb}
 T {pull-up source, 24 units, 120 uA;
 no cascode, gate may reach vin - 0.37 V} 240 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M1 l=1u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -105,11 +106,11 @@ C {lab_pin.sym} 1220 -470 0 1 {name=l53 lab=vin}
 C {lab_pin.sym} 1180 -440 0 0 {name=l54 lab=env}
 C {lab_pin.sym} 1220 -410 0 1 {name=l55 lab=a}
 C {lab_pin.sym} 1220 -440 0 1 {name=l56 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -280 0 0 {name=M15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -280 0 0 {name=M15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -310 0 1 {name=l57 lab=vlogic}
-C {lab_pin.sym} 1180 -280 0 0 {name=l58 lab=env}
+C {lab_pin.sym} 1180 -280 0 0 {name=l58 lab=envb}
 C {lab_pin.sym} 1220 -250 0 1 {name=l59 lab=x}
-C {lab_pin.sym} 1220 -280 0 1 {name=l60 lab=vin}
+C {lab_pin.sym} 1220 -280 0 1 {name=l60 lab=gnd}
 T {bleeds the follower's leakage so x
 stays just under vlogic} 1540 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -280 0 0 {name=M18 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
