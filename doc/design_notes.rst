@@ -117,6 +117,62 @@ still near vin, so the lv follower sees 1.73 V from source to drain for about
 nothing yet holds x up until node a has fallen. This case is open and the
 startup bench prints it as lv_pair_max_v.
 
+Follower cascode, an attempt
+----------------------------
+
+This attempt splits the gate-to-x voltage between the lv follower (M2) and
+an lv PMOS cascode (M22, 50u/0.13u in its own n-well on its source, mid).
+The cascode gate (level) sits an hv diode drop under the pass gate (M23 from
+the gate, M25 sinking 2.5 uA from vbn), so it is at ground at slow_cold and
+the cascode runs in triode there. Two hv diodes (M26, M27) from the gate to
+mid were meant to hold mid up while the follower is off. It was drawn in the
+SSF part of the core layout (DRC clean, LVS match) and measured on the
+extracted core, except headroom, which runs the leaf schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - With the cascode
+     - Bench, corner
+   * - Follower pair, no load, steady state
+     - 1.33 V
+     - 0.98 V (cascode 0.35 V)
+     - headroom, fast_hot
+   * - Follower pair at wake-up
+     - 1.95 V
+     - 1.84 V (cascode 1.06 V)
+     - startup, fast_hot
+   * - Follower margin at 5 mA
+     - 17 to 28 deg
+     - 10.2 deg
+     - loop, tt
+   * - Undershoot
+     - 88.3, 85.0, 104.8 mV
+     - 89.0, 85.9, 101.9 mV
+     - loadstep, tt, slow_cold, fast_hot
+
+The steady-state stress is solved, but the wake-up stress is not. When EN
+rises, x still sits at vlogic, so the shunt pulls the gate down to about
+1.33 V (fast_hot), and x, level and mid follow it. The pull-up then lifts
+the gate back to VIN within 40 ns while node a is still at VIN. The follower
+is off, the cascode is off, and mid floats near 0.2 V, so the follower sees
+up to 1.5 V in that edge and 1.84 V later in the wake-up. The diode pair from
+the gate to mid carries too little current to follow a 0.6 V rise in 40 ns.
+The pole at mid also costs the follower loop about 10 degrees at 5 mA.
+
+Two earlier sizings failed on the headroom bench (fast_hot, no load). With
+two 4u/1u hv diodes under the gate, level sat at 17 mV and the follower
+still saw 1.30 V. With one 1u/3u diode, level sat at 0.18 V, and the wake-up
+gave 1.87 V on the follower (startup, fast_hot, extracted) because mid had
+no pull-up at all.
+
+A fix for the wake-up needs mid (or x) held up until node a has fallen, for
+example a capacitor from the gate to mid large against the 0.2 pF at mid, or
+an interlock on node a that keeps x at vlogic. Either must leave the
+follower margin at 5 mA no lower than before.
+
 Bench load let go of VOUT
 -------------------------
 
