@@ -29,7 +29,7 @@ vref vref 0 1.2
 xea vin 0 vref vout set vbn vbnc vbp vbpc envb foldp foldn jorldo_ea
 xdac vlogic 0 trim4 trim3 trim2 trim1 trim0 vbn vbnc foldp foldn jorldo_trim_dac
 xfvf vin 0 vout set a vbn vbp vbpc envb fold jorldo_fvf
-xssf vin 0 vlogic en boot a gate vbn vbp env x x shunt limit mid level jorldo_ssf
+xssf vin 0 vlogic en boot a gate vbn vbp env x x shunt limit jorldo_ssf
 xpass vout gate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200
 xcout1 vout 0 cap_cmim w=224u l=224u
 xcout2 vout 0 cap_cmim w=224u l=224u
@@ -48,7 +48,7 @@ let pair_max = 0
 foreach load 5m 0.14m 0
   alter iload dc = $load
   op
-  echo "load $load: vout $&v(vout) set $&v(set) a $&v(a) gate $&v(gate) x $&v(x) mid $&v(mid) level $&v(level) fold $&v(fold)"
+  echo "load $load: vout $&v(vout) set $&v(set) a $&v(a) gate $&v(gate) x $&v(x) fold $&v(fold)"
   * saturation margins
   let margin = 1
   let margin = min(margin, @n.xfvf.xm1.nsg13_lv_pmos[vds] - @n.xfvf.xm1.nsg13_lv_pmos[vdss])
@@ -76,8 +76,7 @@ foreach load 5m 0.14m 0
   let pair = max(pair, max(max(v(fold),v(set)),max(v(vout),v(vout))) - min(min(v(fold),v(set)),min(v(vout),v(vout))))
   let pair = max(pair, max(max(v(fold),v(xfvf.vfs)),max(0,0)) - min(min(v(fold),v(xfvf.vfs)),min(0,0)))
   let pair = max(pair, max(max(v(xfvf.vfs),v(xfvf.vfs)),max(0,0)) - min(min(v(xfvf.vfs),v(xfvf.vfs)),min(0,0)))
-  let pair = max(pair, max(max(v(mid),v(a)),max(v(gate),v(gate))) - min(min(v(mid),v(a)),min(v(gate),v(gate))))
-  let pair = max(pair, max(max(v(x),v(level)),max(v(mid),v(mid))) - min(min(v(x),v(level)),min(v(mid),v(mid))))
+  let pair = max(pair, max(max(v(x),v(a)),max(v(gate),v(gate))) - min(min(v(x),v(a)),min(v(gate),v(gate))))
   let pair = max(pair, max(max(v(shunt),v(x)),max(v(limit),0)) - min(min(v(shunt),v(x)),min(v(limit),0)))
   let pair = max(pair, max(max(v(vbn),v(boot)),max(v(xssf.vlim),0)) - min(min(v(vbn),v(boot)),min(v(xssf.vlim),0)))
   echo "load $load: margin $&margin pair $&pair"

@@ -49,7 +49,7 @@ abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d do
 .control
 save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdut.trim1_b) v(xdut.trim0_b)
 + v(xdut.set) v(xdut.xcore.a) v(gate) v(xdut.xcore.fold) v(x) v(boot)
-+ v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xcore.mid) v(xdut.xcore.level) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
++ v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.swapb) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
 tran 2n $&tstop
 
@@ -72,8 +72,7 @@ let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt 
 * wake-up stress
 let vout_peak_v = vecmax(v(vout))
 let pair_m1 = vecmax(max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold)))
-let pair_follower = vecmax(max(max(v(gate), v(xdut.xcore.a)), v(xdut.xcore.mid)) - min(min(v(gate), v(xdut.xcore.a)), v(xdut.xcore.mid)))
-let pair_cascode = vecmax(max(max(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x)) - min(min(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x)))
+let pair_follower = vecmax(max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x)))
 let pair_shunt = vecmax(max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0)))
 let pair_startup = vecmax(max(max(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), v(xdut.set)) - min(min(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), min(v(xdut.set), 0)))
 let pair_swap1 = vecmax(max(max(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)) - min(min(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)))
@@ -81,8 +80,8 @@ let pair_swap4 = vecmax(max(max(v(xdut.cmp_n), v(xdut.xswap.swapb)), v(vout)) - 
 let pair_swap2 = vecmax(max(max(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)) - min(min(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)))
 let pair_swap3 = vecmax(max(max(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)) - min(min(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)))
 let pair_swap = max(max(pair_swap1, pair_swap4), max(pair_swap2, pair_swap3))
-let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), max(pair_swap, pair_cascode))
+let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), pair_swap)
 
-print t_ready_us vout_error_mv code vout_peak_v lv_pair_max_v pair_m1 pair_follower pair_cascode pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
+print t_ready_us vout_error_mv code vout_peak_v lv_pair_max_v pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
 .endc
 .end

@@ -144,10 +144,22 @@ extracted core, except headroom, which runs the leaf schematics.
      - 1.95 V
      - 1.84 V (cascode 1.06 V)
      - startup, fast_hot
+   * - Follower margin, no load
+     - 48 to 50 deg
+     - 34.4, 43.0, 33.2 deg
+     - loop, tt, slow_cold, fast_hot
+   * - Follower margin at 0.1 mA
+     - 43 to 44 deg
+     - 31.1, 37.0, 27.7 deg
+     - loop, tt, slow_cold, fast_hot
    * - Follower margin at 5 mA
      - 17 to 28 deg
-     - 10.2 deg
-     - loop, tt
+     - 10.2, 22.3, 0.9 deg
+     - loop, tt, slow_cold, fast_hot
+   * - Follower pair at wake-up, tt and slow_cold
+     - 1.78, 1.60 V
+     - 1.54, 1.21 V (cascode 1.09, 1.18 V)
+     - startup, tt, slow_cold
    * - Undershoot
      - 88.3, 85.0, 104.8 mV
      - 89.0, 85.9, 101.9 mV
@@ -160,13 +172,20 @@ the gate back to VIN within 40 ns while node a is still at VIN. The follower
 is off, the cascode is off, and mid floats near 0.2 V, so the follower sees
 up to 1.5 V in that edge and 1.84 V later in the wake-up. The diode pair from
 the gate to mid carries too little current to follow a 0.6 V rise in 40 ns.
-The pole at mid also costs the follower loop about 10 degrees at 5 mA.
+The pole at mid also lowers the follower margin at every load.
 
 Two earlier sizings failed on the headroom bench (fast_hot, no load). With
 two 4u/1u hv diodes under the gate, level sat at 17 mV and the follower
 still saw 1.30 V. With one 1u/3u diode, level sat at 0.18 V, and the wake-up
 gave 1.87 V on the follower (startup, fast_hot, extracted) because mid had
 no pull-up at all.
+
+The quiescent current stays at 274.4 uA (iq, tt), because the level current
+comes out of the fixed pull-up on the gate. The wake-up at tt ended on code
+14 with 3.8 mV of error, against code 15 and 1.2 mV in the wake-up of the
+mode changes below, and the lv shunt reached 1.49 V, which was not compared
+against a run without the cascode. The cascode was taken out again, since it
+lowers the follower margin at 5 mA and still misses the wake-up row.
 
 A fix for the wake-up needs mid (or x) held up until node a has fallen, for
 example a capacitor from the gate to mid large against the 0.2 pF at mid, or

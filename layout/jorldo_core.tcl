@@ -619,7 +619,6 @@ proc ssf_block {x0 y0 map} {
         [list invn $lvn 0.5 0.13 1 {bootb gnd} {boot}] \
         [list enn $lvn 0.5 0.13 1 {enb gnd} {en}] \
         [list leak $hvn 0.5 10 1 {x gnd} {enb}] \
-        [list levelsink $hvn 1 1 1 {level gnd} {vbn}] \
         ] $m ssf 2.0] x2 y
     set nright [expr {max($x0r, $x1, $x2) + 2.0}]
     ptap_ring $x0 $y0 $nright [expr {$y + 0.5}]
@@ -634,9 +633,6 @@ proc ssf_block {x0 y0 map} {
         [list offx $hvp 4 0.45 1 {x vlogic} {env}] \
         [list clampa $hvp 1 0.45 1 {a gate} {a}] \
         [list replica $hvp 16 0.45 2 {a replica a} {gate}] \
-        [list leveldiode $hvp 1 1.5 1 {level gate} {level}] \
-        [list hold $hvp 2 0.5 1 {hold gate} {hold}] \
-        [list holdmid $hvp 2 0.5 1 {mid hold} {mid}] \
         ] $m ssf] x3 y
     lassign [mos_row ssf_r3b $x [expr {$y + 1.0}] [list \
         [list repcap $hvp 4 1 10 [fingers 10 replica vin] {vbp}] \
@@ -648,20 +644,11 @@ proc ssf_block {x0 y0 map} {
     # Follower PMOS in its own well on the gate node
     set ry [expr {$y + 3.0}]
     lassign [mos_row ssf_r5 $x [expr {$ry + 1.0}] [list \
-        [list follow $lvp 10 0.13 10 [fingers 10 mid gate] {a}] \
+        [list follow $lvp 10 0.13 10 {x gate x gate x gate x gate x gate x} {a}] \
         ] $m ssf] x5 y
     set rright [expr {$x5 + 2.0}]
     nwell_ring $x0 $ry $rright [expr {$y + 0.5}]
     tie ssf_r5_s gate $rright [track_y ssf_r5_s gate]
-
-    # Follower cascode in a well of its own on mid
-    set cy [expr {$y + 3.0}]
-    lassign [mos_row ssf_r6 $x [expr {$cy + 1.0}] [list \
-        [list cascode $lvp 5 0.13 10 [fingers 10 x mid] {level}] \
-        ] $m ssf] x6 y
-    set cright [expr {$x6 + 2.0}]
-    nwell_ring $x0 $cy $cright [expr {$y + 0.5}]
-    tie ssf_r6_s mid $cright [track_y ssf_r6_s mid]
 
     # Logic-rail PMOS
     set qy [expr {$y + 3.0}]
@@ -674,7 +661,7 @@ proc ssf_block {x0 y0 map} {
     set qright [expr {$x4 + 2.0}]
     nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
     tie ssf_r4_s vlogic $qright [track_y ssf_r4_s vlogic]
-    list [expr {max($nright, $pright, $qright, $rright, $cright) + 2.0}] [expr {$y + 2.0}]
+    list [expr {max($nright, $pright, $qright, $rright) + 2.0}] [expr {$y + 2.0}]
 }
 
 # ---------------------------------------------------------------------------
@@ -690,7 +677,7 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x mid level fold shunt limit xg ssf_replica vout fvf_vcg fvf_rep
+set power_nets {a gate x fold shunt limit xg ssf_replica vout fvf_vcg fvf_rep
     fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because
@@ -722,18 +709,18 @@ proc draw_cell {top} {
             set ports {vin gnd vout set a vbn vbp vbpc envb fold}
         }
         jorldo_ssf {
-            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit mid mid level level}] right ytop
+            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit}] right ytop
             set right [local_field $right $::power_nets]
             lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
             set right [expr {max($right, $capx) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
-            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit mid level}
+            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit}
         }
         jorldo_core {
             set ea {inp vref inn fb out set vbn vbn vbp vbp vbpc vbpc envb envb foldp foldp foldn foldn}
             set dac {trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 vbn vbn foldp foldp foldn foldn}
             set fvf {vout vout set set a a vbn vbn vbp vbp vbpc vbpc envb envb fold fold}
-            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit mid mid level level}
+            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit}
             lassign [dac_block 0 0 $dac] r1 y
             lassign [ea_block 0 [expr {$y + 2.0}] $ea] r2 y
             set fy [expr {$y + 2.0}]

@@ -19,8 +19,6 @@ C {opin.sym} 0 -640 0 0 {name=p11 lab=x}
 C {ipin.sym} 0 -620 0 0 {name=p12 lab=xg}
 C {iopin.sym} 0 -600 0 0 {name=p13 lab=shunt}
 C {iopin.sym} 0 -580 0 0 {name=p14 lab=limit}
-C {iopin.sym} 0 -560 0 0 {name=p15 lab=mid}
-C {iopin.sym} 0 -540 0 0 {name=p16 lab=level}
 T {pull-up source, 24 units, 120 uA;
 no cascode, gate may reach vin - 0.37 V} 240 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M1 l=1u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -33,7 +31,7 @@ T {follower in its own n-well, 40 uA at
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M2 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} 180 -440 0 0 {name=l6 lab=a}
-C {lab_pin.sym} 220 -410 0 1 {name=l7 lab=mid}
+C {lab_pin.sym} 220 -410 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 lab=gate}
 T {follower sink, 8 units, 40 uA for the
 follower gm that sets the loop's crossover} 240 -320 0 0 0.2 0.2 {}
@@ -169,38 +167,3 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
-T {follower cascode in its own n-well on mid: it takes
-the part of gate to x that the follower can't hold
-(VIN at wake-up, 1.33 V at fast_hot), and goes into
-triode at slow_cold where level sits at ground} 2440 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M22 l=0.13u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=mid}
-C {lab_pin.sym} 2380 -600 0 0 {name=l96 lab=level}
-C {lab_pin.sym} 2420 -570 0 1 {name=l97 lab=x}
-C {lab_pin.sym} 2420 -600 0 1 {name=l98 lab=mid}
-T {level for the cascode gate: an hv diode under the pass
-gate, about 1.1 V at 2.5 uA, so level tracks the gate down
-and sits at ground at slow_cold} 2440 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -440 0 0 {name=M23 l=1.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -470 0 1 {name=l99 lab=gate}
-C {lab_pin.sym} 2380 -440 0 0 {name=l100 lab=level}
-C {lab_pin.sym} 2420 -410 0 1 {name=l101 lab=level}
-C {lab_pin.sym} 2420 -440 0 1 {name=l102 lab=vin}
-T {holds mid within two hv thresholds of the gate while
-the follower is off, as when the gate rises at wake-up} 2740 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -600 0 0 {name=M26 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -630 0 1 {name=l111 lab=gate}
-C {lab_pin.sym} 2680 -600 0 0 {name=l112 lab=hold}
-C {lab_pin.sym} 2720 -570 0 1 {name=l113 lab=hold}
-C {lab_pin.sym} 2720 -600 0 1 {name=l114 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -440 0 0 {name=M27 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -470 0 1 {name=l115 lab=hold}
-C {lab_pin.sym} 2680 -440 0 0 {name=l116 lab=mid}
-C {lab_pin.sym} 2720 -410 0 1 {name=l117 lab=mid}
-C {lab_pin.sym} 2720 -440 0 1 {name=l118 lab=vin}
-T {level sink, half a unit, 2.5 uA} 2440 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -120 0 0 {name=M25 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -150 0 1 {name=l107 lab=level}
-C {lab_pin.sym} 2380 -120 0 0 {name=l108 lab=vbn}
-C {lab_pin.sym} 2420 -90 0 1 {name=l109 lab=gnd}
-C {lab_pin.sym} 2420 -120 0 1 {name=l110 lab=gnd}
