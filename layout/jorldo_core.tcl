@@ -549,18 +549,17 @@ proc fvf_block {x0 y0 map} {
     set y [expr {$y0 + 1.5}]
     lassign [mos_row fvf_r0 $x $y [list \
         [list rtrack rppd 0.5 38.3 1 {a} {track}] \
-        [list rref rppd 0.5 58 1 {rep} {gnd}] \
         ] $m fvf] x0r y
 
     # Common gate and sink on the fold node
     lassign [mos_row fvf_r1 $x [expr {$y + 1.0}] [list \
-        [list cgate $hvn 4 0.5 12 [fingers 12 a fold] {vcg}] \
-        [list cgdiode $hvn 4 0.5 2 {vcg rep vcg} {vcg}] \
+        [list cgate $hvn 8 0.5 12 [fingers 12 a fold] {vcg}] \
+        [list cgdiode $hvn 2.5 1 1 {vcg gnd} {vcg}] \
         [list off $hvn 0.5 2 1 {vout gnd} {envb}] \
         ] $m fvf] x1 y
     lassign [mos_row fvf_r2 $x [expr {$y + 1.0}] [list \
-        [list sink sg13_lv_nmos 4 0.5 32 [fingers 32 fold gnd] {vfs}] \
-        [list sinkref sg13_lv_nmos 4 0.5 2 {vfs gnd vfs} {vfs}] \
+        [list sink sg13_lv_nmos 8 0.5 32 [fingers 32 fold gnd] {vfs}] \
+        [list sinkref sg13_lv_nmos 8 0.5 2 {vfs gnd vfs} {vfs}] \
         ] $m fvf] x2 y
     set nright [expr {max($x0r, $x1, $x2) + 2.0}]
     ptap_ring $x0 $y0 $nright [expr {$y + 0.5}]
@@ -677,7 +676,7 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x fold shunt limit xg ssf_replica vout fvf_vcg fvf_rep
+set power_nets {a gate x fold shunt limit xg ssf_replica vout fvf_vcg
     fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because
@@ -702,7 +701,7 @@ proc draw_cell {top} {
         jorldo_fvf {
             lassign [fvf_block 0 0 {vout vout set set a a vbn vbn vbp vbp vbpc vbpc envb envb fold fold}] right ytop
             set cx [local_field $right $::power_nets]
-            lassign [cap_bank fvf_c5 $cx 0 18 1 1 vout fold] capx5 capy5
+            lassign [cap_bank fvf_c5 $cx 0 44 1 1 vout fold] capx5 capy5
             lassign [cap_bank fvf_c1 0 [expr {max($ytop, $capy5) + 5.0}] 41 2 2 vin fvf_track] capx capy
             set right [expr {max($right, $capx, $capx5) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
@@ -733,7 +732,7 @@ proc draw_cell {top} {
             lassign [cap_bank ea_c1 0 0 50 2 2 set gnd] c1x c1y
             lassign [cap_bank fvf_c1 0 [expr {$c1y + 5.0}] 41 2 2 vin fvf_track] c2x c2y
             set c3y [expr {max([track_y fvf_r1_s fold] - 1.5, $c2y + 5.0)}]
-            lassign [cap_bank fvf_c5 $cx $c3y 18 1 1 vout fold] c3x c3y
+            lassign [cap_bank fvf_c5 $cx $c3y 44 1 1 vout fold] c3x c3y
 
             # Damping cap over the follower, with its plate straps clear of the fold cap
             set c4y [expr {max($sy, $c2y + 5.0, $c3y + 5.0)}]

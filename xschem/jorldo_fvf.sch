@@ -22,16 +22,16 @@ C {lab_pin.sym} 220 -470 0 1 {name=l1 lab=vout}
 C {lab_pin.sym} 180 -440 0 0 {name=l2 lab=set}
 C {lab_pin.sym} 220 -410 0 1 {name=l3 lab=fold}
 C {lab_pin.sym} 220 -440 0 1 {name=l4 lab=vout}
-T {fold sink, 80 uA near weak inversion
-so it saturates at 0.1 V; fold stays under 0.4 V} 240 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -280 0 0 {name=M2 l=0.5u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink, 80 uA in weak inversion, wide
+so its VDSsat stays near 4 kT/q} 240 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -280 0 0 {name=M2 l=0.5u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 1 {name=l5 lab=fold}
 C {lab_pin.sym} 180 -280 0 0 {name=l6 lab=vfs}
 C {lab_pin.sym} 220 -250 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 220 -280 0 1 {name=l8 lab=gnd}
 T {common gate, 20 uA plus the pass replica,
-0.6 uA/um like its replica at 5 mA} 540 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -440 0 0 {name=M3 l=0.5u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+wide so it stays saturated over node a at 0.2 V} 540 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -440 0 0 {name=M3 l=0.5u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l9 lab=a}
 C {lab_pin.sym} 480 -440 0 0 {name=l10 lab=vcg}
 C {lab_pin.sym} 520 -410 0 1 {name=l11 lab=fold}
@@ -42,16 +42,13 @@ C {lab_pin.sym} 820 -630 0 1 {name=l13 lab=vin}
 C {lab_pin.sym} 780 -600 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 820 -570 0 1 {name=l15 lab=vcg}
 C {lab_pin.sym} 820 -600 0 1 {name=l16 lab=vin}
-T {replica of M3, 5 uA} 840 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -440 0 0 {name=M5 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias of M3, 5 uA at a higher density than M3,
+so the fold level rises with temperature} 840 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -440 0 0 {name=M5 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -470 0 1 {name=l17 lab=vcg}
 C {lab_pin.sym} 780 -440 0 0 {name=l18 lab=vcg}
-C {lab_pin.sym} 820 -410 0 1 {name=l19 lab=rep}
+C {lab_pin.sym} 820 -410 0 1 {name=l19 lab=gnd}
 C {lab_pin.sym} 820 -440 0 1 {name=l20 lab=gnd}
-T {holds fold near 0.15 V} 840 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -280 0 0 {name=R1 w=0.5e-6 l=58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 -310 0 1 {name=l21 lab=rep}
-C {lab_pin.sym} 820 -250 0 1 {name=l22 lab=gnd}
 T {node-a source, 4 units, 20 uA} 1140 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -600 0 0 {name=M6 l=1u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -630 0 1 {name=l23 lab=vin}
@@ -79,14 +76,14 @@ C {lab_pin.sym} 1720 -630 0 1 {name=l45 lab=vin}
 C {lab_pin.sym} 1680 -600 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1720 -570 0 1 {name=l47 lab=vfs}
 C {lab_pin.sym} 1720 -600 0 1 {name=l48 lab=vin}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -440 0 0 {name=M10 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -440 0 0 {name=M10 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -470 0 1 {name=l49 lab=vfs}
 C {lab_pin.sym} 1680 -440 0 0 {name=l50 lab=vfs}
 C {lab_pin.sym} 1720 -410 0 1 {name=l51 lab=gnd}
 C {lab_pin.sym} 1720 -440 0 1 {name=l52 lab=gnd}
-T {feed-forward 0.5 pF from vout to fold,
-a zero that holds the 5 mA inner phase margin} 2040 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 -440 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {feed-forward 3 pF from vout to fold, carries
+the fast droop past M1 and holds the 5 mA margin} 2040 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2020 -440 0 0 {name=C5 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -470 0 1 {name=l53 lab=vout}
 C {lab_pin.sym} 2020 -410 0 1 {name=l54 lab=fold}
 T {discharges vout while off} 240 -160 0 0 0.2 0.2 {}
