@@ -554,7 +554,7 @@ proc fvf_block {x0 y0 map} {
     # Common gate and sink on the fold node
     lassign [mos_row fvf_r1 $x [expr {$y + 1.0}] [list \
         [list cgate $hvn 8 0.5 12 [fingers 12 a fold] {vcg}] \
-        [list cgdiode $hvn 2.5 1 1 {vcg gnd} {vcg}] \
+        [list cgdiode $hvn 2.2 1 1 {vcg gnd} {vcg}] \
         [list off $hvn 0.5 2 1 {vout gnd} {envb}] \
         ] $m fvf] x1 y
     lassign [mos_row fvf_r2 $x [expr {$y + 1.0}] [list \

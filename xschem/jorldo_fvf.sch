@@ -44,7 +44,7 @@ C {lab_pin.sym} 820 -570 0 1 {name=l15 lab=vcg}
 C {lab_pin.sym} 820 -600 0 1 {name=l16 lab=vin}
 T {bias of M3, 5 uA at a higher density than M3,
 so the fold level rises with temperature} 840 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -440 0 0 {name=M5 l=1u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -440 0 0 {name=M5 l=1u w=2.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -470 0 1 {name=l17 lab=vcg}
 C {lab_pin.sym} 780 -440 0 0 {name=l18 lab=vcg}
 C {lab_pin.sym} 820 -410 0 1 {name=l19 lab=gnd}
