@@ -575,3 +575,122 @@ comparator bench shows in both swap halves at slow_cold with the
 The same runs show the lv shunt at 1.77 V during the EN gap (design review,
 V2), and a VIN ramp of 10 us with EN high at slow_cold ends 15 mV off with
 VOUT peaking at 1.52 V (V3).
+
+Extracted undershoot at fast_hot
+--------------------------------
+
+With the 0.5 pF C5 the extracted core drooped 104.8 mV at fast_hot (loadstep,
+extracted), against 90.0 mV on the schematic. The minimum falls at the end
+of the 20 ns edge, where VOUT drops by about 17 mV/ns, so every nanosecond
+of delay in the inner loop costs about 15 mV. On the extracted core node a
+and the pass gate trail the schematic by about 2 ns (node a at 1.349 V
+against 1.335 V, 8 ns into the edge). M1 stays on, and the fold node sags
+to 0.116 V at the minimum (0.126 V on the schematic), so the fold sink
+leaves saturation briefly but loses only a few percent of its current.
+
+Copies of the extracted netlist were run at fast_hot with a 0.2 ns step
+(loadstep deck run directly in ngspice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist copy
+     - Undershoot
+   * - As extracted
+     - 104.7 mV
+   * - Schematic
+     - 89.8 mV
+   * - No wiring capacitance at all
+     - 93.7 mV
+   * - No wiring on a, fold, vout, gate, x, shunt, limit and xg
+     - 96.5 mV
+   * - No wiring on node a alone
+     - 96.9 mV
+   * - C5 at 1, 2, 3 and 4 pF
+     - 100.0, 92.7, 87.5, 84.1 mV
+
+Node a carries most of the gap (85 fF, most of it in the 175 um Metal4
+trunk between the FVF rows and the follower rows, which the follower's part
+of the floorplan sets). A larger C5 was taken instead. Above the zero of gm1
+and C5, C5 carries the droop straight into the fold node, so the fast
+transconductance into node a rises from gm1 towards gm3. At 3 pF the inner
+margin at fast_hot and 5 mA rose from 48.6 to 53.8 degrees (loop, extracted
+copy), the no-load inner margin was 74.9 degrees, and no crossing was
+added. The follower margin at 5 mA fell from 16.6 to 9.3 degrees, which is
+a row already on the pending list. C5 is now 3 pF (44 um square) and costs
+no current.
+
+Fold level against temperature
+------------------------------
+
+At slow_cold and 5 mA node a sits at 0.204 V, which leaves 0.204 V for the
+VDSsat of M3 (0.10 V) and of the fold sink (0.09 V). The fold must sit near
+0.10 V there, but above the sink's 0.14 V at fast_hot, so it has to rise
+with temperature. The resistor R1 under the M3 bias diode gave a fold level
+that did not track (0.141 and 0.140 V at slow_cold and fast_hot, 5 mA,
+headroom), and rppd is at its highest at slow_cold. R1 is removed, and the
+bias diode M5 runs at a higher current density than M3 (2.2u/1u at 5 uA),
+so the fold level is the difference of two gate voltages in weak inversion.
+M3 is 96 um and the sink 256 um (in 8 um fingers, so the rows keep their
+width), which lowers both VDSsat. The fold is now 0.097, 0.132 and 0.169 V at
+slow_cold, tt and fast_hot (5 mA).
+
+A 2.5u/1u bias diode gave 7.0 mV of margin at slow_cold on a copy drawn with
+4 um fingers, but only 0.5 mV once M3 and the sink had 8 um fingers,
+because the wider fingers moved the fold down by 8 mV (headroom,
+slow_cold). A 3u/1u diode put the sink 1.0 mV into triode. 2.2u/1u centres
+the fold between the sink and M3 at slow_cold.
+
+The lower fold costs the slow_cold step 5 mV (78.0 mV with the 3 pF C5
+alone, 83.0 mV with the new fold level, loadstep, extracted), because the
+fold sink now leaves saturation during the droop there, and settling at
+slow_cold rose from 0.41 to 0.78 us.
+
+The power stage now gives these figures on the extracted core (headroom
+runs the leaf schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - Undershoot, 0.1 to 5 mA
+     - 76.7 mV
+     - 83.0 mV
+     - 84.4 mV
+     - loadstep
+   * - Undershoot of the core alone
+     - 76.7 mV
+     - 83.1 mV
+     - 84.4 mV
+     - core_step
+   * - Release peak
+     - 1.278 V
+     - 1.276 V
+     - 1.286 V
+     - loadstep
+   * - Headroom margin, lv pair
+     - 16.5 mV, 1.20 V
+     - 5.0 mV, 1.10 V
+     - 15.3 mV, 1.32 V
+     - headroom
+   * - Inner, outer, follower margin, no load
+     -
+     -
+     - 69.9, 81.9, 48.6 deg
+     - loop
+   * - Inner, outer, follower margin, 5 mA
+     -
+     -
+     - 52.8, 86.1, 8.3 deg
+     - loop
+   * - Quiescent current
+     - 276.0 uA
+     -
+     -
+     - iq
+
+No loop run counted a crossing after the first.
