@@ -683,8 +683,8 @@ runs the leaf schematics).
      - 69.9, 81.9, 48.6 deg
      - loop
    * - Inner, outer, follower margin, 5 mA
-     -
-     -
+     - 55.4, 85.5, 9.4 deg
+     - 59.9, 84.4, 16.8 deg
      - 52.8, 86.1, 8.3 deg
      - loop
    * - Quiescent current
