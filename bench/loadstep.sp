@@ -24,7 +24,7 @@ iload vout 0 pwl(0 0.1m 2u 0.1m 2.02u 5m 6u 5m 6.02u 0.1m)
 
 * regulator with its loop-break ports joined
 xdut vin 0 vout vout gate gate vref iref vlogic en
-+ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x jorldo_analog
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
 

@@ -21,7 +21,7 @@ vcmp cmp_en 0 0
 iload vout 0 {iload}
 
 xdut vin 0 vout fb gate pgate vref iref vlogic en
-+ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x xg jorldo_analog
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x xg on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
 * inner break: voltage in series from gate to pgate, current into pgate

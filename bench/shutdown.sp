@@ -21,7 +21,7 @@ vcmp cmp_en 0 0
 
 * regulator with its loop-break ports joined, no load
 xdut vin 0 vout vout gate gate vref iref vlogic en
-+ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x jorldo_analog
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
 .control

@@ -29,11 +29,11 @@ rload vout 0 1.2k
 
 * regulator with its loop-break ports joined
 xdut vin 0 vout vout gate gate vref iref vlogic en
-+ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x jorldo_analog
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
-* calibration FSM in Icarus
-abridge_in [clk en boot dout] [clk_d en_d boot_d dout_d] input_bridge
+* calibration FSM in Icarus, enabled by on (EN and VIN good)
+abridge_in [clk on boot dout] [clk_d en_d boot_d dout_d] input_bridge
 .model input_bridge adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=100p fall_delay=100p
 acal [clk_d en_d boot_d dout_d] [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d done_d] fsm
 .model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/jorldo_cal.vvp"]
@@ -51,6 +51,7 @@ save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdu
 + v(xdut.set) v(xdut.xcore.a) v(gate) v(xdut.xcore.fold) v(x) v(boot)
 + v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.swapb) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
++ v(on) v(xdut.run) v(xdut.runl) v(vin)
 tran 2n $&tstop
 
 * EN to ready: done raised and vout inside 1 %
@@ -59,6 +60,11 @@ meas tran t_done when v(done)=half rise=last
 let outside = abs(v(vout) - 1.2) gt 0.012
 let t_outside = vecmax(time * outside)
 let t_ready_us = (max(t_done, t_outside) - t_en) * 1e6
+
+* VIN and VOUT when on first rises
+meas tran t_on when v(on)=half rise=1
+meas tran vin_on_v find v(vin) at=t_on
+meas tran vout_before_on_v max v(vout) from=0 to=t_on
 
 * error over the last 0.5 us
 let final_from = tstop - 0.5e-6
@@ -73,15 +79,24 @@ let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt 
 let vout_peak_v = vecmax(v(vout))
 let pair_m1 = vecmax(max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold)))
 let pair_follower = vecmax(max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x)))
-let pair_shunt = vecmax(max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0)))
+let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
+let pair_shunt = vecmax(shunt_span)
 let pair_startup = vecmax(max(max(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), v(xdut.set)) - min(min(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), min(v(xdut.set), 0)))
 let pair_swap1 = vecmax(max(max(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)) - min(min(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)))
 let pair_swap4 = vecmax(max(max(v(xdut.cmp_n), v(xdut.xswap.swapb)), v(vout)) - min(min(v(xdut.cmp_n), v(xdut.xswap.swapb)), v(vout)))
 let pair_swap2 = vecmax(max(max(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)) - min(min(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)))
 let pair_swap3 = vecmax(max(max(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)) - min(min(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)))
 let pair_swap = max(max(pair_swap1, pair_swap4), max(pair_swap2, pair_swap3))
+* shunt and follower stress from the EN gap until on rises again, the falling-edge case
+let fall_window = (time ge gap_start) * (time le gap_start + en_gap + 2e-7)
+let pair_shunt_fall = vecmax(shunt_span * fall_window)
+let pair_follower_fall = vecmax((max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))) * fall_window)
+
+* times of the largest stresses, for the edge order
+let t_vout_peak_us = vecmax(time * (v(vout) ge vout_peak_v - 1e-6)) * 1e6
+let t_pair_shunt_us = vecmax(time * (shunt_span ge pair_shunt - 1e-6)) * 1e6
 let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), pair_swap)
 
-print t_ready_us vout_error_mv code vout_peak_v lv_pair_max_v pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
+print t_ready_us vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
 .endc
 .end

@@ -23,7 +23,7 @@ iload vout 0 1m
 
 * regulator with its loop-break ports joined
 xdut vin 0 vout vout gate gate vref iref vlogic en
-+ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x jorldo_analog
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
 

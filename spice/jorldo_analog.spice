@@ -1,15 +1,18 @@
 * jorldo analog top
 
 .subckt jorldo_analog vin gnd vout fb gate pgate vref iref vlogic en
-+ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x xg
++ trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x xg on
 
-* bias and start-up
+* bias from EN, then the VIN monitor and the enable order
+* The bias runs from EN alone, so that the monitor has its tail current while VIN rises. The core's
+* clamps follow run, and its shunt cascode follows runl, which lags run on both edges.
 xbias vin gnd vlogic iref en vbn vbnc vbp vbpc env envb jorldo_bias
-xstartup vlogic gnd en boot set jorldo_startup
+xvinok vin gnd vlogic en envb vbn vref on run runb runl jorldo_vinok
+xstartup vlogic gnd on boot set jorldo_startup
 
 * regulator core
-xcore vin gnd vlogic en boot vref fb vout set gate trim4_b trim3_b trim2_b trim1_b trim0_b
-+ vbn vbnc vbp vbpc env envb x xg jorldo_core
+xcore vin gnd vlogic runl boot vref fb vout set gate trim4_b trim3_b trim2_b trim1_b trim0_b
++ vbn vbnc vbp vbpc run runb x xg jorldo_core
 
 * pass device, 4 mm for gate headroom at slow_cold and 5 mA
 xpass vout pgate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200

@@ -5,6 +5,7 @@ PIN = {
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
     "cap": {"c0": (0, -30), "c1": (0, 30)},
+    "res": {"r0": (0, -30), "r1": (0, 30)},
 }
 SYM = {
     "sg13_hv_nmos": ("sg13g2_pr/sg13_hv_nmos.sym", "nmos"),
@@ -60,6 +61,13 @@ class Sheet:
         self.lines.append("C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%s l=%s m=%d spiceprefix=X}"
                           % (x, y, name, w, l, m))
         self.pins(x, y, "cap", {"c0": top, "c1": bottom})
+
+    def rppd(self, name, top, bottom, w, l, why=""):
+        x, y = self.place()
+        self.note(x, y, why)
+        self.lines.append("C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%s l=%s model=rppd body=gnd spiceprefix=X b=0 m=1}"
+                          % (x, y, name, w, l))
+        self.pins(x, y, "res", {"r0": top, "r1": bottom})
 
     def wire(self, name, net, value, why=""):
         x, y = self.place()
@@ -185,9 +193,107 @@ def trim_dac(path):
     s.write(path)
 
 
+def vinok(path):
+    s = Sheet("VIN monitor and enable sequencing")
+    s.ports([("iopin", "vin"), ("iopin", "gnd"), ("iopin", "vlogic"), ("ipin", "en"), ("ipin", "envb"),
+             ("ipin", "vbn"), ("ipin", "vref"), ("opin", "on"), ("opin", "run"), ("opin", "runb"),
+             ("opin", "runl")])
+
+    # VIN divider, switched at its top
+    s.mos("M1", HVP, "top", "envb", "vin", "vin", "1u", "0.45u", why="divider switch on VIN, off while EN is low")
+    s.mos("M2", HVN, "tap", "envb", "gnd", "gnd", "0.3u", "8u",
+          why="grounds the taps while EN is low, slowly, so the pair does not kick VREF")
+    chain = ["top"] + ["r%d" % k for k in range(1, 8)] + ["tap"] + ["r%d" % k for k in range(9, 38)] + ["hys"] \
+        + ["r%d" % k for k in range(39, 41)] + ["gnd"]
+    for k in range(len(chain) - 1):
+        why = {0: "8 units above the tap", 8: "30 units below the tap, 3 more switched for hysteresis",
+               38: "hysteresis units, shorted while VIN is low"}.get(k, "")
+        s.rppd("R%d" % (k + 1), chain[k], chain[k + 1], "0.5u", "%gu" % UNIT_LENGTH, why=why)
+    s.mos("M3", HVN, "hys", "low", "gnd", "gnd", "1u", "0.45u", why="raises the trip by 40 mV while VIN is low")
+
+    # comparator of the tap against VREF, on VIN
+    s.mos("M4", HVN, "out", "tap", "tail", "gnd", "4u", "2u", why="hv pair, VREF sees a gate only")
+    s.mos("M5", HVN, "mirror", "vrefg", "tail", "gnd", "4u", "2u")
+    s.rppd("R43", "vref", "vrefg", "0.5u", "400u", why="keeps the pair's kick at EN edges off the VREF pin")
+    s.mos("M6", HVN, "tail", "vbn", "gnd", "gnd", "1u", "2u", why="tail about 1.3 uA from the bias mirror")
+    s.mos("M7", HVP, "mirror", "mirror", "vin", "vin", "2u", "2u", why="mirror load")
+    s.mos("M8", HVP, "out", "mirror", "vin", "vin", "2u", "2u")
+    s.mos("M9", HVP, "out", "good", "vin", "vin", "0.15u", "50u",
+          why="weak pull-up, reads low VIN while the tail is off and adds to the hysteresis")
+    s.mos("M10", HVP, "good", "out", "vin", "vin", "0.5u", "0.45u", why="good on VIN")
+    s.mos("M11", HVN, "good", "out", "gnd", "gnd", "0.5u", "0.45u")
+    s.mos("M12", HVP, "low", "good", "vin", "vin", "0.5u", "0.45u")
+    s.mos("M13", HVN, "low", "good", "gnd", "gnd", "0.5u", "0.45u")
+
+    # level-down of good, low unless VIN drives it
+    s.mos("M14", HVN, "vinlow", "good", "gnd", "gnd", "1u", "0.45u", why="the only pull-down of vinlow")
+    s.mos("M15", LVP, "vinlow", "gnd", "vlogic", "vlogic", "0.15u", "10u",
+          why="weak pull-up, reads VIN not good while VIN is missing")
+    s.mos("M16", LVP, "vinok", "vinlow", "vlogic", "vlogic", "0.6u", "0.13u")
+    s.mos("M17", LVN, "vinok", "vinlow", "gnd", "gnd", "0.3u", "0.13u")
+
+    # bias-ready delay from EN, emptied at once while EN is low
+    s.mos("M42", LVP, "enb", "en", "vlogic", "vlogic", "0.6u", "0.13u")
+    s.mos("M43", LVN, "enb", "en", "gnd", "gnd", "0.3u", "0.13u")
+    s.rppd("R44", "en", "slow", "0.5u", "975u", why="RC of about 0.6 us, so on waits for the bias mirror")
+    s.rppd("R45", "slow", "ready_rc", "0.5u", "975u")
+    s.cmim("C1", "ready_rc", "gnd", "20u", "20u")
+    s.mos("M44", LVN, "ready_rc", "enb", "gnd", "gnd", "1u", "0.13u",
+          why="empties the RC in a few ns, so a short EN gap gets the whole delay")
+    s.mos("M45", LVP, "readyb", "ready_rc", "vlogic", "vlogic", "0.3u", "1u")
+    s.mos("M46", LVN, "readyb", "ready_rc", "gnd", "gnd", "0.3u", "1u")
+    s.mos("M47", LVP, "ready", "readyb", "vlogic", "vlogic", "0.6u", "0.13u")
+    s.mos("M48", LVN, "ready", "readyb", "gnd", "gnd", "0.3u", "0.13u")
+
+    # on = EN and vinok and ready
+    s.mos("M18", LVP, "onb", "en", "vlogic", "vlogic", "0.6u", "0.13u", why="NAND of EN, vinok and ready")
+    s.mos("M19", LVP, "onb", "vinok", "vlogic", "vlogic", "0.6u", "0.13u")
+    s.mos("M49", LVP, "onb", "ready", "vlogic", "vlogic", "0.6u", "0.13u")
+    s.mos("M20", LVN, "onb", "en", "nand", "gnd", "0.9u", "0.13u")
+    s.mos("M21", LVN, "nand", "vinok", "nand2", "gnd", "0.9u", "0.13u")
+    s.mos("M50", LVN, "nand2", "ready", "gnd", "gnd", "0.9u", "0.13u")
+    s.mos("M22", LVP, "on", "onb", "vlogic", "vlogic", "2u", "0.13u", why="drives the FSM, the one-shot and the shifter")
+    s.mos("M23", LVN, "on", "onb", "gnd", "gnd", "1u", "0.13u")
+
+    # shift on to VIN
+    s.mos("M24", HVN, "shb", "on", "gnd", "gnd", "2u", "0.45u", why="shifter pull-downs, beat M26 and M27 at 1.08 V")
+    s.mos("M25", HVN, "sha", "onb", "gnd", "gnd", "2u", "0.45u")
+    s.mos("M26", HVP, "shb", "sha", "vin", "vin", "0.3u", "1u", why="weak latch load")
+    s.mos("M27", HVP, "sha", "shb", "vin", "vin", "0.3u", "1u")
+    s.mos("M28", HVP, "runb", "sha", "vin", "vin", "2u", "0.45u", why="runb and run drive the core's clamps")
+    s.mos("M29", HVN, "runb", "sha", "gnd", "gnd", "1u", "0.45u")
+    s.mos("M30", HVP, "run", "runb", "vin", "vin", "2u", "0.45u")
+    s.mos("M31", HVN, "run", "runb", "gnd", "gnd", "1u", "0.45u")
+
+    # level-down of run to vlogic, full swing
+    s.mos("M32", HVN, "rlb", "run", "gnd", "gnd", "1u", "0.45u", why="hv pull-downs from run and runb")
+    s.mos("M33", HVN, "rl", "runb", "gnd", "gnd", "1u", "0.45u")
+    s.mos("M34", LVP, "rlb", "rl", "vlogic", "vlogic", "0.3u", "0.5u", why="cross-coupled load on vlogic")
+    s.mos("M35", LVP, "rl", "rlb", "vlogic", "vlogic", "0.3u", "0.5u")
+
+    # buffer rl into runl
+    s.mos("M36", LVP, "rld", "rl", "vlogic", "vlogic", "0.3u", "1u",
+          why="long channels, a few ns more lag behind run. A longer lag on either edge lets x rise, see the design notes")
+    s.mos("M37", LVN, "rld", "rl", "gnd", "gnd", "0.3u", "1u")
+    s.mos("M38", LVP, "runl", "rld", "vlogic", "vlogic", "2u", "0.13u", why="drives the shunt cascode gate")
+    s.mos("M39", LVN, "runl", "rld", "gnd", "gnd", "1u", "0.13u")
+
+    s.wire("C2", "tap", "5f", why="wire loads")
+    s.wire("C3", "out", "5f")
+    s.wire("C4", "run", "20f")
+    s.wire("C5", "runb", "20f")
+    s.wire("C6", "runl", "20f")
+    s.wire("C7", "on", "10f")
+    s.write(path)
+
+
+UNIT_LENGTH = 58
+
+
 if __name__ == "__main__":
     root = sys.argv[1]
     c1_side = sys.argv[2] if len(sys.argv) > 2 else "100u"
     bias(root + "/xschem/jorldo_bias.sch")
     ea(root + "/xschem/jorldo_ea.sch", c1_side)
     trim_dac(root + "/xschem/jorldo_trim_dac.sch")
+    vinok(root + "/xschem/jorldo_vinok.sch")
