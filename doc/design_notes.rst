@@ -575,3 +575,194 @@ comparator bench shows in both swap halves at slow_cold with the
 The same runs show the lv shunt at 1.77 V during the EN gap (design review,
 V2), and a VIN ramp of 10 us with EN high at slow_cold ends 15 mV off with
 VOUT peaking at 1.52 V (V3).
+
+Enable sequencing
+-----------------
+
+The regulator starts only when EN is high and VIN is good. jorldo_vinok,
+placed in jorldo_analog, compares 0.8 x VIN with VREF and makes the signals
+below. The bias mirror still runs from EN alone, so the monitor has its tail
+current while VIN rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Domain
+     - Meaning
+   * - ``on``
+     - vlogic
+     - EN, VIN good and a bias-ready delay of EN (0.28 to 0.47 us). It
+       starts the one-shot and releases the FSM's reset. Benches wire it
+       to the FSM's en input.
+   * - ``run``, ``runb``
+     - VIN
+     - ``on`` shifted to VIN. They take the place of env and envb at the
+       core, so the clamps of the pass gate, node a and x, the amplifier's
+       power-down and the VOUT discharge follow ``on``.
+   * - ``runl``
+     - vlogic
+     - A full-swing level-down of ``run`` (hv pull-downs into a
+       cross-coupled lv PMOS pair, then two inverters). It drives the
+       core's en input (shunt cascode and the limiter's gate mux) and lags
+       ``run`` by 1 to 2 ns on the rising edge and 0.1 to 0.4 ns on the
+       falling edge.
+
+The divider is 41 rppd units of 58 um (about 30 kohm each), switched at its
+top by an hv PMOS from VIN and grounded at the tap while EN is low, so no
+gate sees VIN in shutdown. The tap sits 8 units below the top. Three units at
+the foot are shorted while VIN is low, which puts the hysteresis below the
+rising trip. The VREF side of the hv pair sees VREF through 200 kohm of rppd
+and loads it with a gate only. The vlogic output ``vinlow`` has a single hv
+NMOS pull-down from the VIN domain against a weak lv pull-up, so it reads
+"not good" while VIN is missing. The comparator's output is taken on the
+VREF side of the pair, so that it stays low while VIN is too low for the
+PMOS mirror.
+
+The trips come from the vinok bench, with VIN moving at 10 to 17 mV/us. They
+do not move with vlogic (1.08, 1.2 and 1.32 V give the same figures to
+0.1 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising trip
+     - Falling trip
+     - Hysteresis
+     - EN to on
+   * - tt
+     - 1.5516 V
+     - 1.5016 V
+     - 50.0 mV
+     - 355 ns
+   * - slow_cold
+     - 1.5474 V
+     - 1.5032 V
+     - 44.2 mV
+     - 460 ns
+   * - fast_hot
+     - 1.5493 V
+     - 1.4997 V
+     - 49.6 mV
+     - 278 ns
+
+Over 20 fixed-seed mismatch samples at tt the rising trip spans 1.5407 to
+1.5579 V and the falling trip 1.4922 to 1.5081 V (vinok, rows
+vinok_rise_trip_mismatch and vinok_fall_trip_mismatch). The mismatch rows
+were run at tt only.
+
+The dropout bench runs the bias cell, the core leaves and the pass device
+without the monitor at 1 mA and mid-scale trim, with VIN falling at
+8 mV/us. At slow_cold VOUT falls 6 mV below its level at 1.370 V and 12 mV
+below at 1.365 V, so the falling trip is 128 mV above the point where the
+regulator leaves regulation.
+
+Monitor pull-up set the rising trip
+-----------------------------------
+
+The first monitor held its output high with a 0.3u/10u hv PMOS while VIN was
+low. Against a tail of about 1.3 uA this pull-up moved the rising trip to
+1.613 V and the hysteresis to 95 mV (vinok, tt). A 0.15u/50u device gave
+1.570 and 1.517 V with four hysteresis units, and the divider was then set
+to 8, 30 and 3 units.
+
+VREF kicked at the EN edges
+---------------------------
+
+With the tap grounded by a 0.5u/0.45u device, VREF dipped by 89 mV at the
+falling EN edge (vinok, tt), because the tap fell in a few ns and coupled
+through the pair into VREF's 10 kohm source. A 0.3u/8u clamp left 32 mV. A
+200 kohm rppd in series with the VREF-side gate now keeps the kick at
+5.5 to 7.1 mV for a few ns, and the DC load is below 0.1 mV.
+
+runl lagging by 35 to 55 ns
+---------------------------
+
+The first runl came from an RC delay of about 50 ns on both edges. On the
+falling edge the x clamp pulls x to vlogic while the shunt cascode is still
+closed, so the lv shunt turns fully on and pulls the pass gate down against
+its clamp. VOUT rose to 1.796 V and the swap switch saw 1.80 V (startup,
+tt, EN low for 0.1 us). The cascode must open within a few ns of the clamps,
+and runl now lags run only by its level-down and two inverters. The plan
+asked for runl to fall only once the pass gate is near VIN, but the gate
+cannot reach VIN while the cascode is closed and x is clamped high, so that
+order is not possible without changing the follower sheet.
+
+on rising with the bias down
+----------------------------
+
+After an EN gap of 0.1 us the monitor kept its decision, so on rose a few ns
+after EN while vbn was still near 0 (startup, tt, EN low for 0.1 us). A
+bias-ready delay of EN, emptied in a few ns while EN is low, now holds on
+for 0.28 to 0.46 us after EN. It did not lower the shunt stress at wake-up
+(see below), but it keeps the first edges of run and runl away from a
+starting bias.
+
+Monitor read VIN good at 0.73 V
+-------------------------------
+
+With the comparator's output on the tap side of the pair, the VIN ramp at
+fast_hot raised on at VIN = 0.73 V and VOUT reached 0.105 V before it
+(startup, fast_hot, vin_ramp 10 us). At that VIN the PMOS mirror cannot
+conduct, while the tap-side NMOS still pulls its drain low, which read as
+"good". The output now sits on the VREF side, where the mirror must source
+current before it can rise.
+
+Wake-up figures with the sequencing
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - t_ready
+     - Error
+     - Code
+     - VOUT peak
+     - Largest lv pair
+   * - tt, EN low for 0.1 us at 10 us
+     - 16.44 us
+     - 3.77 mV
+     - 14
+     - 1.202 V
+     - 1.768 V (follower)
+   * - tt, VIN ramp, EN low for 0.1 us at 10 us
+     - 16.44 us
+     - 3.77 mV
+     - 14
+     - 1.201 V
+     - 1.757 V (follower)
+   * - slow_cold
+     - 17.15 us
+     - 3.40 mV
+     - 14
+     - 1.201 V
+     - 1.595 V (follower)
+   * - slow_cold, VIN ramp
+     - 26.25 us from EN
+     - 3.40 mV
+     - 14
+     - 1.201 V
+     - 1.509 V (shunt)
+   * - fast_hot
+     - 15.95 us
+     - 1.55 mV
+     - 15
+     - 1.424 V
+     - 1.968 V (follower)
+   * - fast_hot, VIN ramp
+     - 23.45 us from EN
+     - 1.55 mV
+     - 15
+     - 1.214 V
+     - 1.505 V (shunt)
+
+The slow_cold runs used the monitor before its output moved to the VREF
+side. With EN low in mid-calibration (tt) the lv shunt sees at most 1.18 V
+from the EN fall until on rises again, where it saw 1.77 V before. The lv
+shunt still sees 1.71 to 1.87 V a few ns after on rises at every wake-up,
+and the follower 1.73 V during the EN gap. At fast_hot VOUT peaks at
+1.424 V about 110 ns after on, and on the VIN ramp VOUT reaches 0.105 V
+before on rises, while VIN is below the clamps' threshold. These cases are
+open. Iq at tt is 277.9 uA (iq bench).

@@ -352,3 +352,75 @@ under the row or key named.
      - low
      - The design note now gives the simulated ratio.
      - design notes, load-adaptive node-a gain
+
+Review of the enable sequencing
+-------------------------------
+
+The changed plan for the enable sequencing (a VIN monitor, the signal
+``on`` and the edge order at the shunt cascode) was given, with the
+specification, to a reviewer who had no part in it. The sizes in the failing
+cases are the reviewer's assumptions. The fixes below are built in
+jorldo_vinok and jorldo_analog.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A divider switched at its foot floats its taps to VIN while EN is
+       low, onto the gates of an lv pair.
+     - critical
+     - The divider is switched at its top by an hv PMOS from VIN, and its
+       tap is pulled to ground while EN is low. The comparator is an hv
+       pair on VIN, so no lv gate sees the divider.
+     - shutdown (row shutdown_lv_pair), vinok (off_current_na)
+   * - S2
+     - A threshold referred to vlogic spans 1.28 to 1.56 V over the vlogic
+       range, and at slow_cold the regulator cannot hold 1 mA much below
+       1.45 V, so calibration could run in dropout on a slow ramp.
+     - high
+     - 0.8 x VIN from an rppd divider against VREF, on an hv NMOS pair
+       whose VREF side is a gate behind 200 kohm. The trips do not move
+       with vlogic. The regulator holds 1 mA down to 1.37 V at slow_cold.
+     - vinok (rows vinok_rise_trip, vinok_fall_trip, their mismatch rows,
+       vinok_vref_load); dropout (row dropout_vin)
+   * - S3
+     - A vlogic copy of run made by one hv pull-down and an inverter has
+       no defined high level and no defined skew against run.
+     - high
+     - runl is a full-swing level-down (hv NMOS pull-downs from run and
+       runb into a cross-coupled lv PMOS pair on vlogic) and two
+       inverters, so it lags run on both edges. The lag is kept short on
+       purpose, see the design notes.
+     - vinok (rows enable_skew_rise, enable_skew_fall, enable_swing) at
+       every corner and vlogic value; startup with an EN gap
+       (records-modes, pair_shunt)
+   * - S4
+     - With VIN at 0 and vlogic up, the x clamp (hv PMOS from vlogic, its
+       n-well on VIN) feeds 0.2 to 0.4 mA into VIN.
+     - high
+     - Not in this change. It is fixed in the follower sheet.
+     - startup with vin_ramp; the bench drives VIN from a stiff source,
+       so the back-feed does not show in its voltages
+   * - S5
+     - A hysteresis centred on the trip could leave EN at 1.62 V without a
+       start.
+     - medium
+     - The hysteresis lies below the rising trip. The rising trip is at
+       most 1.59 V at every corner, vlogic value and mismatch sample.
+     - vinok (rows vinok_rise_trip, vinok_rise_trip_mismatch,
+       vinok_hysteresis)
+   * - Defaults
+     - With VIN missing the monitor output must read "not good", and with
+       EN low everything must stay off.
+     - medium
+     - vinlow on vlogic has a single hv NMOS pull-down from the VIN domain
+       and a weak lv pull-up, so it reads "not good" without VIN. on is
+       the NAND of EN, vinok and a bias-ready delay of EN, so EN low
+       forces it low.
+     - startup with vin_ramp (vout_before_on_v), shutdown

@@ -163,12 +163,13 @@ C {lab_pin.sym} 1220 1030 0 1 {name=l93 lab=gnd}
 C {lab_pin.sym} 1220 1000 0 1 {name=l94 lab=gnd}
 T {hv pair, VREF sees a gate only} 1540 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l95 lab=out}
+C {lab_pin.sym} 1520 970 0 1 {name=l95 lab=mirror}
 C {lab_pin.sym} 1480 1000 0 0 {name=l96 lab=tap}
 C {lab_pin.sym} 1520 1030 0 1 {name=l97 lab=tail}
 C {lab_pin.sym} 1520 1000 0 1 {name=l98 lab=gnd}
+T {output on the VREF side, so out stays low while VIN is too low for the mirror} 1840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l99 lab=mirror}
+C {lab_pin.sym} 1820 970 0 1 {name=l99 lab=out}
 C {lab_pin.sym} 1780 1000 0 0 {name=l100 lab=vrefg}
 C {lab_pin.sym} 1820 1030 0 1 {name=l101 lab=tail}
 C {lab_pin.sym} 1820 1000 0 1 {name=l102 lab=gnd}
@@ -193,31 +194,31 @@ C {lab_pin.sym} 620 1230 0 1 {name=l113 lab=out}
 C {lab_pin.sym} 580 1200 0 0 {name=l114 lab=mirror}
 C {lab_pin.sym} 620 1170 0 1 {name=l115 lab=vin}
 C {lab_pin.sym} 620 1200 0 1 {name=l116 lab=vin}
-T {weak pull-up, reads low VIN while the tail is off and adds to the hysteresis} 940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1200 0 0 {name=M9 l=50u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1230 0 1 {name=l117 lab=out}
-C {lab_pin.sym} 880 1200 0 0 {name=l118 lab=good}
-C {lab_pin.sym} 920 1170 0 1 {name=l119 lab=vin}
-C {lab_pin.sym} 920 1200 0 1 {name=l120 lab=vin}
-T {good on VIN} 1240 1140 0 0 0.2 0.2 {}
+T {weak pull-down, reads low VIN while the tail is off and adds to the hysteresis} 940 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1200 0 0 {name=M9 l=50u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 1 {name=l117 lab=out}
+C {lab_pin.sym} 880 1200 0 0 {name=l118 lab=low}
+C {lab_pin.sym} 920 1230 0 1 {name=l119 lab=gnd}
+C {lab_pin.sym} 920 1200 0 1 {name=l120 lab=gnd}
+T {low and good on VIN} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l121 lab=good}
+C {lab_pin.sym} 1220 1230 0 1 {name=l121 lab=low}
 C {lab_pin.sym} 1180 1200 0 0 {name=l122 lab=out}
 C {lab_pin.sym} 1220 1170 0 1 {name=l123 lab=vin}
 C {lab_pin.sym} 1220 1200 0 1 {name=l124 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=M11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l125 lab=good}
+C {lab_pin.sym} 1520 1170 0 1 {name=l125 lab=low}
 C {lab_pin.sym} 1480 1200 0 0 {name=l126 lab=out}
 C {lab_pin.sym} 1520 1230 0 1 {name=l127 lab=gnd}
 C {lab_pin.sym} 1520 1200 0 1 {name=l128 lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1200 0 0 {name=M12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l129 lab=low}
-C {lab_pin.sym} 1780 1200 0 0 {name=l130 lab=good}
+C {lab_pin.sym} 1820 1230 0 1 {name=l129 lab=good}
+C {lab_pin.sym} 1780 1200 0 0 {name=l130 lab=low}
 C {lab_pin.sym} 1820 1170 0 1 {name=l131 lab=vin}
 C {lab_pin.sym} 1820 1200 0 1 {name=l132 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=M13 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 1 {name=l133 lab=low}
-C {lab_pin.sym} 2080 1200 0 0 {name=l134 lab=good}
+C {lab_pin.sym} 2120 1170 0 1 {name=l133 lab=good}
+C {lab_pin.sym} 2080 1200 0 0 {name=l134 lab=low}
 C {lab_pin.sym} 2120 1230 0 1 {name=l135 lab=gnd}
 C {lab_pin.sym} 2120 1200 0 1 {name=l136 lab=gnd}
 T {the only pull-down of vinlow} 2440 1140 0 0 0.2 0.2 {}

@@ -212,18 +212,19 @@ def vinok(path):
     s.mos("M3", HVN, "hys", "low", "gnd", "gnd", "1u", "0.45u", why="raises the trip by 40 mV while VIN is low")
 
     # comparator of the tap against VREF, on VIN
-    s.mos("M4", HVN, "out", "tap", "tail", "gnd", "4u", "2u", why="hv pair, VREF sees a gate only")
-    s.mos("M5", HVN, "mirror", "vrefg", "tail", "gnd", "4u", "2u")
+    s.mos("M4", HVN, "mirror", "tap", "tail", "gnd", "4u", "2u", why="hv pair, VREF sees a gate only")
+    s.mos("M5", HVN, "out", "vrefg", "tail", "gnd", "4u", "2u",
+          why="output on the VREF side, so out stays low while VIN is too low for the mirror")
     s.rppd("R43", "vref", "vrefg", "0.5u", "400u", why="keeps the pair's kick at EN edges off the VREF pin")
     s.mos("M6", HVN, "tail", "vbn", "gnd", "gnd", "1u", "2u", why="tail about 1.3 uA from the bias mirror")
     s.mos("M7", HVP, "mirror", "mirror", "vin", "vin", "2u", "2u", why="mirror load")
     s.mos("M8", HVP, "out", "mirror", "vin", "vin", "2u", "2u")
-    s.mos("M9", HVP, "out", "good", "vin", "vin", "0.15u", "50u",
-          why="weak pull-up, reads low VIN while the tail is off and adds to the hysteresis")
-    s.mos("M10", HVP, "good", "out", "vin", "vin", "0.5u", "0.45u", why="good on VIN")
-    s.mos("M11", HVN, "good", "out", "gnd", "gnd", "0.5u", "0.45u")
-    s.mos("M12", HVP, "low", "good", "vin", "vin", "0.5u", "0.45u")
-    s.mos("M13", HVN, "low", "good", "gnd", "gnd", "0.5u", "0.45u")
+    s.mos("M9", HVN, "out", "low", "gnd", "gnd", "0.15u", "50u",
+          why="weak pull-down, reads low VIN while the tail is off and adds to the hysteresis")
+    s.mos("M10", HVP, "low", "out", "vin", "vin", "0.5u", "0.45u", why="low and good on VIN")
+    s.mos("M11", HVN, "low", "out", "gnd", "gnd", "0.5u", "0.45u")
+    s.mos("M12", HVP, "good", "low", "vin", "vin", "0.5u", "0.45u")
+    s.mos("M13", HVN, "good", "low", "gnd", "gnd", "0.5u", "0.45u")
 
     # level-down of good, low unless VIN drives it
     s.mos("M14", HVN, "vinlow", "good", "gnd", "gnd", "1u", "0.45u", why="the only pull-down of vinlow")
