@@ -556,6 +556,7 @@ proc fvf_block {x0 y0 map} {
         [list cgate $hvn 8 0.5 12 [fingers 12 a fold] {vcg}] \
         [list cgdiode $hvn 2.2 1 1 {vcg gnd} {vcg}] \
         [list off $hvn 0.5 2 1 {vout gnd} {envb}] \
+        [list cgoff $hvn 0.5 0.45 1 {vcg gnd} {envb}] \
         ] $m fvf] x1 y
     lassign [mos_row fvf_r2 $x [expr {$y + 1.0}] [list \
         [list sink sg13_lv_nmos 8 0.5 32 [fingers 32 fold gnd] {vfs}] \

@@ -102,3 +102,9 @@ C {lab_pin.sym} 640 -90 0 1 {name=l42 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 760 -120 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 760 -150 0 1 {name=l43 lab=set}
 C {lab_pin.sym} 760 -90 0 1 {name=l44 lab=gnd}
+T {turns the common-gate device off while the stage is held, so the fold sink cannot pull node a off its clamp} 400 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -20 0 0 {name=M11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -50 0 1 {name=l90 lab=vcg}
+C {lab_pin.sym} 380 -20 0 0 {name=l91 lab=envb}
+C {lab_pin.sym} 420 10 0 1 {name=l92 lab=gnd}
+C {lab_pin.sym} 420 -20 0 1 {name=l93 lab=gnd}
