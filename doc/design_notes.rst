@@ -1002,3 +1002,74 @@ and the follower 1.73 V during the EN gap. At fast_hot VOUT peaks at
 1.424 V about 110 ns after on, and on the VIN ramp VOUT reaches 0.105 V
 before on rises, while VIN is below the clamps' threshold. These cases are
 open. Iq at tt is 277.9 uA (iq bench).
+
+Node a pulled off its clamp before on
+-------------------------------------
+
+With the bias running from EN and the power stage held by run, the first
+fast_hot wake-up of the merged design peaked at 1.41 V at VOUT, 115 ns after
+on (startup, fast_hot, extracted core). Between EN and on the fold sink and
+the common-gate device already carried current, so they pulled node a down
+to 1.39 V against its 1 um clamp. The follower then lifted x to 1.95 V, and
+when run rose the shunt pulled the pass gate down at full strength. An hv
+NMOS (M11 in jorldo_fvf, 0.5u/0.45u) now grounds the common-gate bias while
+runb is high. Node a stays at VIN until run rises, and the fast_hot peak is
+1.2015 V again (startup, fast_hot, schematic). The same run gives these
+figures on the extracted core for the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (startup)
+     - t_ready_us
+     - vout_error_mv
+     - Code
+     - lv_pair_max_v (device)
+   * - tt
+     - 16.45
+     - 3.76
+     - 14
+     - 1.585 (follower)
+   * - tt, VIN ramp
+     - 24.65 from EN
+     - 3.76
+     - 14
+     - 1.495 (follower)
+   * - slow_cold
+     - 17.15
+     - 3.41
+     - 14
+     - 1.565 (follower)
+   * - slow_cold, VIN ramp
+     - 26.25 from EN
+     - 3.41
+     - 14
+     - 1.525 (follower)
+   * - fast_hot (schematic)
+     - 15.95
+     - 1.54
+     - 15
+     - 1.765 (shunt)
+   * - fast_hot, VIN ramp (schematic)
+     - 23.45 from EN
+     - 1.54
+     - 15
+     - 1.380 (shunt)
+
+The wake-up stress is not solved. Once run and runl are high the boot
+limiter lets the shunt pull the gate down only slowly, while node a falls
+from VIN to 0.6 V in about 30 ns. At fast_hot the follower then carries far
+more than the 40 uA sink of x, so x rises with the pass gate to 1.77 V,
+onto the gate of the lv shunt. At tt and slow_cold node a falls more
+slowly and x drops first, so the follower sees the stress instead.
+
+Clamp of x with VIN absent
+--------------------------
+
+With VIN at 0 V, EN low and vlogic up, the x clamp (an hv PMOS from vlogic
+with its n-well on VIN) fed 789 uA from vlogic into VIN at fast_hot (shutdown
+bench, VIN at 0 V). An hv NMOS from vlogic to x with its gate on runb
+replaced a first try that kept the PMOS and fed it from vlogic through an
+hv NMOS on VIN: that version held x at only 0 V at slow_cold, where the
+follower then saw 1.62 V in shutdown. The NMOS clamp gives 2 nA at fast_hot
+with VIN at 0 V and 1.08 V at most on the lv pairs at slow_cold.

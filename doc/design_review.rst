@@ -404,9 +404,11 @@ jorldo_vinok and jorldo_analog.
      - With VIN at 0 and vlogic up, the x clamp (hv PMOS from vlogic, its
        n-well on VIN) feeds 0.2 to 0.4 mA into VIN.
      - high
-     - Not in this change. It is fixed in the follower sheet.
-     - startup with vin_ramp; the bench drives VIN from a stiff source,
-       so the back-feed does not show in its voltages
+     - The x clamp is now an hv NMOS from vlogic with its gate on runb, so
+       it conducts only while VIN is up. It fed 789 uA into an unpowered
+       VIN at fast_hot before the change and 2 nA after (shutdown bench,
+       extracted core, VIN at 0 V).
+     - shutdown with VIN at 0 V (row shutdown_vin_absent)
    * - S5
      - A hysteresis centred on the trip could leave EN at 1.62 V without a
        start.
