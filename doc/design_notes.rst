@@ -1073,3 +1073,206 @@ replaced a first try that kept the PMOS and fed it from vlogic through an
 hv NMOS on VIN: that version held x at only 0 V at slow_cold, where the
 follower then saw 1.62 V in shutdown. The NMOS clamp gives 2 nA at fast_hot
 with VIN at 0 V and 1.08 V at most on the lv pairs at slow_cold.
+
+Follower loop at 5 mA, second round
+-----------------------------------
+
+At 5 mA the follower loop gain has a sharp peak near 30 MHz, about 25 dB
+over its flat level, and the phase turns through about 180 degrees across
+it. Above the peak the gain falls at about 20 dB a decade with the phase
+near -150 degrees, so the crossover near 130 MHz keeps only 23 degrees. The
+peak belongs to the inner loop that still closes through node a and the
+follower's source while x is held.
+
+The changes below were tried on a copy of the loop deck (tt, 5 mA,
+schematic) with ideal elements added at the top level, so each figure moves
+only with the change named. The copy gives 22.8 degrees for the unchanged
+circuit, as the loop bench does (``signoff sim signoff/jorldo.toml loop
+--corner tt --at iload=5e-3 --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Follower margin
+     - Follower crossover
+   * - none
+     - 22.8 deg
+     - 129 MHz
+   * - 20 uA more follower current, shunt 20 uA less (same Iq)
+     - 25.8 deg
+     - 128 MHz
+   * - 40 uA more follower current
+     - 27.3 deg
+     - 117 MHz
+   * - 10 kohm damping at x
+     - 28.7 deg
+     - 119 MHz
+   * - 20 uA more follower current and 10 kohm at x
+     - 30.6 deg
+     - 121 MHz
+   * - follower 50u instead of 100u
+     - 24.1 deg
+     - 164 MHz
+   * - follower 50u, shunt 20u instead of 40u
+     - 29.4 deg
+     - 158 MHz
+   * - replica 16u instead of 32u
+     - 23.5 deg
+     - 118 MHz
+   * - 5 kohm and 1 pF from node a to ground
+     - 31.2 deg
+     - 148 MHz
+   * - the same, and 6 kohm at x
+     - 51.8 deg (inner 49.2 deg at 28.6 MHz)
+     - 117 MHz
+   * - 10 kohm and 1 pF from node a, 10 kohm at x
+     - 36.1 deg (inner 60.1 deg at 31.5 MHz)
+     - 131 MHz
+
+A 1 pF capacitor from x to the pass gate was not measured. Its
+operating-point transient had not finished after five minutes, and the run
+was stopped. Note that such a capacitor closes a positive loop from x through
+the gate and the follower's source back to x.
+
+Only the RC at node a removes the peak, because it damps the resonance at
+its source. It was drawn in the SSF rows (R2, 5 kohm rppd, and C5, 1 pF
+cap_cmim, from node a, with R1 cut to 6 kohm), and DRC and LVS of the core
+passed. On the schematic it gave the figures below, and it was taken out
+again because of the load step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Before
+     - Node-a RC
+     - Bench, corner
+   * - Follower margin at 5 mA
+     - 22.9, 35.0, 21.9 deg
+     - not run, 56.1, 57.9 deg
+     - loop, tt, slow_cold, fast_hot
+   * - Inner margin at 5 mA
+     - 53.9, 57.9, 51.7 deg
+     - not run, 55.0, 39.9 deg
+     - loop, tt, slow_cold, fast_hot
+   * - Inner crossover at 5 mA
+     - 46 MHz (tt)
+     - 23, 29 MHz (slow_cold, fast_hot)
+     - loop
+   * - Undershoot
+     - 78.9 mV
+     - 126.3 mV
+     - loadstep, tt
+   * - Release peak
+     - 1.274 V
+     - 1.298 V
+     - loadstep, tt
+
+The RC lowers node a's impedance above its zero, which halves the inner
+crossover and costs 47 mV of undershoot. A sweep at fast_hot and 5 mA (copy
+of the loop deck, ideal resistors) found no setting with both margins at
+45 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping at x
+     - Damping at node a (with 1 pF)
+     - Follower margin
+     - Inner margin
+   * - 10 kohm
+     - 5 kohm
+     - 45.4 deg
+     - 44.4 deg
+   * - 8 kohm
+     - 5 kohm
+     - 50.0 deg
+     - 43.3 deg
+   * - 8 kohm
+     - 3 kohm
+     - 55.7 deg
+     - 35.4 deg
+   * - 12 kohm
+     - 3 kohm
+     - 47.1 deg
+     - 37.3 deg
+
+The follower row therefore stays open. With x held, the pass gate is
+driven only through the follower's source, whose pole (gm of the follower
+over the gate capacitance, near 13 MHz) is what leaves the inner loop
+underdamped. A fix must damp that resonance without lowering node a's gain
+near the inner crossover. Follower current alone moves it slowly (27.3
+degrees with twice the current, above).
+
+Wake-up race between vbn and vbp
+--------------------------------
+
+A short copy of the startup bench (fast_hot, schematic, 3 us) shows why the
+lv follower sees 1.94 V after EN. The bias cell brings vbn up first, so the
+follower sink pulls x down about 30 ns after EN. Node a stays at VIN until
+vbp, and with it the FVF cascode gate vcg, comes up about 90 ns after EN,
+because the cascode from the fold node to node a is off until then. While
+node a is at VIN the follower is off, the pull-up lifts the gate back to
+VIN, and x reaches ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after EN
+     - Gate
+     - Node a
+     - x
+     - vbn
+     - vbp
+     - vcg
+   * - 0
+     - 1.98 V
+     - 1.98 V
+     - 1.25 V
+     - 0 V
+     - 1.98 V
+     - 0 V
+   * - 40 ns
+     - 1.89 V
+     - 1.96 V
+     - 1.04 V
+     - 0.61 V
+     - 1.95 V
+     - 0.01 V
+   * - 60 ns
+     - 1.51 V
+     - 1.93 V
+     - 0.32 V
+     - 0.75 V
+     - 1.74 V
+     - 0.01 V
+   * - 90 ns
+     - 1.62 V
+     - 1.97 V
+     - 0.04 V
+     - 0.90 V
+     - 1.22 V
+     - 0.44 V
+   * - 110 ns
+     - 1.27 V
+     - 0.97 V
+     - 1.12 V
+     - 0.81 V
+     - 1.09 V
+     - 0.82 V
+
+An interlock that only holds x up does not work. With the follower sink
+fed from vbp (a 4u/1u hv PMOS on vbp into a 2u/1u hv NMOS diode), x stayed
+at vlogic until vbp was up, the shunt pulled the gate to 0.41 V, VOUT rose
+to 1.97 V, and the follower then saw 1.98 V. An hv PMOS diode from node a
+to the gate did not change this (1.97 V). Both were tried on the short copy
+only. The early fall of x is what stops the shunt, so a fix must hold the
+shunt off as long as it holds x up, for example by opening the shunt
+cascode and the x clamp on one signal that waits for vbp.
+
+On the schematic the lv shunt reaches 1.34 V (startup, fast_hot,
+pair_shunt), because the EN edge kicks x from 1.25 V to 1.34 V while the
+clamp still holds it near vlogic, which is 1.32 V at fast_hot. The extracted
+core gives 1.285 V there, but 1.50 V at tt and 1.44 V at slow_cold (startup, extracted, without
+the follower cascode). The time of that peak was not looked up.

@@ -613,7 +613,7 @@ proc ssf_block {x0 y0 map} {
         [list limit $hvn 4 1 17 [fingers 17 limit gnd] {vlim}] \
         ] $m ssf] x1 y
     lassign [mos_row ssf_r2 $x [expr {$y + 1.0}] [list \
-        [list clamp $lvn 5 0.13 8 {shunt limit shunt limit shunt limit shunt limit shunt} {xg}] \
+        [list clamp $lvn 4 0.13 8 {shunt limit shunt limit shunt limit shunt limit shunt} {xg}] \
         [list pass_en $lvn 1 0.13 1 {en vlim} {bootb}] \
         [list pass_vbn $lvn 1 0.13 1 {vbn vlim} {boot}] \
         [list invn $lvn 0.5 0.13 1 {bootb gnd} {boot}] \

@@ -50,7 +50,7 @@ C {lab_pin.sym} 520 -570 0 1 {name=l15 lab=shunt}
 C {lab_pin.sym} 520 -600 0 1 {name=l16 lab=gnd}
 T {shunt, 80 uA, VGS 0.4 to 0.55 V leaves
 the follower its VSD at slow_cold} 540 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=shunt}
 C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=xg}
 C {lab_pin.sym} 520 -410 0 1 {name=l19 lab=limit}
