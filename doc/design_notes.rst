@@ -394,20 +394,7 @@ an lv PMOS on vlogic that injects current into x (4.5 uA at rest, 13 uA at a
 second 1 pF sense node drove an lv NMOS detector whose current, mirrored four
 times, lifts the pass gate on a fast rise. The fold sink grew to 112 um
 (M1 at about 72 uA) for the no-load margin.
-Follower loop damping
----------------------
 
-The follower's own loop is measured by breaking x from xg with the outer
-loop held (loop bench, pm_ssf_deg). On the first cut it gave 35.1 degrees
-at 123 MHz with no load and 4.0 degrees at 120 MHz at 5 mA (tt). The pass
-gate (about 10 pF) and x are two integrators inside the loop, so the phase
-is near -180 degrees at the crossover.
-
-A series RC from x to ground (R1, rppd, and C4, cap_cmim, in jorldo_ssf)
-makes x resistive above the zero of R1 and C4, which damps the pole pair of
-the gate and x without moving the DC gain of the follower. A first try with
-ideal elements on a copy of the loop deck (follower loop only, tt, 2 pF)
-gave these margins.
 
 .. list-table::
    :header-rows: 1
@@ -445,15 +432,24 @@ and the 100 uA pull-up make an on-off path oscillate. An hv PMOS injector
 from VIN, held at vbp, ran in moderate inversion and rose only from 2.5 to
 5.9 uA for a 95 mV droop.
 
-Crossings of the ranges
------------------------
+Follower loop damping
+---------------------
 
-Each block's shortest bench was run once at the crossings that the three
-corners leave out, with ``make records RECORD_VIEW=--schematic`` on the
-schematic of the load-adaptive power stage (before the follower-loop and
-layout updates). fast_hot_low is ff at 105 C with VIN at 1.62 V and vlogic
-at 1.08 V; the other two are typical devices with the resistors and
-capacitors at their worst and best case.
+The follower's own loop is measured by breaking x from xg with the outer
+loop held (loop bench, pm_ssf_deg). On the first cut it gave 35.1 degrees
+at 123 MHz with no load and 4.0 degrees at 120 MHz at 5 mA (tt). The pass
+gate (about 10 pF) and x are two integrators inside the loop, so the phase
+is near -180 degrees at the crossover.
+
+A series RC from x to ground (R1, rppd, and C4, cap_cmim, in jorldo_ssf)
+makes x resistive above the zero of R1 and C4, which damps the pole pair of
+the gate and x without moving the DC gain of the follower. A first try with
+ideal elements on a copy of the loop deck (follower loop only, tt, 2 pF)
+gave these margins.
+
+.. list-table::
+   :header-rows: 1
+
    * - Follower current
      - Damping resistor
      - No load
@@ -509,6 +505,88 @@ inner margin stays above 50 degrees with no further unity crossings, where
 fast_hot showed two before. The follower margin is met with no load and is
 still short at 5 mA. The figures below come from the loop, loadstep and iq
 benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Follower margin, no load
+     - 52.0 deg
+     - 53.9 deg
+     - 53.0 deg
+   * - Follower margin, 0.1 mA
+     - 46.6 deg
+     - 47.9 deg
+     - 47.8 deg
+   * - Follower margin, 5 mA
+     - 22.9 deg
+     - 35.0 deg
+     - 21.9 deg
+   * - Inner margin, no load
+     - 81.6 deg
+     - 83.2 deg
+     - 79.9 deg
+   * - Inner margin, 0.1 mA
+     - 75.9 deg
+     - 76.6 deg
+     - 74.3 deg
+   * - Inner margin, 5 mA
+     - 53.9 deg
+     - 57.9 deg
+     - 51.7 deg
+   * - Outer margin, no load
+     - 81.5 deg
+     - 81.4 deg
+     - 82.2 deg
+   * - Outer margin, 5 mA
+     - 87.6 deg
+     - 87.2 deg
+     - 87.7 deg
+   * - Undershoot, 0.1 to 5 mA
+     - 78.9 mV
+     - 80.3 mV
+     - 90.0 mV
+   * - Release peak
+     - 1.274 V
+     - 1.271 V
+     - 1.283 V
+   * - Quiescent current
+     - 274 uA
+     -
+     -
+
+
+The loop bench first printed the 5 mA follower margin at tt and fast_hot
+as 382.9 and 381.9 degrees, which the pm_ssf row read as met. The phase at
+the crossover had been unwrapped past +180 degrees (202.9, which is -157.1),
+so the margins are 22.9 and 21.9 degrees. Every margin of the loop and
+amplifier benches is now folded into one turn, and the loop-gain tests hold
+an inverted loop whose unfolded margin would read 199 degrees.
+
+The undershoot at slow_cold rose from 79.0 to 80.3 mV, just over the 80 mV
+budget (the specification's limit is 100 mV), and fast_hot stays over it at
+90.0 mV. At 0.1 mA the outer margin is 85.2 to 85.4 degrees. At 1 mA the
+inner margin is 59.2 and 58.1 degrees at tt and fast_hot, and the follower
+margin 32.3 and 32.8 degrees, which is not held by a row. Every run
+above counts no unity crossing after the first in any of the three loops.
+
+The 5 mA follower margin is set by the inner loop's pole pair, so a fix has
+to raise the damping of the inner loop near 40 MHz, or move the follower
+crossover well above it, without lowering the gate drive at the inner
+crossover.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once at the crossings that the three
+corners leave out, with ``make records RECORD_VIEW=--schematic`` on the
+schematic of the load-adaptive power stage (before the follower-loop and
+layout updates). fast_hot_low is ff at 105 C with VIN at 1.62 V and vlogic
+at 1.08 V; the other two are typical devices with the resistors and
+capacitors at their worst and best case.
 
 .. list-table::
    :header-rows: 1
@@ -576,72 +654,6 @@ folding cascodes lose saturation at 1.62 V when hot; the PSRR there still
 meets its rows, and the case is listed on the pending list. The VIN ramp
 with EN high misses by 11 to 14 mV at two crossings, as the review of the
 changed power stage predicted (V3); it is listed with that finding.
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Follower margin, no load
-     - 52.0 deg
-     - 53.9 deg
-     - 53.0 deg
-   * - Follower margin, 0.1 mA
-     - 46.6 deg
-     - 47.9 deg
-     - 47.8 deg
-   * - Follower margin, 5 mA
-     - 22.9 deg
-     - 35.0 deg
-     - 21.9 deg
-   * - Inner margin, no load
-     - 81.6 deg
-     - 83.2 deg
-     - 79.9 deg
-   * - Inner margin, 0.1 mA
-     - 75.9 deg
-     - 76.6 deg
-     - 74.3 deg
-   * - Inner margin, 5 mA
-     - 53.9 deg
-     - 57.9 deg
-     - 51.7 deg
-   * - Outer margin, no load
-     - 81.5 deg
-     - 81.4 deg
-     - 82.2 deg
-   * - Outer margin, 5 mA
-     - 87.6 deg
-     - 87.2 deg
-     - 87.7 deg
-   * - Undershoot, 0.1 to 5 mA
-     - 78.9 mV
-     - 80.3 mV
-     - 90.0 mV
-   * - Release peak
-     - 1.274 V
-     - 1.271 V
-     - 1.283 V
-   * - Quiescent current
-     - 274 uA
-     -
-     -
-
-The loop bench first printed the 5 mA follower margin at tt and fast_hot
-as 382.9 and 381.9 degrees, which the pm_ssf row read as met. The phase at
-the crossover had been unwrapped past +180 degrees (202.9, which is -157.1),
-so the margins are 22.9 and 21.9 degrees. Every margin of the loop and
-amplifier benches is now folded into one turn, and the loop-gain tests hold
-an inverted loop whose unfolded margin would read 199 degrees.
-
-The undershoot at slow_cold rose from 79.0 to 80.3 mV, just over the 80 mV
-budget (the specification's limit is 100 mV), and fast_hot stays over it at
-90.0 mV. At 0.1 mA the outer margin is 85.2 to 85.4 degrees. At 1 mA the
-inner margin is 59.2 and 58.1 degrees at tt and fast_hot, and the follower
-margin 32.3 and 32.8 degrees, which is not held by a row. Every run
-above counts no unity crossing after the first in any of the three loops.
-
-The 5 mA follower margin is set by the inner loop's pole pair, so a fix has
-to raise the damping of the inner loop near 40 MHz, or move the follower
-crossover well above it, without lowering the gate drive at the inner
-crossover.
 
 Mode changes
 ------------
