@@ -1288,3 +1288,17 @@ pair_shunt), because the EN edge kicks x from 1.25 V to 1.34 V while the
 clamp still holds it near vlogic, which is 1.32 V at fast_hot. The extracted
 core gives 1.285 V there, but 1.50 V at tt and 1.44 V at slow_cold (startup, extracted, without
 the follower cascode). The time of that peak was not looked up.
+
+Follower over its rating at fast_hot with no load
+-------------------------------------------------
+
+With no load at fast_hot the pass gate sits near 1.65 V and x at the shunt's
+threshold, so the lv follower saw 1.3226 V from source to drain (headroom,
+fast_hot, leaf schematics). The shunt is now 32u/0.13u instead of 40u, which
+lifts x by a few millivolts at every corner. The largest lv pair of the
+headroom bench is then 1.32 V at fast_hot, the boot-limiter switch at the
+logic rail, and the headroom margin at slow_cold falls from 5.0 to 4.0 mV
+(24u gave 2.6 mV). The load step does not move (76.6, 83.1 and 84.4 mV at
+tt, slow_cold and fast_hot, loadstep, extracted core), and the follower
+margin at 5 mA rises slightly (10.3 and 18.4 degrees at tt and slow_cold,
+loop, extracted core).

@@ -48,8 +48,8 @@ C {lab_pin.sym} 520 -630 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 480 -600 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 520 -570 0 1 {name=l15 lab=shunt}
 C {lab_pin.sym} 520 -600 0 1 {name=l16 lab=gnd}
-T {shunt, 80 uA, VGS 0.4 to 0.55 V leaves
-the follower its VSD at slow_cold} 540 -480 0 0 0.2 0.2 {}
+T {shunt, 80 uA, 32u keeps x high enough at fast_hot
+and low enough at slow_cold for the follower} 540 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=shunt}
 C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=xg}
