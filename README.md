@@ -9,7 +9,11 @@ PMOS pass device. A small replica of the pass device loads node a in step
 with the load current, so the fast path has a high gain at light load and a
 lower one at 5 mA. At every wake-up a calibration FSM trims the amplifier's
 offset with a StrongARM comparator behind input-swap switches, in two 5-bit
-SAR searches whose mean cancels the comparator's own offset. The core (error
+SAR searches whose mean cancels the comparator's own offset. A VIN monitor
+(jorldo_vinok) holds the power stage, the one-shot and the FSM off until VIN
+has passed about 1.55 V, so a host may raise VIN with EN already high. Its
+output `on` (EN and VIN good) is a port of jorldo_analog that drives the
+FSM's enable. The core (error
 amplifier, trim DAC, FVF and follower) is drawn in Magic, and every
 whole-circuit bench simulates its extraction.
 
