@@ -48,9 +48,9 @@ op
 let vout_dc_v = v(vout)
 print vout_dc_v
 alter vhold dc = vout_dc_v
-* redo the operating point before each sweep from a 12 us transient, which moved no margin by
-* more than 0.1 degree against 30 us at slow_cold with no load
-optran 0 0 0 5n 12u 0
+* redo the operating point before each sweep from a 6 us transient, which moved no margin by
+* more than 0.3 degree against 12 us at slow_cold with no load
+optran 0 0 0 5n 6u 0
 alter efollow gain = 0
 alter ehold gain = 1
 

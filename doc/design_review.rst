@@ -285,8 +285,8 @@ Review of the changed power stage
 The kept power stage, the swap gating and the comparator equaliser were
 given, with the specification, to a reviewer who had no part in them. The
 reviewer worked the cases below with hand calculation and DC runs on the
-kit's models. None of them is fixed yet. Each stands on the pending list
-under the row or key named.
+kit's models. The table below gives each case as it was found. The status
+after the later changes follows it.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +352,46 @@ under the row or key named.
      - low
      - The design note now gives the simulated ratio.
      - design notes, load-adaptive node-a gain
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Id
+     - Status
+     - Run
+   * - V1
+     - Steady state met: a 32u shunt lifts x, and the largest lv pair of
+       the headroom bench at fast_hot is the boot-limiter switch at the
+       1.32 V rail. The wake-up stress is open (pending row
+       wakeup_lv_pair).
+     - headroom, startup
+   * - V2
+     - EN low for 0.1 us in mid-calibration now gives 1.18 V on the lv
+       shunt (runl lags run). An EN fall during boot is open (pending key
+       en-fall-stress).
+     - startup with an EN gap (records-modes)
+   * - V3
+     - Fixed by the VIN monitor: the regulator starts at about 1.55 V, and
+       the VIN-ramp error row is met. The ramp's lv stress is that of the
+       wake-up (pending row vin_ramp_lv_pair).
+     - startup with vin_ramp, vinok
+   * - V4
+     - Met: a 3 pF feed-forward capacitor into the fold node gives 76.6,
+       83.1 and 84.4 mV on the extracted core.
+     - loadstep, core_step
+   * - V5
+     - Open: no change tried so far gives the follower loop 45 degrees at
+       5 mA without losing the step or the inner margin (pending row
+       pm_ssf).
+     - loop
+   * - V6
+     - Met: a fold level that rises with temperature and a wider sink and
+       common-gate device give 16.5, 4.0 and 15.3 mV of margin.
+     - headroom
+   * - V7
+     - Answered in the design notes.
+     - none
 
 Review of the enable sequencing
 -------------------------------
