@@ -1302,3 +1302,28 @@ logic rail, and the headroom margin at slow_cold falls from 5.0 to 4.0 mV
 tt, slow_cold and fast_hot, loadstep, extracted core), and the follower
 margin at 5 mA rises slightly (10.3 and 18.4 degrees at tt and slow_cold,
 loop, extracted core).
+
+Planted comparator fault no longer caught
+-----------------------------------------
+
+The planted fault that grounds the comparator's tail gate was caught by the
+mismatch wake-up row on the first drawn core (11.2 mV on sample 5). In the
+whole run on commit dc08764 the same five fixed-seed samples, drawn over the
+changed circuit, gave untrimmed errors of only 0.4 to 1.4 mV, so the dead
+comparator leaves the code at 16 and every sample inside 6 mV. The
+calibrated wake-ups of those samples gave 1.0 to 2.8 mV. The fault stays in
+and stands on the pending list as a listed miss. A slip that the five
+samples catch whatever their draw would need an error larger than 6 mV
+without mismatch in the calibration path, which the deck without mismatch
+would then also catch.
+
+Whole-run time
+--------------
+
+The whole run on commit dc08764 took 35 minutes on 8 cores against 26 before
+the changes of this round. The loop bench at fast_hot and 5 mA took 835 s,
+and the loop runs as a group took about a third more than before, because the
+extracted core and the new cells add nodes. The loop sweeps now start from a
+6 us operating point instead of 12 us (0.3 degree at most at slow_cold with
+no load, loop bench), and the VIN-ramp wake-ups stop at 32 us instead of
+40 us, since calibration ends by 26.3 us from EN at slow_cold.

@@ -41,45 +41,53 @@ Every figure below is a simulation of the whole circuit, or of the core with
 its bias cell, at the three corners of the specification (tt: 1.8 V, 27 C;
 slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). jorldo_core is
 simulated as its capacitance-only extraction from the drawn layout, and the
-bias, start-up, swap and comparator cells as schematics, so signoff labels
-each row "on the schematic". The figures come from the whole `signoff run`
-that `.ci/run` made on a clean clone of commit 2058b50 (spec/table.md and
-values.csv of both configurations, 26 minutes on 8 cores, SIGNOFF OPEN for
-both); the later commits change only documents. The
-headroom bench runs the core's leaf schematics, because it reads device
-parameters; its figures are DC, which the extraction does not change.
+bias, monitor, start-up, swap and comparator cells as schematics, so signoff
+labels each row "on the schematic". The figures come from the whole
+`signoff run` that `.ci/run` made on a clean clone of commit dc08764
+(spec/values.csv of jorldo, 35 minutes on 8 cores). That run ended in
+SIGNOFF FAIL for three reasons that the next commits address: the dropout
+bench did not yet wire the new envb port of the follower cell, the core_step
+row of jorldo_core (met at every corner) is held open while its bench
+contains the undrawn bias cell, and the planted comparator fault is no longer
+caught (see below). The loop sweeps now start from a 6 us operating point
+instead of 12 us, which moved no margin by more than 0.3 degree at
+slow_cold with no load. The headroom bench runs the core's leaf schematics,
+because it reads device parameters. Its figures are DC, which the
+extraction does not change.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| EN to VOUT within 1 %, calibration done | 25 us max | 16.0 us | 16.7 us | 15.6 us | startup |
-| VOUT error after calibration, 1 mA (final code) | 6 mV max (tt) | 3.8 mV (14) | 3.4 mV (14) | 1.6 mV (15) | startup |
-| Same, five mismatch samples at tt | 6 mV max | 1.2 to 3.6 mV | | | startup |
-| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 88.3 mV | 85.0 mV | 104.8 mV (missed) | loadstep, core_step |
-| Release peak of VOUT | 1.32 V max | 1.279 V | 1.276 V | 1.289 V | loadstep |
-| Settling into 2 mV after the step | 1 us (stretch) | 0.40 us | 0.42 us | 0.38 us | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 76/68/54/51 | 77/68/55/55 | 74/68/52/49 | loop |
-| Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 81/85/87/87 | 81/85/87/87 | 82/85/87/87 | loop |
-| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min | 48/43/17 | 50/44/28 | 49/44/17 (missed) | loop |
+| EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | startup |
+| VOUT error after calibration, 1 mA | 6 mV max (tt) | 3.8 mV |  |  | startup |
+| Same, five mismatch samples at tt | 6 mV max | 1.0 to 2.8 mV |  |  | startup |
+| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.4 mV | loadstep, core_step |
+| Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | loadstep |
+| Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | loadstep |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/56 | 79/72/65/60 | 70/62/57/54 | loop |
+| Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | loop |
+| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/10 | 51/45/18 | 50/45/9 | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | loop |
-| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/49/30 | 90/38/20 | 105/50/30 | psrr |
-| Quiescent current, no load, calibration off | 300 uA max | 274 uA | | | iq |
+| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 108/50/31 | 105/45/26 | 103/52/32 | psrr |
+| Quiescent current, no load, calibration off | 300 uA max | 279.5 uA |  |  | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | trim_span |
-| Comparator offset sigma, 30 samples | 4 mV max | 3.2 mV | | | comparator |
+| Comparator offset sigma, 30 samples | 4 mV max | 3.46 mV |  |  | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | oneshot |
-| Shutdown: VOUT, VREF current | 0.1 V, 0.1 uA max | 5 uV, 35 pA | 0.05 uV, 9 pA | 3.2 mV, 0.44 nA | shutdown |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.78 | 1.08/1.08/1.60 | 1.32/1.33/1.95 (missed) | shutdown, headroom, startup |
-| Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | -50.3 mV | -7.4 mV (missed) | headroom |
-| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.35 V | 8.2 mV, 1.52 V | 1.4 mV, 1.39 V (missed) | startup |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.08/1.10/1.57 | 1.32/1.32/1.83 | shutdown, headroom, startup |
+| Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.0 mV | 15.3 mV | headroom |
+| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 3.8 mV, 1.50 V | 3.4 mV, 1.53 V | 1.5 mV, 1.38 V | startup |
+| VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | vinok |
 
-Both planted faults of jorldo.toml (crossed DAC steering in both views, and a
-dead comparator tail that only the mismatch wake-up catches) and the layout
-fault of jorldo_core.toml (amplifier output left open) are caught. The drawn
-core passes DRC and LVS and is 72,826 um2. The design notes give the crossing
-runs, the mode changes and every failed attempt, and the design review gives
-the open findings. Rows that the model, the logic bench around it or the flow
-must make are not built yet. signoff/pending lists every open row with its
-reason.
+The crossed DAC steering fault of jorldo.toml and the layout fault of
+jorldo_core.toml (amplifier output left open) are caught. The dead
+comparator tail is no longer caught: the five fixed-seed mismatch samples of
+the changed circuit leave the amplifier's untrimmed error at 0.4 to 1.4 mV,
+so calibration is not needed to stay within 6 mV, and the case stands on the
+pending list as a listed miss. The drawn core passes DRC and LVS and is
+70,394 um2. The design notes give the crossing runs, the mode changes and
+every failed attempt, and the design review gives the findings and their
+status. Rows that the model, the logic bench around it or the flow must make
+are not built yet. signoff/pending lists every open row with its reason.
 
 ## Layout
 
