@@ -78,7 +78,8 @@ let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt 
 * wake-up stress
 let vout_peak_v = vecmax(v(vout))
 let pair_m1 = vecmax(max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold)))
-let pair_follower = vecmax(max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x)))
+let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))
+let pair_follower = vecmax(follower_span)
 let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
 let pair_shunt = vecmax(shunt_span)
 let pair_startup = vecmax(max(max(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), v(xdut.set)) - min(min(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), min(v(xdut.set), 0)))
@@ -90,7 +91,7 @@ let pair_swap = max(max(pair_swap1, pair_swap4), max(pair_swap2, pair_swap3))
 * shunt and follower stress from the EN gap until on rises again, the falling-edge case
 let fall_window = (time ge gap_start) * (time le gap_start + en_gap + 2e-7)
 let pair_shunt_fall = vecmax(shunt_span * fall_window)
-let pair_follower_fall = vecmax((max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))) * fall_window)
+let pair_follower_fall = vecmax(follower_span * fall_window)
 
 * times of the largest stresses, for the edge order
 let t_vout_peak_us = vecmax(time * (v(vout) ge vout_peak_v - 1e-6)) * 1e6
