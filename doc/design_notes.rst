@@ -1327,3 +1327,14 @@ extracted core and the new cells add nodes. The loop sweeps now start from a
 6 us operating point instead of 12 us (0.3 degree at most at slow_cold with
 no load, loop bench), and the VIN-ramp wake-ups stop at 32 us instead of
 40 us, since calibration ends by 26.3 us from EN at slow_cold.
+
+Dropout sweep stopped short
+---------------------------
+
+The first dropout bench lowered VIN only to 1.3 V, above the point where
+VOUT leaves regulation at tt and fast_hot, so its measures found nothing
+there (whole run on 0aa0cd7). VIN now falls to 1.15 V at 16 mV/us, and the
+minimum VIN for a 6 mV drop at 1 mA is 1.224, 1.383 and 1.214 V at tt,
+slow_cold and fast_hot (dropout bench, leaf schematics). The headroom and
+dropout benches now share one netlist of the core from its leaves
+(bench/core_leaves.inc).
