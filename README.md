@@ -43,17 +43,13 @@ slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). jorldo_core is
 simulated as its capacitance-only extraction from the drawn layout, and the
 bias, monitor, start-up, swap and comparator cells as schematics, so signoff
 labels each row "on the schematic". The figures come from the whole
-`signoff run` that `.ci/run` made on a clean clone of commit dc08764
-(spec/values.csv of jorldo, 35 minutes on 8 cores). That run ended in
-SIGNOFF FAIL for three reasons that the next commits address: the dropout
-bench did not yet wire the new envb port of the follower cell, the core_step
-row of jorldo_core (met at every corner) is held open while its bench
-contains the undrawn bias cell, and the planted comparator fault is no longer
-caught (see below). The loop sweeps now start from a 6 us operating point
-instead of 12 us, which moved no margin by more than 0.3 degree at
-slow_cold with no load. The headroom bench runs the core's leaf schematics,
-because it reads device parameters. Its figures are DC, which the
-extraction does not change.
+`signoff run` that `.ci/run` made on a clean clone of commit 6eba89d
+(spec/values.csv of jorldo). It passed in 33 minutes on 8 cores, over the
+30 minutes that CI aims at, with SIGNOFF OPEN for both configurations. The
+later commits change only documents. The headroom and dropout benches run the
+core's leaf schematics, because they read device parameters or need the
+core without its enable sequencing. Their figures are DC or slow ramps,
+which the extraction does not change.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -63,9 +59,9 @@ extraction does not change.
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.4 mV | loadstep, core_step |
 | Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/56 | 79/72/65/60 | 70/62/57/54 | loop |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/56 | 78/72/65/60 | 70/62/57/54 | loop |
 | Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | loop |
-| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/10 | 51/45/18 | 50/45/9 | loop |
+| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/10 | 51/45/18 | 49/45/9 | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | loop |
 | PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 108/50/31 | 105/45/26 | 103/52/32 | psrr |
 | Quiescent current, no load, calibration off | 300 uA max | 279.5 uA |  |  | iq |
@@ -77,6 +73,7 @@ extraction does not change.
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.0 mV | 15.3 mV | headroom |
 | VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 3.8 mV, 1.50 V | 3.4 mV, 1.53 V | 1.5 mV, 1.38 V | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | vinok |
+| Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | dropout |
 
 The crossed DAC steering fault of jorldo.toml and the layout fault of
 jorldo_core.toml (amplifier output left open) are caught. The dead
