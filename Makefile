@@ -28,8 +28,8 @@ build/jorldo_core.spice: spice/jorldo_core.spice $(addprefix build/,$(addsuffix 
 build/%_lvs.spice: build/%.spice
 	grep -v -i 'cparasitic' $< > $@
 
-# core layout from the Magic script
-layout: build/layout/jorldo_core.gds build/jorldo_core_lvs.spice
+# core and bias layouts from the Magic script
+layout: build/layout/jorldo_core.gds build/jorldo_core_lvs.spice build/layout/jorldo_bias.gds
 
 build/layout/%.gds: layout/jorldo_core.tcl scripts/add_extblock.py | build
 	mkdir -p build/layout

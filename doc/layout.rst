@@ -16,10 +16,11 @@ kit devices in the schematic above the core.
 Building
 --------
 
-``make layout`` writes build/layout/jorldo_core.gds and
-build/jorldo_core_lvs.spice. The latch-up tie reach and the wide-metal
-spacings are judged by the kit's DRC deck under signoff, with the other
-rules. ``make layout-picture`` renders doc/jorldo_core_layout.png. One block can be drawn alone as a cell of its
+``make layout`` writes build/layout/jorldo_core.gds,
+build/jorldo_core_lvs.spice and build/layout/jorldo_bias.gds. The latch-up
+tie reach and the wide-metal spacings are judged by the kit's DRC deck
+under signoff, with the other rules. ``make layout-picture`` renders
+doc/jorldo_core_layout.png. One block can be drawn alone as a cell of its
 own, with the block's ports, for example::
 
     make build/layout/jorldo_ea.gds build/jorldo_ea_lvs.spice
@@ -126,6 +127,36 @@ Row     Units (left to right)
 0       2 4 3 4
 ======  =====================
 
+Bias cell
+---------
+
+jorldo_bias feeds the core with vbn, vbnc, vbp, vbpc, env and envb. It is
+not part of the core and is drawn as a cell of its own by the same script,
+in the procedure bias_block, when JORLDO_CELL is jorldo_bias. It uses the
+rows, channels and trunks of the core blocks, with every trunk on the right
+and every port labelled on its trunk in the top cell. The hv NMOS rows sit
+in a substrate guard ring tied to gnd, the hv PMOS rows in an n-well tied to
+vin, and the logic PMOS of the EN complement (M2) in an n-well of its own
+tied to vlogic.
+
+Each mirror has its devices side by side in one row. The units that are
+repeated in the schematic for matching (M11 and M30, M12 and M31) are
+placed next to each other in the middle of their rows.
+
+======  =================================  ===================================
+Row     Devices (left to right)            Function
+======  =================================  ===================================
+6       M2                                 EN complement, logic PMOS
+5       M5 M6 M8 M10 M14 M28 M29           latch, drivers, pass gate, clamps
+4       M20 M21 M17 M16 M19 M22            vbp and vbpc mirrors
+3       M3 M4 M7 M9 M13 M25 M26 M27 M1     shifter, drivers, pass gate, clamps
+2       M23 M11 M30 M24                    vbnc mirror
+1       M15 M12 M31 M18                    vbn mirror
+======  =================================  ===================================
+
+The bias sheet has no wire loads, so build/jorldo_bias.spice serves as its
+LVS schematic as it is.
+
 MIM capacitors
 --------------
 
@@ -146,9 +177,10 @@ cross the Metal5 plate of C5.
 Results
 -------
 
-jorldo_core is checked with its own configuration, from the worktree root::
+jorldo_core and jorldo_bias are checked with the core configuration, from
+the worktree root::
 
-    signoff run signoff/jorldo_core.toml --only drc,lvs,pex
+    signoff run signoff/jorldo_core.toml --only drc,lvs,pex -j 2
 
 The block cells have no configuration of their own. Each was checked with
 ``signoff run --only drc,lvs`` on a scratch configuration of kind analog
@@ -162,16 +194,19 @@ jorldo_ea         0           match  12331
 jorldo_trim_dac   0           match  15844
 jorldo_fvf        0           match  19894
 jorldo_ssf        0           match  10561
-jorldo_core       0           match  70562
+jorldo_core       0           match  70394
+jorldo_bias       0           match  3116
 ================  ==========  =====  ==========
 
 The block areas include their own trunks, and jorldo_fvf also its two MIM
 banks, and jorldo_ssf its damping capacitor. The core is about 168 um by
-434 um. It grew by about 45 um in height with the damping resistor and
+420 um. It grew by about 45 um in height with the damping resistor and
 capacitor, and the follower devices were resized to the present power stage
 (pull-up 96 um in 8 fingers, sink 16 um in 4 fingers, limiter 68 um in
 17 fingers). Most of its width right of the amplifier, FVF and follower is
-taken by the shared tracks that run out to the trunks on the right.
+taken by the shared tracks that run out to the trunks on the right. The
+bias cell is about 45 um by 70 um, and about half of its width is taken by
+its trunks.
 
 Wiring capacitance
 ------------------
@@ -228,6 +263,20 @@ These figures are for the earlier power stage. With the damped follower
 the fast_hot undershoot was 90 mV on the schematic and 105 mV on the
 extracted core. With the 3 pF C5 and the new fold bias it is 84.4 mV on the
 extracted core (core_step and loadstep, fast_hot).
+
+Since the bias cell is drawn, core_step simulates the extracted bias cell
+too, with its 253 fF of wiring. The figures below were taken with the
+drawn core and bias cell, one corner at a time, for example::
+
+    signoff sim signoff/jorldo_core.toml core_step --corner tt -j 1 --samples 0 --out scratch/cs_tt
+
+==========  ===============
+Corner      Undershoot (mV)
+==========  ===============
+tt          76.7
+slow_cold   83.2
+fast_hot    84.5
+==========  ===============
 
 Before C5 grew, the drawn core missed the 100 mV limit at fast_hot. Most of
 the gap lies on node a, whose wiring alone costs about 8 mV (design notes,

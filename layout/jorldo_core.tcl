@@ -665,6 +665,81 @@ proc ssf_block {x0 y0 map} {
 }
 
 # ---------------------------------------------------------------------------
+# Bias
+# ---------------------------------------------------------------------------
+
+# Mirror units side by side, each mirror's devices in one row
+proc bias_block {x0 y0 map} {
+    puts "drawing the bias"
+    set m [list gnd gnd vin vin vlogic vlogic {*}$map]
+    set hvn sg13_hv_nmos
+    set hvp sg13_hv_pmos
+    set x [expr {$x0 + 2.0}]
+
+    # vbn and vbnc mirrors, shutdown clamps and the shifter pull-downs
+    set y [expr {$y0 + 2.0}]
+    lassign [mos_row bias_r1 $x $y [list \
+        [list m15 $hvn 2 1 1 {vbpc gnd} {vbn}] \
+        [list m12 $hvn 2 1 1 {nref gnd} {vbn}] \
+        [list m31 $hvn 2 1 1 {nref gnd} {vbn}] \
+        [list m18 $hvn 1.85 1 1 {vbp gnd} {vbn}] \
+        ] $m bias] x1 y
+    lassign [mos_row bias_r2 $x [expr {$y + 1.0}] [list \
+        [list m23 $hvn 2 0.5 1 {vbnc xnc} {vbnc}] \
+        [list m11 $hvn 2 0.5 1 {iref nref} {vbnc}] \
+        [list m30 $hvn 2 0.5 1 {iref nref} {vbnc}] \
+        [list m24 $hvn 1 2 1 {xnc gnd} {vbnc}] \
+        ] $m bias] x2 y
+    lassign [mos_row bias_r3 $x [expr {$y + 1.0}] [list \
+        [list m3 $hvn 2 0.45 1 {shb gnd} {en}] \
+        [list m4 $hvn 2 0.45 1 {sha gnd} {enl}] \
+        [list m7 $hvn 0.5 0.45 1 {envb gnd} {sha}] \
+        [list m9 $hvn 0.5 0.45 1 {env gnd} {envb}] \
+        [list m13 $hvn 1 0.45 1 {iref vbn} {env}] \
+        [list m25 $hvn 0.5 0.45 1 {vbn gnd} {envb}] \
+        [list m26 $hvn 1 0.45 1 {iref gnd} {envb}] \
+        [list m27 $hvn 0.5 0.45 1 {vbnc gnd} {envb}] \
+        [list m1 sg13_lv_nmos 0.3 0.13 1 {enl gnd} {en}] \
+        ] $m bias 2.0] x3 y
+    set nright [expr {max($x1, $x2, $x3) + 2.0}]
+    ptap_ring $x0 $y0 $nright [expr {$y + 0.5}]
+    tie bias_r1_s gnd $nright [track_y bias_r1_s gnd]
+
+    # PMOS on VIN: vbp and vbpc mirrors, then the latch and drivers
+    set py [expr {$y + 3.0}]
+    lassign [mos_row bias_r4 $x [expr {$py + 1.0}] [list \
+        [list m20 $hvp 4 1 1 {yp vin} {vbp}] \
+        [list m21 $hvp 4 1 1 {yn vin} {vbp}] \
+        [list m17 $hvp 2.5 1.5 1 {ypc vin} {vbpc}] \
+        [list m16 $hvp 4 0.5 1 {vbpc ypc} {vbpc}] \
+        [list m19 $hvp 4 0.5 1 {vbp yp} {vbpc}] \
+        [list m22 $hvp 4 0.5 1 {vbnc yn} {vbpc}] \
+        ] $m bias] x4 y
+    lassign [mos_row bias_r5 $x [expr {$y + 1.0}] [list \
+        [list m5 $hvp 0.3 1 1 {shb vin} {sha}] \
+        [list m6 $hvp 0.3 1 1 {sha vin} {shb}] \
+        [list m8 $hvp 1 0.4 1 {envb vin} {sha}] \
+        [list m10 $hvp 1 0.4 1 {env vin} {envb}] \
+        [list m14 $hvp 2 0.4 1 {vbn iref} {envb}] \
+        [list m28 $hvp 0.5 0.4 1 {vbp vin} {env}] \
+        [list m29 $hvp 0.5 0.4 1 {vbpc vin} {env}] \
+        ] $m bias] x5 y
+    set pright [expr {max($x4, $x5) + 2.0}]
+    nwell_ring $x0 $py $pright [expr {$y + 0.5}]
+    tie bias_r4_s vin $pright [track_y bias_r4_s vin]
+
+    # EN complement on the logic rail
+    set qy [expr {$y + 3.0}]
+    lassign [mos_row bias_r6 $x [expr {$qy + 1.0}] [list \
+        [list m2 sg13_lv_pmos 0.6 0.13 1 {enl vlogic} {en}] \
+        ] $m bias 2.0] x6 y
+    set qright [expr {$x6 + 2.0}]
+    nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
+    tie bias_r6_s vlogic $qright [track_y bias_r6_s vlogic]
+    list [expr {max($nright, $pright, $qright) + 2.0}] [expr {$y + 2.0}]
+}
+
+# ---------------------------------------------------------------------------
 # Cell
 # ---------------------------------------------------------------------------
 
@@ -742,6 +817,10 @@ proc draw_cell {top} {
             set right [expr {max($r1, $r2, $r3, $r4, $c1x, $c2x, $c3x, $c4x) + 2.0}]
             set ytop [expr {max($ytop, $c3y, $c4y)}]
             set ports {vin gnd vlogic en boot vref fb vout set gate trim4 trim3 trim2 trim1 trim0 vbn vbnc vbp vbpc env envb x xg}
+        }
+        jorldo_bias {
+            lassign [bias_block 0 0 {iref iref en en vbn vbn vbnc vbnc vbp vbp vbpc vbpc env env envb envb}] right ytop
+            set ports {vin gnd vlogic iref en vbn vbnc vbp vbpc env envb}
         }
     }
     foreach net $ports { want_trunk $net [expr {$right + 1.0}] }
