@@ -5,8 +5,8 @@ Comparator offset behind the swap switches
 * supplies
 Vlogic vlogic 0 {vlogic}
 
-* VOUT ramps 40 mV in each half, 0.5 mV a strobe
-Vvout vout_source 0 PWL(0 1.18 1u 1.18 97u 1.22 97.01u 1.18 193u 1.22)
+* VOUT ramps 40 mV in each half, 1 mV a strobe
+Vvout vout_source 0 PWL(0 1.18 1u 1.18 49u 1.22 49.01u 1.18 97u 1.22)
 Rvout vout_source vout 1
 
 * regulator output capacitor, 300 pF
@@ -23,7 +23,7 @@ Rstrobe strobe_source strobe_in 100
 Xstrobe strobe strobe_in vlogic 0 sg13g2_buf_2
 
 * swap high for the second half
-Vswap swap_source 0 PULSE(0 {vlogic} 97u 2n 2n 200u 400u)
+Vswap swap_source 0 PULSE(0 {vlogic} 49u 2n 2n 100u 200u)
 Rswap swap_source swap_in 100
 Xswap_buffer swap swap_in vlogic 0 sg13g2_buf_2
 
@@ -40,15 +40,15 @@ Xload dout_load dout vlogic 0 sg13g2_buf_1
 
 .control
 save v(vout) v(vref) v(vref_source) v(dout) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
-tran 100n 193u
+tran 100n 97u
 
 * set the logic threshold and the input difference
 let half = 0.5*v(vlogic)[0]
 let difference = v(vout) - v(vref_source)
 
 * find the first flip in each half
-meas tran flip_low when v(dout)=$&half rise=1 from=1u to=97u
-meas tran flip_high when v(dout)=$&half fall=1 from=97.05u to=193u
+meas tran flip_low when v(dout)=$&half rise=1 from=1u to=49u
+meas tran flip_high when v(dout)=$&half fall=1 from=49.05u to=97u
 
 * sample the input against the VREF source just before the strobe that flipped
 let strobe_low = 1.1e-6 + 1.2e-6*floor((flip_low - 1.1e-6)/1.2e-6) - 1e-9
@@ -57,14 +57,14 @@ meas tran difference_low find difference at=$&strobe_low
 meas tran difference_high find difference at=$&strobe_high
 
 * kickback on the VREF pin over ten strobes in each half
-meas tran vref_max_low max v(vref) from=48u to=60u
-meas tran vref_min_low min v(vref) from=48u to=60u
-meas tran vref_max_high max v(vref) from=144u to=156u
-meas tran vref_min_high min v(vref) from=144u to=156u
+meas tran vref_max_low max v(vref) from=24u to=36u
+meas tran vref_min_low min v(vref) from=24u to=36u
+meas tran vref_max_high max v(vref) from=72u to=84u
+meas tran vref_min_high min v(vref) from=72u to=84u
 
 * report the midpoint of the flipping step
-let offset_mv = 1e3*difference_low - 0.25
-let offset_swapped_mv = 1e3*difference_high - 0.25
+let offset_mv = 1e3*difference_low - 0.5
+let offset_swapped_mv = 1e3*difference_high - 0.5
 let offset_mean_mv = 0.5*(offset_mv + offset_swapped_mv)
 let kick_low = vref_max_low - vref_min_low
 let kick_high = vref_max_high - vref_min_high

@@ -1,5 +1,7 @@
 jorldo inner and outer loop gain by double injection
-.options method=gear reltol=1e-4
+* reltol 1e-3 moved no margin by more than 0.2 degree against 1e-4 (three corners and
+* loads) and takes 40 % less time in the operating-point transients
+.options method=gear reltol=1e-3
 * 1 Tohm from every node to ground keeps Newton away from floating nodes
 .options rshunt=1e12
 
