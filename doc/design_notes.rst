@@ -1328,6 +1328,25 @@ extracted core and the new cells add nodes. The loop sweeps now start from a
 no load, loop bench), and the VIN-ramp wake-ups stop at 32 us instead of
 40 us, since calibration ends by 26.3 us from EN at slow_cold.
 
+The whole run on 6eba89d still took 33 minutes. The loop runs and the 30
+comparator samples were about half of its simulation time, and the loop run at
+fast_hot and 5 mA alone took 802 s. Each of a loop run's six sweeps repeats
+the 6 us operating-point transient, because ngspice redoes the operating
+point before every AC analysis of a nonlinear circuit (option noopac is
+ignored there), and Newton, gmin and source stepping all fail from the
+initial guess even at tt. A 3 us transient is too short, because the
+one-shot is still high then (pm_ssf 60.7 degrees against 48.8 at tt with no
+load).
+
+Two changes bring the run down. The loop bench now runs at reltol 1e-3,
+which cut the fast_hot, 5 mA run from 465 to 263 s side by side on the same
+deck and moved no margin by more than 0.0001 degree there. At slow_cold with
+no load and at tt with 1 mA (loop bench with the drawn bias cell) the margins
+moved by 0.06 and 0.17 degree at most. The comparator bench now ramps VOUT by
+1 mV a strobe instead of 0.5 mV, which halves its transient. The offsets of
+samples 1 to 3 at tt moved by +0.29 mV each, inside the coarser step, and the
+quantization adds about 0.01 mV to the 30-sample sigma.
+
 Dropout sweep stopped short
 ---------------------------
 
