@@ -705,6 +705,95 @@ The same runs show the lv shunt at 1.77 V during the EN gap (design review,
 V2), and a VIN ramp of 10 us with EN high at slow_cold ends 15 mV off with
 VOUT peaking at 1.52 V (V3).
 
+Crossings on the drawn core
+---------------------------
+
+``make records`` was run again on commit a9a9221, with the drawn core and
+bias cell extracted, the enable sequencing, the 3 pF feed-forward capacitor
+and the comparator's slower reset clock. The crossings are those of the
+section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - tt_passive_wcs
+     - tt_passive_bcs
+   * - One-shot pulse after 0.1 us of EN low
+     - 2.35 us
+     - 3.42 us
+     - 2.30 us
+   * - Amplifier margin, DC gain (unity feedback)
+     - 89.1 deg, 38.6 dB
+     - 88.7 deg, 67.0 dB
+     - 88.5 deg, 67.0 dB
+   * - Comparator offset without mismatch, both halves
+     - -2.42 mV
+     - -1.42 mV
+     - -1.42 mV
+   * - Comparator kick on VREF, largest lv node
+     - 5.68 mV, 1.121 V
+     - 4.03 mV, 1.205 V
+     - 5.12 mV, 1.207 V
+   * - Trim span (smaller side), step
+     - 47.2 mV, 2.98 to 3.35 mV
+     - 38.8 mV, 2.48 to 2.71 mV
+     - 38.8 mV, 2.49 to 2.72 mV
+   * - Quiescent current
+     - 288 uA
+     - 280 uA
+     - no figure (see below)
+   * - PSRR at 5 mA, DC / 100 kHz / 1 MHz
+     - 103 / 49 / 30 dB
+     - 108 / 49 / 30 dB
+     - 108 / 51 / 30 dB
+   * - Undershoot, release peak
+     - 87.9 mV, 1.289 V
+     - 74.1 mV, 1.275 V
+     - 79.6 mV, 1.281 V
+   * - Headroom margin, largest lv pair
+     - 13.9 mV, 1.08 V
+     - 16.5 mV, 1.20 V
+     - 16.5 mV, 1.20 V
+   * - Wake-up error, code, EN to ready
+     - 4.59 mV, 14, 15.8 us
+     - 1.23 mV, 15, 17.0 us
+     - 3.76 mV, 14, 15.8 us
+   * - Wake-up, largest lv pair
+     - 1.41 V (shunt)
+     - 1.61 V (follower)
+     - 1.58 V (follower)
+   * - VIN ramp of 10 us with EN high: error, largest lv pair
+     - 4.59 mV, 1.38 V
+     - 1.23 mV, 1.50 V
+     - 3.76 mV, 1.49 V
+   * - Shutdown: VREF current, VOUT
+     - 0.066 uA, 6.2 mV
+     - 0.04 nA, 5.3 uV
+     - 0.04 nA, 5.3 uV
+
+Every row that the specification holds is met at the crossings except the
+ones already open at the corners (the wake-up lv pairs, and the amplifier's
+gain at fast_hot_low). The headroom margin at fast_hot_low rose from -17.7 to
+13.9 mV and the VIN ramp error from 13.7 to 4.6 mV with this round's power
+stage and sequencing.
+
+Iq at tt_passive_bcs gave no figure. ngspice stops 0.3 us after EN with a
+time step too small at the IREF node, while every bias node is settled,
+on the extracted core with the extracted bias cell. With the bias cell's
+schematic and the extracted core the same bench gives 279.6 uA, and every
+other bench at that crossing runs, so the case is on the pending list as a
+simulation that does not finish.
+
+The comparator now shows the same offset in both swap halves without
+mismatch, -1.4 mV at tt and -2.4 mV at fast_hot_low, where the first cut
+had -0.21 mV. An offset common to both halves is not cancelled by the mean
+of the two searches, so it goes into the wake-up error (a code lower at
+tt_passive_bcs and fast_hot_low). The 6 mV row still holds at every
+crossing. The cause was not looked up; the slower reset clock and the
+larger kick on VREF (4.0 to 5.7 mV) are the changes since then.
+
 Extracted undershoot at fast_hot
 --------------------------------
 
