@@ -794,6 +794,57 @@ tt_passive_bcs and fast_hot_low). The 6 mV row still holds at every
 crossing. The cause was not looked up; the slower reset clock and the
 larger kick on VREF (4.0 to 5.7 mV) are the changes since then.
 
+Mode changes on the drawn core
+------------------------------
+
+``make records-modes`` was run again on commit a9a9221 with the drawn core
+and bias cell extracted. EN was pulled low at 10 us, in the middle of the
+first search, and the settle count was set in the RTL of a copy of the tree.
+Each run also gives the VIN ramp of 10 us with EN high, which the startup
+bench runs beside the plain wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Final code
+     - VOUT error
+     - Ready
+     - Largest lv pair
+   * - tt, EN low for 0.1 us at 10 us
+     - 14
+     - 3.76 mV
+     - 16.4 us after EN rises again
+     - 1.59 V (follower)
+   * - tt, EN low for 1 us at 10 us
+     - 14
+     - 3.76 mV
+     - 16.4 us after EN rises again
+     - 1.59 V (follower)
+   * - slow_cold, settle count 6
+     - 14
+     - 3.41 mV
+     - 13.1 us
+     - 1.56 V (follower)
+   * - slow_cold, settle count 10
+     - 14
+     - 3.41 mV
+     - 17.1 us
+     - 1.56 V (follower)
+   * - slow_cold, settle count 14
+     - 14
+     - 3.41 mV
+     - 21.1 us
+     - 1.56 V (follower)
+
+Both EN gaps restart the one-shot and the FSM cleanly and end on the code
+and error of the plain wake-up. The settle count does not move the result at
+slow_cold, and with a count of 14 the VIN-ramp wake-up is ready 30.2 us
+after EN, inside its 32 us run. During the gaps the lv shunt now stays under
+1.59 V, where it saw 1.77 V before the enable sequencing, and the largest
+pair is the follower's wake-up stress that the open row wakeup_lv_pair
+holds.
+
 Extracted undershoot at fast_hot
 --------------------------------
 
