@@ -840,10 +840,10 @@ bench runs beside the plain wake-up.
 Both EN gaps restart the one-shot and the FSM cleanly and end on the code
 and error of the plain wake-up. The settle count does not move the result at
 slow_cold, and with a count of 14 the VIN-ramp wake-up is ready 30.2 us
-after EN, inside its 32 us run. During the gaps the lv shunt now stays under
-1.59 V, where it saw 1.77 V before the enable sequencing, and the largest
-pair is the follower's wake-up stress that the open row wakeup_lv_pair
-holds.
+after EN, inside its 32 us run. The largest lv pairs (1.56 to 1.59 V) are
+the follower's and the shunt's wake-up stress that the open row
+wakeup_lv_pair holds. The bench takes the largest pair over the whole run,
+so these figures do not tell the gap apart from the wake-ups around it.
 
 Extracted undershoot at fast_hot
 --------------------------------
