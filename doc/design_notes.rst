@@ -791,8 +791,11 @@ mismatch, -1.4 mV at tt and -2.4 mV at fast_hot_low, where the first cut
 had -0.21 mV. An offset common to both halves is not cancelled by the mean
 of the two searches, so it goes into the wake-up error (a code lower at
 tt_passive_bcs and fast_hot_low). The 6 mV row still holds at every
-crossing. The cause was not looked up; the slower reset clock and the
-larger kick on VREF (4.0 to 5.7 mV) are the changes since then.
+crossing. The bias came with the 2u/0.26u VREF-side swap switches (section
+above, -1.2 mV in both halves at slow_cold). The earlier 0.5 mV ramp gives
+-1.21 mV on the same circuit at tt_passive_wcs, and a 2.4 pF cap_cmim from
+VREF to ground in a copy of the deck leaves it at -1.42 mV (kick 3.6 mV
+instead of 4.0 mV), so it is not the kick on the VREF pin.
 
 Mode changes on the drawn core
 ------------------------------
