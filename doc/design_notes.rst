@@ -848,6 +848,19 @@ the follower's and the shunt's wake-up stress that the open row
 wakeup_lv_pair holds. The bench takes the largest pair over the whole run,
 so these figures do not tell the gap apart from the wake-ups around it.
 
+Swap switches of unequal length
+-------------------------------
+
+The VREF-side swap switches are 0.26 um long so that they stay off on a
+1.08 V rail, while the VOUT side had kept 0.13 um. The comparator then saw
+the same offset in both swap halves (-1.42 mV at tt_passive_wcs and
+tt_passive_bcs, -2.42 mV at fast_hot_low), which the mean of the two
+searches cannot cancel, and the wake-up at tt ended on code 14 with 3.76 mV
+of error. With the VOUT-side switches at 2u/0.26u too, the common offset is
+-0.42 mV at fast_hot_low and tt_passive_bcs (comparator bench, single runs,
+1 mV steps), and the wake-up at tt ends on code 15 with 1.23 mV (startup,
+tt, extracted core). The kick on VREF does not change (5.1 to 5.6 mV).
+
 Extracted undershoot at fast_hot
 --------------------------------
 

@@ -9,6 +9,7 @@ T {PMOS only, because NMOS cannot pass 1.2 V from a 1.08 V gate} -300 -220 0 0 0
 T {each n-well sits on its own input, so no junction is forward biased} -300 -190 0 0 0.2 0.2 {}
 T {VREF side opens while cmp_en is low, so VREF feeds nothing into a VOUT well in shutdown} -300 -160 0 0 0.2 0.2 {}
 T {VREF side 0.26 um long, to stay off with its gate 0.12 V under VREF on a 1.08 V rail; 0.5 um slowed the kickback recovery} -300 -130 0 0 0.2 0.2 {}
+T {VOUT side 0.26 um as well, since unequal lengths left 1.4 mV common to both swap halves} -300 -250 0 0 0.2 0.2 {}
 T {24 pF, 21.8 pF at bcs, keeps kickback on VREF near 1 mV} 640 140 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=vlogic}
 C {ipin.sym} -600 -260 0 0 {name=p2 lab=gnd}
@@ -21,7 +22,7 @@ C {ipin.sym} -600 -20 0 0 {name=p8 lab=cmp_en}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 -300 0 0 {name=x1 VDD=vlogic VSS=gnd prefix=sg13g2_}
 C {lab_pin.sym} 560 -300 0 0 {name=l1 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 640 -300 0 1 {name=l2 sig_type=std_logic lab=swapb}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l3 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -220 -100 0 0 {name=l4 sig_type=std_logic lab=swap}
 C {lab_pin.sym} -180 -70 0 1 {name=l5 sig_type=std_logic lab=outp}
@@ -36,7 +37,7 @@ C {lab_pin.sym} -180 170 0 1 {name=l11 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -220 200 0 0 {name=l12 sig_type=std_logic lab=refn_b}
 C {lab_pin.sym} -180 230 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 200 0 1 {name=l14 sig_type=std_logic lab=vref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l15 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 180 200 0 0 {name=l16 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 220 230 0 1 {name=l17 sig_type=std_logic lab=outn}
