@@ -780,8 +780,10 @@ gain at fast_hot_low). The headroom margin at fast_hot_low rose from -17.7 to
 stage and sequencing.
 
 Iq at tt_passive_bcs gave no figure. ngspice stops 0.3 us after EN with a
-time step too small at the IREF node, while every bias node is settled,
-on the extracted core with the extracted bias cell. With the bias cell's
+time step too small and names the IREF node, on the extracted core with the
+extracted bias cell. Every bias node is settled then, and the nodes that
+move fastest are those of the monitor's ready latch, which is flipping
+(readyb from 0.93 to 0.65 V in the last 10 ns). With the bias cell's
 schematic and the extracted core the same bench gives 279.6 uA, and every
 other bench at that crossing runs, so the case is on the pending list as a
 simulation that does not finish.
