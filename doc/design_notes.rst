@@ -1338,3 +1338,208 @@ minimum VIN for a 6 mV drop at 1 mA is 1.224, 1.383 and 1.214 V at tt,
 slow_cold and fast_hot (dropout bench, leaf schematics). The headroom and
 dropout benches now share one netlist of the core from its leaves
 (bench/core_leaves.inc).
+
+Follower loop at 5 mA, third round
+----------------------------------
+
+The low follower margin at 5 mA belongs to a real pole pair of the closed
+regulator. An AC current was injected into x and into the gate with every
+loop closed and fb joined (copy of the loop deck, schematic, 5 mA), and an
+8-pole rational fit of each response from 5 MHz to 1 GHz was taken. Every
+response (x, gate, node a and VOUT, for both injection points) gives the
+same pair, at the follower crossover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Closed-loop pair
+     - Peak of v(x) for a current into x
+     - Peak of the gate for a current into the gate
+     - Follower margin, crossover
+   * - tt
+     - 131 MHz, Q 2.1
+     - 11.0 kohm at 132 MHz, 22.8 dB over 13 MHz
+     - 528 ohm at 129 MHz, 34.7 dB over 13 MHz
+     - 21.2 deg, 131 MHz
+   * - fast_hot
+     - 120 MHz, Q 2.1
+     - 13.0 kohm at 120 MHz, 23.9 dB over 12 MHz
+     - 584 ohm at 118 MHz, 34.7 dB over 12 MHz
+     - 21.1 deg, 119 MHz
+
+The other closed-loop pairs are near 65 MHz with Q 0.8. No closed-loop pole
+lies near 30 MHz. The peak of the follower loop gain there is a pole pair of
+the regulator with x held, and the fit of the loop gain places it at
+31.6 MHz with a real part of +0.6 MHz, so that circuit is unstable. The
+phase rises by about 160 degrees across the peak, which is why the loop
+bench reads 201 degrees at the crossover. The follower loop must therefore
+keep its gain above unity through 30 MHz, and its margin at the crossover
+is the damping of the 131 MHz pair.
+
+C5 costs part of the margin. On a copy of the loop deck with C5 at 0.5 pF
+(tt, 5 mA, schematic) the follower margin is 27.0 degrees and the inner
+margin 53.7 degrees at 41 MHz, against 21.2 and 49.3 degrees at 61 MHz with
+3 pF. The rest of the gap to the 10 degrees of the extracted core comes
+from the layout. An extracted copy with 0.5 pF was not run.
+
+On the schematic, some runs of the benches stop in their first transient
+operating point (timestep too small at node iref): the loop bench at
+fast_hot and 5 mA before the change, the loadstep bench at tt with
+candidate A below, and the loop bench at tt and at slow_cold, both at 5 mA,
+with candidate B. The same decks converge with a 2 ns step in optran
+instead of 5 ns. Figures marked "copy" come from such copies, run with
+signoff's start-up file.
+
+The changes below were tried on copies of the loop deck (tt, 5 mA,
+schematic, ideal added elements unless named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Inner margin
+     - Follower margin
+     - Result
+   * - none
+     - 49.3 deg
+     - 21.2 deg
+     -
+   * - 0.2 pF from node a to x
+     - 1.4 deg
+     - 1.2 deg
+     - couples the swing of x into node a, dropped
+   * - 0.5 pF from node a to x
+     - no valid operating point
+     -
+     - dropped
+   * - 0.3 pF from node a to the gate
+     - 39.2 deg
+     - 8.6 deg
+     - dropped
+   * - 1 kohm in series with C5
+     - 43.7 deg
+     - 23.4 deg
+     - dropped
+   * - 3 kohm in series with C5
+     - 41.7 deg
+     - 25.7 deg
+     - dropped
+   * - R1 at 10 kohm
+     - 44.6 deg
+     - 27.7 deg
+     - dropped
+   * - 5 pF from the limit node to ground
+     - 49.8 deg
+     - 27.7 deg
+     - bypasses M6 only
+   * - 15 pF from the limit node to ground
+     - 51.5 deg
+     - 25.8 deg
+     -
+   * - shunt lead, 1 kohm and 2 pF
+     - 38.8 deg
+     - 49.9 deg
+     -
+   * - shunt lead, 2 kohm and 1.5 pF
+     - 35.1 deg
+     - 56.1 deg
+     -
+   * - shunt lead, 500 ohm and 4 pF
+     - 45.5 deg
+     - 40.3 deg
+     -
+   * - shunt lead, 1 kohm and 4 pF
+     - 45.9 deg
+     - 43.2 deg
+     - candidate A
+   * - shunt lead, 1.5 kohm and 6 pF
+     - 49.5 deg
+     - 36.8 deg
+     -
+   * - shunt lead, 1 kohm and 8 pF
+     - 50.5 deg
+     - 32.4 deg
+     -
+   * - shunt lead, 1 kohm and 4 pF, follower at 60 uA
+     - 46.4 deg
+     - 43.5 deg
+     -
+   * - shunt lead, 1 kohm and 2 pF, C5 at 0.5 pF
+     - 43.3 deg
+     - 57.4 deg
+     -
+   * - shunt lead, 1 kohm and 3 pF, C5 at 1.5 pF (cap_cmim)
+     - 50.4 deg
+     - 50.8 deg
+     - candidate B
+
+The shunt lead puts a resistor between the shunt's source and the limit
+node and a capacitor from the shunt's source to ground. Below the zero of
+the two the shunt is degenerated, so the follower loop gain there falls by
+1 + gm R, and above it the full gm returns. This adds phase at the follower
+crossover without touching the inner loop directly, but the lower gain of
+the follower loop near the inner crossover drives the gate less stiffly, so
+the inner margin falls as the follower margin rises. Note that x rises by
+the resistor's drop (0.47 to 0.57 V at tt and 5 mA with 1 kohm). A smaller
+C5 raises both margins, and the two changes together gave candidate B.
+
+Both candidates were built in the sheets (R2, rppd 1u by 3.6u, and C5,
+cap_cmim, in jorldo_ssf, and for B C5 of jorldo_fvf at 31 um square) and
+measured on the benches with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Candidate A (1 kohm, 4 pF)
+     - Candidate B (1 kohm, 3 pF, C5 1.5 pF)
+     - Bench
+   * - Inner, follower, outer margin, tt, no load
+     - 78.6, 71.2, 80.3 deg
+     - 77.7, 79.7, 81.2 deg
+     - loop
+   * - Inner, follower, outer margin, tt, 0.1 mA
+     - 69.4, 67.1, 83.8 deg
+     - 68.2, 75.6, 84.7 deg
+     - loop
+   * - Inner, follower, outer margin, tt, 1 mA
+     - 55.5, 55.0, 85.6 deg
+     - not run
+     - loop
+   * - Inner, follower, outer margin, tt, 5 mA
+     - 45.9, 43.3, 85.7 deg
+     - 50.4, 50.8 deg (copy, ideal R2 and C5)
+     - loop
+   * - Inner, follower, outer margin, slow_cold, 5 mA
+     - 49.1, 68.9, 83.7 deg
+     - 46.6, 62.9 deg (copy)
+     - loop
+   * - Inner and follower margin, fast_hot, 5 mA
+     - 44.1, 43.3 deg (copy)
+     - 44.2, 49.3 deg (copy)
+     - loop
+   * - Undershoot and release peak, tt
+     - 74.3 mV, 1.274 V (copy)
+     - 76.3 mV, 1.276 V (copy)
+     - loadstep
+   * - Quiescent current, tt
+     - 279.5 uA
+     - not run
+     - iq
+
+Every loop run above counts no unity crossing after the first. Before the
+change, the same copies give 74.5 mV and 1.273 V on the load step at tt, and
+48.9 and 21.1 degrees at fast_hot and 5 mA.
+
+Neither candidate holds. A misses the follower margin at tt and fast_hot and
+the inner margin at fast_hot. B misses the inner margin at fast_hot by
+0.8 degree, and the loop bench could not measure its 5 mA points at tt
+and slow_cold. A C5 below 3 pF also gave a larger extracted undershoot at
+fast_hot (92.7 mV with 2 pF, extracted copy above), so B needs the extracted
+core before it can be judged. The sheets are unchanged. Unlike the node-a
+RC, the lead lifts the follower margin at 5 mA past 45 degrees without
+costing undershoot, so a next try should start from B and look for inner
+margin at fast_hot, for example in the replica width, which sets the inner
+margin at 5 mA. The headroom bench was not run on either candidate, and the
+higher x takes VSD from the follower at slow_cold.
