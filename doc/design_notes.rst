@@ -1509,7 +1509,7 @@ measured on the benches with ``--schematic``.
      - loop
    * - Inner, follower, outer margin, tt, 5 mA
      - 45.9, 43.3, 85.7 deg
-     - 50.4, 50.8 deg (copy, ideal R2 and C5)
+     - 50.2, 51.2 deg (copy)
      - loop
    * - Inner, follower, outer margin, slow_cold, 5 mA
      - 49.1, 68.9, 83.7 deg
@@ -1532,14 +1532,59 @@ Every loop run above counts no unity crossing after the first. Before the
 change, the same copies give 74.5 mV and 1.273 V on the load step at tt, and
 48.9 and 21.1 degrees at fast_hot and 5 mA.
 
-Neither candidate holds. A misses the follower margin at tt and fast_hot and
-the inner margin at fast_hot. B misses the inner margin at fast_hot by
-0.8 degree, and the loop bench could not measure its 5 mA points at tt
-and slow_cold. A C5 below 3 pF also gave a larger extracted undershoot at
-fast_hot (92.7 mV with 2 pF, extracted copy above), so B needs the extracted
-core before it can be judged. The sheets are unchanged. Unlike the node-a
-RC, the lead lifts the follower margin at 5 mA past 45 degrees without
-costing undershoot, so a next try should start from B and look for inner
-margin at fast_hot, for example in the replica width, which sets the inner
-margin at 5 mA. The headroom bench was not run on either candidate, and the
-higher x takes VSD from the follower at slow_cold.
+Candidates A and B do not hold. A misses the follower margin at tt and
+fast_hot and the inner margin at fast_hot. B misses the inner margin at
+fast_hot by 0.8 degree, and the loop bench could not measure its 5 mA points
+at tt and slow_cold. A C5 below 3 pF also gave a larger extracted undershoot
+at fast_hot (92.7 mV with 2 pF, extracted copy above), so any version of B
+needs the extracted core before it can be judged. Unlike the node-a RC, the
+lead lifts the follower margin at 5 mA past 45 degrees without costing
+undershoot at tt.
+
+Candidate C is B with the pass replica at 36u instead of 32u, which adds
+inner margin at 5 mA as before. It was built in the sheets (R2 and C5 of
+jorldo_ssf, M20 at 36u, C5 of jorldo_fvf at 1.5 pF). All loop figures are
+from copies of the loop deck with a 2 ns optran step and signoff's start-up
+file, in the order inner, follower and outer margin, and no run counts a
+unity crossing after the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - tt
+     - slow_cold
+     - fast_hot
+   * - No load
+     - not run
+     - 80.9, 79.6, 79.5 deg
+     - 73.8, 80.5, 82.8 deg
+   * - 0.1 mA
+     - not run
+     - 74.4, 75.3, 84.1 deg
+     - 64.2, 76.2, 85.2 deg
+   * - 1 mA
+     - 56.8, 62.3, 86.5 deg
+     - not run
+     - 51.5, 62.8, 86.8 deg
+   * - 5 mA
+     - 52.1, 51.0 deg (outer not run)
+     - 49.5, 64.8, 85.1 deg
+     - 45.6, 49.2 deg (outer not run)
+   * - Undershoot, release peak (loadstep copy)
+     - 80.2 mV, 1.278 V
+     - 189.2 mV, 1.283 V
+     - 85.9 mV, 1.284 V
+
+The quiescent current is 279.5 uA (iq bench, tt, schematic), the same as
+with candidate A, because neither the lead nor C5 carries current.
+
+C does not hold either. Its load step at slow_cold droops 189.2 mV, against
+81.5 mV for the unchanged circuit on the same copy. The likely cause is the
+lead's DC drop, which lifts x at slow_cold, where rppd is highest and the
+pass gate lowest, and takes the follower's VSD. This was not checked with
+the headroom bench. The sheets are therefore unchanged. A next try could
+keep the lead's resistance at a few hundred ohms with a larger capacitor,
+or give back the x level with a wider shunt, and must run the headroom and
+loadstep benches at slow_cold first.
+
