@@ -1338,3 +1338,327 @@ minimum VIN for a 6 mV drop at 1 mA is 1.224, 1.383 and 1.214 V at tt,
 slow_cold and fast_hot (dropout bench, leaf schematics). The headroom and
 dropout benches now share one netlist of the core from its leaves
 (bench/core_leaves.inc).
+
+Wake-up edge, node by node
+--------------------------
+
+Short copies of the startup deck (3 us, 1 ns steps, leaf schematics) show
+that every lv pair over 1.32 V at the wake-up falls in the first 100 ns
+after ``on``. Two features set the timing. First, x and node a are both
+damped by 20 kohm in series with a large capacitor (R1 and C4 with 2 pF at
+x, Ra and Cb with 10 pF at node a), so for tens of nanoseconds each behaves
+as a 20 kohm node, and a current step of 40 to 80 uA moves it by 0.8 to
+1.6 V. Second, ``on`` releases the x clamp, the node-a clamp and the
+common-gate bias within a few nanoseconds of one another.
+
+At tt (``on`` 355 ns after EN) the follower sink pulls x from its clamp
+level of 0.78 V to 0.22 V within 18 ns, while vcg is still rising and node a
+is still at 1.54 V. The gate is at 1.79 V, so the follower sees 1.57 V from
+source to drain. Node a then falls to 0.53 V in the next 10 ns, the follower
+turns hard on, and x is lifted to 1.62 V under a gate at 1.64 V, which puts
+1.62 V from the shunt's gate to its body at 24 ns. x is back at 0.55 V by
+60 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, time after on
+     - Gate
+     - Node a
+     - x
+     - Shunt
+     - Limit
+   * - 0
+     - 1.800 V
+     - 1.800 V
+     - 0.778 V
+     - 0.500 V
+     - 0.500 V
+   * - 10 ns
+     - 1.777 V
+     - 1.803 V
+     - 0.411 V
+     - 0.485 V
+     - 0.025 V
+   * - 18 ns
+     - 1.789 V
+     - 1.544 V
+     - 0.220 V
+     - 0.584 V
+     - 0.001 V
+   * - 24 ns
+     - 1.643 V
+     - 1.150 V
+     - 1.618 V
+     - 0.394 V
+     - 0.391 V
+   * - 60 ns
+     - 1.193 V
+     - 0.946 V
+     - 0.347 V
+     - 0.505 V
+     - 0.005 V
+
+At fast_hot (``on`` 278 ns after EN) the same two steps come earlier. x
+falls from 0.98 V to 0.53 V in 10 ns, node a falls from 1.96 V to 1.40 V
+between 10 and 18 ns, and x is lifted to 1.77 V at 18.5 ns, the shunt's
+gate-to-body peak. The shunt and the follower pull the gate to 1.33 V by
+50 ns, VOUT reaches 0.5 V by 60 ns, M1 turns on, and node a overshoots to
+1.82 V, above the gate. The follower turns off, x falls to 0.15 V and the
+pull-up returns the gate to 1.80 V, so the follower sees 1.65 V from
+source to drain at 87 ns (1.60 V from gate to drain at 78 ns). The stage
+settles by 150 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fast_hot, time after on
+     - Gate
+     - Node a
+     - x
+     - Shunt
+     - Limit
+   * - 0
+     - 1.980 V
+     - 1.980 V
+     - 0.981 V
+     - 0.437 V
+     - 0.437 V
+   * - 10 ns
+     - 1.911 V
+     - 1.962 V
+     - 0.534 V
+     - 0.619 V
+     - 0.181 V
+   * - 18.5 ns
+     - 1.787 V
+     - 1.401 V
+     - 1.766 V
+     - 0.586 V
+     - 0.582 V
+   * - 50 ns
+     - 1.328 V
+     - 1.264 V
+     - 0.795 V
+     - 0.570 V
+     - 0.364 V
+   * - 70 ns
+     - 1.447 V
+     - 1.823 V
+     - 0.280 V
+     - 0.667 V
+     - 0.020 V
+   * - 87 ns
+     - 1.800 V
+     - 1.687 V
+     - 0.148 V
+     - 0.773 V
+     - 0.002 V
+
+A static limiter between the gate and x cannot work on its own. With no
+load at fast_hot the follower already sits at 1.32 V in regulation, so a
+limiter that holds the wake-up under 1.32 V would conduct in regulation.
+The candidates below were first tried on the short copies, with kit devices
+added to the copied netlist and ideal elements only where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change on the short copy
+     - Follower, tt
+     - Shunt, tt
+     - Follower, fast_hot
+     - Shunt, fast_hot
+   * - none
+     - 1.570 V
+     - 1.618 V
+     - 1.652 V
+     - 1.766 V
+   * - hv NMOS diodes (4u/0.45u) across R1
+     - not run
+     - not run
+     - 1.748 V
+     - 1.756 V
+   * - two stacked hv NMOS diodes (20u/0.45u) from x to ground
+     - not run
+     - not run
+     - 1.687 V
+     - 1.664 V
+   * - hv NMOS diodes (20u/0.45u) across Ra
+     - 1.572 V
+     - 1.615 V
+     - 1.436 V
+     - 1.764 V
+   * - hv PMOS diodes (8u/0.45u, own wells) across Ra
+     - 1.571 V
+     - 1.615 V
+     - 1.436 V
+     - 1.763 V
+   * - the same, and the x clamp held by an ideal 100 kohm and 0.3 pF
+     - 1.418 V
+     - 1.612 V
+     - 1.244 V
+     - 1.761 V
+   * - the same, and a 10u/0.45u hv PMOS from x to ground, gate at ground
+     - not run
+     - not run
+     - 1.310 V
+     - 1.298 V
+   * - the same with the clamp gate on runb, and 1 pF on the hold
+     - 1.296 V
+     - 1.314 V
+     - not run
+     - not run
+
+The diodes across R1 and from x to ground fail because, once node a has
+fallen, the follower sources more current than these diodes sink below
+1.3 V, so x still follows the gate. The hv NMOS diodes across Ra have their
+bodies on ground and a source near VIN, so their threshold is raised by the
+body effect. Both diode pairs across Ra remove the ring at 50 to 90 ns at
+fast_hot, but leave the first 25 ns as they were.
+
+Node-a diodes, an attempt
+-------------------------
+
+The first sheet candidate was the hv PMOS diode pair across Ra alone (M12
+and M13 in jorldo_fvf, 8u/0.45u, each in its own n-well on its source). Ra
+carries no DC current, so the pair is off in regulation at every load. At
+tt it left the wake-up where it was, since the tt stress comes in the first
+25 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (startup, tt, schematic)
+     - lv_pair_max_v
+     - pair_follower
+     - pair_shunt
+     - vout_error_mv
+   * - wake-up
+     - 1.615
+     - 1.571
+     - 1.615
+     - 3.76
+   * - VIN ramp
+     - 1.484
+     - 1.484
+     - 1.385
+     - 3.76
+
+
+x hold and boot clamp
+---------------------
+
+The second sheet candidate keeps the Ra diodes and adds the devices below
+to jorldo_ssf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Connection
+     - Purpose
+   * - R3 (rppd 0.5u/191.5u, about 100 kohm), C6 (cap_cmim 25.8 um square, about 1 pF)
+     - runb to xhold, xhold to ground, with the gate of the x clamp M15
+       moved from runb to xhold
+     - The x clamp lets go of x about 100 ns after run rises, once node a
+       has fallen, so x cannot drop more than 1.32 V below the gate.
+   * - M29 (hv PMOS 1u/0.45u)
+     - vin to xhold, gate on run
+     - Recharges xhold when run falls, instead of through R3.
+   * - M28 (hv PMOS 30u/0.45u, one finger, n-well on x)
+     - x to ground, gate on bootb
+     - While boot is high, x is held near an hv PMOS threshold when the
+       follower lifts it, which keeps the shunt's gate under 1.32 V.
+       After boot its gate is at vlogic and it is off.
+
+None of the added devices conducts in regulation. A copy of the headroom
+deck that prints their currents at 5, 0.14 and 0 mA gives at most 0.1 fA in
+M28 and under 1 aA in M12 and M13 at every corner. The shutdown rows stay
+met at all three corners, VIN absent included. In the power stage the
+candidate meets the wake-up and the VIN ramp at all three corners. At
+fast_hot the rows still miss, on devices outside the SSF (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - lv_pair_max_v, wake-up
+     - 1.294 V
+     - 1.306 V
+     - 1.348 V (start-up switch)
+     - startup
+   * - pair_follower, pair_shunt, pair_m1, wake-up
+     - 1.294, 1.035, 1.051 V
+     - 1.306, 1.035, 1.087 V
+     - 1.266, 1.253, 1.012 V
+     - startup
+   * - lv_pair_max_v, VIN ramp
+     - 1.278 V (swap switch)
+     - 1.275 V (swap switch)
+     - 1.348 V (start-up switch)
+     - startup, VIN ramp
+   * - pair_follower, pair_shunt, pair_m1, VIN ramp
+     - 1.099, 0.990, 1.051 V
+     - 1.193, 1.022, 1.087 V
+     - 1.266, 0.917, 1.012 V
+     - startup, VIN ramp
+   * - vout_error_mv, t_ready_us
+     - 3.76 mV, 16.45 us
+     - 3.41 mV, 17.15 us
+     - 1.54 mV, 15.95 us
+     - startup
+   * - margin_min_mv, lv_pair_max_v
+     - 16.5 mV, 1.20 V
+     - 4.0 mV, 1.10 V
+     - 15.3 mV, 1.32 V
+     - headroom
+   * - undershoot_mv, release_peak_v
+     - 74.4, 1.274
+     - 81.4, 1.273
+     - 74.6, 1.281
+     - loadstep
+   * - Inner, outer and follower margin, no load
+     - 78.8, 80.3, 49.5 deg
+     - 82.3, 78.7, 51.9 deg
+     - 73.7, 82.2, 49.5 deg
+     - loop
+   * - Inner, outer and follower margin, 5 mA
+     - 47.3, 85.7, 17.6 deg
+     - 51.4, 84.6, 25.5 deg
+     - 46.2, 86.4, 15.7 deg
+     - loop
+
+Every loop run counts zero extra crossings. The inner margin at 5 mA (47.3
+and 46.2 degrees at tt and fast_hot) could not be compared with the circuit
+without the candidate, because the loop bench at tt and 5 mA stops with
+"timestep too small" on the unchanged schematic (the core of commit b2e46e7
+netlisted from its sheets). The README lists 56 and 54 degrees there on the
+extracted core.
+
+At fast_hot the largest pair of both rows is the start-up switch (M5 in
+jorldo_startup, pair_startup, 1.348 V), and the swap switches follow at
+1.322 V (pair_swap2 and pair_swap3). Both are lv devices with a gate on
+vlogic, which is 1.32 V at that corner, so they exceed the rating as soon
+as a terminal goes a few millivolts below ground or above vlogic. Which
+terminal does so was not looked up. The earlier wake-up figures
+hid them behind the follower and the shunt. They need their own fix in
+those cells, so the candidate's sheet edits are not committed.
+
+Two versions of M28 failed first. With its gate on runb it stayed enabled in
+regulation and carried 0.55 uA at fast_hot (x at 0.337 V, headroom copy),
+so it now takes bootb. A 10 um M28 (gate on runb) left 1.350 V on the shunt
+at fast_hot (startup, schematic, 19 ns after on), because the longer hold
+starts x
+higher when the follower lifts it. With M28 drawn as three fingers, the
+operating-point transient of the loadstep and loop benches at fast_hot
+stopped with "timestep too small". One 30 um finger converges.
+
+To rebuild the candidate, place M12 and M13 in jorldo_fvf and the devices
+of the table above in jorldo_ssf, then run ``make all``. ``signoff sim
+signoff/jorldo.toml startup --corner CORNER -j 1 --samples 0 --schematic``
+runs the wake-up and the VIN ramp of one corner.
