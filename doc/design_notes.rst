@@ -1765,8 +1765,6 @@ keep the lead's resistance at a few hundred ohms with a larger capacitor,
 or give back the x level with a wider shunt, and must run the headroom and
 loadstep benches at slow_cold first.
 
-
-
 Wake-up edge, node by node
 --------------------------
 
