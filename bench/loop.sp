@@ -1,7 +1,5 @@
 jorldo inner and outer loop gain by double injection
-* reltol 1e-3 moved no margin by more than 0.2 degree against 1e-4 (three corners and
-* loads) and takes 40 % less time in the operating-point transients
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 * 1 Tohm from every node to ground keeps Newton away from floating nodes
 .options rshunt=1e12
 
@@ -44,7 +42,7 @@ vhold hold 0 dc 1.2
 
 .control
 * reach the operating point through a 30 us transient, since Newton and stepping fail at slow_cold
-optran 0 0 0 5n 30u 0
+optran 0 0 0 5n 12u 0
 
 op
 let vout_dc_v = v(vout)

@@ -1496,14 +1496,24 @@ initial guess even at tt. A 3 us transient is too short, because the
 one-shot is still high then (pm_ssf 60.7 degrees against 48.8 at tt with no
 load).
 
-Two changes bring the run down. The loop bench now runs at reltol 1e-3,
-which cut the fast_hot, 5 mA run from 465 to 263 s side by side on the same
-deck and moved no margin by more than 0.0001 degree there. At slow_cold with
-no load and at tt with 1 mA (loop bench with the drawn bias cell) the margins
-moved by 0.06 and 0.17 degree at most. The comparator bench now ramps VOUT by
-1 mV a strobe instead of 0.5 mV, which halves its transient. The offsets of
-samples 1 to 3 at tt moved by +0.29 mV each, inside the coarser step, and the
-quantization adds about 0.01 mV to the 30-sample sigma.
+The loop bench was tried at reltol 1e-3. On the deck of the whole run it
+cut the fast_hot, 5 mA run from 465 to 263 s side by side and moved no
+margin by more than 0.0001 degree, but with the extracted bias cell the same
+run stopped in its first operating-point transient with a time step too
+small, as did the outer sweeps at tt and 0.1 mA (a 2 ns optran step
+converged, in 120 s against 101 s at reltol 1e-4 and 5 ns). The bench stays at
+reltol 1e-4. Its first operating-point transient now runs 12 us instead of
+30 us, since every later sweep starts from a 6 us one.
+
+The comparator bench now ramps VOUT by 1 mV a strobe instead of 0.5 mV,
+which halves its transient. The offsets of samples 1 to 3 at tt moved by
++0.29 mV each, inside the coarser step, and the quantization adds about
+0.01 mV to the 30-sample sigma.
+
+The whole-circuit benches keep the bias cell's schematic. With its
+extraction, the iq bench at the crossing tt_passive_bcs stops 0.3 us after
+EN, and the loop bench failed at reltol 1e-3 as above. The drawn bias cell
+is judged on its extraction by core_step.
 
 Dropout sweep stopped short
 ---------------------------
