@@ -41,7 +41,8 @@ ehold hold_low 0 hold 0 0
 vhold hold 0 dc 1.2
 
 .control
-* reach the operating point through a 30 us transient, since Newton and stepping fail at slow_cold
+* reach the operating point through a 12 us transient, since Newton and stepping fail at slow_cold;
+* 12 us gave the same margins as 30 us at tt, slow_cold and fast_hot
 optran 0 0 0 5n 12u 0
 
 op
