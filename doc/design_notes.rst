@@ -783,7 +783,9 @@ Iq at tt_passive_bcs gave no figure. ngspice stops 0.3 us after EN with a
 time step too small and names the IREF node, on the extracted core with the
 extracted bias cell. Every bias node is settled then, and the nodes that
 move fastest are those of the monitor's ready latch, which is flipping
-(readyb from 0.93 to 0.65 V in the last 10 ns). With the bias cell's
+(readyb from 0.93 to 0.65 V in the last 10 ns). On ce885f5 the same run
+gives 279.6 uA with the extracted bias cell (section on the time step at
+IREF). With the bias cell's
 schematic and the extracted core the same bench gives 279.6 uA, and every
 other bench at that crossing runs, so the case is on the pending list as a
 simulation that does not finish.
@@ -1510,10 +1512,13 @@ which halves its transient. The offsets of samples 1 to 3 at tt moved by
 +0.29 mV each, inside the coarser step, and the quantization adds about
 0.01 mV to the 30-sample sigma.
 
-The whole-circuit benches keep the bias cell's schematic. With its
-extraction, the iq bench at the crossing tt_passive_bcs stops 0.3 us after
-EN, and the loop bench failed at reltol 1e-3 as above. The drawn bias cell
-is judged on its extraction by core_step.
+The whole-circuit benches keep the bias cell's schematic in the whole run.
+With its extraction, the iq bench at the crossing tt_passive_bcs stopped
+0.3 us after EN on a9a9221, and the loop bench failed at reltol 1e-3 as
+above. Neither failure needs the extracted bias cell (section on the time
+step at IREF below), and single runs at tt with the extracted bias cell give
+the same figures, but the whole set of benches has not been run with it. The
+drawn bias cell is judged on its extraction by core_step.
 
 Dropout sweep stopped short
 ---------------------------
@@ -2098,3 +2103,139 @@ To rebuild the candidate, place M12 and M13 in jorldo_fvf and the devices
 of the table above in jorldo_ssf, then run ``make all``. ``signoff sim
 signoff/jorldo.toml startup --corner CORNER -j 1 --samples 0 --schematic``
 runs the wake-up and the VIN ramp of one corner.
+
+Time step too small at IREF
+---------------------------
+
+Some runs stopped in the operating-point transient (optran) or in a
+transient with "Timestep too small; trouble with node iref". The named node
+is not the cause. On a copy of the loop deck at fast_hot and 5 mA, with the
+extracted bias cell and reltol 1e-3, ``set ngdebug`` shows that the solution
+turns to NaN early in the first operating-point transient ("node iref is
+nan"), and the table of last node voltages holds NaN at every node that no
+source fixes. ngspice's convergence test stops at the first node that fails,
+and iref is the first unknown in the node list (vin and vlogic come before it,
+but sources hold them). Every run that diverges everywhere therefore names
+iref.
+
+The NaN needs the start of optran, where every source is switched on at once
+onto the unpowered circuit and the step grows towards the optran step. A plain
+transient of the same deck from zero with the same 5 ns step limit (``tran 5n
+1u uic``) runs through, and IREF stays below 0.92 V in it. The same
+optran with every rppd replaced by an ideal resistor of 260 ohm a square still
+gives NaN, so the r3_cmc warnings (V(i1,c) over vmax) are not the cause, and
+that run printed none. With the bias cell's schematic put back in the same
+copy, optran still turns to NaN, so the drawn bias cell is not needed for the
+failure either. These copies ran with the kit's start-up file and one thread.
+What is left are the MOS models, which run through
+OSDI. A large Newton update in the first steps is the likely trigger, because
+a smaller step avoids it, but which device gives the first NaN was not found.
+
+The diode loop at IREF is well damped, so a filter capacitor there is not
+needed. On the bias cell alone (tt, 1.8 V, EN high, ideal 10 uA, ``ac`` into
+IREF) the impedance of IREF is 11.6 kohm at 1 MHz on both views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load on vbn
+     - Peak, schematic
+     - Peak, extracted
+   * - none
+     - 17.6 kohm at 575 MHz
+     - 16.1 kohm at 229 MHz
+   * - 0.2 pF
+     - 14.9 kohm at 191 MHz
+     - 14.9 kohm at 126 MHz
+   * - 1 pF
+     - 14.4 kohm at 105 MHz
+     - 14.3 kohm at 69 MHz
+
+A 2 ns optran step instead of 5 ns avoids the NaN in every case above.
+The step only sets how the operating point is approached, so it moves no
+figure as long as the end point is the same, and the table below shows that
+it is. The loop bench keeps 5 ns for now, because 2 ns costs about 80 % more
+time at tt and the whole run is near its 30 minutes. Any run can still hit
+the NaN, and the case is on the pending list.
+
+The loop runs below were made with ``signoff sim CONFIG loop --corner CORNER
+--at iload=LOAD -j 1 --samples 0``. The extracted bias cell comes from a
+scratch copy of signoff/jorldo.toml in which jorldo_bias has the key ``layout
+= "build/layout/jorldo_bias.gds"``, and the reltol 1e-3 runs from a scratch
+copy of the deck. Margins are inner, outer and follower, in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - optran step 5 ns
+     - optran step 2 ns
+   * - fast_hot, 5 mA, extracted bias, reltol 1e-3
+     - stops, NaN
+     - 53.62, 86.08, 9.25
+   * - tt, 0.1 mA, extracted bias, reltol 1e-3
+     - stopped (whole-run time above)
+     - 67.69, 83.59, 43.76
+   * - fast_hot, 5 mA, extracted bias
+     - 53.64, 86.08, 9.24
+     - 53.64, 86.08, 9.24
+   * - fast_hot, 5 mA, ``--schematic``
+     - 48.88, 86.38, 21.08
+     - 48.88, 86.38, 21.08
+   * - tt, no load, bias schematic
+     - 74.70, 80.07, 48.78
+     - 74.70, 80.07, 48.78
+   * - tt, no load, bias extracted
+     - 74.60, 80.07, 48.78
+     - 74.60, 80.07, 48.78
+
+VOUT at the operating point agrees to 4 nV or better in every pair. The
+follower margin at 5 mA is the known miss of pm_ssf. The schematic run at
+fast_hot and 5 mA, which had stopped for another designer, ran through at 5 ns
+on ce885f5 as well. The smaller step costs time. With three runs side by
+side, the run at tt with no load took 4.7 minutes against 2.6, and the
+schematic run at fast_hot and 5 mA 8.2 against 7.4, and the extracted one
+11.0 against 10.1.
+
+The iq bench at the crossing tt_passive_bcs no longer stops on ce885f5 with
+the extracted bias cell and core. ``signoff sim CROSSINGS iq --corner
+tt_passive_bcs -j 1 --samples 0``, with a scratch copy of
+records/crossings.toml that includes the scratch configuration above, gives
+279.6 uA, the same as with the bias cell's schematic. That bench starts from
+an operating point with EN low and uses no optran, so the optran step does
+not touch it, and why it stopped before is not known.
+
+The startup and iq benches use no optran, and their figures at tt are the
+same with the bias cell's schematic and its extraction (``signoff sim CONFIG
+BENCH --corner tt -j 1 --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bias schematic
+     - Bias extracted
+   * - vout_error_mv, wake-up and VIN ramp
+     - 1.23, 1.23
+     - 1.23, 1.23
+   * - t_ready_us, wake-up and VIN ramp
+     - 16.448, 24.648
+     - 16.448, 24.648
+   * - lv_pair_max_v, wake-up and VIN ramp
+     - 1.591, 1.496
+     - 1.589, 1.495
+   * - iq_ua
+     - 279.54
+     - 279.54
+
+The lv pair figures are the known misses of wakeup_lv_pair and
+vin_ramp_lv_pair.
+
+One attempt failed. Ramping the sources over the first 1 us of each
+operating-point transient (the last optran argument) got rid of the NaN but
+reached another state (VOUT 1.143 V at tt with no load and 1.358 V at
+fast_hot and 5 mA, with the bias cell extracted), where the sweeps found no
+unity crossing. Why the ramp ends there was not looked into.
+
+The other benches that use optran (psrr, loadstep, headroom, dropout,
+trim_span and core_step) were not tried with a 2 ns step.
