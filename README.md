@@ -15,7 +15,7 @@ has passed about 1.55 V, so a host may raise VIN with EN already high. Its
 output `on` (EN and VIN good) is a port of jorldo_analog that drives the
 FSM's enable. The core (error
 amplifier, trim DAC, FVF and follower) is drawn in Magic, and every
-whole-circuit bench simulates its extraction.
+whole-circuit bench simulates its extraction. The bias cell is drawn as well.
 
 ```
  VREF ─┬─────────────────────────────┐
@@ -40,22 +40,24 @@ except the loop bench.
 Every figure below is a simulation of the whole circuit, or of the core with
 its bias cell, at the three corners of the specification (tt: 1.8 V, 27 C;
 slow_cold: ss, 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). jorldo_core is
-simulated as its capacitance-only extraction from the drawn layout, and the
-bias, monitor, start-up, swap and comparator cells as schematics, so signoff
-labels each row "on the schematic". The figures come from the whole
-`signoff run` that `.ci/run` made on a clean clone of commit 6eba89d
-(spec/values.csv of jorldo). It passed in 33 minutes on 8 cores, over the
-30 minutes that CI aims at, with SIGNOFF OPEN for both configurations. The
-later commits change only documents. The headroom and dropout benches run the
-core's leaf schematics, because they read device parameters or need the
-core without its enable sequencing. Their figures are DC or slow ramps,
-which the extraction does not change.
+simulated as its capacitance-only extraction from the drawn layout. The bias
+cell is drawn too, and core_step simulates its extraction, but the
+whole-circuit benches still use its schematic, as they do for the monitor,
+start-up, swap and comparator cells, so signoff labels each row "on the
+schematic". The figures come from the whole `signoff run` that `.ci/run`
+made on a clean clone of commit d5138cb (spec/values.csv of jorldo and of
+jorldo_core). It passed in 27 minutes on 8 cores, with SIGNOFF PASS for
+jorldo_core and SIGNOFF OPEN for jorldo. The later commits change only
+documents, comments and the wording of the pending list. The headroom and
+dropout benches run the core's leaf schematics, because they read device
+parameters or need the core without its enable sequencing. Their figures are
+DC or slow ramps, which the extraction does not change.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | startup |
-| VOUT error after calibration, 1 mA | 6 mV max (tt) | 3.8 mV |  |  | startup |
-| Same, five mismatch samples at tt | 6 mV max | 1.0 to 2.8 mV |  |  | startup |
+| VOUT error after calibration, 1 mA | 6 mV max (tt) | 1.2 mV |  |  | startup |
+| Same, five mismatch samples at tt | 6 mV max | 0.4 to 1.4 mV |  |  | startup |
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.4 mV | loadstep, core_step |
 | Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | loadstep |
@@ -66,12 +68,12 @@ which the extraction does not change.
 | PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 108/50/31 | 105/45/26 | 103/52/32 | psrr |
 | Quiescent current, no load, calibration off | 300 uA max | 279.5 uA |  |  | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | trim_span |
-| Comparator offset sigma, 30 samples | 4 mV max | 3.46 mV |  |  | comparator |
+| Comparator offset sigma, 30 samples | 4 mV max | 3.53 mV |  |  | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | oneshot |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.08/1.10/1.57 | 1.32/1.32/1.83 | shutdown, headroom, startup |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.09/1.10/1.57 | 1.32/1.32/1.83 | shutdown, headroom, startup |
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.0 mV | 15.3 mV | headroom |
-| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 3.8 mV, 1.50 V | 3.4 mV, 1.53 V | 1.5 mV, 1.38 V | startup |
+| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.50 V | 1.1 mV, 1.53 V | 1.5 mV, 1.38 V | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | dropout |
 
@@ -81,8 +83,10 @@ comparator tail is no longer caught: the five fixed-seed mismatch samples of
 the changed circuit leave the amplifier's untrimmed error at 0.4 to 1.4 mV,
 so calibration is not needed to stay within 6 mV, and the case stands on the
 pending list as a listed miss. The drawn core passes DRC and LVS and is
-70,394 um2. The design notes give the crossing runs, the mode changes and
-every failed attempt, and the design review gives the findings and their
+70,394 um2, and the drawn bias cell 3,116 um2. core_step on both extractions
+gives 76.7, 83.2 and 84.5 mV of undershoot at tt, slow_cold and fast_hot.
+The design notes give the crossing runs, the mode changes and every failed
+attempt, and the design review gives the findings and their
 status. Rows that the model, the logic bench around it or the flow must make
 are not built yet. signoff/pending lists every open row with its reason.
 
@@ -92,7 +96,7 @@ are not built yet. signoff/pending lists every open row with its reason.
 xschem/        leaf schematics (the bias, error amplifier and trim DAC sheets
                are typed out by xschem/type_leaves.py)
 spice/         hand-written levels: jorldo_core and jorldo_analog
-layout/        Magic script that draws jorldo_core (doc/layout.rst)
+layout/        Magic script that draws jorldo_core and jorldo_bias (doc/layout.rst)
 scripts/       calibration reset runner, layout picture and EXTBlock step
 rtl/           calibration FSM (SystemVerilog)
 tb/            RTL self-check and reset testbenches
@@ -123,7 +127,7 @@ under `$PDK_ROOT`.
 | Command | What it does |
 |---|---|
 | `make` | netlists every leaf, builds the core netlist, draws the core and compiles the FSM for d_cosim |
-| `make layout` | draws jorldo_core with Magic and writes its netlist for LVS |
+| `make layout` | draws jorldo_core and jorldo_bias with Magic and writes the core's netlist for LVS |
 | `make layout-picture` | renders doc/jorldo_core_layout.png from the drawn core |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
 | `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
