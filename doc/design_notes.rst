@@ -864,6 +864,9 @@ of error. With the VOUT-side switches at 2u/0.26u too, the common offset is
 -0.42 mV at fast_hot_low and tt_passive_bcs (comparator bench, single runs,
 1 mV steps), and the wake-up at tt ends on code 15 with 1.23 mV (startup,
 tt, extracted core). The kick on VREF does not change (5.1 to 5.6 mV).
+In the whole run on d5138cb the five mismatch wake-ups end within 0.4 to
+1.4 mV (1.0 to 2.8 mV before), and the VIN-ramp wake-ups within 1.2, 1.1 and
+1.5 mV at tt, slow_cold and fast_hot.
 
 Extracted undershoot at fast_hot
 --------------------------------
@@ -1519,6 +1522,12 @@ above. Neither failure needs the extracted bias cell (section on the time
 step at IREF below), and single runs at tt with the extracted bias cell give
 the same figures, but the whole set of benches has not been run with it. The
 drawn bias cell is judged on its extraction by core_step.
+
+The whole run on d5138cb, with the comparator ramp at 1 mV a strobe and the
+loop bench's first operating point at 12 us, took 26 min 57 s on 8 cores
+(spec 1183 s, faults 350 s). Its comparator offset sigma is 3.53 mV over
+30 samples at tt, which also holds the change of the VOUT-side swap switches
+below.
 
 Dropout sweep stopped short
 ---------------------------
