@@ -2200,7 +2200,7 @@ copy of the deck. Margins are inner, outer and follower, in degrees.
 
 VOUT at the operating point agrees to 4 nV or better in every pair. The
 follower margin at 5 mA is the known miss of pm_ssf. The schematic run at
-fast_hot and 5 mA, which had stopped for another designer, ran through at 5 ns
+fast_hot and 5 mA, which had stopped in an earlier run, ran through at 5 ns
 on ce885f5 as well. The smaller step costs time. With three runs side by
 side, the run at tt with no load took 4.7 minutes against 2.6, and the
 schematic run at fast_hot and 5 mA 8.2 against 7.4, and the extracted one
