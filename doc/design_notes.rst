@@ -1502,32 +1502,25 @@ one-shot is still high then (pm_ssf 60.7 degrees against 48.8 at tt with no
 load).
 
 The loop bench was tried at reltol 1e-3. On the deck of the whole run it
-cut the fast_hot, 5 mA run from 465 to 263 s side by side and moved no
-margin by more than 0.0001 degree, but with the extracted bias cell the same
-run stopped in its first operating-point transient with a time step too
-small, as did the outer sweeps at tt and 0.1 mA (a 2 ns optran step
-converged, in 120 s against 101 s at reltol 1e-4 and 5 ns). The bench stays at
-reltol 1e-4. Its first operating-point transient now runs 12 us instead of
-30 us, since every later sweep starts from a 6 us one.
+cut the fast_hot, 5 mA run from 465 to 263 s and moved no margin by more
+than 0.0001 degree, but some runs then stopped in their first
+operating-point transient (section on the time step at IREF below), so the
+bench stays at reltol 1e-4. Its first operating-point transient now runs
+12 us instead of 30 us, which gives the same margins at tt and slow_cold
+with no load and at fast_hot with 5 mA (loop bench, single runs).
 
 The comparator bench now ramps VOUT by 1 mV a strobe instead of 0.5 mV,
 which halves its transient. The offsets of samples 1 to 3 at tt moved by
 +0.29 mV each, inside the coarser step, and the quantization adds about
 0.01 mV to the 30-sample sigma.
 
-The whole-circuit benches keep the bias cell's schematic in the whole run.
-With its extraction, the iq bench at the crossing tt_passive_bcs stopped
-0.3 us after EN on a9a9221, and the loop bench failed at reltol 1e-3 as
-above. Neither failure needs the extracted bias cell (section on the time
-step at IREF below), and single runs at tt with the extracted bias cell give
-the same figures, but the whole set of benches has not been run with it. The
-drawn bias cell is judged on its extraction by core_step.
+With both changes the whole run on d5138cb took 26 min 57 s on 8 cores
+(spec 1183 s, faults 350 s). Its comparator offset sigma is 3.53 mV over 30
+samples at tt, with the VOUT-side swap switches of the section below.
 
-The whole run on d5138cb, with the comparator ramp at 1 mV a strobe and the
-loop bench's first operating point at 12 us, took 26 min 57 s on 8 cores
-(spec 1183 s, faults 350 s). Its comparator offset sigma is 3.53 mV over
-30 samples at tt, which also holds the change of the VOUT-side swap switches
-below.
+The whole-circuit benches still simulate the bias cell's schematic, because
+the whole set has not been run on its extraction. The drawn bias cell is
+judged on its extraction by core_step.
 
 Dropout sweep stopped short
 ---------------------------

@@ -8,8 +8,7 @@ T {Comparator input swap} -600 -420 0 0 0.5 0.5 {}
 T {PMOS only, because NMOS cannot pass 1.2 V from a 1.08 V gate} -300 -220 0 0 0.2 0.2 {}
 T {each n-well sits on its own input, so no junction is forward biased} -300 -190 0 0 0.2 0.2 {}
 T {VREF side opens while cmp_en is low, so VREF feeds nothing into a VOUT well in shutdown} -300 -160 0 0 0.2 0.2 {}
-T {VREF side 0.26 um long, to stay off with its gate 0.12 V under VREF on a 1.08 V rail; 0.5 um slowed the kickback recovery} -300 -130 0 0 0.2 0.2 {}
-T {VOUT side 0.26 um as well, since unequal lengths left 1.4 mV common to both swap halves} -300 -250 0 0 0.2 0.2 {}
+T {all four 0.26 um long: the VREF side stays off with its gate 0.12 V under VREF on a 1.08 V rail, and unequal lengths left 1.4 mV common to both swap halves; 0.5 um slowed the kickback recovery} -300 -130 0 0 0.2 0.2 {}
 T {24 pF, 21.8 pF at bcs, keeps kickback on VREF near 1 mV} 640 140 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=vlogic}
 C {ipin.sym} -600 -260 0 0 {name=p2 lab=gnd}
