@@ -45,13 +45,13 @@ cell is drawn too, and core_step simulates its extraction, but the
 whole-circuit benches still use its schematic, as they do for the monitor,
 start-up, swap and comparator cells, so signoff labels each row "on the
 schematic". The figures come from the whole `signoff run` that `.ci/run` made
-on a clean clone of commit d5138cb (spec/values.csv of jorldo and of
-jorldo_core). It passed in 27 minutes on 8 cores, with SIGNOFF PASS for
-jorldo_core and SIGNOFF OPEN for jorldo. The later commits change only
-documents, comments and the pending list (its wording, and one row). The
-headroom and dropout benches run the core's leaf schematics, because they read
-device parameters or need the core without its enable sequencing. Their
-figures are DC or slow ramps, which the extraction does not change.
+on a clean clone of commit b453384 (spec/values.csv of jorldo and of
+jorldo_core). It passed in 22 minutes on 8 cores, with SIGNOFF PASS for
+jorldo_core and SIGNOFF OPEN for jorldo. The earlier run on d5138cb, under
+other load, took 27 minutes and gave the same figures. The headroom and
+dropout benches run the core's leaf schematics, because they read device
+parameters or need the core without its enable sequencing. Their figures are
+DC or slow ramps, which the extraction does not change.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
