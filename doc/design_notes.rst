@@ -1516,7 +1516,7 @@ which halves its transient. The offsets of samples 1 to 3 at tt moved by
 
 With both changes the whole run on d5138cb took 26 min 57 s on 8 cores
 (spec 1183 s, faults 350 s), and the run on b453384 took 21 min 34 s (spec
-888 s, faults 326 s) with nothing else running, with the same figures. Its comparator offset sigma is 3.53 mV over 30
+888 s, faults 326 s), with the same figures. Its comparator offset sigma is 3.53 mV over 30
 samples at tt, with the VOUT-side swap switches of the section below.
 
 The whole-circuit benches still simulate the bias cell's schematic, because

@@ -47,8 +47,8 @@ start-up, swap and comparator cells, so signoff labels each row "on the
 schematic". The figures come from the whole `signoff run` that `.ci/run` made
 on a clean clone of commit b453384 (spec/values.csv of jorldo and of
 jorldo_core). It passed in 22 minutes on 8 cores, with SIGNOFF PASS for
-jorldo_core and SIGNOFF OPEN for jorldo. The earlier run on d5138cb, under
-other load, took 27 minutes and gave the same figures. The headroom and
+jorldo_core and SIGNOFF OPEN for jorldo. The earlier run on d5138cb took 27
+minutes and gave the same figures. The headroom and
 dropout benches run the core's leaf schematics, because they read device
 parameters or need the core without its enable sequencing. Their figures are
 DC or slow ramps, which the extraction does not change.
