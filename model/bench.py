@@ -40,7 +40,7 @@ def loop_gains(freq, blocks, output):
     impedance = 1 / (output["g_out"] + s * output["c_out"])
     forward = output["gm_p"] * blocks["ssf_gain"]
     inner = impedance * forward * blocks["fvf_out"]
-    to_vout = impedance * (forward * blocks["fvf_gain"] + output["gm_1"]) / (1 + inner)
+    to_vout = impedance * forward * blocks["fvf_gain"] / (1 + inner)
     return inner, blocks["ea_gain"] * to_vout
 
 

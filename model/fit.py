@@ -251,26 +251,27 @@ def block_responses(runs):
 def output_node(freq, runs, top):
     """Conductances and capacitance of the output node from every run below top.
 
-    Solves (g_out + s c_out) vout = gm_p (vin - pgate) + gds_p vin + gm_1 set - iload
-    for real constants, each equation scaled by its own vout.
+    Solves (g_out + s c_out) vout = gm_p (vin - pgate) + gds_p vin - iload for real
+    constants, each equation scaled by its own vout. A term in set (the control
+    device's gm at VOUT) was tried and left out, because it came out negative.
     """
     mask = freq <= top
     s = 2j * np.pi * freq[mask]
     rows, rhs = [], []
     for run in runs:
-        vout, vin, pgate, set_ = (run[name][mask] for name in ("vout", "vin", "pgate", "set"))
+        vout, vin, pgate = (run[name][mask] for name in ("vout", "vin", "pgate"))
         weight = 1 / np.abs(vout)
-        rows.append(np.array([vout, s * vout * 1e-9, -(vin - pgate), -vin, -set_]).T * weight[:, None])
+        rows.append(np.array([vout, s * vout * 1e-9, -(vin - pgate), -vin]).T * weight[:, None])
         rhs.append(-run["iload"][mask] * weight)
     matrix = np.vstack(rows)
     vector = np.concatenate(rhs)
     solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
                                    np.concatenate([vector.real, vector.imag]), rcond=None)
-    g_out, c_scaled, gm_p, gds_p, gm_1 = solution
+    g_out, c_scaled, gm_p, gds_p = solution
     if g_out <= 0 or c_scaled <= 0 or gm_p <= 0:
         raise FitError(f"output node fit is not physical: g_out {g_out:.3g} S, c_out {c_scaled * 1e-9:.3g} F, "
                        f"gm_p {gm_p:.3g} S")
-    return {"g_out": g_out, "c_out": c_scaled * 1e-9, "gm_p": gm_p, "gds_p": gds_p, "gm_1": gm_1}
+    return {"g_out": g_out, "c_out": c_scaled * 1e-9, "gm_p": gm_p, "gds_p": gds_p}
 
 
 # rational fits
@@ -433,13 +434,12 @@ def fit_parameters(freq, responses, output, op, temp, load=5e-3, n_pass=1.3, i_f
                   psr_ssfd=psr_ssfd)
 
     # output node
-    c_out, gm_p, gds_p, gm_1 = output["c_out"], output["gm_p"], output["gds_p"], output["gm_1"]
-    g_out = output["g_out"]
+    c_out, gm_p, gds_p, g_out = output["c_out"], output["gm_p"], output["gds_p"], output["g_out"]
     current = load + i_fvf
     thermal = BOLTZMANN_Q * (temp + 273.15)
     ispec, vt_p = ekv_from_gm(current, gm_p, op["vin"] - op["gate"], n_pass, thermal)
     params.update(c_out=c_out, ispec=ispec, vt_p=vt_p, n_pass=n_pass, lambda_p=gds_p / current,
-                  gm_1=gm_1, i_fvf=i_fvf, g_x=g_out - gds_p - gm_1)
+                  i_fvf=i_fvf, g_x=g_out - gds_p)
     return params
 
 
@@ -448,45 +448,31 @@ def fit_parameters(freq, responses, output, op, temp, load=5e-3, n_pass=1.3, i_f
 STATES = ["ea1", "ea2", "node_a", "track", "ssf1", "ssf2", "vout"]
 REQUIRED = ["vin0", "vout0", "gate0", "k_ea", "wp1", "wp2", "psr_ea_in", "psr_ea", "tau_a", "zeta_a", "k_a",
             "k_a1", "ff0", "ff1", "ffd", "psr_a", "psr_a1", "psr_ad", "tau_n", "zeta", "k_ssf", "psr_ssf",
-            "psr_ssf1", "psr_ssfd", "c_out", "ispec", "vt_p", "n_pass", "lambda_p", "gm_1", "i_fvf", "g_x"]
+            "psr_ssf1", "psr_ssfd", "c_out", "ispec", "vt_p", "n_pass", "lambda_p", "i_fvf", "g_x"]
 
 
 def operating_point(params, load, temp):
-    """Set deviation, pass gm, pass gds and gm_1 of the model at a DC load."""
+    """Pass current, gm and gds of the model at a DC load."""
     thermal = BOLTZMANN_Q * (temp + 273.15)
-    gain = params["k_a"] * params["k_ssf"]
     vsg0 = params["vin0"] - params["gate0"]
+    current = load + params["i_fvf"]
 
     def pass_current(vsg):
         return float(ekv_current(vsg, params["ispec"], params["vt_p"], params["n_pass"], thermal))
 
-    def m1_current(u):
-        linear = params["i_fvf"] + params["gm_1"] * u
-        floor = 0.02 * params["i_fvf"]
-        return 0.5 * (linear + math.sqrt(linear ** 2 + floor ** 2))
-
-    def balance(set_dev):
-        u = -set_dev
-        return pass_current(vsg0 + gain * set_dev) - load - m1_current(u)
-
-    low, high = -2.0, 2.0
-    if balance(low) > 0 or balance(high) < 0:
+    low, high = vsg0 - 2.0, vsg0 + 2.0
+    if pass_current(low) > current or pass_current(high) < current:
         raise FitError(f"no model operating point at {load * 1e3:g} mA")
     for _ in range(200):
         middle = (low + high) / 2
-        if balance(middle) > 0:
+        if pass_current(middle) > current:
             high = middle
         else:
             low = middle
-    set_dev = (low + high) / 2
-    vsg = vsg0 + gain * set_dev
+    vsg = (low + high) / 2
     step = 1e-6
     gm_p = (pass_current(vsg + step) - pass_current(vsg - step)) / (2 * step)
-    current = pass_current(vsg)
-    u = -set_dev
-    gm_1 = (m1_current(u + step) - m1_current(u - step)) / (2 * step)
-    return {"set_dev": set_dev, "gm_p": gm_p, "gds_p": params["lambda_p"] * current, "gm_1": gm_1,
-            "current": current}
+    return {"vsg": vsg, "gm_p": gm_p, "gds_p": params["lambda_p"] * current, "current": current}
 
 
 def derivatives(params, point, x, vin, vref):
@@ -497,8 +483,7 @@ def derivatives(params, point, x, vin, vref):
     u = vout - set_dev
     a_dev = node_a + p["ffd"] * vout + p["psr_ad"] * vin
     gate_dev = ssf1 + p["psr_ssfd"] * vin
-    current = (point["gm_p"] * (vin - gate_dev) + point["gds_p"] * (vin - vout)
-               - point["gm_1"] * u - p["g_x"] * vout)
+    current = point["gm_p"] * (vin - gate_dev) + point["gds_p"] * (vin - vout) - p["g_x"] * vout
     return np.array([
         p["wp1"] * (p["k_ea"] * (vref - vout + p["psr_ea_in"] * vin) - ea1),
         p["wp2"] * (ea1 - ea2),

@@ -13,45 +13,44 @@ module jorldo_model(vin, gnd, vout, fb, vref, vlogic, en, trim4, trim3, trim2, t
 
     // operating point of the fit (5 mA)
     parameter real vin0 = 1.8;
-    parameter real vout0 = 1.2;
-    parameter real gate0 = 0.9;
+    parameter real vout0 = 1.20124;
+    parameter real gate0 = 1.02039;
 
     // error amplifier
-    parameter real k_ea = 2500;
-    parameter real wp1 = 1.5e3 from (0:inf);
-    parameter real wp2 = 2e8 from (0:inf);
-    parameter real psr_ea_in = 0;
-    parameter real psr_ea = 0;
+    parameter real k_ea = 2570.04;
+    parameter real wp1 = 1982.23 from (0:inf);
+    parameter real wp2 = 2.08548e+08 from (0:inf);
+    parameter real psr_ea_in = -1.34856e-05;
+    parameter real psr_ea = 0.00145798;
 
     // FVF block: node a and track
-    parameter real tau_a = 1e-7 from (0:inf);
-    parameter real zeta_a = 1 from (0:inf);
-    parameter real k_a = 2.7;
-    parameter real k_a1 = 0;
-    parameter real ff0 = 0;
-    parameter real ff1 = 0;
-    parameter real ffd = 0;
-    parameter real psr_a = 1;
-    parameter real psr_a1 = 0;
-    parameter real psr_ad = 0;
+    parameter real tau_a = 4.09091e-08 from (0:inf);
+    parameter real zeta_a = 4.36516 from (0:inf);
+    parameter real k_a = 2.64959;
+    parameter real k_a1 = 6.91316e-07;
+    parameter real ff0 = -1.92417;
+    parameter real ff1 = -6.18472e-07;
+    parameter real ffd = 1.94043;
+    parameter real psr_a = 0.720343;
+    parameter real psr_a1 = 2.54277e-07;
+    parameter real psr_ad = 0.267786;
 
     // super source follower
-    parameter real tau_n = 1e-9 from (0:inf);
-    parameter real zeta = 0.5 from (0:inf);
-    parameter real k_ssf = 0.95;
-    parameter real psr_ssf = 0;
-    parameter real psr_ssf1 = 0;
-    parameter real psr_ssfd = 0;
+    parameter real tau_n = 1.0042e-09 from (0:inf);
+    parameter real zeta = 0.416869 from (0:inf);
+    parameter real k_ssf = 0.959507;
+    parameter real psr_ssf = -0.0418117;
+    parameter real psr_ssf1 = -1.40972e-11;
+    parameter real psr_ssfd = 0.0420595;
 
     // pass device and output node
-    parameter real c_out = 300e-12 from (0:inf);
-    parameter real ispec = 1e-4 from (0:inf);
-    parameter real vt_p = 0.5;
+    parameter real c_out = 2.95579e-10 from (0:inf);
+    parameter real ispec = 0.000521636 from (0:inf);
+    parameter real vt_p = 0.573216;
     parameter real n_pass = 1.3 from (0:inf);
-    parameter real lambda_p = 0.1;
-    parameter real gm_1 = 1e-3;
-    parameter real i_fvf = 60e-6 from (0:inf);
-    parameter real g_x = 0;
+    parameter real lambda_p = 0.0695737;
+    parameter real i_fvf = 6e-05 from (0:inf);
+    parameter real g_x = -4.63463e-05;
 
     // enable, wake-up ramp and trim
     parameter real t_boot = 0.3e-6 from (0:inf);
@@ -66,7 +65,7 @@ module jorldo_model(vin, gnd, vout, fb, vref, vlogic, en, trim4, trim3, trim2, t
     parameter real step4 = 38.8e-3;
 
     real half, on, r, vtrim, w, v_dev, set_dev, u, a_dev, gate_dev;
-    real vsg, x, soft, ipass, i_m1, im_lin, im_floor;
+    real vsg, x, soft, ipass;
     real tau1, tau2;
 
     analog begin
@@ -114,13 +113,8 @@ module jorldo_model(vin, gnd, vout, fb, vref, vlogic, en, trim4, trim3, trim2, t
             soft = ln(1 + exp(x));
         ipass = ispec * soft * soft * (1 + lambda_p * (w - v_dev));
 
-        // control device current, kept positive
-        im_lin = i_fvf + gm_1 * u;
-        im_floor = 0.02 * i_fvf;
-        i_m1 = 0.5 * (im_lin + sqrt(im_lin * im_lin + im_floor * im_floor));
-
         // output node
-        I(vout, gnd) <+ ddt(c_out * V(vout, gnd)) - on * (ipass - i_m1 - g_x * v_dev) + (1 - on) * V(vout, gnd) / r_off;
+        I(vout, gnd) <+ ddt(c_out * V(vout, gnd)) - on * (ipass - i_fvf - g_x * v_dev) + (1 - on) * V(vout, gnd) / r_off;
         I(vin, gnd) <+ on * ipass;
     end
 endmodule

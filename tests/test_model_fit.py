@@ -155,6 +155,6 @@ def test_model_psrr_matches_transistors_at_low_frequency():
     print("PSRR of the fitted tt parameters at 10 Hz against the transistors' 108.16 dB")
     params = fit.load_parameters(Path(__file__).parent / "cases" / "model_tt.json")
     point = fit.operating_point(params, 5e-3, 27)
-    assert abs(point["set_dev"]) < 1e-6
+    assert abs(point["vsg"] - (params["vin0"] - params["gate0"])) < 1e-6
     psrr = fit.model_psrr_db(params, [10.0], 27)[0]
     assert abs(psrr - 108.16) < 1.0
