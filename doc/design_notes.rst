@@ -2242,3 +2242,240 @@ unity crossing. Why the ramp ends there was not looked into.
 
 The other benches that use optran (psrr, loadstep, headroom, dropout,
 trim_span and core_step) were not tried with a 2 ns step.
+
+State-space model
+-----------------
+
+model/jorldo.va describes the regulator with seven states, one for each
+pole of the first reference's state-space model (its Section 2.5 and
+Appendix A), with two changes. The FVF block has two states, node a and
+the track node, and a feed-through term, because node a has a pole, a zero
+and a pole (the 20 kohm load returned through 10 pF, and the fold
+capacitor's feed-forward), which one pole cannot follow (design review,
+C4). The output node is the port itself, so a deck can load it.
+
+Each block is written as a deviation from the 5 mA operating point of the
+fit. With u = vout - set and w = vin - vin0 the states obey::
+
+    EA        ea1' = wp1 (k_ea (vref + voff + trim - fb + psr_ea_in w) - ea1)
+              ea2' = wp2 (ea1 - ea2),                 set = ea2 + psr_ea w
+    FVF       tau_a node_a' = track + (k_a1 u + ff1 vout + psr_a1 w) / tau_a - 2 zeta_a node_a
+              tau_a track'  = k_a u + ff0 vout + psr_a w - node_a
+                                                  a = node_a + ffd vout + psr_ad w
+    SSF       tau_n ssf1' = ssf2 + psr_ssf1 w / tau_n - 2 zeta ssf1
+              tau_n ssf2' = k_ssf a + psr_ssf w - ssf1,  gate = ssf1 + psr_ssfd w
+    output    c_out vout' = ipass(vin - gate0 - gate) - i_fvf - g_x vout - iload
+
+In transfer-function form the FVF block gives a = A(s) u + F(s) vout +
+P(s) w over the common denominator 1 + 2 zeta_a tau_a s + tau_a^2 s^2, with
+A(s) = (k_a + k_a1 s) / D(s), and the follower gives k_ssf / (1 + 2 zeta
+tau_n s + tau_n^2 s^2). The pass current follows the EKV law, ispec
+ln^2(1 + exp((vsg - vt_p) / (2 n_pass UT))) times (1 + lambda_p (vin -
+vout)), so its gm tracks the load from no load (i_fvf, the control
+device's 60 uA) to 5 mA. ispec and vt_p are solved so that the law gives
+the fitted gm at 5 mA plus i_fvf.
+
+The large-signal parts only serve a chip-level deck. EN high above half of
+vlogic (a tanh over 20 mV) switches the model on. While EN is low every
+state decays in 50 ns and VOUT is discharged through 1 kohm. After EN rises
+the reference ramps up with a 0.3 us time constant, as the boot current
+limit ramps VOUT, so VOUT is within 0.1 LSB of VREF 4 us after EN at 1 mA.
+Trim bit i counts as high above half of vlogic, and VOUT at DC is VREF +
+voff + the sum of step_i (b_i - m_i), where m is code 16.
+
+.. list-table:: Ports of jorldo_model
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - vin, gnd
+     - supply and ground
+   * - vout
+     - output, 300 pF inside, the deck draws the load
+   * - fb
+     - sense input, joined to vout by the deck
+   * - vref
+     - reference
+   * - vlogic
+     - logic rail, sets the threshold of en and trim
+   * - en, trim4 to trim0
+     - enable and trim code
+
+.. list-table:: Model parameters, tt fit at 5 mA
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Value at tt, 5 mA
+     - Block bench
+   * - k_ea
+     - amplifier DC gain, vref - fb to set
+     - 2570 (68.2 dB)
+     - outer break at fb
+   * - wp1, wp2
+     - amplifier poles (C1 at set, then the folding node)
+     - 1982 rad/s (315 Hz), 2.09e8 rad/s (33 MHz)
+     - outer break at fb
+   * - psr_ea_in, psr_ea
+     - supply to the amplifier input and to set
+     - -1.35e-5, 1.46e-3
+     - supply sweep
+   * - tau_a, zeta_a
+     - FVF denominator, poles at 0.47 MHz (track) and 34 MHz (node a)
+     - 40.9 ns, 4.37
+     - all three sweeps
+   * - k_a, k_a1
+     - vout - set to node a, DC gain and s term (zero at 0.61 MHz)
+     - 2.65, 6.91e-7 s
+     - outer break and load sweep
+   * - ff0, ff1, ffd
+     - feed-forward from vout to node a (fold capacitor), with feed-through
+     - -1.92, -6.18e-7 s, 1.94
+     - outer break and load sweep
+   * - psr_a, psr_a1, psr_ad
+     - supply to node a
+     - 0.720, 2.54e-7 s, 0.268
+     - supply sweep
+   * - k_ssf, tau_n, zeta
+     - follower gain, natural period (158 MHz) and damping
+     - 0.960, 1.00 ns, 0.417
+     - all three sweeps
+   * - psr_ssf, psr_ssf1, psr_ssfd
+     - supply to the pass gate through the follower
+     - -0.0418, -1.41e-11 s, 0.0421
+     - supply sweep
+   * - c_out
+     - output node capacitance
+     - 296 pF
+     - all three sweeps
+   * - ispec, vt_p, n_pass
+     - EKV law of the pass device (n_pass is set, not fitted)
+     - 0.522 mA, 0.573 V, 1.3
+     - gm 46.2 mS from all three sweeps
+   * - lambda_p, g_x
+     - pass output conductance per ampere, and what the rest of the output
+       node adds
+     - 0.0696 /V, -46 uS
+     - all three sweeps
+   * - i_fvf
+     - control device current, the pass current at no load (set, not fitted)
+     - 60 uA
+     - design value
+   * - vin0, vout0, gate0
+     - operating point of the fit
+     - 1.8, 1.2012, 1.0204 V
+     - operating point
+   * - voff, step0 to step4
+     - offset and trim steps referred to VOUT
+     - 0, 2.43 to 38.8 mV (binary)
+     - trim_span at tt (38.8 mV over the 16 codes down)
+
+The default values of model/jorldo.va are the tt column.
+
+Fit from block benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+model/fit.py writes one deck into the bench's run folder, around the
+regulator of the psrr bench with the extracted core at the bench's corner
+and 5 mA. It reaches the operating point with a 12 us operating-point
+transient, prints it, and runs three AC sweeps from 10 Hz to 1 GHz, each
+after a 6 us transient as the loop bench does: VIN, a series source at the
+outer break (vout to fb), and 1 mA of AC load current. Each sweep saves
+vin, fb, set, node a, gate, pgate and vout, so every block sees three
+independent excitations. At each frequency a least-squares solve gives the
+amplifier (set on fb and vin), the FVF block (node a on set, vout and vin)
+and the follower (gate on node a and vin). The output node is fitted as
+(g_out + s c_out) vout = gm_p (vin - pgate) + gds_p vin - iload with real
+constants over the three sweeps up to 10 MHz.
+
+Each block's denominator is found by a grid search over the natural
+frequency and damping, with the numerators solved by least squares and the
+log of the ratio of model to bench as the error, so magnitude and phase
+count alike. Every numerator's constant term is held at the bench's value
+at 10 Hz. The supply paths nearly cancel at node a and the pass gate (the
+follower passes 0.96 of node a, and node a follows VIN by 0.99), so a 1 %
+error in a DC gain moves the PSRR by several dB. The bands are 10 MHz for
+the amplifier, 20 MHz for A(s), 100 MHz for the other FVF paths and 180 MHz
+for the follower, whose denominator comes from its gain path alone.
+
+fit.py then builds the closed-loop state matrix with fb joined to vout, at
+5, 1 and 0.1 mA and at no load, and counts the eigenvalues with a positive
+real part (numpy). The bench checks the fit at both crossovers by
+comparing the loop gains built from the fitted blocks with those built
+from the bench's own block responses, and prints the model's loop gain in
+dB where the bench's crosses unity.
+
+The model's PSRR comes from ngspice with the compiled model (build/jorldo.osdi
+from `make model`), at 5 mA. The transistors' PSRR comes from its own run of
+the psrr bench's circuit at the same corner, with a 12 us operating-point
+transient. The bench prints psrr_100k_error_db, the difference at 100 kHz,
+and unstable_roots, summed over the four loads.
+
+Limits of the model. Node a's gain and the follower are held at their 5 mA
+values at every load, so the root check at light load follows only the
+pass device's gm and the output conductance, while the circuit's node-a gain
+rises at light load. The follower's supply coupling has a plateau from 0.1
+to 10 MHz that its two states do not follow, which leaves the model's PSRR
+at 1 MHz 1 to 3 dB above the transistors'. The pass device never leaves
+saturation, so the model has no dropout.
+
+Model fit missed the node-a doublet
+-----------------------------------
+
+The first fit used a Sanathanan-Koerner iteration over the three FVF paths.
+From every start that was tried it ended with poles at 20 and 225 MHz, and
+left A(s) 2 dB off at 1 MHz and 4.6 dB off at 100 MHz, because the 2.6 dB
+step that the track makes near 0.5 MHz weighs little against the error over
+the wide band. The grid search over natural frequency and damping finds the
+track pole at 0.45 to 0.47 MHz and node a's pole at 28 to 34 MHz, within
+0.5 dB up to 10 MHz. These runs were made by hand at tt with the block deck
+on the netlist that signoff writes for the model bench.
+
+Supply paths fitted without their DC level
+------------------------------------------
+
+With every numerator free, the follower's gain came out 0.35 dB low and
+node a's 0.75 dB low, and the model's PSRR at 100 kHz was 45.3 dB against
+the transistors' 50.2 dB (tt). The supply reaches VOUT through the small
+difference between node a's 0.99 of VIN, passed on by the follower's 0.96,
+and VIN on the pass device's source, so small gain errors there are
+multiplied. Holding each numerator's constant term at the bench's value
+at 10 Hz brings the model to 50.3 dB.
+
+Injection at the pass gate
+--------------------------
+
+The first block deck broke the inner loop at gate and pgate with a series
+source, as the loop bench does. The follower then drives the pass gate
+through the source, so its output current changes from sweep to sweep, and
+the replica, whose gate is on the follower side, feeds node a from a voltage
+that the block split does not see. The follower's gain read 9.8 dB at
+316 MHz and node a's gain from set 59 dB at 1 GHz, and the output-node fit
+of that deck needed a second term in set. A sweep of the load current
+replaces it, because it leaves the pass gate, the follower and the replica
+as they are in the closed loop. The follower's gain then shows a clean
+resonance (+2.1 dB at 100 MHz, -88 degrees at 158 MHz).
+
+Follower poles out of band
+--------------------------
+
+With a 100 MHz band and its supply path in the same search, the follower's
+poles went to 16 GHz with a damping of 0.02 and a supply numerator of
+about 8000 that cancelled its own feed-through. The follower now takes its
+denominator from its gain path alone, up to 180 MHz, which gives 158 MHz
+and a damping of 0.42 at tt. The closed-loop model at 5 mA then has a pair
+at -38 +- j139 MHz (144 MHz, Q 1.9), near the 131 MHz pair with Q 2.1 that
+the section "Follower loop at 5 mA, third round" gives at tt on the
+schematic.
+
+Output-node term in set came out negative
+-----------------------------------------
+
+The output node was first fitted with a term gm_1 set for the control
+device, whose drain current leaves VOUT. It came out at -0.37 mS, and with
+the control device's current written as 60 uA + gm_1 (vout - set) the
+model's pass current at no load fell to 18 nA. The state matrix at no load
+then had a root at -7.6e4 /s, and VOUT was still 13 mV high 2 us after a
+release to no load. Without the term the model's PSRR at 100 kHz is the
+same (50.26 dB at tt), the control device's 60 uA stays a minimum pass
+current, and the slowest root at no load is at -3.7e6 /s.

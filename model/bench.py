@@ -86,7 +86,8 @@ def main():
 
     # fit at 5 mA
     print(f"model bench at {corner}: block benches on the extracted core", flush=True)
-    freq, responses, output, params = fit.fit_corner(workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temp)
+    freq, responses, output, params = fit.fit_corner(workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temp,
+                                                    float(env["SIGNOFF_VDD"]))
     (workdir / "fit.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
     print(f"fit: {len(params)} parameters in fit.json after {time.time() - started:.0f} s", flush=True)
     inner_error, outer_error = check_crossovers(freq, responses, output, params)

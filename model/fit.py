@@ -17,7 +17,7 @@ PROBES = {
     "pgate": "v(pgate)",
     "vout": "v(vout)",
 }
-OP_NAMES = ["vin", "vout", "set", "a", "gate"]
+OP_NAMES = ["vout", "gate"]
 RUNS = ["supply", "outer", "load"]
 LOAD_AC = 1e-3
 BOLTZMANN_Q = 8.617333262e-5
@@ -60,8 +60,9 @@ xdut vin 0 vout fb gate pgate vref iref vlogic en
 def block_deck(header, netlist, load=5e-3, root=ROOT):
     """Deck with the three excitations around one operating point."""
     probes = " ".join(PROBES.values())
-    op_let = "\n".join(f"let {name}_op = {PROBES[name]}" for name in OP_NAMES)
+    op_let = "\n".join(f"let {name}_op = -@dprobe_{name}[vd]" for name in OP_NAMES)
     op_print = " ".join(f"{name}_op" for name in OP_NAMES)
+    diodes = "\n".join(f"dprobe_{name} 0 {name} probe_diode" for name in OP_NAMES)
     return f"""jorldo block transfers for the state-space fit
 .include {header}
 .include {netlist}
@@ -70,23 +71,29 @@ def block_deck(header, netlist, load=5e-3, root=ROOT):
 vinj_outer fb vout dc 0 ac 0
 vjoin_inner pgate gate dc 0
 
+* Reverse diodes of 1e-30 A read the operating point, which keepopinfo holds after
+* each sweep, to avoid an operating-point transient of its own.
+.options keepopinfo
+{diodes}
+.model probe_diode d is=1e-30
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * reach the operating point through a 12 us transient, since Newton and stepping fail
 optran 0 0 0 5n 12u 0
-op
-{op_let}
-print {op_print}
-* later sweeps redo the operating point from 6 us, as the loop bench does
-optran 0 0 0 5n 6u 0
 
 * supply run
 alter vin acmag=1
 ac dec 20 10 1g
 wrdata supply.txt {probes}
 alter vin acmag=0
+{op_let}
+print {op_print}
+
+* later sweeps redo the operating point from 6 us, as the loop bench does
+optran 0 0 0 5n 6u 0
 
 * outer break, vout to fb
 alter vinj_outer acmag=1
@@ -534,13 +541,18 @@ def value_at(freq, values, target):
     return float(np.interp(math.log10(target), np.log10(freq), values))
 
 
-def fit_corner(workdir, header, netlist, temp, log=print):
+def progress(line):
+    print(line, flush=True)
+
+
+def fit_corner(workdir, header, netlist, temp, vdd, log=progress):
     """Run the block benches in workdir and fit the model at 5 mA."""
-    log("fit: block benches at 5 mA (three sweeps on one operating point)")
+    log("fit: block benches at 5 mA, sweeps of VIN, the outer break and the load current")
     text = run_ngspice(block_deck(header, netlist), "blocks", workdir,
                        [f"{run}.txt" for run in RUNS])
     op = read_op(text)
     log("fit: operating point " + ", ".join(f"{name} {op[name]:.4f} V" for name in OP_NAMES))
+    op["vin"] = vdd
     runs, freq = [], None
     for run in RUNS:
         run_freq, vectors = read_wrdata(Path(workdir) / f"{run}.txt", PROBES.values())

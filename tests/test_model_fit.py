@@ -122,8 +122,8 @@ def test_truncated_sweep_fails(tmp_path):
 
 
 def test_missing_operating_point_fails():
-    print("operating point without node a")
-    log = "vin_op = 1.8\nvout_op = 1.2\nset_op = 0.69\ngate_op = 1.02\n"
+    print("operating point without the gate")
+    log = "vout_op = 1.2\n"
     with pytest.raises(fit.FitError):
         fit.read_op(log)
 

@@ -99,6 +99,7 @@ spice/         hand-written levels: jorldo_core and jorldo_analog
 layout/        Magic script that draws jorldo_core and jorldo_bias (doc/layout.rst)
 scripts/       calibration reset runner, layout picture and EXTBlock step
 rtl/           calibration FSM (SystemVerilog)
+model/         state-space model (Verilog-A), its fit from block benches and the model bench
 tb/            RTL self-check and reset testbenches
 bench/         ngspice testbenches, one per figure group
 signoff/       sign-off configurations (jorldo and the drawn jorldo_core), locked limits
@@ -119,14 +120,15 @@ wide-metal spacings are judged by the kit's DRC deck that signoff runs on the
 drawn core (its log lists LU.b, M1.e, M1.f and M2.e), so no own script
 measures them.
 
-The build also needs ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit
+The build also needs ngspice, OpenVAF, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit
 under `$PDK_ROOT`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf, builds the core netlist, draws the core and compiles the FSM for d_cosim |
+| `make` | netlists every leaf, builds the core netlist, draws the core, compiles the FSM for d_cosim and the state-space model |
+| `make model` | compiles model/jorldo.va into build/jorldo.osdi with OpenVAF |
 | `make layout` | draws jorldo_core and jorldo_bias with Magic and writes the core's netlist for LVS |
 | `make layout-picture` | renders doc/jorldo_core_layout.png from the drawn core |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
