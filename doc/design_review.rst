@@ -183,9 +183,13 @@ fixed in the first cut. Each stands on the pending list.
        by 10 dB or more and the root check can flag a stable circuit.
      - medium
      - Two states for the FVF block (node a and track) and a feed-through
-       term, fitted from the block bench's AC sweep and checked at both
-       crossovers.
-     - not yet: model bench
+       term from VOUT, fitted from the model bench's sweeps of VIN, the
+       outer break and the load current, and checked at both crossovers.
+       The model's loop gain is within 1 dB of the block responses' at
+       both crossovers at every corner (design notes, State-space model).
+     - model bench at every corner (rows model_agreement, model_roots);
+       planted fault ea_c1_small (C1 drawn at 0.5 pF, which oscillates
+       at 0.1 mA) must fail model_roots
    * - C5
      - fast_hot, 1.98 V, no load. The pass gate rises to about 1.68 V while
        x sits near 0.33 V, so the lv follower sees 1.33 to 1.38 V from source

@@ -17,11 +17,11 @@ module jorldo_model(vin, gnd, vout, fb, vref, vlogic, en, trim4, trim3, trim2, t
     parameter real gate0 = 1.02039;
 
     // error amplifier
-    parameter real k_ea = 2570.04;
+    parameter real k_ea = 2568.24;
     parameter real wp1 = 1982.23 from (0:inf);
     parameter real wp2 = 2.08548e+08 from (0:inf);
-    parameter real psr_ea_in = -1.34856e-05;
-    parameter real psr_ea = 0.00145798;
+    parameter real psr_ea_in = -1.35032e-05;
+    parameter real psr_ea = 0.001458;
 
     // FVF block: node a and track
     parameter real tau_a = 4.09091e-08 from (0:inf);
@@ -39,18 +39,18 @@ module jorldo_model(vin, gnd, vout, fb, vref, vlogic, en, trim4, trim3, trim2, t
     parameter real tau_n = 1.0042e-09 from (0:inf);
     parameter real zeta = 0.416869 from (0:inf);
     parameter real k_ssf = 0.959507;
-    parameter real psr_ssf = -0.0418117;
-    parameter real psr_ssf1 = -1.40972e-11;
-    parameter real psr_ssfd = 0.0420595;
+    parameter real psr_ssf = -0.0418119;
+    parameter real psr_ssf1 = -1.40974e-11;
+    parameter real psr_ssfd = 0.0420598;
 
     // pass device and output node
     parameter real c_out = 2.95579e-10 from (0:inf);
     parameter real ispec = 0.000521636 from (0:inf);
     parameter real vt_p = 0.573216;
     parameter real n_pass = 1.3 from (0:inf);
-    parameter real lambda_p = 0.0695737;
+    parameter real lambda_p = 0.0695739;
     parameter real i_fvf = 6e-05 from (0:inf);
-    parameter real g_x = -4.63463e-05;
+    parameter real g_x = -4.63391e-05;
 
     // enable, wake-up ramp and trim
     parameter real t_boot = 0.3e-6 from (0:inf);
