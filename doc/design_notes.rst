@@ -2411,6 +2411,57 @@ the psrr bench's circuit at the same corner, with a 12 us operating-point
 transient. The bench prints psrr_100k_error_db, the difference at 100 kHz,
 and unstable_roots, summed over the four loads.
 
+The figures below come from ``signoff sim signoff/jorldo.toml model
+--corner CORNER -j 1 --out build/sim-model-CORNER``, one corner at a time or
+two side by side, with the model code of commit b2b839b (tt ran on a73f8d7,
+whose model/fit.py and model/bench.py are the same). The core is its
+extraction, and the other cells are schematics.
+
+.. list-table:: Model bench, 5 mA fit
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - PSRR at 100 kHz, model / transistors
+     - 50.255 / 50.203 dB
+     - 44.746 / 44.565 dB
+     - 51.544 / 51.615 dB
+   * - psrr_100k_error_db (row model_agreement, 3 dB max)
+     - 0.051
+     - 0.181
+     - 0.071
+   * - unstable_roots at 5, 1, 0.1 mA and no load (row model_roots, 0 max)
+     - 0
+     - 0
+     - 0
+   * - Inner crossover of the block responses, model loop gain there
+     - 57.2 MHz, -0.88 dB
+     - 50.3 MHz, -0.59 dB
+     - 53.9 MHz, -0.48 dB
+   * - Outer crossover of the block responses, model loop gain there
+     - 0.80 MHz, -0.43 dB
+     - 0.80 MHz, -0.23 dB
+     - 0.78 MHz, -0.38 dB
+   * - PSRR at 1 MHz, model / transistors (stretch, not a row)
+     - 31.66 / 30.72 dB
+     - 28.59 / 25.73 dB
+     - 31.60 / 31.82 dB
+   * - Largest real part of a root, 5 mA / no load
+     - -4.2e6 / -3.7e6 /s
+     - -2.9e6 / -2.8e6 /s
+     - -4.9e6 / -4.8e6 /s
+   * - Bench time, one core
+     - 131 s
+     - 128 s
+     - 347 s
+
+The bench's time is mostly the four operating-point transients, 12 us for
+the first sweep and for the transistors' PSRR run and 6 us for the two
+later sweeps. The fast_hot run takes longer than the 5 minutes aimed at,
+because its transient steps are about 2.5 times as slow as at tt.
+
 Limits of the model. Node a's gain and the follower are held at their 5 mA
 values at every load, so the root check at light load follows only the
 pass device's gm and the output conductance, while the circuit's node-a gain
@@ -2418,6 +2469,34 @@ rises at light load. The follower's supply coupling has a plateau from 0.1
 to 10 MHz that its two states do not follow, which leaves the model's PSRR
 at 1 MHz 1 to 3 dB above the transistors'. The pass device never leaves
 saturation, so the model has no dropout.
+
+The planted fault ea_c1_small (tests/faults/ea_c1_small.patch) draws the
+amplifier's C1 bank in the core with 9 um squares instead of 50 um, so C1 is
+about 0.5 pF instead of 15 pF. A transient of the psrr bench's circuit at tt
+and 0.1 mA with that extraction swings VOUT from 1.09 to 1.38 V between 16
+and 24 us, so the regulator oscillates at light load. At 5 mA it still
+settles, and the model bench fits it there. The model then has a pair in
+the right half-plane at 0.1 mA and at no load, at every corner.
+
+.. list-table:: Model bench on a patched copy (make all, then signoff sim ... model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - unstable_roots (row model_roots)
+     - 4
+     - 4
+     - 4
+   * - Outer crossover of the block responses
+     - 13.4 MHz
+     - 12.3 MHz
+     - 13.9 MHz
+   * - psrr_100k_error_db
+     - 0.28
+     - 0.58
+     - 0.18
 
 Model fit missed the node-a doublet
 -----------------------------------

@@ -341,11 +341,6 @@ def fit_common_denominator(freq, paths, order, low=1e2, high=1e10):
     return den, nums
 
 
-def evaluate(num, den, freq):
-    s = 2j * np.pi * freq
-    return np.polyval(np.asarray(num)[::-1], s) / np.polyval(np.asarray(den)[::-1], s)
-
-
 def fixed_denominator_fit(freq, response, den, bases, mask):
     """Real coefficients c so that sum c_i basis_i(s) / den(s) fits response."""
     s = 2j * np.pi * freq[mask]

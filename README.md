@@ -76,9 +76,13 @@ DC or slow ramps, which the extraction does not change.
 | VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.50 V | 1.1 mV, 1.53 V | 1.5 mV, 1.38 V | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | dropout |
+| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.05 dB | 0.18 dB | 0.07 dB | model |
+| Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model |
 
 The crossed DAC steering fault of jorldo.toml and the layout fault of
-jorldo_core.toml (amplifier output left open) are caught. The dead
+jorldo_core.toml (amplifier output left open) are caught, and so is the
+amplifier's C1 drawn at 0.5 pF (model_roots reads 4 at each corner in
+single-bench runs on a patched copy). The dead
 comparator tail is no longer caught: the five fixed-seed mismatch samples of
 the changed circuit leave the amplifier's untrimmed error at 0.4 to 1.4 mV,
 so calibration is not needed to stay within 6 mV, and the case stands on the
@@ -87,8 +91,12 @@ pending list as a listed miss. The drawn core passes DRC and LVS and is
 gives 76.7, 83.2 and 84.5 mV of undershoot at tt, slow_cold and fast_hot.
 The design notes give the crossing runs, the mode changes and every failed
 attempt, and the design review gives the findings and their
-status. Rows that the model, the logic bench around it or the flow must make
-are not built yet. signoff/pending lists every open row with its reason.
+status. The two model rows come from single runs of the model bench
+(`signoff sim signoff/jorldo.toml model --corner CORNER -j 1`) on commit
+b2b839b, not from the whole run, and the model compares the transistors
+at 5 mA only. Rows that the trim search, the logic bench around the model
+or the flow must make are not built yet. signoff/pending lists every open
+row with its reason.
 
 ## Layout
 
