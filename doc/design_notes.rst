@@ -2246,13 +2246,16 @@ trim_span and core_step) were not tried with a 2 ns step.
 State-space model
 -----------------
 
-model/jorldo.va describes the regulator with seven states, one for each
-pole of the first reference's state-space model (its Section 2.5 and
-Appendix A), with two changes. The FVF block has two states, node a and
-the track node, and a feed-through term, because node a has a pole, a zero
-and a pole (the 20 kohm load returned through 10 pF, and the fold
-capacitor's feed-forward), which one pole cannot follow (design review,
-C4). The output node is the port itself, so a deck can load it.
+model/jorldo.va describes the regulator with seven states: two for the
+error amplifier, node a and the track node for the FVF block, two for the
+super source follower, and VOUT. It follows the state-space model of "A
+Direct Feedback FVF LDO for High Precision FMCW Radar Sensors in 65-nm CMOS
+Technology" (Section 2.5 and Appendix A) with two changes. The FVF block has
+two states and a feed-through term, because node a has a pole, a zero and a
+pole (the 20 kohm load returned through 10 pF, and the fold capacitor's
+feed-forward), which one pole cannot follow (design review, C4). The output
+node is the port itself, so a deck can load it. An eighth state ramps the
+reference after EN and takes no part in the small-signal model.
 
 Each block is written as a deviation from the 5 mA operating point of the
 fit. With u = vout - set and w = vin - vin0 the states obey::
@@ -2311,52 +2314,52 @@ voff + the sum of step_i (b_i - m_i), where m is code 16.
    * - k_ea
      - amplifier DC gain, vref - fb to set
      - 2570 (68.2 dB)
-     - outer break at fb
+     - amplifier response
    * - wp1, wp2
      - amplifier poles (C1 at set, then the folding node)
      - 1982 rad/s (315 Hz), 2.09e8 rad/s (33 MHz)
-     - outer break at fb
+     - amplifier response
    * - psr_ea_in, psr_ea
      - supply to the amplifier input and to set
      - -1.35e-5, 1.46e-3
-     - supply sweep
+     - amplifier response
    * - tau_a, zeta_a
      - FVF denominator, poles at 0.47 MHz (track) and 34 MHz (node a)
      - 40.9 ns, 4.37
-     - all three sweeps
+     - FVF response
    * - k_a, k_a1
      - vout - set to node a, DC gain and s term (zero at 0.61 MHz)
      - 2.65, 6.91e-7 s
-     - outer break and load sweep
+     - FVF response
    * - ff0, ff1, ffd
      - feed-forward from vout to node a (fold capacitor), with feed-through
      - -1.92, -6.18e-7 s, 1.94
-     - outer break and load sweep
+     - FVF response
    * - psr_a, psr_a1, psr_ad
      - supply to node a
      - 0.720, 2.54e-7 s, 0.268
-     - supply sweep
+     - FVF response
    * - k_ssf, tau_n, zeta
      - follower gain, natural period (158 MHz) and damping
      - 0.960, 1.00 ns, 0.417
-     - all three sweeps
+     - follower response
    * - psr_ssf, psr_ssf1, psr_ssfd
      - supply to the pass gate through the follower
      - -0.0418, -1.41e-11 s, 0.0421
-     - supply sweep
+     - follower response
    * - c_out
      - output node capacitance
      - 296 pF
-     - all three sweeps
+     - output node
    * - ispec, vt_p, n_pass
      - EKV law of the pass device (n_pass is set, not fitted)
      - 0.522 mA, 0.573 V, 1.3
-     - gm 46.2 mS from all three sweeps
+     - output node (gm 46.2 mS)
    * - lambda_p, g_x
      - pass output conductance per ampere, and what the rest of the output
        node adds
      - 0.0696 /V, -46 uS
-     - all three sweeps
+     - output node
    * - i_fvf
      - control device current, the pass current at no load (set, not fitted)
      - 60 uA
@@ -2370,17 +2373,22 @@ voff + the sum of step_i (b_i - m_i), where m is code 16.
      - 0, 2.43 to 38.8 mV (binary)
      - trim_span at tt (38.8 mV over the 16 codes down)
 
-The default values of model/jorldo.va are the tt column.
+The default values of model/jorldo.va are the tt column. The amplifier,
+FVF and follower responses are the per-frequency solves described below,
+and the output node is its own fit over the three sweeps.
 
 Fit from block benches
 ~~~~~~~~~~~~~~~~~~~~~~
 
 model/fit.py writes one deck into the bench's run folder, around the
 regulator of the psrr bench with the extracted core at the bench's corner
-and 5 mA. It reaches the operating point with a 12 us operating-point
-transient, prints it, and runs three AC sweeps from 10 Hz to 1 GHz, each
-after a 6 us transient as the loop bench does: VIN, a series source at the
-outer break (vout to fb), and 1 mA of AC load current. Each sweep saves
+and 5 mA. It runs three AC sweeps from 10 Hz to 1 GHz: VIN, a series
+source at the outer break (vout to fb), and 1 mA of AC load current. The
+first starts from a 12 us operating-point transient and the other two from
+6 us, as in the loop bench. VOUT and the pass gate at the operating point
+are read through two reverse diodes of 1e-30 A, whose operating-point data
+ngspice keeps after a sweep (option keepopinfo), so no transient is spent
+on a separate operating point. Each sweep saves
 vin, fb, set, node a, gate, pgate and vout, so every block sees three
 independent excitations. At each frequency a least-squares solve gives the
 amplifier (set on fb and vin), the FVF block (node a on set, vout and vin)

@@ -58,7 +58,7 @@ xdut vin 0 vout fb gate pgate vref iref vlogic en
 
 
 def block_deck(header, netlist, load=5e-3, root=ROOT):
-    """Deck with the three excitations around one operating point."""
+    """Deck with the supply, outer-break and load sweeps of the fit."""
     probes = " ".join(PROBES.values())
     op_let = "\n".join(f"let {name}_op = -@dprobe_{name}[vd]" for name in OP_NAMES)
     op_print = " ".join(f"{name}_op" for name in OP_NAMES)
@@ -201,6 +201,8 @@ def read_op(log_text):
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip().endswith("_op"):
             values[parts[0].strip()[:-3]] = float(parts[1])
+    if not all(math.isfinite(value) for value in values.values()):
+        raise FitError("operating point is not finite")
     missing = [name for name in OP_NAMES if name not in values]
     if missing:
         raise FitError(f"operating point lacks {', '.join(missing)}")
