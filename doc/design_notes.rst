@@ -2313,7 +2313,7 @@ voff + the sum of step_i (b_i - m_i), where m is code 16.
      - Block bench
    * - k_ea
      - amplifier DC gain, vref - fb to set
-     - 2570 (68.2 dB)
+     - 2568 (68.2 dB)
      - amplifier response
    * - wp1, wp2
      - amplifier poles (C1 at set, then the folding node)
@@ -2324,7 +2324,7 @@ voff + the sum of step_i (b_i - m_i), where m is code 16.
      - -1.35e-5, 1.46e-3
      - amplifier response
    * - tau_a, zeta_a
-     - FVF denominator, poles at 0.47 MHz (track) and 34 MHz (node a)
+     - FVF denominator, poles at 0.45 MHz (track) and 34 MHz (node a)
      - 40.9 ns, 4.37
      - FVF response
    * - k_a, k_a1
@@ -2388,9 +2388,8 @@ first starts from a 12 us operating-point transient and the other two from
 6 us, as in the loop bench. VOUT and the pass gate at the operating point
 are read through two reverse diodes of 1e-30 A, whose operating-point data
 ngspice keeps after a sweep (option keepopinfo), so no transient is spent
-on a separate operating point. Each sweep saves
-vin, fb, set, node a, gate, pgate and vout, so every block sees three
-independent excitations. At each frequency a least-squares solve gives the
+on a separate operating point. Each sweep saves vin, fb, set, node a, gate,
+pgate and vout, so every block sees three independent excitations. At each frequency a least-squares solve gives the
 amplifier (set on fb and vin), the FVF block (node a on set, vout and vin)
 and the follower (gate on node a and vin). The output node is fitted as
 (g_out + s c_out) vout = gm_p (vin - pgate) + gds_p vin - iload with real
@@ -2420,10 +2419,10 @@ transient. The bench prints psrr_100k_error_db, the difference at 100 kHz,
 and unstable_roots, summed over the four loads.
 
 The figures below come from ``signoff sim signoff/jorldo.toml model
---corner CORNER -j 1 --out build/sim-model-CORNER``, one corner at a time or
-two side by side, with the model code of commit b2b839b (tt ran on a73f8d7,
-whose model/fit.py and model/bench.py are the same). The core is its
-extraction, and the other cells are schematics.
+--corner CORNER -j 1 --out build/sim-model-CORNER`` on commit 86a90a7, with
+two runs side by side (tt then slow_cold beside fast_hot). Runs of the same
+bench code on b2b839b gave the same figures. The core is its extraction,
+and the other cells are schematics.
 
 .. list-table:: Model bench, 5 mA fit
    :header-rows: 1
@@ -2460,33 +2459,42 @@ extraction, and the other cells are schematics.
      - -4.2e6 / -3.7e6 /s
      - -2.9e6 / -2.8e6 /s
      - -4.9e6 / -4.8e6 /s
-   * - Bench time, one core
-     - 131 s
-     - 128 s
-     - 347 s
+   * - Bench time, one core, two runs side by side (86a90a7, b2b839b)
+     - 164 s, 131 s
+     - 157 s, 128 s
+     - 464 s, 347 s
 
 The bench's time is mostly the four operating-point transients, 12 us for
 the first sweep and for the transistors' PSRR run and 6 us for the two
 later sweeps. The fast_hot run takes longer than the 5 minutes aimed at,
-because its transient steps are about 2.5 times as slow as at tt.
+because its transients take about 2.8 times as long as at tt (264 against
+94 s for the fit's deck on b2b839b). The times vary by about a third with
+the load of the machine.
 
 Limits of the model. Node a's gain and the follower are held at their 5 mA
 values at every load, so the root check at light load follows only the
 pass device's gm and the output conductance, while the circuit's node-a gain
 rises at light load. The follower's supply coupling has a plateau from 0.1
 to 10 MHz that its two states do not follow, which leaves the model's PSRR
-at 1 MHz 1 to 3 dB above the transistors'. The pass device never leaves
+at 1 MHz up to 2.9 dB off the transistors' (slow_cold). The pass device never leaves
 saturation, so the model has no dropout.
 
 The planted fault ea_c1_small (tests/faults/ea_c1_small.patch) draws the
 amplifier's C1 bank in the core with 9 um squares instead of 50 um, so C1 is
-about 0.5 pF instead of 15 pF. A transient of the psrr bench's circuit at tt
-and 0.1 mA with that extraction swings VOUT from 1.09 to 1.38 V between 16
-and 24 us, so the regulator oscillates at light load. At 5 mA it still
+about 0.5 pF instead of 15 pF. A 24 us transient from zero of the psrr
+bench's circuit at tt and 0.1 mA with that extraction (ngspice by hand, on
+the header and netlist that signoff wrote for the patched copy) swings VOUT
+from 1.09 to 1.38 V between 16 and 24 us, so the regulator oscillates at
+light load. The loop bench at tt and 0.1 mA on the same copy found VOUT at
+1.109 V at the end of its operating-point transient. At 5 mA it still
 settles, and the model bench fits it there. The model then has a pair in
 the right half-plane at 0.1 mA and at no load, at every corner.
 
-.. list-table:: Model bench on a patched copy (make all, then signoff sim ... model)
+The table below comes from single runs of the model bench on a copy of the
+project with the patch applied and ``make all`` run, with the bench code of
+b2b839b. The tt run was repeated on 86a90a7 with the same figures.
+
+.. list-table:: Model bench on the patched copy
    :header-rows: 1
 
    * - Figure
@@ -2514,7 +2522,7 @@ From every start that was tried it ended with poles at 20 and 225 MHz, and
 left A(s) 2 dB off at 1 MHz and 4.6 dB off at 100 MHz, because the 2.6 dB
 step that the track makes near 0.5 MHz weighs little against the error over
 the wide band. The grid search over natural frequency and damping finds the
-track pole at 0.45 to 0.47 MHz and node a's pole at 28 to 34 MHz, within
+track pole at 0.45 MHz and node a's pole at 28 to 34 MHz, within
 0.5 dB up to 10 MHz. These runs were made by hand at tt with the block deck
 on the netlist that signoff writes for the model bench.
 

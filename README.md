@@ -93,7 +93,7 @@ The design notes give the crossing runs, the mode changes and every failed
 attempt, and the design review gives the findings and their
 status. The two model rows come from single runs of the model bench
 (`signoff sim signoff/jorldo.toml model --corner CORNER -j 1`) on commit
-b2b839b, not from the whole run, and the model compares the transistors
+86a90a7, not from the whole run, and the model compares the transistors
 at 5 mA only. Rows that the trim search, the logic bench around the model
 or the flow must make are not built yet. signoff/pending lists every open
 row with its reason.
