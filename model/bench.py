@@ -34,6 +34,11 @@ def crossover(freq, gain):
     raise fit.FitError("loop gain has no unity crossing in the sweep")
 
 
+def psrr_error_db(model_freq, model_db, transistor_freq, transistor_db, at=1e5):
+    """|model - transistors| of the PSRR at one frequency, in dB."""
+    return abs(fit.value_at(model_freq, model_db, at) - fit.value_at(transistor_freq, transistor_db, at))
+
+
 def loop_gains(freq, blocks, output):
     """Inner (set held) and outer (broken at fb) loop gains from block responses."""
     s = 2j * np.pi * freq
@@ -126,7 +131,7 @@ def main():
     print(f"psrr_100k_transistors_db = {transistor_100k:.3f}")
     print(f"fit_inner_crossover_error_db = {inner_error:.3f}")
     print(f"fit_outer_crossover_error_db = {outer_error:.3f}")
-    print(f"psrr_100k_error_db = {abs(model_100k - transistor_100k):.3f}")
+    print(f"psrr_100k_error_db = {psrr_error_db(model_freq, model_db, transistor_freq, transistor_db):.3f}")
     print(f"unstable_roots = {unstable}")
 
 

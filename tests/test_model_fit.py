@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import bench  # noqa: E402
 import fit  # noqa: E402
 
 FREQ = np.logspace(1, 9, 161)
@@ -158,3 +159,22 @@ def test_model_psrr_matches_transistors_at_low_frequency():
     assert abs(point["vsg"] - (params["vin0"] - params["gate0"])) < 1e-6
     psrr = fit.model_psrr_db(params, [10.0], 27)[0]
     assert abs(psrr - 108.16) < 1.0
+
+
+def test_crossover_of_an_integrator():
+    print("integrator with unity gain at 1 MHz")
+    gain = 2 * np.pi * 1e6 / (2j * np.pi * FREQ)
+    assert abs(bench.crossover(FREQ, gain) / 1e6 - 1) < 1e-3
+
+
+def test_crossover_missing_fails():
+    print("loop gain that stays under unity")
+    with pytest.raises(fit.FitError):
+        bench.crossover(FREQ, np.full(len(FREQ), 0.5 + 0j))
+
+
+def test_psrr_error_in_both_orders():
+    print("model 3.5 dB over and then under the transistors at 100 kHz")
+    base = np.linspace(100, 20, len(FREQ))
+    assert abs(bench.psrr_error_db(FREQ, base + 3.5, FREQ, base) - 3.5) < 1e-9
+    assert abs(bench.psrr_error_db(FREQ, base - 3.5, FREQ, base) - 3.5) < 1e-9
