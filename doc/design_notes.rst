@@ -2464,12 +2464,17 @@ and the other cells are schematics.
      - 157 s, 128 s
      - 464 s, 347 s
 
-The bench's time is mostly the four operating-point transients, 12 us for
+The bench's time is mostly its four operating-point transients, 12 us for
 the first sweep and for the transistors' PSRR run and 6 us for the two
-later sweeps. The fast_hot run takes longer than the 5 minutes aimed at,
-because its transients take about 2.8 times as long as at tt (264 against
-94 s for the fit's deck on b2b839b). The times vary by about a third with
-the load of the machine.
+later sweeps. Each costs about the same, because the first microseconds
+after the sources switch on take most of the steps. On 86a90a7 at fast_hot
+the deck's output files came 122, 110 and 106 s apart, and the transistors'
+run took 122 s. A scratch copy with 6 us for every transient gave the same
+figures at slow_cold and fast_hot (44.569 against 44.565 dB for the
+transistors at slow_cold) but saved only about 6 % of the time, so the
+bench keeps 12 us. The fast_hot run takes longer than the 5 minutes aimed
+at, and only fewer operating points would shorten it. The times vary by
+about a third with the load of the machine.
 
 Limits of the model. Node a's gain and the follower are held at their 5 mA
 values at every load, so the root check at light load follows only the
