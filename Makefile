@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist layout layout-picture rtl rtl-check rtl-test sim test records records-modes clean
+.PHONY: all netlist layout layout-picture rtl rtl-check rtl-test flow sim test records records-modes clean
 all: netlist build/jorldo_core.spice layout rtl
 
 netlist: $(NETLISTS)
@@ -54,6 +54,10 @@ rtl-check: build/jorldo_cal.vvp
 
 rtl-test: rtl-check
 	python3 scripts/cal_reset.py
+
+# calibration FSM through the stock OpenROAD flow
+flow:
+	python3 flow/run_flow.py
 
 # wake-up with calibration at the typical corner
 sim: all
