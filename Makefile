@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist layout layout-picture rtl rtl-check rtl-test flow sim test records records-modes clean
+.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test flow sim test records records-modes clean
 all: netlist build/jorldo_core.spice layout rtl
 
 netlist: $(NETLISTS)
@@ -40,6 +40,10 @@ build/layout/%.gds: layout/jorldo_core.tcl scripts/add_extblock.py | build
 # picture of the drawn core for the docs
 layout-picture: build/layout/jorldo_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/jorldo_core_layout.png 600
+
+# datasheet plots from runs at tt, which need matplotlib
+plots: all
+	python3 doc/plots.py
 
 # calibration FSM for d_cosim
 rtl: build/jorldo_cal.vvp
