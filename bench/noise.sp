@@ -61,6 +61,9 @@ let window = t_window - t_clock
 let cmp_window_ns = window * 1e9
 print cmp_window_ns
 
+* clear the save list, which would leave the noise analyses with no data
+delete all
+
 * regulator output noise from 10 Hz to 1 MHz, 20 points a decade
 noise v(vout) vin dec 20 10 1meg
 let noise_uv = onoise_total * 1e6

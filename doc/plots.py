@@ -115,6 +115,14 @@ def read_complex(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
+def deck_parameter(deck, name):
+    """Value of a .param line that signoff wrote into the deck."""
+    match = re.search(rf"^\.param {name}\s*=\s*([-+0-9.eE]+)\s*$", deck.read_text(), re.M)
+    if match is None:
+        raise PlotError(f"{deck} sets no {name}")
+    return float(match.group(1))
+
+
 def decode_codes(table, vlogic):
     """Trim code at each time point from the five buffered trim lines."""
     code = np.zeros(len(table["time"]), dtype=int)
@@ -195,6 +203,7 @@ def plot_psrr(plt, corner, reuse, revision, model):
         axis.semilogx(curve[:, 0], curve[:, 1], color="C1", linestyle="--", label="model")
         source += f", model curve {model}"
     else:
+        axis.plot([], [], color="C1", linestyle="--", label="model (none given to this run)")
         print("  no model curve given, so the plot shows the transistors alone", flush=True)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
@@ -208,9 +217,9 @@ def plot_psrr(plt, corner, reuse, revision, model):
 
 def plot_startup(plt, corner, reuse, revision):
     out, deck, revision = signoff_run("startup", corner, [], reuse, revision)
-    wave = rerun(out, deck, ["wrdata startup_wave.txt v(vout) v(en) v(done) v(vlogic) " + " ".join(TRIM_LINES)], reuse)
+    wave = rerun(out, deck, ["wrdata startup_wave.txt v(vout) v(en) v(done) " + " ".join(TRIM_LINES)], reuse)
     table = read_table(wave / "startup_wave.txt")
-    vlogic = float(np.median(table["v(vlogic)"]))
+    vlogic = deck_parameter(deck, "vlogic")
     code = decode_codes(table, vlogic)
     time_us = table["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)

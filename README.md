@@ -87,8 +87,45 @@ pending list as a listed miss. The drawn core passes DRC and LVS and is
 gives 76.7, 83.2 and 84.5 mV of undershoot at tt, slow_cold and fast_hot.
 The design notes give the crossing runs, the mode changes and every failed
 attempt, and the design review gives the findings and their
-status. Rows that the model, the logic bench around it or the flow must make
+status. Rows that the model and the logic bench around it must make
 are not built yet. signoff/pending lists every open row with its reason.
+
+### Calibration logic through OpenROAD
+
+The calibration FSM (rtl/jorldo_cal.sv) goes through the stock
+OpenROAD flow on sg13g2_stdcell. flow/run_flow.py runs the flow in
+`$SIGNOFF_DIR` under signoff, or in build/flow, reads the SystemVerilog
+with the slang frontend built into Yosys, and repairs the slow and fast
+library corners (1.08 V at 125 C, 1.32 V at -40 C) in one session with a 5 %
+early and late derate. flow/report_slack.tcl then times the routed block on
+the flow's own extraction at each corner. The script prints the router's
+violation count and the worst of setup and hold slack at each corner, and
+fails when a report or a figure is missing.
+
+The constraints (flow/jorldo_cal.sdc) give every port a budget against the
+10 MHz clock:
+
+| Port | Budget | Reason |
+|---|---|---|
+| dout | input 70 ns max, 0.5 ns min | the comparator decides after the strobe that the FSM raised on the same edge |
+| en, boot | 10 ns max from the pin, no hold or removal check | asynchronous, into the reset and boot synchronisers |
+| strobe | output 10 ns max | its way to the comparator is part of the dout budget |
+| trim, swap, cmp_en, done | output 20 ns max | levels that settle for several clocks before the next strobe |
+
+Every output drives 20 fF (one kit buffer and its route), every input but
+the clock is driven by sg13g2_buf_1, and the clock by sg13g2_buf_4.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Worst slack at slow (setup 9.62 ns, hold 0.385 ns) | 0 min | 0.385 ns |
+| Worst slack at fast (setup 9.84 ns, hold 0.133 ns) | 0 min | 0.133 ns |
+
+These come from `signoff sim signoff/jorldo.toml flow -j 1 --out
+build/sim-flow` on commit 1054138, which took 2 min 35 s on two cores. The
+block has 227 cells after synthesis on a 150 um square die. The worst setup
+path is on the 10 ns bound of the asynchronous inputs, and the clocked paths
+have more slack.
 
 ## Layout
 
@@ -104,8 +141,9 @@ bench/         ngspice testbenches, one per figure group
 signoff/       sign-off configurations (jorldo and the drawn jorldo_core), locked limits
                and the pending list
 records/       configuration of the crossing runs kept in the design notes
+flow/          OpenROAD flow of the calibration FSM: configuration, constraints and run script
 tests/         pytest tests of the project's own measurements and the planted faults
-doc/           design notes and design review
+doc/           design notes, design review, datasheet plots and doc/plots.py, which generates them
 ```
 
 ## Tools
@@ -120,7 +158,10 @@ drawn core (its log lists LU.b, M1.e, M1.f and M2.e), so no own script
 measures them.
 
 The build also needs ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit
-under `$PDK_ROOT`.
+under `$PDK_ROOT`. The flow bench needs OpenROAD, Yosys with its built-in
+slang frontend, and OpenROAD-flow-scripts in `$FLOW_HOME`, which it uses
+where they lie. The plots need matplotlib (`python3 -m pip install
+matplotlib`), which `make plots` does not install.
 
 ## Use
 
@@ -129,6 +170,8 @@ under `$PDK_ROOT`.
 | `make` | netlists every leaf, builds the core netlist, draws the core and compiles the FSM for d_cosim |
 | `make layout` | draws jorldo_core and jorldo_bias with Magic and writes the core's netlist for LVS |
 | `make layout-picture` | renders doc/jorldo_core_layout.png from the drawn core |
+| `make flow` | runs the calibration FSM through the stock OpenROAD flow in build/flow and prints violations and slack |
+| `make plots` | runs the benches behind the datasheet plots at tt and writes doc/plot_*.png |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
 | `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
 | `make test` | the test command: pytest, then `signoff run` on signoff/jorldo_core.toml and on signoff/jorldo.toml with `-j 8`, failing unless both end in PASS or OPEN |
