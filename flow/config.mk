@@ -1,13 +1,15 @@
 # jorldo_cal on sg13g2_stdcell
 
+# paths from this file, because the flow runs in a folder of its own
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)..)
 
 # Design
+# top module of the calibration FSM
 export DESIGN_NAME = jorldo_cal
-# the FSM is the macro's only logic block
+# the macro's kit, with sg13g2_stdcell
 export PLATFORM = ihp-sg13g2
-# the calibration logic is the macro's own SystemVerilog
+# the FSM's one source file
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/jorldo_cal.sv
 # slang, built into Yosys, elaborates the SystemVerilog by the standard
 export SYNTH_HDL_FRONTEND = slang
@@ -21,11 +23,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 # 1.32 V and -40 C, the fastest library of the kit
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-# over-repair hold a little, because the final extraction moves the short paths
+# repair hold with 0.1 ns to spare, since repair runs on estimated wires and the slack is read on the extraction
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# about 150 cells, but the platform's power ring wants a core of 100 um or more
+# about 230 cells, but the platform's power ring wants a core of 100 um or more
 export DIE_AREA = 0 0 150 150
 # 20 um inside the die for the ring
 export CORE_AREA = 20 20 130 130

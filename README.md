@@ -127,6 +127,41 @@ block has 227 cells after synthesis on a 150 um square die. The worst setup
 path is on the 10 ns bound of the asynchronous inputs, and the clocked paths
 have more slack.
 
+### Noise
+
+bench/noise.sp runs the whole regulator at 5 mA, as the PSRR bench does, and
+takes its output noise at VOUT from ngspice's .noise analysis. The 10 kohm
+resistor in front of VREF is noiseless there, so the figures hold the
+macro's own noise and not that of the host's reference. The same deck holds
+a second comparator behind its own swap switches with the strobe low, where
+the reset devices hold the latch's input nodes at the rail and the input
+pair carries its tail current. Because ngspice has no periodic noise
+analysis, the comparator's figure is an estimate: its input-referred
+density is weighted by the sinc squared of the decision window (strobe rise
+until xp has fallen 0.4 V, timed in a transient of the same deck) and
+integrated from 10 kHz. Below 10 kHz the noise moves less than once in a
+calibration, so the swap mean removes it as it removes offset. The reset
+devices conduct in this bias and add noise that they don't add during a
+decision, so the estimate is high. The deck stops with an error on any
+density bin that is negative or not a number. The kit's rppd resistor makes
+its thermal noise in .noise (13.06 nV/sqrt(Hz) for 10.30 kohm at 27 C, as
+4kTR gives), which tests/test_kit_noise.py checks, and
+tests/test_noise_window.py holds the window integral to a known white
+density.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Output noise, 10 Hz to 1 MHz | 65.9 uV rms | 61.1 uV rms | 73.5 uV rms |
+| Output noise density at 100 kHz | 50.2 nV/sqrt(Hz) | 44.2 nV/sqrt(Hz) | 57.8 nV/sqrt(Hz) |
+| Comparator input noise density at 10 MHz | 27.0 nV/sqrt(Hz) | 20.3 nV/sqrt(Hz) | 37.7 nV/sqrt(Hz) |
+| Comparator decision window | 1.86 ns | 2.08 ns | 2.07 ns |
+| Comparator input noise of one decision (estimate) | 0.40 mV rms | 0.28 mV rms | 0.54 mV rms |
+
+These come from `signoff sim signoff/jorldo.toml noise -j 1 --out
+build/sim-noise-corners` on commit 3c30d2f, which took 18 min 20 s on one
+core for the three corners. They are recorded as goals with no bound, since
+the specification sets no noise limit.
+
 ## Layout
 
 ```
