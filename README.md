@@ -122,7 +122,8 @@ the clock is driven by sg13g2_buf_1, and the clock by sg13g2_buf_4.
 | Worst slack at fast (setup 9.84 ns, hold 0.133 ns) | 0 min | 0.133 ns |
 
 These come from `signoff sim signoff/jorldo.toml flow -j 1 --out
-build/sim-flow` on commit 1054138, which took 2 min 35 s on two cores. The
+build/sim-flow` on commit a0185f1, which took 3 min 18 s on two cores of a
+shared machine (2 min 35 s on commit 1054138, with the same figures). The
 block has 227 cells after synthesis on a 150 um square die. The worst setup
 path is on the 10 ns bound of the asynchronous inputs, and the clocked paths
 have more slack.
@@ -161,6 +162,27 @@ These come from `signoff sim signoff/jorldo.toml noise -j 1 --out
 build/sim-noise-corners` on commit 3c30d2f, which took 18 min 20 s on one
 core for the three corners. They are recorded as goals with no bound, since
 the specification sets no noise limit.
+
+### Datasheet plots
+
+`make plots` runs doc/plots.py, which runs each bench below at tt through
+`signoff sim --samples 0` into build/plots, reruns ngspice on the deck that
+signoff wrote there with a wrdata line added, and draws a PNG of about 800
+by 500 pixels in doc/. Each title names the bench and corner with the
+bench's own figures, and the foot of each picture names the command and
+commit of its run. `python3 doc/plots.py --reuse` draws again from the runs
+in build/plots. The PSRR plot has a place for the state-space model's
+curve, which `--model-psrr FILE` (two columns, frequency in Hz and PSRR in
+dB) draws once the model bench gives one.
+
+| Picture | Content | Bench |
+|---|---|---|
+| doc/plot_loadstep.png | VOUT through the 0.1 to 5 mA step and its release | loadstep, tt |
+| doc/plot_loop.png | inner and outer loop gain at 5 mA, magnitude and phase | loop, tt, iload 5 mA |
+| doc/plot_psrr.png | PSRR at 5 mA against frequency, transistors | psrr, tt |
+| doc/plot_startup.png | wake-up at 1 mA with the trim code of both searches | startup, tt |
+| doc/plot_trim.png | settled VOUT at each of the 32 trim codes | trim_span, tt |
+| doc/jorldo_core_layout.png | the drawn core | `make layout-picture` |
 
 ## Layout
 
