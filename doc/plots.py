@@ -4,9 +4,9 @@
 import argparse
 import re
 import shutil
-import textwrap
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np

@@ -134,6 +134,8 @@ def main():
         return 1
 
     # Time both corners
+    # The flow's run target pipes openroad through tee, which can hide its exit code, so the
+    # figures are read only from a report in the folder cleared above.
     print("timing the routed block at slow and fast", flush=True)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", "run", f"RUN_SCRIPT={SLACK_SCRIPT}"]
