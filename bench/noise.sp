@@ -1,4 +1,5 @@
 jorldo output noise at 5 mA and comparator noise estimate
+* Keep the KLU solver off, because it breaks .noise.
 .options method=gear reltol=1e-4
 * 1 Tohm from every node to ground keeps Newton away from floating nodes
 .options rshunt=1e12
