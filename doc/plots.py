@@ -44,6 +44,16 @@ def find_decks(out, bench, corner, at):
     return sorted(out.glob(f"spec/{bench}/{corner}_*/run.sp"))
 
 
+def usable(output, bench, code):
+    """Whether a signoff sim left runs to plot: a missed row does, a failed simulation does not."""
+    lines = output.splitlines()
+    figures = [line for line in lines if line.startswith(f"{bench} ")]
+    missed = [line for line in lines if line.startswith("row ") and ", missed" in line]
+    ran = bool(figures) and all("=" in line and not re.search(r"ngspice:|\berror\b", line, re.I)
+                                for line in figures)
+    return ran and (code == 0 or bool(missed))
+
+
 def signoff_run(bench, corner, at, reuse, revision):
     """Run one bench at one corner through signoff and return its folder, deck and commit."""
     name = f"{bench}-{corner}" + "".join(f"-{item.replace('=', '_')}" for item in at)
@@ -61,16 +71,10 @@ def signoff_run(bench, corner, at, reuse, revision):
         print(f"{name}: " + " ".join(command[:2] + [str(part) for part in command[2:]]), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
-        figures = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ")]
-        for line in figures:
-            print("  " + line, flush=True)
-        missed = [line for line in result.stdout.splitlines() if line.startswith("row ") and ", missed" in line]
-        for line in missed:
-            print("  " + line, flush=True)
-
-        # A missed row still leaves a good run to plot, a failed simulation does not.
-        ran = figures and all("=" in line and "rror" not in line for line in figures)
-        if result.returncode != 0 and not (ran and missed):
+        for line in result.stdout.splitlines():
+            if line.startswith(f"{bench} ") or (line.startswith("row ") and ", missed" in line):
+                print("  " + line, flush=True)
+        if not usable(result.stdout, bench, result.returncode):
             raise PlotError(f"signoff sim of {bench} at {corner} exited with {result.returncode}")
         decks = find_decks(out, bench, corner, at)
         (out / "commit.txt").write_text(revision + "\n")

@@ -54,3 +54,15 @@ def test_table_reader(tmp_path):
     path.write_text(" time v(vout)\n 0 1.2 5\n 1e-9 1.19 5\n")
     with pytest.raises(plots.PlotError):
         plots.read_table(path)
+
+
+def test_usable_runs():
+    print("judging signoff outputs: clean, missed row, failed simulation, no figures")
+    good = "startup tt: vout_error_mv=1.23, code=15\nrow regulation_typical, met on the schematic: 1.23 mV\n"
+    missed = good + "row wakeup_lv_pair, missed on the schematic: 1.59 V (at most 1.32) at tt\n"
+    failed = "noise tt: ngspice: Error: no data saved for Noise analysis\n"
+    assert plots.usable(good, "startup", 0)
+    assert plots.usable(missed, "startup", 1)
+    assert not plots.usable(good, "startup", 1)
+    assert not plots.usable(failed, "noise", 1)
+    assert not plots.usable("Not a sign-off.\n", "startup", 0)
