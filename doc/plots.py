@@ -17,7 +17,8 @@ BUILD = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 LAYOUT_PICTURE = DOC / "jorldo_core_layout.png"
 LARGEST_PNG = 100_000
-ERROR = re.compile(r"^\s*(error\b|error:|fatal)|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+ERROR = re.compile(r"^\s*(error\b|error:|fatal)|simulation\(s\) aborted|timestep too small|unable to open",
+                   re.IGNORECASE)
 VIEW = "jorldo_core extracted, other cells as schematics"
 TRIM_LINES = [f"v(xdut.trim{bit}_b)" for bit in (4, 3, 2, 1, 0)]
 
@@ -85,22 +86,39 @@ def signoff_run(bench, corner, at, reuse, revision):
     return out, decks[0], (out / "commit.txt").read_text().strip()
 
 
-def bench_figures(out, bench):
-    """Figures that signoff printed for the run, as {name: value}."""
+def bench_figures(out, bench, corner, at):
+    """Figures that signoff printed for the plain corner, or for the corner with parameters."""
     log = out.parent / f"{out.name}.log"
     if not log.is_file():
         raise PlotError(f"no signoff log {log.name} beside the run")
-    figures = {}
+    runs = []
     for line in log.read_text().splitlines():
-        if line.startswith(f"{bench} ") and ": " in line:
-            for name, value in re.findall(r"(\w+)=([^,\s]+)", line.split(": ", 1)[1]):
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    continue
+        label, _, figures = line.partition(": ")
+        if label == f"{bench} {corner}" if not at else label.startswith(f"{bench} {corner} "):
+            runs.append(figures)
+    if len(runs) != 1:
+        raise PlotError(f"{log.name} holds {len(runs)} figure lines of {bench} at {corner}, not one")
+    figures = {}
+    for name, value in re.findall(r"(\w+)=([^,\s]+)", runs[0]):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            continue
     if not figures:
         raise PlotError(f"{log.name} holds no figures of {bench}")
     return figures
+
+
+def check_rerun(wave, figures, name):
+    """Fail unless the rerun printed the same figure as signoff's run."""
+    text = (wave / "run.log").read_text()
+    match = re.search(rf"^(?:\w+\.)?{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if match is None:
+        raise PlotError(f"the rerun printed no {name}")
+    value, expected = float(match.group(1)), figure_of(figures, name)
+    if abs(value - expected) > 1e-3 * max(abs(expected), 1e-9):
+        raise PlotError(f"the rerun gave {name} = {value}, signoff's run {expected}")
+    print(f"  rerun matches signoff's {name} = {expected:g}", flush=True)
 
 
 def figure_of(figures, name):
@@ -117,8 +135,10 @@ def rerun(out, deck, lines, reuse):
         return wave
     shutil.rmtree(wave, ignore_errors=True)
     wave.mkdir()
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(deck.parent / name, wave / name)
+    # Copy every file that signoff put beside the deck, such as the FSM image for d_cosim.
+    for path in deck.parent.iterdir():
+        if path.is_file() and not path.name.startswith("run.log"):
+            shutil.copy(path, wave / path.name)
     shutil.copy(out / "spice" / ".spiceinit", wave / ".spiceinit")
     text = (wave / "run.sp").read_text()
     if text.count("\n.endc") != 1:
@@ -128,7 +148,7 @@ def rerun(out, deck, lines, reuse):
     print(f"  rerunning ngspice in {wave.relative_to(ROOT)}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=wave, capture_output=True, text=True)
     (wave / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in result.stdout.splitlines() if ERROR.search(line)]
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         (wave / "failed").touch()
         raise PlotError(f"ngspice failed in {wave}: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
@@ -167,14 +187,26 @@ def deck_parameter(deck, name):
     return float(match.group(1))
 
 
-def decode_codes(table, vlogic):
-    """Trim code at each time point from the five buffered trim lines."""
-    code = np.zeros(len(table["time"]), dtype=int)
+def decode_codes(table, vlogic, shortest=5e-9):
+    """Trim code at each time point from the five buffered trim lines.
+
+    A code that lasts less than shortest is drawn as the one before it, because the five
+    lines switch a few ns apart and would otherwise draw false codes at each step.
+    """
+    time = table["time"]
+    code = np.zeros(len(time), dtype=int)
     for name in TRIM_LINES:
         if name not in table:
             raise PlotError(f"no {name} in the wake-up table")
         code = 2 * code + (table[name] > vlogic / 2)
-    return code
+    starts = np.flatnonzero(np.diff(code)) + 1
+    bounds = [0, *starts, len(code)]
+    held = code.copy()
+    for first, end in zip(bounds[:-1], bounds[1:]):
+        last_time = time[end] if end < len(time) else np.inf
+        if first > 0 and last_time - time[first] < shortest:
+            held[first:end] = held[first - 1]
+    return held
 
 
 def finish(figure, png, source):
@@ -196,6 +228,8 @@ def source_line(bench, corner, at, revision):
 def plot_loadstep(plt, corner, reuse, revision):
     out, deck, revision = signoff_run("loadstep", corner, [], reuse, revision)
     wave = rerun(out, deck, ["wrdata loadstep_wave.txt v(vout)"], reuse)
+    figures = bench_figures(out, "loadstep", corner, [])
+    check_rerun(wave, figures, "undershoot_mv")
     table = read_table(wave / "loadstep_wave.txt")
     figure, axis = plt.subplots(figsize=(8, 5))
     axis.plot(table["time"] * 1e6, table["v(vout)"], color="C0", linewidth=1)
@@ -204,7 +238,6 @@ def plot_loadstep(plt, corner, reuse, revision):
         axis.annotate(label, (edge, axis.get_ylim()[1]), textcoords="offset points", xytext=(4, -12), fontsize=8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
-    figures = bench_figures(out, "loadstep")
     axis.set_title(f"Load step and release with 20 ns edges, loadstep bench, {corner}\n"
                    f"undershoot {figure_of(figures, 'undershoot_mv'):.1f} mV, "
                    f"release peak {figure_of(figures, 'release_peak_v'):.3f} V", fontsize=10)
@@ -219,6 +252,8 @@ def plot_loop(plt, corner, reuse, revision, load):
     out, deck, revision = signoff_run("loop", corner, at, reuse, revision)
     wave = rerun(out, deck, ["setplot ac2", "wrdata loop_inner.txt loopgain",
                              "setplot ac6", "wrdata loop_outer.txt loopgain"], reuse)
+    figures = bench_figures(out, "loop", corner, at)
+    check_rerun(wave, figures, "pm_inner_deg")
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
     for name, label, color in (("inner", "inner FVF loop", "C0"), ("outer", "outer loop", "C1")):
         frequency, gain = read_complex(wave / f"loop_{name}.txt")
@@ -228,7 +263,6 @@ def plot_loop(plt, corner, reuse, revision, load):
     magnitude.set_ylabel("gain (dB)")
     magnitude.legend(fontsize=8)
     magnitude.grid(True, alpha=0.3)
-    figures = bench_figures(out, "loop")
     magnitude.set_title(f"Loop gains at {float(load) * 1e3:g} mA, loop bench, {corner}\n"
                         f"inner margin {figure_of(figures, 'pm_inner_deg'):.1f} deg at "
                         f"{figure_of(figures, 'ugb_inner_mhz'):.1f} MHz, outer margin "
@@ -245,6 +279,8 @@ def plot_loop(plt, corner, reuse, revision, load):
 def plot_psrr(plt, corner, reuse, revision, model):
     out, deck, revision = signoff_run("psrr", corner, [], reuse, revision)
     wave = rerun(out, deck, ["wrdata psrr_wave.txt rejection_db"], reuse)
+    figures = bench_figures(out, "psrr", corner, [])
+    check_rerun(wave, figures, "psrr_100k_db")
     table = read_table(wave / "psrr_wave.txt")
     figure, axis = plt.subplots(figsize=(8, 5))
     axis.semilogx(table["frequency"], table["rejection_db"], color="C0", label="transistors")
@@ -260,7 +296,6 @@ def plot_psrr(plt, corner, reuse, revision, model):
         print("  no model curve given, so the plot shows the transistors alone", flush=True)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    figures = bench_figures(out, "psrr")
     axis.set_title(f"Supply rejection at 5 mA, psrr bench, {corner}\n"
                    f"{figure_of(figures, 'psrr_dc_db'):.1f} dB at DC, "
                    f"{figure_of(figures, 'psrr_100k_db'):.1f} dB at 100 kHz, "
@@ -275,6 +310,8 @@ def plot_psrr(plt, corner, reuse, revision, model):
 def plot_startup(plt, corner, reuse, revision):
     out, deck, revision = signoff_run("startup", corner, [], reuse, revision)
     wave = rerun(out, deck, ["wrdata startup_wave.txt v(vout) v(en) v(done) " + " ".join(TRIM_LINES)], reuse)
+    figures = bench_figures(out, "startup", corner, [])
+    check_rerun(wave, figures, "t_ready_us")
     table = read_table(wave / "startup_wave.txt")
     vlogic = deck_parameter(deck, "vlogic")
     code = decode_codes(table, vlogic)
@@ -285,7 +322,6 @@ def plot_startup(plt, corner, reuse, revision):
     top.set_ylabel("voltage (V)")
     top.legend(fontsize=8, loc="lower right")
     top.grid(True, alpha=0.3)
-    figures = bench_figures(out, "startup")
     top.set_title(f"Wake-up with calibration at 1 mA, startup bench, {corner}\n"
                   f"ready {figure_of(figures, 't_ready_us'):.1f} us after EN, error "
                   f"{figure_of(figures, 'vout_error_mv'):.1f} mV, final code "
@@ -308,6 +344,8 @@ def plot_startup(plt, corner, reuse, revision):
 def plot_trim(plt, corner, reuse, revision):
     out, deck, revision = signoff_run("trim_span", corner, [], reuse, revision)
     wave = rerun(out, deck, ["setplot const", "print level > trim_levels.txt"], reuse)
+    figures = bench_figures(out, "trim_span", corner, [])
+    check_rerun(wave, figures, "span_mv")
     path = wave / "trim_levels.txt"
     if not path.is_file():
         raise PlotError("ngspice wrote no trim levels")
@@ -319,7 +357,6 @@ def plot_trim(plt, corner, reuse, revision):
     axis.axhline(1.2, color="0.6", linestyle=":", linewidth=1)
     axis.set_xlabel("trim code")
     axis.set_ylabel("VOUT (V)")
-    figures = bench_figures(out, "trim_span")
     axis.set_title(f"VOUT against trim code, trim_span bench, {corner}\n"
                    f"span {figure_of(figures, 'span_mv'):.1f} mV from mid-scale, steps "
                    f"{figure_of(figures, 'step_min_mv'):.2f} to {figure_of(figures, 'step_max_mv'):.2f} mV",

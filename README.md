@@ -175,6 +175,15 @@ in build/plots. The PSRR plot has a place for the state-space model's
 curve, which `--model-psrr FILE` (two columns, frequency in Hz and PSRR in
 dB) draws once the model bench gives one.
 
+The pictures in doc/ come from `make plots` on commit 5e1d973, which ran
+the five benches and their reruns in 37 min on one core. That run stopped
+at the wake-up, whose signoff run misses two known rows (the lv pair
+stress on the pending list). The script was mended to plot such a run and
+to take every file beside the deck, which d_cosim needs, and the pictures
+were then drawn again with `--reuse` from the same runs. Each rerun must
+print the figure that signoff printed for its run (undershoot, inner margin,
+PSRR at 100 kHz, time to ready and trim span), or the script fails.
+
 | Picture | Content | Bench |
 |---|---|---|
 | doc/plot_loadstep.png | VOUT through the 0.1 to 5 mA step and its release | loadstep, tt |
