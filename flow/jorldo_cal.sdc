@@ -21,7 +21,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Comparator decision
-# dout changes only after the strobe that this FSM raised on the same edge.
+# dout changes only after a strobe that this FSM raised, so its delay counts
+# from the clock edge that raised the strobe and is sampled one edge later.
 # The budget holds the strobe's way out, the AND gate, the latch's
 # regeneration and its SR latch, with 30 ns of the period left for the logic.
 # The fastest change is four gate delays after the strobe.
