@@ -98,6 +98,109 @@ at 5 mA only. Rows that the trim search, the logic bench around the model
 or the flow must make are not built yet. signoff/pending lists every open
 row with its reason.
 
+### Calibration logic through OpenROAD
+
+The calibration FSM (rtl/jorldo_cal.sv) goes through the stock
+OpenROAD flow on sg13g2_stdcell. flow/run_flow.py runs the flow in
+`$SIGNOFF_DIR` under signoff, or in build/flow, reads the SystemVerilog
+with the slang frontend built into Yosys, and repairs the slow and fast
+library corners (1.08 V at 125 C, 1.32 V at -40 C) in one session with a 5 %
+early and late derate. flow/report_slack.tcl then times the routed block on
+the flow's own extraction at each corner. The script prints the router's
+violation count and the worst of setup and hold slack at each corner, and
+fails when a report or a figure is missing.
+
+The constraints (flow/jorldo_cal.sdc) give every port a budget against the
+10 MHz clock:
+
+| Port | Budget | Reason |
+|---|---|---|
+| dout | input 70 ns max, 0.5 ns min | the comparator decides after the strobe that the FSM raised on the same edge |
+| en, boot | 10 ns max from the pin, no hold or removal check | asynchronous, into the reset and boot synchronisers |
+| strobe | output 10 ns max | its way to the comparator is part of the dout budget |
+| trim, swap, cmp_en, done | output 20 ns max | levels that settle for several clocks before the next strobe |
+
+Every output drives 20 fF (one kit buffer and its route), every input but
+the clock is driven by sg13g2_buf_1, and the clock by sg13g2_buf_4.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Worst slack at slow (setup 9.62 ns, hold 0.385 ns) | 0 min | 0.385 ns |
+| Worst slack at fast (setup 9.84 ns, hold 0.133 ns) | 0 min | 0.133 ns |
+
+These come from `signoff sim signoff/jorldo.toml flow -j 1 --out
+build/sim-flow` on commit a0185f1, which took 3 min 18 s on two cores of a
+shared machine (2 min 35 s on commit 1054138, with the same figures). The
+block has 227 cells after synthesis on a 150 um square die. The worst setup
+path is on the 10 ns bound of the asynchronous inputs, and the clocked paths
+have more slack.
+
+### Noise
+
+bench/noise.sp runs the whole regulator at 5 mA, as the PSRR bench does, and
+takes its output noise at VOUT from ngspice's .noise analysis. The 10 kohm
+resistor in front of VREF is noiseless there, so the figures hold the
+macro's own noise and not that of the host's reference. The same deck holds
+a second comparator behind its own swap switches with the strobe low, where
+the reset devices hold the latch's input nodes at the rail and the input
+pair carries its tail current. Because ngspice has no periodic noise
+analysis, the comparator's figure is an estimate: its input-referred
+density is weighted by the sinc squared of the decision window (strobe rise
+until xp has fallen 0.4 V, timed in a transient of the same deck) and
+integrated from 10 kHz. Below 10 kHz the noise moves less than once in a
+calibration, so the swap mean removes it as it removes offset. The reset
+devices conduct in this bias and add noise that they don't add during a
+decision, so the estimate is high. The deck stops with an error on any
+density bin that is negative or not a number. The kit's rppd resistor makes
+its thermal noise in .noise (13.06 nV/sqrt(Hz) for 10.30 kohm at 27 C, as
+4kTR gives), which tests/test_kit_noise.py checks, and
+tests/test_noise_window.py holds the window integral to a known white
+density.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Output noise, 10 Hz to 1 MHz | 65.9 uV rms | 61.1 uV rms | 73.5 uV rms |
+| Output noise density at 100 kHz | 50.2 nV/sqrt(Hz) | 44.2 nV/sqrt(Hz) | 57.8 nV/sqrt(Hz) |
+| Comparator input noise density at 10 MHz | 27.0 nV/sqrt(Hz) | 20.3 nV/sqrt(Hz) | 37.7 nV/sqrt(Hz) |
+| Comparator decision window | 1.86 ns | 2.08 ns | 2.07 ns |
+| Comparator input noise of one decision (estimate) | 0.40 mV rms | 0.28 mV rms | 0.54 mV rms |
+
+These come from `signoff sim signoff/jorldo.toml noise -j 1 --out
+build/sim-noise-corners` on commit 3c30d2f, which took 18 min 20 s on one
+core for the three corners. They are recorded as goals with no bound, since
+the specification sets no noise limit.
+
+### Datasheet plots
+
+`make plots` runs doc/plots.py, which runs each bench below at tt through
+`signoff sim --samples 0` into build/plots, reruns ngspice on the deck that
+signoff wrote there with a wrdata line added, and draws a PNG of about 800
+by 500 pixels in doc/. Each title names the bench and corner with the
+bench's own figures, and the foot of each picture names the command and
+commit of its run. `python3 doc/plots.py --reuse` draws again from the runs
+in build/plots. The PSRR plot has a place for the state-space model's
+curve, which `--model-psrr FILE` (two columns, frequency in Hz and PSRR in
+dB) draws once the model bench gives one.
+
+The pictures in doc/ come from `make plots` on commit 5e1d973, which ran
+the five benches and their reruns in 37 min on one core. That run stopped
+at the wake-up, whose signoff run misses two known rows (the lv pair
+stress on the pending list). The script was mended to plot such a run and
+to take every file beside the deck, which d_cosim needs, and the pictures
+were then drawn again with `--reuse` from the same runs. Each rerun must
+print the figure that signoff printed for its run (undershoot, inner margin,
+PSRR at 100 kHz, time to ready and trim span), or the script fails.
+
+| Picture | Content | Bench |
+|---|---|---|
+| doc/plot_loadstep.png | VOUT through the 0.1 to 5 mA step and its release | loadstep, tt |
+| doc/plot_loop.png | inner and outer loop gain at 5 mA, magnitude and phase | loop, tt, iload 5 mA |
+| doc/plot_psrr.png | PSRR at 5 mA against frequency, transistors | psrr, tt |
+| doc/plot_startup.png | wake-up at 1 mA with the trim code of both searches | startup, tt |
+| doc/plot_trim.png | settled VOUT at each of the 32 trim codes | trim_span, tt |
+| doc/jorldo_core_layout.png | the drawn core | `make layout-picture` |
+
 ## Layout
 
 ```
@@ -113,8 +216,9 @@ bench/         ngspice testbenches, one per figure group
 signoff/       sign-off configurations (jorldo and the drawn jorldo_core), locked limits
                and the pending list
 records/       configuration of the crossing runs kept in the design notes
+flow/          OpenROAD flow of the calibration FSM: configuration, constraints and run script
 tests/         pytest tests of the project's own measurements and the planted faults
-doc/           design notes and design review
+doc/           design notes, design review, datasheet plots and doc/plots.py, which generates them
 ```
 
 ## Tools
@@ -129,7 +233,10 @@ drawn core (its log lists LU.b, M1.e, M1.f and M2.e), so no own script
 measures them.
 
 The build also needs ngspice, OpenVAF, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit
-under `$PDK_ROOT`.
+under `$PDK_ROOT`. The flow bench needs OpenROAD, Yosys with its built-in
+slang frontend, and OpenROAD-flow-scripts in `$FLOW_HOME`, which it uses
+where they lie. The plots need matplotlib (`python3 -m pip install
+matplotlib`), which `make plots` does not install.
 
 ## Use
 
@@ -139,6 +246,8 @@ under `$PDK_ROOT`.
 | `make model` | compiles model/jorldo.va into build/jorldo.osdi with OpenVAF |
 | `make layout` | draws jorldo_core and jorldo_bias with Magic and writes the core's netlist for LVS |
 | `make layout-picture` | renders doc/jorldo_core_layout.png from the drawn core |
+| `make flow` | runs the calibration FSM through the stock OpenROAD flow in build/flow and prints violations and slack |
+| `make plots` | runs the benches behind the datasheet plots at tt and writes doc/plot_*.png |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
 | `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
 | `make test` | the test command: pytest, then `signoff run` on signoff/jorldo_core.toml and on signoff/jorldo.toml with `-j 8`, failing unless both end in PASS or OPEN |
