@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test model flow sim test records records-modes clean
+.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test model flow sim test records records-modes records-noise clean
 all: netlist build/jorldo_core.spice layout rtl model
 
 netlist: $(NETLISTS)
@@ -98,6 +98,10 @@ records-modes: all
 	  $(MAKE) -s -C build/records/settle-$$settle all RTL_FLAGS=-Pjorldo_cal.SETTLE=$$settle > /dev/null && \
 	  (cd build/records/settle-$$settle && signoff sim signoff/jorldo.toml startup --corner slow_cold --samples 0 $(RECORD_VIEW) \
 	    --out run | grep "^startup"); done
+
+# output and comparator noise at the three corners for the datasheet
+records-noise: all
+	signoff sim records/noise.toml noise -j 3 --out build/records/noise | grep "^noise"
 
 # the reset test runs under signoff and pytest, so only the self-check is added here
 test: all rtl-check

@@ -168,8 +168,10 @@ density.
 
 These come from `signoff sim signoff/jorldo.toml noise -j 1 --out
 build/sim-noise-corners` on commit 3c30d2f, which took 18 min 20 s on one
-core for the three corners. They are recorded as goals with no bound, since
-the specification sets no noise limit.
+core for the three corners. Because that is more than CI's time can hold,
+the bench now runs from its own record configuration, records/noise.toml,
+with `make records-noise`, outside CI. Its figures are goals with no bound,
+since the specification sets no noise limit.
 
 ### Datasheet plots
 
@@ -246,6 +248,7 @@ matplotlib`), which `make plots` does not install.
 | `make model` | compiles model/jorldo.va into build/jorldo.osdi with OpenVAF |
 | `make layout` | draws jorldo_core and jorldo_bias with Magic and writes the core's netlist for LVS |
 | `make layout-picture` | renders doc/jorldo_core_layout.png from the drawn core |
+| `make records-noise` | runs the noise bench at the three corners from records/noise.toml (outside CI) |
 | `make flow` | runs the calibration FSM through the stock OpenROAD flow in build/flow and prints violations and slack |
 | `make plots` | runs the benches behind the datasheet plots at tt and writes doc/plot_*.png |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
