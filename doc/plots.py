@@ -276,24 +276,45 @@ def plot_loop(plt, corner, reuse, revision, load):
     plt.close(figure)
 
 
-def plot_psrr(plt, corner, reuse, revision, model):
+def model_curve(corner, reuse, revision):
+    """PSRR of the fitted model from a run of the model bench at the same corner."""
+    out = BUILD / f"model-{corner}"
+    found = sorted(out.glob(f"spec/model/{corner}/psrr_model.txt"))
+    if reuse and found and (out / "commit.txt").is_file():
+        print(f"model-{corner}: reusing the run in {out.relative_to(ROOT)}", flush=True)
+    else:
+        shutil.rmtree(out, ignore_errors=True)
+        out.mkdir(parents=True)
+        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "-j", "1",
+                   "--out", str(out)]
+        print(f"model-{corner}: " + " ".join(command[:2] + [str(part) for part in command[2:]]), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (BUILD / f"model-{corner}.log").write_text(result.stdout + result.stderr)
+        for line in result.stdout.splitlines():
+            if line.startswith("model "):
+                print("  " + line, flush=True)
+        if result.returncode != 0:
+            raise PlotError(f"signoff sim of model at {corner} exited with {result.returncode}")
+        (out / "commit.txt").write_text(revision + "\n")
+        found = sorted(out.glob(f"spec/model/{corner}/psrr_model.txt"))
+    if len(found) != 1:
+        raise PlotError(f"the model run in {out} left {len(found)} PSRR tables, not one")
+    frequency, gain = read_complex(found[0])
+    return frequency, -20 * np.log10(np.abs(gain)), (out / "commit.txt").read_text().strip()
+
+
+def plot_psrr(plt, corner, reuse, revision):
     out, deck, revision = signoff_run("psrr", corner, [], reuse, revision)
     wave = rerun(out, deck, ["wrdata psrr_wave.txt rejection_db"], reuse)
     figures = bench_figures(out, "psrr", corner, [])
     check_rerun(wave, figures, "psrr_100k_db")
     table = read_table(wave / "psrr_wave.txt")
+    model_frequency, model_db, model_revision = model_curve(corner, reuse, revision)
     figure, axis = plt.subplots(figsize=(8, 5))
-    axis.semilogx(table["frequency"], table["rejection_db"], color="C0", label="transistors")
-    source = source_line("psrr", corner, [], revision)
-    if model is not None:
-        curve = np.loadtxt(model, ndmin=2)
-        if curve.shape[1] != 2:
-            raise PlotError(f"{model} is not two columns of frequency and dB")
-        axis.semilogx(curve[:, 0], curve[:, 1], color="C1", linestyle="--", label="model")
-        source += f", model curve {model}"
-    else:
-        axis.plot([], [], color="C1", linestyle="--", label="model (none given to this run)")
-        print("  no model curve given, so the plot shows the transistors alone", flush=True)
+    axis.semilogx(table["frequency"], table["rejection_db"], color="C0", label="transistors (psrr bench)")
+    axis.semilogx(model_frequency, model_db, color="C1", linestyle="--", label="state-space model (model bench)")
+    source = source_line("psrr", corner, [], revision) + f"; signoff sim {CONFIG} model --corner {corner}, " \
+        f"commit {model_revision}"
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     axis.set_title(f"Supply rejection at 5 mA, psrr bench, {corner}\n"
@@ -372,7 +393,6 @@ def main():
     parser.add_argument("plots", nargs="*", default=["loadstep", "loop", "psrr", "startup", "trim"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--load", default="5e-3", help="load of the loop plot in A")
-    parser.add_argument("--model-psrr", type=Path, help="two columns of frequency and PSRR in dB from the model")
     parser.add_argument("--reuse", action="store_true", help="take an earlier signoff run from build/plots")
     arguments = parser.parse_args()
 
@@ -399,7 +419,7 @@ def main():
     makers = {
         "loadstep": lambda: plot_loadstep(plt, arguments.corner, arguments.reuse, revision),
         "loop": lambda: plot_loop(plt, arguments.corner, arguments.reuse, revision, arguments.load),
-        "psrr": lambda: plot_psrr(plt, arguments.corner, arguments.reuse, revision, arguments.model_psrr),
+        "psrr": lambda: plot_psrr(plt, arguments.corner, arguments.reuse, revision),
         "startup": lambda: plot_startup(plt, arguments.corner, arguments.reuse, revision),
         "trim": lambda: plot_trim(plt, arguments.corner, arguments.reuse, revision),
     }

@@ -181,9 +181,8 @@ signoff wrote there with a wrdata line added, and draws a PNG of about 800
 by 500 pixels in doc/. Each title names the bench and corner with the
 bench's own figures, and the foot of each picture names the command and
 commit of its run. `python3 doc/plots.py --reuse` draws again from the runs
-in build/plots. The PSRR plot has a place for the state-space model's
-curve, which `--model-psrr FILE` (two columns, frequency in Hz and PSRR in
-dB) draws once the model bench gives one.
+in build/plots. The PSRR plot also runs the model bench at the same corner and draws the
+state-space model's curve beside the transistors'.
 
 The pictures in doc/ come from `make plots` on commit 5e1d973, which ran
 the five benches and their reruns in 37 min on one core. That run stopped
