@@ -303,13 +303,13 @@ def model_curve(corner, reuse, revision):
     return frequency, -20 * np.log10(np.abs(gain)), (out / "commit.txt").read_text().strip()
 
 
-def plot_psrr(plt, corner, reuse, revision):
-    out, deck, revision = signoff_run("psrr", corner, [], reuse, revision)
+def plot_psrr(plt, corner, reuse, current):
+    out, deck, revision = signoff_run("psrr", corner, [], reuse, current)
     wave = rerun(out, deck, ["wrdata psrr_wave.txt rejection_db"], reuse)
     figures = bench_figures(out, "psrr", corner, [])
     check_rerun(wave, figures, "psrr_100k_db")
     table = read_table(wave / "psrr_wave.txt")
-    model_frequency, model_db, model_revision = model_curve(corner, reuse, revision)
+    model_frequency, model_db, model_revision = model_curve(corner, reuse, current)
     figure, axis = plt.subplots(figsize=(8, 5))
     axis.semilogx(table["frequency"], table["rejection_db"], color="C0", label="transistors (psrr bench)")
     axis.semilogx(model_frequency, model_db, color="C1", linestyle="--", label="state-space model (model bench)")
