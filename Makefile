@@ -8,8 +8,8 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist layout layout-picture rtl rtl-check rtl-test sim test records records-modes clean
-all: netlist build/jorldo_core.spice layout rtl
+.PHONY: all netlist layout layout-picture rtl rtl-check rtl-test model sim test records records-modes trim-record clean
+all: netlist build/jorldo_core.spice layout rtl model
 
 netlist: $(NETLISTS)
 
@@ -46,6 +46,12 @@ rtl: build/jorldo_cal.vvp
 
 build/jorldo_cal.vvp: rtl/jorldo_cal.sv | build
 	iverilog -g2012 $(RTL_FLAGS) -s jorldo_cal -o $@ $<
+
+# regulator and comparator models for the calibration bench
+model: build/jorldo.osdi build/jorldo_comparator.osdi
+
+build/%.osdi: model/%.va | build
+	openvaf $< -o $@
 
 rtl-check: build/jorldo_cal.vvp
 	mkdir -p build/cal
