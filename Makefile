@@ -91,6 +91,16 @@ records-modes: all
 	  (cd build/records/settle-$$settle && signoff sim signoff/jorldo.toml startup --corner slow_cold --samples 0 $(RECORD_VIEW) \
 	    --out run | grep "^startup"); done
 
+# trim model over 200 samples at tt, and VOUT at every code on five, outside CI
+TRIM_JOBS ?= 2
+trim-record: all
+	mkdir -p build/trim-record
+	signoff sim signoff/jorldo.toml trim_model --corner tt --samples 200 -j $(TRIM_JOBS) --out build/trim-record/model \
+	  > build/trim-record/model.log 2>&1 || echo "trim_model record did not pass, see build/trim-record/model.log"
+	signoff sim records/trim.toml trim_sweep --corner tt --samples 5 -j $(TRIM_JOBS) --out build/trim-record/sweep \
+	  > build/trim-record/sweep.log 2>&1 || echo "trim_sweep record did not pass, see build/trim-record/sweep.log"
+	python3 scripts/trim_record.py build/trim-record | tee build/trim-record/summary.rst
+
 # the reset test runs under signoff and pytest, so only the self-check is added here
 test: all rtl-check
 	python3 -m pytest -q tests

@@ -15,8 +15,16 @@ MID_CODE = 16
 BITS = 5
 
 # Code sequence of the regulator bench, each code with its hold time (s)
-# Code 16 is the operating point, so it needs the least. Code 0 is a step of 24 LSB and gets the most.
-SEQUENCE = [(16, 1.0e-6), (17, 1.2e-6), (18, 1.2e-6), (20, 1.2e-6), (24, 1.4e-6), (0, 2.0e-6)]
+# Code 16 is the operating point, so it needs the least, and the 9 LSB step to code 15 the most.
+# Bits 0 to 3 are stepped up from 16 and down from 15. The DAC's step is about 10 % smaller at
+# mid-scale than at either end, so steps taken at one end put 0.5 LSB of error into the other.
+SEQUENCE = [(16, 1.0e-6), (17, 1.2e-6), (18, 1.2e-6), (20, 1.2e-6), (24, 1.4e-6),
+            (15, 1.6e-6), (14, 1.2e-6), (13, 1.2e-6), (11, 1.2e-6), (7, 1.4e-6)]
+LOW_CODE = 15
+
+# Every code for the record: up from 16, then down from 15 after a 16 LSB step
+SWEEP = [(16, 1.0e-6)] + [(code, 1.2e-6) for code in range(17, 32)] + [(15, 2.0e-6)] + \
+        [(code, 1.2e-6) for code in range(14, -1, -1)]
 EDGE = 2e-9
 WINDOW = 0.2e-6
 
@@ -41,7 +49,7 @@ rref vref_source vref 10k
 ven en 0 {{vlogic}}
 iload vout 0 1m
 
-* codes 16, 17, 18, 20, 24, then 0
+* trim codes in sequence
 {trim_sources}
 vswap swap 0 0
 vstrobe strobe 0 0
@@ -153,25 +161,35 @@ def bit(code, index):
     return (code >> index) & 1
 
 
-def plant_levels(offset, steps):
-    """VOUT - VREF at each code, from the offset at code 16 and each bit's step (V)."""
-    if len(steps) != BITS:
-        raise ValueError(f"{len(steps)} steps given, {BITS} expected")
-    for value in (offset, *steps):
+def plant_levels(offset, steps, carry, low_steps):
+    """VOUT - VREF at each code (V).
+
+    offset is the level at code 16, steps[i] the rise as bit i of codes 16 to 31 goes high, carry
+    the fall from 16 to 15, and low_steps[i] the fall as bit i of codes 0 to 15 goes low.
+    """
+    if len(steps) != BITS - 1 or len(low_steps) != BITS - 1:
+        raise ValueError(f"{len(steps)} and {len(low_steps)} steps given, {BITS - 1} each expected")
+    for value in (offset, carry, *steps, *low_steps):
         if not math.isfinite(value):
             raise ValueError(f"plant value {value} is not finite")
-    return [offset + sum(step * (bit(code, i) - bit(MID_CODE, i)) for i, step in enumerate(steps))
-            for code in range(2 ** BITS)]
+    levels = []
+    for code in range(2 ** BITS):
+        if bit(code, BITS - 1):
+            levels.append(offset + sum(steps[i] * bit(code, i) for i in range(BITS - 1)))
+        else:
+            levels.append(offset - carry - sum(low_steps[i] * (1 - bit(code, i)) for i in range(BITS - 1)))
+    return levels
 
 
 def offset_and_steps(levels):
-    """Offset at code 16 and each bit's step, from the levels (V) of the codes in SEQUENCE."""
+    """Offset at code 16, the steps up from there, the carry to 15 and the steps down from 15 (V)."""
     missing = [code for code, _ in SEQUENCE if code not in levels]
     if missing:
         raise ValueError(f"no level for code {missing[0]}")
     middle = levels[MID_CODE]
-    steps = [levels[MID_CODE + (1 << i)] - middle for i in range(BITS - 1)] + [middle - levels[0]]
-    return middle - VREF, steps
+    steps = [levels[MID_CODE + (1 << i)] - middle for i in range(BITS - 1)]
+    low_steps = [levels[LOW_CODE] - levels[LOW_CODE - (1 << i)] for i in range(BITS - 1)]
+    return middle - VREF, steps, middle - levels[LOW_CODE], low_steps
 
 
 def read_figures(text, names):
@@ -192,20 +210,20 @@ def read_figures(text, names):
     return found
 
 
-def code_ends():
+def code_ends(sequence):
     ends, time = [], 0.0
-    for code, hold in SEQUENCE:
+    for code, hold in sequence:
         time += hold
         ends.append((code, time))
     return ends
 
 
-def trim_sources():
-    """One PWL source a trim bit, stepping through SEQUENCE with 2 ns edges."""
+def trim_sources(sequence):
+    """One PWL source a trim bit, stepping through the codes with 2 ns edges."""
     lines = []
     for i in reversed(range(BITS)):
-        points = [(0.0, bit(SEQUENCE[0][0], i))]
-        for (code, _), (_, start) in zip(SEQUENCE[1:], code_ends()):
+        points = [(0.0, bit(sequence[0][0], i))]
+        for (code, _), (_, start) in zip(sequence[1:], code_ends(sequence)):
             if bit(code, i) != points[-1][1]:
                 points += [(start, points[-1][1]), (start + EDGE, bit(code, i))]
         text = " ".join(f"{time:.6g} " + ("{vlogic}" if level else "0") for time, level in points)
@@ -213,9 +231,9 @@ def trim_sources():
     return "\n".join(lines)
 
 
-def level_measures():
+def level_measures(sequence):
     lines = []
-    for code, end in code_ends():
+    for code, end in code_ends(sequence):
         for name, stop in ((f"level{code}", end), (f"early{code}", end - WINDOW)):
             lines.append(f"meas tran {name} avg v(vout) from={stop - WINDOW:.4g} to={stop:.4g}")
     return "\n".join(lines)
@@ -235,16 +253,16 @@ def run_ngspice(deck, work, name):
     return done.stdout
 
 
-def measure_regulator(work, header, netlist):
+def measure_regulator(work, header, netlist, sequence=SEQUENCE):
     deck = REGULATOR_DECK.format(header=header, netlist=netlist, root=ROOT, vref=VREF,
-                                 stop=f"{code_ends()[-1][1]:.4g}", trim_sources=trim_sources(),
-                                 measures=level_measures())
-    names = [f"{kind}{code}" for code, _ in SEQUENCE for kind in ("level", "early")]
+                                 stop=f"{code_ends(sequence)[-1][1]:.4g}", trim_sources=trim_sources(sequence),
+                                 measures=level_measures(sequence))
+    names = [f"{kind}{code}" for code, _ in sequence for kind in ("level", "early")]
     values = read_figures(run_ngspice(deck, work, "regulator"), names)
-    residue = max(abs(values[f"level{code}"] - values[f"early{code}"]) for code, _ in SEQUENCE)
+    residue = max(abs(values[f"level{code}"] - values[f"early{code}"]) for code, _ in sequence)
     if residue > SETTLE_LIMIT:
         raise BenchError(f"VOUT still moved by {residue * 1e3:.3f} mV in the last window of a code")
-    return {code: values[f"level{code}"] for code, _ in SEQUENCE}, residue
+    return {code: values[f"level{code}"] for code, _ in sequence}, residue
 
 
 def measure_comparator(work, header, netlist, vlogic):
@@ -279,6 +297,27 @@ def run_search(work, levels, trip, trip_swapped):
     return {name: int(value) for name, value in codes.items()}
 
 
+def sweep(work, header, netlist):
+    """VOUT at every code against the plant built from the six codes of the short bench."""
+    try:
+        levels, residue = measure_regulator(work, header, netlist, SWEEP)
+        plant = plant_levels(*offset_and_steps(levels))
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+    for code in range(2 ** BITS):
+        print(f"vout_code{code}_mv = {(levels[code] - VREF) * 1e3:.4f}")
+    deviation = max(abs(levels[code] - VREF - plant[code]) for code in range(2 ** BITS))
+    near = max(abs(levels[code] - VREF - plant[code]) for code in range(MID_CODE - 4, MID_CODE + 5))
+    steps_all = [levels[code + 1] - levels[code] for code in range(2 ** BITS - 1)]
+    print(f"settle_residue_mv = {residue * 1e3:.4f}")
+    print(f"step_min_mv = {min(steps_all) * 1e3:.4f}")
+    print(f"step_max_mv = {max(steps_all) * 1e3:.4f}")
+    print(f"plant_deviation_mv = {deviation * 1e3:.4f}")
+    print(f"plant_deviation_near_mv = {near * 1e3:.4f}")
+    return 0
+
+
 def main():
     # Find the run's files
     try:
@@ -297,14 +336,17 @@ def main():
     print(f"trim model at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}",
           flush=True)
 
+    if "--sweep" in sys.argv[1:]:
+        return sweep(work, header, netlist)
+
     try:
         # Measure the regulator and the comparator
         levels, residue = measure_regulator(work, header, netlist)
-        offset, steps = offset_and_steps(levels)
+        offset, steps, carry, low_steps = offset_and_steps(levels)
         trip, trip_swapped = measure_comparator(work, header, netlist, vlogic)
 
         # Run the FSM against the plant
-        plant = plant_levels(offset, steps)
+        plant = plant_levels(offset, steps, carry, low_steps)
         codes = run_search(work, plant, trip, trip_swapped)
     except (BenchError, ValueError) as error:
         print(f"error: {error}")
@@ -314,6 +356,10 @@ def main():
     print(f"ea_offset_mv = {offset * 1e3:.4f}")
     for i, step in enumerate(steps):
         print(f"step{i}_mv = {step * 1e3:.4f}")
+    print(f"step4_mv = {(plant[MID_CODE] - plant[0]) * 1e3:.4f}")
+    print(f"carry_mv = {carry * 1e3:.4f}")
+    for i, step in enumerate(low_steps):
+        print(f"step{i}_low_mv = {step * 1e3:.4f}")
     print(f"comparator_trip_mv = {trip * 1e3:.4f}")
     print(f"comparator_trip_swapped_mv = {trip_swapped * 1e3:.4f}")
     print(f"settle_residue_mv = {residue * 1e3:.4f}")

@@ -11,35 +11,42 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import trim_model  # noqa: E402
 
-# Unequal steps, so that a swapped bit order or sign shows (V)
+# Unequal steps, so that a swapped bit order, half or sign shows (V)
 OFFSET = 1.0e-3
-STEPS = [2.0e-3, 4.1e-3, 8.3e-3, 16.0e-3, 33.0e-3]
+STEPS = [2.0e-3, 4.1e-3, 8.3e-3, 16.0e-3]
+CARRY = 2.4e-3
+LOW_STEPS = [2.2e-3, 4.5e-3, 8.9e-3, 17.5e-3]
+UNIFORM = [2.5e-3 * 2 ** i for i in range(4)]
 
 
 def test_plant_levels_known_answer():
-    print("building VOUT(code) from an offset and five unequal steps")
-    levels = trim_model.plant_levels(OFFSET, STEPS)
+    print("building VOUT(code) from an offset and unequal steps in each half")
+    levels = trim_model.plant_levels(OFFSET, STEPS, CARRY, LOW_STEPS)
     assert len(levels) == 32
     assert levels[16] == pytest.approx(1.0e-3)
     assert levels[17] == pytest.approx(3.0e-3)
-    assert levels[0] == pytest.approx(-32.0e-3)
-    assert levels[8] == pytest.approx(-16.0e-3)
-    assert levels[31] == pytest.approx(1.0e-3 + 30.4e-3)
-    assert levels[15] == pytest.approx(1.0e-3 - 33.0e-3 + 30.4e-3)
+    assert levels[24] == pytest.approx(17.0e-3)
+    assert levels[31] == pytest.approx(31.4e-3)
+    assert levels[15] == pytest.approx(-1.4e-3)
+    assert levels[14] == pytest.approx(-3.6e-3)
+    assert levels[7] == pytest.approx(-18.9e-3)
+    assert levels[0] == pytest.approx(-34.5e-3)
 
 
 def test_offset_and_steps_round_trip():
     print("recovering the offset and steps from the levels of the measured codes")
-    levels = trim_model.plant_levels(OFFSET, STEPS)
+    levels = trim_model.plant_levels(OFFSET, STEPS, CARRY, LOW_STEPS)
     measured = {code: trim_model.VREF + levels[code] for code, _ in trim_model.SEQUENCE}
-    offset, steps = trim_model.offset_and_steps(measured)
+    offset, steps, carry, low_steps = trim_model.offset_and_steps(measured)
     assert offset == pytest.approx(OFFSET)
     assert steps == pytest.approx(STEPS)
+    assert carry == pytest.approx(CARRY)
+    assert low_steps == pytest.approx(LOW_STEPS)
 
 
 def test_offset_and_steps_missing_code_fails():
-    print("dropping code 0 from the measured levels")
-    measured = {code: 1.2 for code, _ in trim_model.SEQUENCE if code != 0}
+    print("dropping code 7 from the measured levels")
+    measured = {code: 1.2 for code, _ in trim_model.SEQUENCE if code != 7}
     with pytest.raises(ValueError):
         trim_model.offset_and_steps(measured)
 
@@ -47,9 +54,9 @@ def test_offset_and_steps_missing_code_fails():
 def test_plant_levels_rejects_bad_input():
     print("giving four steps, then a NaN offset")
     with pytest.raises(ValueError):
-        trim_model.plant_levels(OFFSET, STEPS[:4])
+        trim_model.plant_levels(OFFSET, STEPS[:3], CARRY, LOW_STEPS)
     with pytest.raises(ValueError):
-        trim_model.plant_levels(float("nan"), STEPS)
+        trim_model.plant_levels(float("nan"), STEPS, CARRY, LOW_STEPS)
 
 
 def test_read_figures():
@@ -70,7 +77,7 @@ def test_search_known_answer(tmp_path):
     # Ideal code 13.6 at 2.5 mV a step. The first search keeps codes below +1.4 mV (14),
     # the second codes below -1.6 mV (12), and the rounded mean is 13.
     print("running the FSM in Icarus on a plant with a known answer")
-    levels = trim_model.plant_levels((16 - 13.6) * 2.5e-3, [2.5e-3 * 2 ** i for i in range(5)])
+    levels = trim_model.plant_levels((16 - 13.6) * 2.5e-3, UNIFORM, 2.5e-3, UNIFORM)
     codes = trim_model.run_search(tmp_path, levels, 1.4e-3, -1.6e-3)
     assert codes == {"first_search_code": 14, "second_search_code": 12, "final_code": 13}
 
@@ -78,7 +85,7 @@ def test_search_known_answer(tmp_path):
 def test_search_with_swapped_offset_sign(tmp_path):
     # The same comparator offset with the other sign moves both searches the other way.
     print("running the FSM in Icarus with the comparator offset of the other sign")
-    levels = trim_model.plant_levels((16 - 13.6) * 2.5e-3, [2.5e-3 * 2 ** i for i in range(5)])
+    levels = trim_model.plant_levels((16 - 13.6) * 2.5e-3, UNIFORM, 2.5e-3, UNIFORM)
     codes = trim_model.run_search(tmp_path, levels, -1.6e-3, 1.4e-3)
     assert codes == {"first_search_code": 12, "second_search_code": 14, "final_code": 13}
 
