@@ -2242,3 +2242,367 @@ unity crossing. Why the ramp ends there was not looked into.
 
 The other benches that use optran (psrr, loadstep, headroom, dropout,
 trim_span and core_step) were not tried with a 2 ns step.
+
+Trim over mismatch
+------------------
+
+The trim_model bench (scripts/trim_model.py) gives the trimmed VOUT error of
+each mismatch sample from two short transistor benches and the FSM's RTL,
+without a whole wake-up. signoff runs it once for each corner and sample.
+Each deck that it writes into the run folder includes the sample's
+$SIGNOFF_HEADER, which loads the kit's mismatch sections with the sample's
+seed, and $SIGNOFF_NETLIST, which holds the extracted jorldo_core and the
+other cells. A sample therefore draws the same devices in both decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Measures
+     - How
+   * - regulator
+     - jorldo_analog, loops joined, 1 mA load, VREF 1.2 V behind 10 kohm,
+       calibration off
+     - VOUT - VREF at code 16 (the amplifier's offset at VOUT), the rise of
+       bits 0 to 3 from code 16, the fall from 16 to 15, and the fall of
+       bits 0 to 3 from 15
+     - a 10 us operating-point transient at code 16, then one transient
+       through codes 16, 17, 18, 20, 24, 15, 14, 13, 11 and 7, held 1.0 to
+       1.6 us each. A level is the mean of the code's last 0.2 us. The run
+       fails if it differs from the mean of the 0.2 us before by more than
+       0.05 mV.
+   * - comparator
+     - jorldo_swap and jorldo_comparator, kit buffers on strobe, swap and
+       cmp_en, VOUT through 1 ohm onto 300 pF, VREF behind 10 kohm
+     - the trip point, VOUT - VREF at which dout changes, with swap low and
+       with swap high
+     - bisection over +-25.6 mV, nine short transients in each swap state
+       with one strobe each, dout read as the strobe ends. The resolution is
+       0.1 mV, and a trip at the end of the range fails the run.
+   * - search
+     - jorldo_cal's RTL in Icarus (tb/jorldo_trim_tb.sv)
+     - the code that each search and the FSM end at
+     - VOUT(code) from the levels above, and a comparator that decides
+       against the trip point of its swap state at each strobe
+
+VOUT(code) is built from the measured levels alone. Codes 16 to 31 add the
+rise of each bit that is high to the level at 16. Codes 0 to 15 take the
+level at 15 less the fall of each bit that is low. The comparator's trips
+carry its offset in both swap states, and so any part common to both, such
+as a kick on VREF, which the swap cannot cancel. The bench prints
+trimmed_error_mv, \|VOUT(final code) - VREF\|, and untrimmed_error_mv,
+\|VOUT(16) - VREF\|, with the measured numbers and codes beside them. A
+failed simulation, a missing or garbled figure, an unsettled level or an FSM
+that does not finish stops it with a non-zero exit.
+
+The rows trim_error and untrimmed_error take 20 samples at tt, the typical
+corner where signoff draws a row's samples. ``signoff sim
+signoff/jorldo.toml trim_model -j 2 --samples 20 --out build/sim-trim20`` on
+commit f101264 gave the figures below, on the extracted core with the other
+cells as schematics. Codes are those of the first search, the second search
+and the FSM. Trips are in VOUT - VREF with swap low and swap high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset at code 16
+     - Trips
+     - Codes
+     - Untrimmed
+     - Trimmed
+   * - 1
+     - -1.358 mV
+     - 1.35, -1.45 mV
+     - 17, 15, 16
+     - 1.358 mV
+     - 1.358 mV
+   * - 2
+     - 0.788 mV
+     - -1.55, 1.35 mV
+     - 14, 16, 15
+     - 0.788 mV
+     - 0.993 mV
+   * - 3
+     - -1.221 mV
+     - -6.55, 6.55 mV
+     - 14, 19, 17
+     - 1.221 mV
+     - 1.390 mV
+   * - 4
+     - -0.400 mV
+     - -2.75, 2.75 mV
+     - 15, 17, 16
+     - 0.400 mV
+     - 0.400 mV
+   * - 5
+     - 0.583 mV
+     - -1.85, 1.85 mV
+     - 15, 16, 16
+     - 0.583 mV
+     - 0.583 mV
+   * - 6
+     - -7.154 mV
+     - 5.25, -5.25 mV
+     - 20, 16, 18
+     - 7.154 mV
+     - 1.846 mV
+   * - 7
+     - 1.517 mV
+     - 0.55, -0.55 mV
+     - 15, 15, 15
+     - 1.517 mV
+     - 1.297 mV
+   * - 8
+     - 1.906 mV
+     - 0.55, -0.65 mV
+     - 15, 15, 15
+     - 1.906 mV
+     - 0.724 mV
+   * - 9
+     - -2.834 mV
+     - 3.75, -3.85 mV
+     - 18, 15, 17
+     - 2.834 mV
+     - 0.381 mV
+   * - 10
+     - -1.566 mV
+     - -6.05, 5.95 mV
+     - 14, 18, 16
+     - 1.566 mV
+     - 1.566 mV
+   * - 11
+     - 1.456 mV
+     - -1.55, 1.45 mV
+     - 14, 15, 15
+     - 1.456 mV
+     - 0.663 mV
+   * - 12
+     - 3.231 mV
+     - -2.95, 2.85 mV
+     - 13, 15, 14
+     - 3.231 mV
+     - 1.399 mV
+   * - 13
+     - -4.264 mV
+     - 5.85, -5.85 mV
+     - 20, 15, 18
+     - 4.264 mV
+     - 0.607 mV
+   * - 14
+     - -2.217 mV
+     - -1.05, 0.95 mV
+     - 16, 17, 17
+     - 2.217 mV
+     - 0.273 mV
+   * - 15
+     - -1.516 mV
+     - -0.95, 0.85 mV
+     - 16, 17, 17
+     - 1.516 mV
+     - 0.849 mV
+   * - 16
+     - -6.589 mV
+     - -1.95, 1.85 mV
+     - 17, 19, 18
+     - 6.589 mV
+     - 1.588 mV
+   * - 17
+     - 1.970 mV
+     - -2.95, 2.85 mV
+     - 13, 16, 15
+     - 1.970 mV
+     - 0.027 mV
+   * - 18
+     - -2.322 mV
+     - 1.75, -1.85 mV
+     - 17, 16, 17
+     - 2.322 mV
+     - 0.031 mV
+   * - 19
+     - 0.397 mV
+     - 5.25, -5.35 mV
+     - 17, 13, 15
+     - 0.397 mV
+     - 1.640 mV
+   * - 20
+     - 2.346 mV
+     - 1.95, -2.05 mV
+     - 15, 14, 15
+     - 2.346 mV
+     - 0.499 mV
+
+The worst trimmed error is 1.846 mV (sample 6) against the 6 mV limit, and
+the untrimmed error reaches 7.154 mV on the same sample. Calibration moved
+the code on 16 of the 20 samples. On samples 2, 3 and 19 it made the error
+larger, by at most 1.24 mV, because the two searches' codes round to a code
+on the other side of VREF. That is the 1 LSB quantisation of the rounding
+rule, which R3 accepts. The mean of the two trips, the part that the swap
+cannot cancel, lies between -0.10 and 0 mV on every sample, within the
+bisection's 0.1 mV resolution.
+
+Each sample took 52 to 67 s of one core with two running side by side (9 min
+48 s for the 20). In CI the rows add about 20 core-minutes, which is about
+2.5 minutes on 8 cores if the samples spread over them.
+
+The bench runs at the other corners too, although no row draws samples
+there. ``signoff sim signoff/jorldo.toml trim_model --corner
+slow_cold,fast_hot -j 2 --samples 4`` on f101264 gave trimmed errors of 0.45
+to 1.35 mV at slow_cold and 0.29 to 1.35 mV at fast_hot, with bit 0 steps of
+2.19 to 2.44 mV and 2.85 to 3.09 mV. The largest comparator trips, -9.75
+and 10.35 mV (slow_cold, sample 3), sent the searches to codes 12 and 20,
+whose mean is still 16.
+
+Regulator bench at a 2 ns step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first regulator deck used trim_span's ``tran 2n``, which also limits the
+step to 2 ns, and took 58 to 64 s with its 8 us transient. With ``tran 10n
+... 0 50n`` the same deck took 25 s at slow_cold on mismatch sample 1, and
+its levels agreed with the 2 ns run within 2 uV 1 us after a code change and
+within 1 uV after 2 us. A 100 ns limit moved levels by up to 8 uV and was not kept. The length of
+the first operating-point transient hardly matters: 5 us and 10 us gave the
+same levels within 3 uV at slow_cold, and the bench keeps 10 us.
+
+Codes held 1 us
+~~~~~~~~~~~~~~~
+
+With each code held 1 us, the check on the last two windows failed at code
+24 of sample 1 at tt (0.146 mV), because the loop settles with a time
+constant of about 0.2 us and code 24 follows a 4 LSB step. Holds of 1.2 us
+for steps of up to 2 LSB, 1.4 us for 4 LSB and 1.6 us for the 9 LSB step
+leave 0.02 to 0.04 mV between the windows.
+
+Steps from mid-scale only
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first plant took all five steps at code 16, with bit 4 as the fall from
+16 to 0. The VOUT sweep at every code (records/trim.toml, samples 1 and 2 at
+tt) put the transistors above that plant at codes 1 to 15, by up to 1.33 mV
+on sample 1 and 0.84 mV on sample 2, at code 15. On sample 1 the DAC's step
+is about 2.6 mV near mid-scale and 2.8 to 2.9 mV at either end, so steps
+taken in one place miss the rest of the range. Bits 0 to 3 stepped up from
+0 instead left 1.0 to 1.3 mV at code 15, the other way. The bench now steps
+them up from 16 and down from 15, the two codes around which the searches end
+for the offsets seen. The sweep then leaves at most 0.014 mV between the
+plant and the transistors at codes 12 to 20, and up to 1.09 mV at code 0 and
+0.77 mV at code 31 on the same samples.
+
+Calibration bench
+-----------------
+
+The cal_bench bench (scripts/cal_bench.py) closes the calibration FSM's RTL
+around Verilog-A models of the regulator and the comparator. Each case is a
+deck of its own in ngspice. build/jorldo_cal.vvp runs in Icarus through
+d_cosim, wired as in the startup bench, and drives the regulator model
+(model/jorldo.va, module jorldo_model) and the comparator model
+(model/jorldo_comparator.va, module jorldo_comparator_model). The clock is
+10 MHz through 100 ohm, EN comes through 1 kohm with 10 ns edges, VREF is
+1.2 V behind 10 kohm and VOUT carries 1.2 kohm. boot is a source of the deck,
+high for 3 us after each EN rise unless the case says otherwise.
+
+The regulator model gives VOUT = VREF + voff + sum of step_i (b_i - m_i) at
+DC, where m is code 16. The bench sets binary steps of one LSB (2.5 mV unless
+the case says otherwise) and voff = (16 - x) LSB, so VOUT crosses VREF at the
+ideal code x. The comparator model adds its offset at its positive input,
+which is VOUT while swap is low. Its latch is a state that tracks the decision
+with a 2 ns time constant while strobe and cmp_en are high, holds it while
+strobe is low, and is cleared while cmp_en is low. Until the state-space model
+lands, model/jorldo.va is a stand-in with the same ports and parameters that
+settles with a 0.2 us time constant, about what the transistor regulator
+shows for a one-LSB step at tt.
+
+Each case is checked as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - done
+     - done is high at the end, and rose at most 25 us after the last EN rise
+   * - code
+     - the final code equals the rounding rule's: each search ends at the
+       largest code below its threshold (x - offset with swap low, x + offset
+       with swap high, 0 if none), and the final code is their mean rounded
+       half up
+   * - quantisation
+     - the final code lies within 1 LSB of x
+   * - VOUT
+     - \|VOUT - VREF\| over the last 0.5 us is 6 mV or less
+   * - comparator off
+     - cmp_en and strobe stay low from 0.2 us after done to the end
+
+The bench prints one line for each case, then the name of each failing case,
+``failures = N`` and ``cases = M``. A failed simulation or a missing figure
+stops it with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Ideal code x
+     - Comparator offset
+     - Boot
+     - Count
+   * - Quantisation over the range
+     - n + 0.49 and n + 0.99, n from 0 to 31
+     - +0.5 and -0.5 LSB
+     - 3 us
+     - 128
+   * - Large offset
+     - 9.49, 22.99
+     - +4, -4 LSB
+     - 3 us
+     - 2
+   * - Largest step
+     - 5.99, 26.49 at 3.5 mV a step
+     - +0.5, -0.5 LSB
+     - 3 us
+     - 2
+   * - Longest boot
+     - 11.49
+     - +0.5 LSB
+     - 9.6 us, 3 cycles under the timeout
+     - 1
+   * - Boot stuck high (timeout) and stuck low
+     - 18.99, 14.49
+     - -0.5 LSB
+     - stuck
+     - 2
+   * - EN low for 1 us in the first search and in the second
+     - 20.49, 7.99
+     - +0.5, -0.5 LSB
+     - 3 us after each rise
+     - 2
+
+With x at n + 0.49 and 0.5 LSB of offset, the first search decides at code n
+and the second at code n + 1 with only 0.01 LSB (25 uV) of margin. The
+stand-in's residue 1.1 us after an 8 LSB step is about 0.03 LSB, so such a
+decision can go the other way. One such decision does not move the rounded
+mean (codes n and n, or n - 1 and n + 1, give n as n - 1 and n do), and the
+case passes. Only both together would move it, by one code.
+
+``signoff sim signoff/jorldo.toml cal_bench -j 1 --out build/sim-cal`` on
+commit 18467c5 gave failures = 0 of 137 cases in 41 s. Every normal wake-up
+raised done 16.25 us after EN, the longest boot 22.85 us after it, and boot
+stuck high 23.15 us after it, through the timeout. The largest VOUT error was
+2.48 mV (x = 31.99 and the -4 LSB case, one LSB of 2.5 mV less 0.01 LSB).
+
+The planted fault cal_mean_truncated drops the rounding of the mean, so the
+final code is the truncated mean. On a copy of the worktree with the patch
+applied and ``make rtl model``, the bench gave failures = 118 of 137 cases.
+The 19 that still passed have two search codes with an even sum, where
+truncation and rounding agree. In six of them (x = 11.49, 12.49, 23.49,
+24.49, 27.49 and 28.49) that even sum needs one of the 0.01 LSB decisions
+above to have gone the other way, which shows that the margin is really
+spent in this bench. ``make rtl-check`` and scripts/cal_reset.py
+pass on a clean copy.
+
+Stand-in output resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first stand-in drove VOUT through 1 ohm, which with the bench's 1.2 kohm
+load took 1 mV off every level, so a case with the code at x - 0.4 LSB read
+1.2000 V instead of 1.2010 V. The stand-in now drives VOUT through 1 mohm.

@@ -42,7 +42,9 @@ Findings on the architecture
      - high
      - Step of 2.2 to 3.5 mV and a round-half-up mean.
      - trim_span at every corner; RTL self-check with ideal codes at
-       n + 0.49 and n + 0.99 and offsets of plus and minus 0.5 LSB
+       n + 0.49 and n + 0.99 and offsets of plus and minus 0.5 LSB;
+       cal_bench around the model with those cases at every code from 0 to
+       31, and offsets of 4 LSB; trim_model on 20 mismatch samples
    * - R4
      - VOUT overshoots to about VIN at wake-up, and lv devices on VOUT and
        set see up to 1.98 V.
@@ -58,7 +60,9 @@ Findings on the architecture
      - EN low empties the RC node in under 20 ns, and the FSM waits for boot
        low as a level with a 100-cycle timeout after a synchronised reset.
      - oneshot bench prints rearm_pulse_us after 0.1 us low; RTL self-check
-       with boot stuck high and stuck low
+       with boot stuck high and stuck low; cal_bench around the model with
+       boot stuck high, stuck low, a 9.6 us boot and EN low for 1 us in
+       each search
    * - R6
      - Kickback on the high-impedance VREF input is trimmed into VOUT, and
        the swap cannot cancel it.
@@ -66,7 +70,9 @@ Findings on the architecture
      - 24 pF of MIM on the VREF side of the swap switches, and a comparator
        tail that stays on while enabled.
      - comparator bench prints offset_mv, offset_swapped_mv and kick_mv;
-       startup prints the final code
+       startup prints the final code; trim_model takes the comparator's trip
+       in each swap state on every sample, so a common part reaches the
+       trimmed error
    * - R7
      - The outer UGB and PSRR budget lines contradicted each other.
      - medium
@@ -79,7 +85,9 @@ Findings on the architecture
      - medium
      - Settle count of 10 cycles, a parameter, and an outer phase margin
        above 55 degrees at typical.
-     - startup; a settle-count sweep at slow_cold is not yet recorded
+     - startup; a settle-count sweep at slow_cold is not yet recorded;
+       cal_bench strobes decisions 0.01 LSB from their threshold with the
+       model's settling
    * - R9
      - An hv switch in series with C2, gated at vlogic, cannot conduct with
        set near 0.7 V.

@@ -87,8 +87,25 @@ pending list as a listed miss. The drawn core passes DRC and LVS and is
 gives 76.7, 83.2 and 84.5 mV of undershoot at tt, slow_cold and fast_hot.
 The design notes give the crossing runs, the mode changes and every failed
 attempt, and the design review gives the findings and their
-status. Rows that the model, the logic bench around it or the flow must make
-are not built yet. signoff/pending lists every open row with its reason.
+status. The rows of the state-space model and of the flow are not built yet.
+signoff/pending lists every open row with its reason.
+
+The trim and calibration figures below come from single-bench runs, not from
+the whole run above. trim_model measures each mismatch sample's amplifier
+offset, DAC steps and comparator trips on transistors (extracted core), and
+runs the FSM's RTL against the VOUT(code) that they give. cal_bench runs the
+FSM's RTL through d_cosim around Verilog-A models of the regulator and the
+comparator. Its regulator model is a stand-in with the state-space model's
+ports and parameters.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| VOUT error after trim, 20 mismatch samples at tt (model) | 6 mV max | 0.03 to 1.85 mV | `signoff sim signoff/jorldo.toml trim_model -j 2 --samples 20`, f101264 |
+| VOUT error at the reset code, same samples | printed | 0.40 to 7.15 mV | same |
+| Failed cases of the calibration bench around the model | 0 | 0 of 137 | `signoff sim signoff/jorldo.toml cal_bench -j 1`, 18467c5 |
+
+The planted logic fault (the mean of the two searches truncated instead of
+rounded) fails 118 of the 137 calibration cases on a patched copy.
 
 ## Layout
 
@@ -97,13 +114,17 @@ xschem/        leaf schematics (the bias, error amplifier and trim DAC sheets
                are typed out by xschem/type_leaves.py)
 spice/         hand-written levels: jorldo_core and jorldo_analog
 layout/        Magic script that draws jorldo_core and jorldo_bias (doc/layout.rst)
-scripts/       calibration reset runner, layout picture and EXTBlock step
+scripts/       calibration reset runner, trim model and calibration benches, trim
+               record summary, layout picture and EXTBlock step
 rtl/           calibration FSM (SystemVerilog)
-tb/            RTL self-check and reset testbenches
+tb/            RTL self-check, reset and trim-search testbenches
+model/         Verilog-A models of the regulator (a stand-in until the state-space
+               model lands) and of the comparator, for the calibration bench
 bench/         ngspice testbenches, one per figure group
 signoff/       sign-off configurations (jorldo and the drawn jorldo_core), locked limits
                and the pending list
-records/       configuration of the crossing runs kept in the design notes
+records/       configurations of the crossing runs and the trim record kept in the
+               design notes
 tests/         pytest tests of the project's own measurements and the planted faults
 doc/           design notes and design review
 ```
@@ -119,18 +140,20 @@ wide-metal spacings are judged by the kit's DRC deck that signoff runs on the
 drawn core (its log lists LU.b, M1.e, M1.f and M2.e), so no own script
 measures them.
 
-The build also needs ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit
+The build also needs ngspice, xschem, Icarus Verilog, OpenVAF, Magic, KLayout's Python module and the IHP SG13G2 kit
 under `$PDK_ROOT`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf, builds the core netlist, draws the core and compiles the FSM for d_cosim |
+| `make` | netlists every leaf, builds the core netlist, draws the core, and compiles the FSM for d_cosim and the Verilog-A models |
 | `make layout` | draws jorldo_core and jorldo_bias with Magic and writes the core's netlist for LVS |
 | `make layout-picture` | renders doc/jorldo_core_layout.png from the drawn core |
 | `make sim` | runs the wake-up bench at tt and prints VOUT error, code and time to ready |
 | `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
+| `make model` | compiles model/jorldo.va and model/jorldo_comparator.va with OpenVAF into build/ |
+| `make trim-record` | runs trim_model on 200 mismatch samples at tt and VOUT at every code on five, and writes build/trim-record/summary.rst (outside CI, `TRIM_JOBS=2` by default) |
 | `make test` | the test command: pytest, then `signoff run` on signoff/jorldo_core.toml and on signoff/jorldo.toml with `-j 8`, failing unless both end in PASS or OPEN |
 | `make records` | runs each block's shortest bench at the crossings of the ranges (outside CI) |
 | `make records-modes` | runs the wake-up with EN low in mid-calibration at tt, and with settle counts of 6, 10 and 14 at slow_cold (outside CI) |
