@@ -2586,8 +2586,9 @@ case passes. Only both together would move it, by one code.
 
 ``signoff sim signoff/jorldo.toml cal_bench -j 1 --out build/sim-cal`` on
 commit 18467c5 gave failures = 0 of 137 cases in 41 s. Every normal wake-up
-raised done 16.25 us after EN, the longest boot 22.85 us after it, and boot
-stuck high 23.15 us after it, through the timeout. The largest VOUT error was
+raised done 16.25 us after EN, the longest boot 22.85 us after it, boot
+stuck high 23.15 us after it, through the timeout, and boot stuck low
+13.45 us after it. The largest VOUT error was
 2.48 mV (x = 31.99 and the -4 LSB case, one LSB of 2.5 mV less 0.01 LSB).
 
 The planted fault cal_mean_truncated drops the rounding of the mean, so the

@@ -86,8 +86,9 @@ Findings on the architecture
      - Settle count of 10 cycles, a parameter, and an outer phase margin
        above 55 degrees at typical.
      - startup; a settle-count sweep at slow_cold is not yet recorded;
-       cal_bench strobes decisions 0.01 LSB from their threshold with the
-       model's settling
+       cal_bench makes decisions 0.01 LSB from their threshold with the
+       model's settling, where one wrong decision does not move the rounded
+       code (design notes, Calibration bench)
    * - R9
      - An hv switch in series with C2, gated at vlogic, cannot conduct with
        set near 0.7 V.

@@ -298,7 +298,7 @@ def run_search(work, levels, trip, trip_swapped):
 
 
 def sweep(work, header, netlist):
-    """VOUT at every code against the plant built from the six codes of the short bench."""
+    """VOUT at every code against the plant built from the ten codes of the short bench."""
     try:
         levels, residue = measure_regulator(work, header, netlist, SWEEP)
         plant = plant_levels(*offset_and_steps(levels))
