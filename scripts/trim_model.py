@@ -18,8 +18,8 @@ BITS = 5
 # Code 16 is the operating point, so it needs the least, and the 9 LSB step to code 15 the most.
 # Bits 0 to 3 are stepped up from 16 and down from 15. The DAC's step is about 10 % smaller at
 # mid-scale than at either end, so steps taken at one end put 0.5 LSB of error into the other.
-SEQUENCE = [(16, 1.0e-6), (17, 1.2e-6), (18, 1.2e-6), (20, 1.2e-6), (24, 1.4e-6),
-            (15, 1.6e-6), (14, 1.2e-6), (13, 1.2e-6), (11, 1.2e-6), (7, 1.4e-6)]
+SEQUENCE = [(16, 1.0e-6), (17, 1.4e-6), (18, 1.4e-6), (20, 1.4e-6), (24, 1.6e-6),
+            (15, 1.8e-6), (14, 1.4e-6), (13, 1.4e-6), (11, 1.4e-6), (7, 1.6e-6)]
 LOW_CODE = 15
 
 # Every code for the record: up from 16, then down from 15 after a 16 LSB step
@@ -60,8 +60,9 @@ xdut vin 0 vout vout gate gate vref iref vlogic en
 + trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 
 .control
-* reach the operating point at code 16 through a 10 us transient, since Newton and stepping fail
-optran 0 0 0 5n 10u 0
+* reach the operating point at code 16 through a 5 us transient, since Newton and stepping fail
+* Its step is 2 ns, because a 5 ns step can turn the first steps to NaN (timestep too small at iref).
+optran 0 0 0 2n 5u 0
 save v(vout)
 * The 50 ns step limit is 25 times the default here and moves no settled level by 1 uV.
 tran 10n {stop} 0 50n
@@ -246,9 +247,9 @@ def run_ngspice(deck, work, name):
     print(f"{name}: ngspice -b {path.name}", flush=True)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    failure = ERRORS.search(done.stdout + done.stderr)
-    if done.returncode != 0 or failure:
-        reason = failure[0].strip() if failure else f"exit code {done.returncode}"
+    failed = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERRORS.search(line)]
+    if done.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit code {done.returncode}"
         raise BenchError(f"{name} simulation failed ({reason}), see {log}")
     return done.stdout
 
