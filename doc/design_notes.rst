@@ -2267,9 +2267,9 @@ other cells. A sample therefore draws the same devices in both decks.
      - VOUT - VREF at code 16 (the amplifier's offset at VOUT), the rise of
        bits 0 to 3 from code 16, the fall from 16 to 15, and the fall of
        bits 0 to 3 from 15
-     - a 10 us operating-point transient at code 16, then one transient
-       through codes 16, 17, 18, 20, 24, 15, 14, 13, 11 and 7, held 1.0 to
-       1.6 us each. A level is the mean of the code's last 0.2 us. The run
+     - a 5 us operating-point transient at code 16 with a 2 ns step, then
+       one transient through codes 16, 17, 18, 20, 24, 15, 14, 13, 11 and 7,
+       held 1.0 to 1.8 us each. A level is the mean of the code's last 0.2 us. The run
        fails if it differs from the mean of the 0.2 us before by more than
        0.05 mV.
    * - comparator
@@ -2298,10 +2298,11 @@ that does not finish stops it with a non-zero exit.
 
 The rows trim_error and untrimmed_error take 20 samples at tt, the typical
 corner where signoff draws a row's samples. ``signoff sim
-signoff/jorldo.toml trim_model -j 2 --samples 20 --out build/sim-trim20`` on
-commit f101264 gave the figures below, on the extracted core with the other
-cells as schematics. Codes are those of the first search, the second search
-and the FSM. Trips are in VOUT - VREF with swap low and swap high.
+signoff/jorldo.toml trim_model --corner tt -j 2 --samples 20 --out
+build/sim-trim20b`` on commit 79122ee gave the figures below, on the
+extracted core with the other cells as schematics. Codes are those of the
+first search, the second search and the FSM. Trips are in VOUT - VREF with
+swap low and swap high.
 
 .. list-table::
    :header-rows: 1
@@ -2323,13 +2324,13 @@ and the FSM. Trips are in VOUT - VREF with swap low and swap high.
      - -1.55, 1.35 mV
      - 14, 16, 15
      - 0.788 mV
-     - 0.993 mV
+     - 0.997 mV
    * - 3
-     - -1.221 mV
+     - -1.222 mV
      - -6.55, 6.55 mV
      - 14, 19, 17
-     - 1.221 mV
-     - 1.390 mV
+     - 1.222 mV
+     - 1.395 mV
    * - 4
      - -0.400 mV
      - -2.75, 2.75 mV
@@ -2337,114 +2338,118 @@ and the FSM. Trips are in VOUT - VREF with swap low and swap high.
      - 0.400 mV
      - 0.400 mV
    * - 5
-     - 0.583 mV
+     - 0.582 mV
      - -1.85, 1.85 mV
      - 15, 16, 16
-     - 0.583 mV
-     - 0.583 mV
+     - 0.582 mV
+     - 0.582 mV
    * - 6
-     - -7.154 mV
+     - -7.155 mV
      - 5.25, -5.25 mV
      - 20, 16, 18
-     - 7.154 mV
-     - 1.846 mV
+     - 7.155 mV
+     - 1.842 mV
    * - 7
      - 1.517 mV
      - 0.55, -0.55 mV
      - 15, 15, 15
      - 1.517 mV
-     - 1.297 mV
+     - 1.303 mV
    * - 8
      - 1.906 mV
      - 0.55, -0.65 mV
      - 15, 15, 15
      - 1.906 mV
-     - 0.724 mV
+     - 0.727 mV
    * - 9
      - -2.834 mV
      - 3.75, -3.85 mV
      - 18, 15, 17
      - 2.834 mV
-     - 0.381 mV
+     - 0.378 mV
    * - 10
-     - -1.566 mV
+     - -1.567 mV
      - -6.05, 5.95 mV
      - 14, 18, 16
-     - 1.566 mV
-     - 1.566 mV
+     - 1.567 mV
+     - 1.567 mV
    * - 11
-     - 1.456 mV
+     - 1.455 mV
      - -1.55, 1.45 mV
      - 14, 15, 15
-     - 1.456 mV
-     - 0.663 mV
+     - 1.455 mV
+     - 0.669 mV
    * - 12
      - 3.231 mV
      - -2.95, 2.85 mV
      - 13, 15, 14
      - 3.231 mV
-     - 1.399 mV
+     - 1.402 mV
    * - 13
      - -4.264 mV
      - 5.85, -5.85 mV
      - 20, 15, 18
      - 4.264 mV
-     - 0.607 mV
+     - 0.610 mV
    * - 14
      - -2.217 mV
      - -1.05, 0.95 mV
      - 16, 17, 17
      - 2.217 mV
-     - 0.273 mV
+     - 0.279 mV
    * - 15
-     - -1.516 mV
+     - -1.517 mV
      - -0.95, 0.85 mV
-     - 16, 17, 17
-     - 1.516 mV
-     - 0.849 mV
+     - 16, 16, 16
+     - 1.517 mV
+     - 1.517 mV
    * - 16
      - -6.589 mV
      - -1.95, 1.85 mV
      - 17, 19, 18
      - 6.589 mV
-     - 1.588 mV
+     - 1.586 mV
    * - 17
      - 1.970 mV
      - -2.95, 2.85 mV
      - 13, 16, 15
      - 1.970 mV
-     - 0.027 mV
+     - 0.033 mV
    * - 18
      - -2.322 mV
      - 1.75, -1.85 mV
      - 17, 16, 17
      - 2.322 mV
-     - 0.031 mV
+     - 0.035 mV
    * - 19
-     - 0.397 mV
+     - 0.396 mV
      - 5.25, -5.35 mV
      - 17, 13, 15
-     - 0.397 mV
-     - 1.640 mV
+     - 0.396 mV
+     - 1.645 mV
    * - 20
      - 2.346 mV
      - 1.95, -2.05 mV
      - 15, 14, 15
      - 2.346 mV
-     - 0.499 mV
+     - 0.502 mV
 
-The worst trimmed error is 1.846 mV (sample 6) against the 6 mV limit, and
-the untrimmed error reaches 7.154 mV on the same sample. Calibration moved
-the code on 16 of the 20 samples. On samples 2, 3 and 19 it made the error
-larger, by at most 1.24 mV, because the two searches' codes round to a code
+The worst trimmed error is 1.842 mV (sample 6) against the 6 mV limit, and
+the untrimmed error reaches 7.155 mV on the same sample. Calibration moved
+the code on 15 of the 20 samples. On samples 2, 3 and 19 it made the error
+larger, by at most 1.25 mV, because the two searches' codes round to a code
 on the other side of VREF. That is the 1 LSB quantisation of the rounding
 rule, which R3 accepts. The mean of the two trips, the part that the swap
 cannot cancel, lies between -0.10 and 0 mV on every sample, within the
-bisection's 0.1 mV resolution.
+bisection's 0.1 mV resolution. The levels moved by 0.005 to 0.013 mV between
+their last two windows.
 
-Each sample took 52 to 67 s of one core with two running side by side (9 min
-48 s for the 20). In CI the rows add about 20 core-minutes, which is about
-2.5 minutes on 8 cores if the samples spread over them.
+Each sample took 55 to 72 s of one core with two running side by side (10
+min 56 s for the 20). In CI the rows add about 22 core-minutes, about 3
+minutes on 8 cores if the samples spread over them. The same run on
+f101264, before the longer holds and the 2 ns operating-point step, gave the
+same codes on 19 samples (sample 15 ended at 17 there, with 0.849 mV) and
+trimmed errors within 0.01 mV on the others.
 
 The bench runs at the other corners too, although no row draws samples
 there. ``signoff sim signoff/jorldo.toml trim_model --corner
@@ -2454,6 +2459,104 @@ to 1.35 mV at slow_cold and 0.29 to 1.35 mV at fast_hot, with bit 0 steps of
 and 10.35 mV (slow_cold, sample 3), sent the searches to codes 12 and 20,
 whose mean is still 16.
 
+Trim record
+~~~~~~~~~~~
+
+``make trim-record`` runs trim_model on 200 samples at tt, then the sweep of
+records/trim.toml (VOUT at every code) on five, and writes
+build/trim-record/summary.rst with scripts/trim_record.py. It was run once
+with ``TRIM_JOBS=2`` from commit 16ebccf (ef2b9a0, committed during the run,
+changed only a docstring and the sweep row's text) and stopped after 128
+samples (1 h 11 min), so that the sweep could still run. The two samples that were
+running then (129 and 130) have no figures. Of the 128, 125 gave figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 125 samples
+     - Least
+     - Mean
+     - Sigma
+     - Greatest
+   * - trimmed_error_mv
+     - 0.021
+     - 0.910
+     - 0.643
+     - 2.605
+   * - untrimmed_error_mv
+     - 0.032
+     - 2.763
+     - 2.087
+     - 9.327
+   * - ea_offset_mv
+     - -7.154
+     - 0.687
+     - 3.403
+     - 9.327
+   * - comparator_trip_mv
+     - -6.550
+     - 0.252
+     - 3.068
+     - 8.250
+   * - step0_mv
+     - 2.255
+     - 2.500
+     - 0.102
+     - 2.755
+   * - carry_mv (16 to 15)
+     - 1.407
+     - 2.487
+     - 0.413
+     - 4.265
+   * - final_code
+     - 12
+     - 15.45
+     - 1.37
+     - 18
+
+The worst trimmed error is 2.605 mV (sample 62). Fourteen samples start
+above 6 mV, up to 9.327 mV (sample 105), and each ends at 2.3 mV or less.
+The mean of the two trips lies between -0.10 and 0.05 mV on every sample. On
+17 samples the trimmed error is larger than the untrimmed one, by up to
+2.27 mV (sample 97, from 0.272 to 2.542 mV). There the ideal code lies just
+above 16 and the comparator's offset is about one LSB (trips -2.55 and
+2.55 mV), so the searches end at 14 and 16 and the rounded mean is 15, the
+1 LSB that the rounding rule allows. Sample 62 adds a wide carry step (3.38
+mV from 16 to 15) to the same pattern.
+
+Three samples failed, and each stands in the record as a miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Failure
+     - Cause
+   * - 78
+     - VOUT moved 0.066 mV between the last two windows of code 11
+     - the loop settles more slowly on this sample, so 1.2 us after a 2 LSB
+       step is not enough for the 0.05 mV check
+   * - 122
+     - the same, 0.050 mV
+     - as sample 78
+   * - 113
+     - the first operating-point transient stopped with a time step too
+       small at node iref
+     - the NaN in optran's first steps (section on the time step at IREF)
+
+After the record, the operating-point transient takes a 2 ns step and the
+codes are held 0.2 us longer (the notes below). The changed bench, run by
+hand in each failed sample's own folder with its header and netlist, gives
+figures for all three: trimmed errors of 1.155 mV (sample 78, untrimmed
+6.190 mV), 1.063 mV (122, untrimmed 1.793 mV) and 0.456 mV (113, untrimmed
+2.969 mV). The record itself was not run again.
+
+The sweep of the record took 4 min 17 s for five samples and found every
+level settled. Against the plant that the bench builds from its ten codes,
+VOUT at codes 12 to 20 differs by at most 0.010 to 0.016 mV, and over the
+whole range by 0.81 to 1.10 mV, at the ends. The step between adjacent codes
+ranges from 1.79 to 3.03 mV, the smallest at a carry.
+
 Regulator bench at a 2 ns step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2461,9 +2564,12 @@ The first regulator deck used trim_span's ``tran 2n``, which also limits the
 step to 2 ns, and took 58 to 64 s with its 8 us transient. With ``tran 10n
 ... 0 50n`` the same deck took 25 s at slow_cold on mismatch sample 1, and
 its levels agreed with the 2 ns run within 2 uV 1 us after a code change and
-within 1 uV after 2 us. A 100 ns limit moved levels by up to 8 uV and was not kept. The length of
-the first operating-point transient hardly matters: 5 us and 10 us gave the
-same levels within 3 uV at slow_cold, and the bench keeps 10 us.
+within 1 uV after 2 us. A 100 ns limit moved levels by up to 8 uV and was
+not kept. The length of the first operating-point transient hardly matters:
+5 us and 10 us gave the same levels within 3 uV at slow_cold, and within
+1 uV on sample 122 at tt with a 2 ns step, where 5 us saved 22 s of 72. The
+operating-point step is 2 ns since the record below, where a 5 ns step
+stopped one sample.
 
 Codes held 1 us
 ~~~~~~~~~~~~~~~
@@ -2472,7 +2578,10 @@ With each code held 1 us, the check on the last two windows failed at code
 24 of sample 1 at tt (0.146 mV), because the loop settles with a time
 constant of about 0.2 us and code 24 follows a 4 LSB step. Holds of 1.2 us
 for steps of up to 2 LSB, 1.4 us for 4 LSB and 1.6 us for the 9 LSB step
-leave 0.02 to 0.04 mV between the windows.
+left 0.02 to 0.04 mV between the windows on the first 20 samples, but the
+record below found two samples at 0.050 and 0.066 mV. The holds are now
+0.2 us longer (1.4, 1.6 and 1.8 us), which leaves 0.027 and 0.019 mV on
+those two samples.
 
 Steps from mid-scale only
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2590,6 +2699,11 @@ raised done 16.25 us after EN, the longest boot 22.85 us after it, boot
 stuck high 23.15 us after it, through the timeout, and boot stuck low
 13.45 us after it. The largest VOUT error was
 2.48 mV (x = 31.99 and the -4 LSB case, one LSB of 2.5 mV less 0.01 LSB).
+
+The state-space model (model/jorldo.va at commit 86a90a7, not yet merged
+here) was tried in place of the stand-in on a copy of this worktree, with
+``python3 scripts/cal_bench.py``. It gave failures = 0 of 137 cases in 72 s,
+with the same done times and VOUT errors of at most 2.45 mV.
 
 The planted fault cal_mean_truncated drops the rounding of the mean, so the
 final code is the truncated mean. On a copy of the worktree with the patch

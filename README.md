@@ -100,12 +100,17 @@ ports and parameters.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| VOUT error after trim, 20 mismatch samples at tt (model) | 6 mV max | 0.03 to 1.85 mV | `signoff sim signoff/jorldo.toml trim_model -j 2 --samples 20`, f101264 |
-| VOUT error at the reset code, same samples | printed | 0.40 to 7.15 mV | same |
-| Failed cases of the calibration bench around the model | 0 | 0 of 137 | `signoff sim signoff/jorldo.toml cal_bench -j 1`, 18467c5 |
+| VOUT error after trim, 20 mismatch samples at tt (model) | 6 mV max | 0.03 to 1.84 mV | `signoff sim signoff/jorldo.toml trim_model --corner tt -j 2 --samples 20`, 79122ee |
+| VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV | same |
+| VOUT error after trim, trim record at tt (model) | 6 mV max | 0.02 to 2.61 mV, 125 samples; 3 of 128 failed | `make trim-record`, 16ebccf, stopped after 128 of 200 samples |
+| Failed cases of the calibration bench around the model | 0 | 0 of 137 | `signoff sim signoff/jorldo.toml cal_bench -j 1`, 18467c5 (stand-in model); 0 of 137 with the state-space model of 86a90a7 on a copy |
 
 The planted logic fault (the mean of the two searches truncated instead of
-rounded) fails 118 of the 137 calibration cases on a patched copy.
+rounded) fails 118 of the 137 calibration cases on a patched copy. The three
+samples that failed in the trim record (two unsettled levels, one stopped
+operating point) pass with the bench as it is now, which holds each code
+0.2 us longer and steps the operating point by 2 ns. The design notes give
+the details.
 
 ## Layout
 
