@@ -2248,7 +2248,8 @@ Trim over mismatch
 
 The trim_model bench (scripts/trim_model.py) gives the trimmed VOUT error of
 each mismatch sample from two short transistor benches and the FSM's RTL,
-without a whole wake-up. signoff runs it once for each corner and sample.
+without a whole wake-up. signoff runs it once for each mismatch sample of a
+row, at tt.
 Each deck that it writes into the run folder includes the sample's
 $SIGNOFF_HEADER, which loads the kit's mismatch sections with the sample's
 seed, and $SIGNOFF_NETLIST, which holds the extracted jorldo_core and the
@@ -2467,8 +2468,8 @@ records/trim.toml (VOUT at every code) on five, and writes
 build/trim-record/summary.rst with scripts/trim_record.py. It was run once
 with ``TRIM_JOBS=2`` from commit 16ebccf (ef2b9a0, committed during the run,
 changed only a docstring and the sweep row's text) and stopped after 128
-samples (1 h 11 min), so that the sweep could still run. The two samples that were
-running then (129 and 130) have no figures. Of the 128, 125 gave figures.
+samples (1 h 11 min), so that the sweep could still run. The two samples
+that were running then (129 and 130) have no figures. Of the 128, 125 gave figures.
 
 .. list-table::
    :header-rows: 1
@@ -2694,10 +2695,10 @@ mean (codes n and n, or n - 1 and n + 1, give n as n - 1 and n do), and the
 case passes. Only both together would move it, by one code.
 
 ``signoff sim signoff/jorldo.toml cal_bench -j 1 --out build/sim-cal`` on
-commit 18467c5 gave failures = 0 of 137 cases in 41 s. Every normal wake-up
-raised done 16.25 us after EN, the longest boot 22.85 us after it, boot
-stuck high 23.15 us after it, through the timeout, and boot stuck low
-13.45 us after it. The largest VOUT error was
+commit 18467c5 gave failures = 0 of 137 cases in 41 s, and again on a8f29ec
+in 52 s. Every normal wake-up raised done 16.25 us after EN, the longest
+boot 22.85 us after it, boot stuck high 23.15 us after it, through the
+timeout, and boot stuck low 13.45 us after it. The largest VOUT error was
 2.48 mV (x = 31.99 and the -4 LSB case, one LSB of 2.5 mV less 0.01 LSB).
 
 The state-space model (model/jorldo.va at commit 86a90a7, not yet merged

@@ -103,7 +103,7 @@ ports and parameters.
 | VOUT error after trim, 20 mismatch samples at tt (model) | 6 mV max | 0.03 to 1.84 mV | `signoff sim signoff/jorldo.toml trim_model --corner tt -j 2 --samples 20`, 79122ee |
 | VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV | same |
 | VOUT error after trim, trim record at tt (model) | 6 mV max | 0.02 to 2.61 mV, 125 samples; 3 of 128 failed | `make trim-record`, 16ebccf, stopped after 128 of 200 samples |
-| Failed cases of the calibration bench around the model | 0 | 0 of 137 | `signoff sim signoff/jorldo.toml cal_bench -j 1`, 18467c5 (stand-in model); 0 of 137 with the state-space model of 86a90a7 on a copy |
+| Failed cases of the calibration bench around the model | 0 | 0 of 137 | `signoff sim signoff/jorldo.toml cal_bench -j 1`, a8f29ec (stand-in model); 0 of 137 with the state-space model of 86a90a7 on a copy |
 
 The planted logic fault (the mean of the two searches truncated instead of
 rounded) fails 118 of the 137 calibration cases on a patched copy. The three
