@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test model flow sim test records records-modes records-noise clean
+.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test model flow sim test records records-modes records-noise trim-record clean
 all: netlist build/jorldo_core.spice layout rtl model
 
 netlist: $(NETLISTS)
@@ -51,11 +51,11 @@ rtl: build/jorldo_cal.vvp
 build/jorldo_cal.vvp: rtl/jorldo_cal.sv | build
 	iverilog -g2012 $(RTL_FLAGS) -s jorldo_cal -o $@ $<
 
-# state-space model for ngspice
-model: build/jorldo.osdi
+# state-space model and the comparator model for ngspice
+model: build/jorldo.osdi build/jorldo_comparator.osdi
 
-build/jorldo.osdi: model/jorldo.va | build
-	openvaf -o $@ $<
+build/%.osdi: model/%.va | build
+	openvaf $< -o $@
 
 rtl-check: build/jorldo_cal.vvp
 	mkdir -p build/cal
@@ -102,6 +102,16 @@ records-modes: all
 # output and comparator noise at the three corners for the datasheet
 records-noise: all
 	signoff sim records/noise.toml noise -j 3 --out build/records/noise | grep "^noise"
+
+# trim model over 200 samples at tt, and VOUT at every code on five, outside CI
+TRIM_JOBS ?= 2
+trim-record: all
+	mkdir -p build/trim-record
+	signoff sim signoff/jorldo.toml trim_model --corner tt --samples 200 -j $(TRIM_JOBS) --out build/trim-record/model \
+	  > build/trim-record/model.log 2>&1 || echo "trim_model record did not pass, see build/trim-record/model.log"
+	signoff sim records/trim.toml trim_sweep --corner tt --samples 5 -j $(TRIM_JOBS) --out build/trim-record/sweep \
+	  > build/trim-record/sweep.log 2>&1 || echo "trim_sweep record did not pass, see build/trim-record/sweep.log"
+	python3 scripts/trim_record.py build/trim-record | tee build/trim-record/summary.rst
 
 # the reset test runs under signoff and pytest, so only the self-check is added here
 test: all rtl-check
