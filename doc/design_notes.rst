@@ -2955,10 +2955,10 @@ the case says otherwise) and voff = (16 - x) LSB, so VOUT crosses VREF at the
 ideal code x. The comparator model adds its offset at its positive input,
 which is VOUT while swap is low. Its latch is a state that tracks the decision
 with a 2 ns time constant while strobe and cmp_en are high, holds it while
-strobe is low, and is cleared while cmp_en is low. Until the state-space model
-lands, model/jorldo.va is a stand-in with the same ports and parameters that
-settles with a 0.2 us time constant, about what the transistor regulator
-shows for a one-LSB step at tt.
+strobe is low, and is cleared while cmp_en is low. The regulator model is
+the state-space model of the section above, with its tt parameters. The
+bench was first built on a stand-in with the same ports and parameters that
+settled with a 0.2 us time constant.
 
 Each case is checked as follows.
 
@@ -3026,7 +3026,7 @@ stops it with a non-zero exit.
 
 With x at n + 0.49 and 0.5 LSB of offset, the first search decides at code n
 and the second at code n + 1 with only 0.01 LSB (25 uV) of margin. The
-stand-in's residue 1.1 us after an 8 LSB step is about 0.03 LSB, so such a
+stand-in's residue 1.1 us after an 8 LSB step was about 0.03 LSB, so such a
 decision can go the other way. One such decision does not move the rounded
 mean (codes n and n, or n - 1 and n + 1, give n as n - 1 and n do), and the
 case passes. Only both together would move it, by one code.
@@ -3038,10 +3038,10 @@ boot 22.85 us after it, boot stuck high 23.15 us after it, through the
 timeout, and boot stuck low 13.45 us after it. The largest VOUT error was
 2.48 mV (x = 31.99 and the -4 LSB case, one LSB of 2.5 mV less 0.01 LSB).
 
-The state-space model (model/jorldo.va at commit 86a90a7, not yet merged
-here) was tried in place of the stand-in on a copy of this worktree, with
-``python3 scripts/cal_bench.py``. It gave failures = 0 of 137 cases in 72 s,
-with the same done times and VOUT errors of at most 2.45 mV.
+Those two runs used the stand-in. With the state-space model in its place
+(model/jorldo.va of 5ab9171, merged in 2c9ecd3), the same command on 2c9ecd3
+gave failures = 0 of 137 cases, with the same done times (16.25, 22.85,
+23.15 and 13.45 us) and VOUT errors of at most 2.45 mV.
 
 The planted fault cal_mean_truncated drops the rounding of the mean, so the
 final code is the truncated mean. On a copy of the worktree with the patch
@@ -3051,7 +3051,9 @@ truncation and rounding agree. In six of them (x = 11.49, 12.49, 23.49,
 24.49, 27.49 and 28.49) that even sum needs one of the 0.01 LSB decisions
 above to have gone the other way, which shows that the margin is really
 spent in this bench. ``make rtl-check`` and scripts/cal_reset.py
-pass on a clean copy.
+pass on a clean copy. With the state-space model in place of the stand-in
+(a patched copy of 2c9ecd3, ``make all``, then the same command) the fault
+fails 131 of 137 cases.
 
 Stand-in output resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
