@@ -3061,3 +3061,16 @@ Stand-in output resistance
 The first stand-in drove VOUT through 1 ohm, which with the bench's 1.2 kohm
 load took 1 mV off every level, so a case with the code at x - 0.4 LSB read
 1.2000 V instead of 1.2010 V. The stand-in now drives VOUT through 1 mohm.
+
+Model bench stopped on a C1 a hundred times too small
+-----------------------------------------------------
+
+A planted C1 drawn with 5 um squares instead of 50 um (a dropped zero,
+about 0.15 pF) left the loop gain of the fitted blocks without a unity
+crossing in the model bench's sweep, so the bench stopped at tt with "loop
+gain has no unity crossing in the sweep" instead of giving a figure
+(``signoff sim signoff/jorldo.toml model --corner tt -j 1`` on a patched
+copy of 5ab9171). A stopped bench is no catch for a planted fault, so the
+fault keeps the 9 um squares, which the transistors show oscillating at
+0.1 mA. Such a layout still cannot pass, because a stopped bench fails its
+rows.

@@ -479,3 +479,68 @@ jorldo_vinok and jorldo_analog.
        the NAND of EN, vinok and a bias-ready delay of EN, so EN low
        forces it low.
      - startup with vin_ramp (vout_before_on_v), shutdown
+
+Model, trim model, calibration bench and flow
+---------------------------------------------
+
+Each new part was read against the case that it must show. The rows below
+give what each part leaves open, with the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - The model is fitted at 5 mA. Node a's gain and the follower keep
+       their 5 mA values at every load, so the root check at 0.1 mA and no
+       load follows only the pass device's gm and the output conductance.
+     - medium
+     - Recorded as a limit of the model. The transistors' margins at 0,
+       0.1, 1 and 5 mA come from the loop bench, and the model's roots
+       are a second reading, not the only one.
+     - loop rows pm_inner, pm_outer, pm_inner_no_load, pm_outer_no_load at
+       every corner; model_roots
+   * - P2
+     - A C1 drawn a hundred times too small (a dropped zero in the bank
+       size) leaves the loop gain without a unity crossing in the model
+       bench's sweep, and the bench stops instead of giving a figure.
+     - low
+     - A stopped bench is no catch, so the planted slip draws C1 with
+       9 um squares (0.5 pF), which the transistors show oscillating at
+       0.1 mA. A stop still fails the row, so such a layout cannot pass.
+     - fault ea_c1_small (model_roots)
+   * - P3
+     - The trim record over 200 samples stopped at 128 samples, and 3 of
+       them failed (two levels not settled to 0.05 mV, one operating
+       point stopped at IREF).
+     - medium
+     - Codes are held 0.2 us longer and the operating point steps by
+       2 ns. The three samples pass by hand; the record was not run again.
+     - trim_error over 20 samples in CI; make trim-record (design notes,
+       Trim over mismatch)
+   * - P4
+     - With the ideal code at n + 0.49 and 0.5 LSB of offset, two
+       decisions are 0.01 LSB from their thresholds, so the case checks the
+       rounding more than the settling.
+     - low
+     - One wrong decision does not move the rounded code; the settling is
+       held by the large-offset and largest-step cases.
+     - cal_bench (137 cases); fault cal_mean_truncated
+   * - P5
+     - The flow's platform has one set of extraction rules, so the slow
+       and fast corners are timed on the same parasitics.
+     - low
+     - The block has 227 cells at 10 MHz, with 0.13 ns of hold slack at
+       the fast corner and 9.6 ns of setup slack at the slow one.
+     - flow (rows flow_violations, flow_slack_slow, flow_slack_fast)
+   * - P6
+     - The comparator's noise in the datasheet is a .noise estimate with
+       the reset devices on, which is not the bias of a decision.
+     - low
+     - Stated as an estimate, and high for that reason.
+     - make records-noise (datasheet, Noise)
