@@ -319,8 +319,11 @@ device stress or damping, and none is a limit of the specification.
 VOUT error after trim comes from the model over 20 mismatch samples: short
 transistor benches of each sample measure the amplifier's offset, each DAC
 bit's step and the comparator's trips in both swap states, and the FSM's RTL
-runs in Icarus against the VOUT that they give. The whole wake-up on
-transistors gives 1.2 mV at tt and 0.4 to 1.4 mV over five mismatch samples.
+runs in Icarus against the VOUT that they give. A longer record of the
+same bench over 200 samples (``make trim-record`` on 28a3a05) gives 0.012
+to 2.61 mV after trim against up to 9.4 mV at the reset code. The whole
+wake-up on transistors gives 1.2 mV at tt and 0.4 to 1.4 mV over five
+mismatch samples.
 
 Plots
 -----

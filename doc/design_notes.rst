@@ -2802,67 +2802,87 @@ Trim record
 
 ``make trim-record`` runs trim_model on 200 samples at tt, then the sweep of
 records/trim.toml (VOUT at every code) on five, and writes
-build/trim-record/summary.rst with scripts/trim_record.py. It was run once
-with ``TRIM_JOBS=2`` from commit 16ebccf (ef2b9a0, committed during the run,
-changed only a docstring and the sweep row's text) and stopped after 128
-samples (1 h 11 min), so that the sweep could still run. The two samples
-that were running then (129 and 130) have no figures. Of the 128, 125 gave figures.
+build/trim-record/summary.rst with scripts/trim_record.py. The record below
+comes from ``make trim-record TRIM_JOBS=8`` in a clean clone of commit
+28a3a05, which took 27 min 22 s on 8 cores. Every one of the 200 samples
+gave its figures and met the 6 mV of trim_error.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, 125 samples
+   * - Figure, 200 samples
      - Least
      - Mean
      - Sigma
      - Greatest
    * - trimmed_error_mv
-     - 0.021
-     - 0.910
-     - 0.643
-     - 2.605
+     - 0.012
+     - 0.887
+     - 0.602
+     - 2.610
    * - untrimmed_error_mv
-     - 0.032
-     - 2.763
-     - 2.087
-     - 9.327
+     - 0.029
+     - 2.794
+     - 2.130
+     - 9.422
    * - ea_offset_mv
-     - -7.154
-     - 0.687
-     - 3.403
-     - 9.327
-   * - comparator_trip_mv
-     - -6.550
-     - 0.252
-     - 3.068
+     - -7.155
+     - 0.824
+     - 3.420
+     - 9.422
+   * - comparator_trip_mv (swap low)
+     - -7.050
+     - -0.009
+     - 3.020
      - 8.250
+   * - comparator_trip_swapped_mv
+     - -8.150
+     - -0.072
+     - 3.021
+     - 7.150
    * - step0_mv
-     - 2.255
-     - 2.500
-     - 0.102
-     - 2.755
+     - 2.259
+     - 2.515
+     - 0.104
+     - 2.772
    * - carry_mv (16 to 15)
-     - 1.407
-     - 2.487
-     - 0.413
-     - 4.265
+     - 1.241
+     - 2.493
+     - 0.425
+     - 4.270
+   * - settle_residue_mv
+     - 0.004
+     - 0.010
+     - 0.003
+     - 0.027
    * - final_code
      - 12
-     - 15.45
+     - 15.39
      - 1.37
      - 18
 
-The worst trimmed error is 2.605 mV (sample 62). Fourteen samples start
-above 6 mV, up to 9.327 mV (sample 105), and each ends at 2.3 mV or less.
-The mean of the two trips lies between -0.10 and 0.05 mV on every sample. On
-17 samples the trimmed error is larger than the untrimmed one, by up to
-2.27 mV (sample 97, from 0.272 to 2.542 mV). There the ideal code lies just
+The worst trimmed error is 2.610 mV (sample 62). Twenty-one samples start
+above 6 mV, up to 9.422 mV (sample 180), and each ends at 1.9 mV or less. On
+22 samples the trimmed error is larger than the untrimmed one, by up to
+2.28 mV (sample 97, from 0.272 to 2.547 mV). There the ideal code lies just
 above 16 and the comparator's offset is about one LSB (trips -2.55 and
 2.55 mV), so the searches end at 14 and 16 and the rounded mean is 15, the
 1 LSB that the rounding rule allows. Sample 62 adds a wide carry step (3.38
 mV from 16 to 15) to the same pattern.
 
-Three samples failed, and each stands in the record as a miss.
+The sweep of the record (five samples) found every level settled. Against
+the plant that the bench builds from its ten codes, VOUT at codes 12 to 20
+differs by 0.010 to 0.016 mV, and over the whole range by 0.81 to 1.10 mV,
+at the ends. The step between adjacent codes ranges from 1.79 to 3.03 mV,
+the smallest at a carry.
+
+First record, stopped after 128 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first record ran with ``TRIM_JOBS=2`` from commit 16ebccf and was
+stopped after 128 samples (1 h 11 min), so that the sweep could still run.
+Of the 128, 125 gave figures, with trimmed errors of 0.021 to 2.605 mV.
+Three samples of that first record failed.
 
 .. list-table::
    :header-rows: 1
@@ -2887,13 +2907,8 @@ codes are held 0.2 us longer (the notes below). The changed bench, run by
 hand in each failed sample's own folder with its header and netlist, gives
 figures for all three: trimmed errors of 1.155 mV (sample 78, untrimmed
 6.190 mV), 1.063 mV (122, untrimmed 1.793 mV) and 0.456 mV (113, untrimmed
-2.969 mV). The record itself was not run again.
-
-The sweep of the record took 4 min 17 s for five samples and found every
-level settled. Against the plant that the bench builds from its ten codes,
-VOUT at codes 12 to 20 differs by at most 0.010 to 0.016 mV, and over the
-whole range by 0.81 to 1.10 mV, at the ends. The step between adjacent codes
-ranges from 1.79 to 3.03 mV, the smallest at a carry.
+2.969 mV). The whole record on 28a3a05 above then ran through all 200
+samples without a failure.
 
 Regulator bench at a 2 ns step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

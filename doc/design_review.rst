@@ -520,7 +520,9 @@ give what each part leaves open, with the run or row that covers it.
        point stopped at IREF).
      - medium
      - Codes are held 0.2 us longer and the operating point steps by
-       2 ns. The three samples pass by hand; the record was not run again.
+       2 ns. The three samples then passed by hand, and the whole record
+       on 28a3a05 gave figures on all 200 samples, trimmed to 2.61 mV or
+       less.
      - trim_error over 20 samples in CI; make trim-record (design notes,
        Trim over mismatch)
    * - P4
