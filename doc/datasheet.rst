@@ -25,10 +25,10 @@ Pin         Dir    Level                 Function
 vin         power  1.62 to 1.98 V        regulator supply
 gnd         power  0 V                   one ground for both domains
 vout        out    1.2 V, 0 to 5 mA      regulated output, 300 pF inside
-fb          in     VOUT                  sense input; join to vout at the load
-gate        out    0 to VIN              follower output; join to pgate
+fb          in     VOUT                  sense input, joined to vout at the load
+gate        out    0 to VIN              follower output, joined to pgate
 pgate       in     0 to VIN              pass device gate
-x, xg       out,   0 to VIN              follower node and shunt gate; join them
+x, xg       out,   0 to VIN              follower node and shunt gate, joined
             in
 vref        in     1.2 V                 reference, loaded by gates only
 iref        in     10 uA into the pin    bias reference current
@@ -53,8 +53,8 @@ Supplies and sequencing
 -----------------------
 
 VIN and vlogic may come up in either order. With VIN at 0 V, EN low and
-vlogic up, at most 10 nA flows in the VIN pin at any corner. The macro starts when EN is high and
-VIN has passed the rising trip of its monitor (about 1.55 V), so you may
+vlogic up, at most 10 nA flows in the VIN pin at any corner. The macro
+starts when EN is high and VIN has passed the rising trip of its monitor (about 1.55 V), so you may
 raise EN before VIN. Below the falling trip (about 1.50 V) the power stage,
 the one-shot and the FSM are held off again. The monitor's output ``on``
 must drive the FSM's en input.
@@ -307,14 +307,16 @@ shutdown.
      - routed FSM
      - flow
 
-Four rows are not met, and each stands on the project's pending list with
-its attempts in the design notes. The follower loop's margin at 5 mA is 9
-to 18 degrees against the project's 45, because the closed regulator has a
-lightly damped pole pair near 100 to 130 MHz. The lv follower and shunt see
-1.57 to 1.83 V during the first tens of ns of a wake-up and 1.38 to 1.53 V
-when VIN ramps with EN high, against their 1.32 V rating. The comparator's
-latch nodes reach 1.324 V at fast_hot. Each of these is a project row on
-device stress or damping, and none is a limit of the specification.
+Three project rows are not met, and each stands on the project's pending
+list with its attempts in the design notes. The follower loop's margin at
+5 mA is 9 to 18 degrees against the project's 45, because the closed
+regulator has a lightly damped pole pair near 100 to 130 MHz. The lv
+follower and shunt see 1.57 to 1.83 V during the first tens of ns of a
+wake-up, and 1.38 to 1.53 V when VIN ramps with EN high, against their
+1.32 V rating. Two more stress cases stand on the same list: the
+comparator's latch nodes reach 1.324 V at fast_hot, and an EN fall during
+the one-shot pulse takes the lv shunt to 1.66 V. All of these are device
+stress or damping, and none is a limit of the specification.
 
 VOUT error after trim comes from the model over 20 mismatch samples: short
 transistor benches of each sample measure the amplifier's offset, each DAC
