@@ -95,22 +95,23 @@ state-space model, or from the FSM's RTL around it.
 The build, pytest and jorldo_core's run took about 5 minutes together, and
 signoff gives 1642 s for jorldo's spec check and 660 s for its faults, which
 partly overlap. The run is bound by simulation time, since `-j 8` keeps
-every core busy through the spec check. The run folders of jorldo's spec check (time
-from a folder's creation to its last write, so only a rough figure) add up
-to 214 core-minutes: loop 54 (12 runs, the longest 14 minutes at fast_hot
-and 5 mA), startup 53 (11 runs), trim_model 25 (20 samples), comparator 17
-(30 samples), trim_span 15, model 14, loadstep and psrr 9 each, vinok 7,
-flow 4 and the rest 7. Among the faults, the longest runs are the model bench under
-ea_c1_small at fast_hot and the five mismatch wake-ups of comparator_tail. The model, trim model, calibration bench and flow added
-about 45 core-minutes to the spec check and two faults. jorldo_core's
-run (DRC, LVS, extraction, core_step) is mostly on one core and runs before
+every core busy through the spec check. The run folders of jorldo's spec
+check (time from a folder's creation to its last write, so only a rough
+figure) add up to 214 core-minutes: loop 54 (12 runs, the longest 14 minutes
+at fast_hot and 5 mA), startup 53 (11 runs), trim_model 25 (20 samples),
+comparator 17 (30 samples), trim_span 15, model 14, loadstep and psrr 9
+each, vinok 7, flow 4 and the rest 7. Among the faults, the longest runs are
+the model bench under ea_c1_small at fast_hot and the five mismatch wake-ups
+of comparator_tail. The model, trim model, calibration bench and flow added
+about 45 core-minutes to the spec check and two faults. jorldo_core's run
+(DRC, LVS, extraction, core_step) is mostly on one core and runs before
 jorldo's.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
 model_roots), the mean of the two searches truncated in the FSM (caught by
 cal_bench), and in jorldo_core.toml the amplifier output left open in the
-layout (caught by core_step). The dead comparator tail is not caught: the
+layout (caught by LVS). The dead comparator tail is not caught: the
 five fixed-seed mismatch samples leave the amplifier's untrimmed error at
 0.4 to 1.4 mV, so calibration is not needed to stay within 6 mV, and the
 case stands on the pending list as a listed miss. The drawn core passes DRC
