@@ -114,10 +114,12 @@ trim-record: all
 	python3 scripts/trim_record.py build/trim-record | tee build/trim-record/summary.rst
 
 # the reset test runs under signoff and pytest, so only the self-check is added here
+# The core's configuration runs beside the whole circuit's, since its DRC, LVS and extraction use one core.
 test: all rtl-check
 	python3 -m pytest -q tests
-	signoff run signoff/jorldo_core.toml -j $(SIGNOFF_JOBS) | tee build/signoff_core.log
-	signoff run signoff/jorldo.toml -j $(SIGNOFF_JOBS) | tee build/signoff.log
+	signoff run signoff/jorldo_core.toml -j 3 > build/signoff_core.log 2>&1 & core=$$!; \
+	  signoff run signoff/jorldo.toml -j $(SIGNOFF_JOBS) | tee build/signoff.log; \
+	  wait $$core; cat build/signoff_core.log
 	@tail -n 1 build/signoff_core.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "signoff of jorldo_core did not pass"; exit 1; }
 	@tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "signoff of jorldo did not pass"; exit 1; }
 

@@ -29,8 +29,8 @@ xdut vin 0 vout vout gate gate vref iref vlogic en
 
 
 .control
-* reach the operating point through a 30 us transient, since Newton and stepping fail at slow_cold
-optran 0 0 0 5n 30u 0
+* reach the operating point through a 12 us transient, since Newton and stepping fail at slow_cold
+optran 0 0 0 5n 12u 0
 
 save v(vout)
 tran 2n 35u

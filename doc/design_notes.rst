@@ -2413,9 +2413,9 @@ from the bench's own block responses, and prints the model's loop gain in
 dB where the bench's crosses unity.
 
 The model's PSRR comes from ngspice with the compiled model (build/jorldo.osdi
-from `make model`), at 5 mA. The transistors' PSRR comes from its own run of
-the psrr bench's circuit at the same corner, with a 12 us operating-point
-transient. The bench prints psrr_100k_error_db, the difference at 100 kHz,
+from `make model`), at 5 mA. The transistors' PSRR is the supply sweep of
+the block deck, which is the psrr bench's circuit at the same corner and
+load. The bench prints psrr_100k_error_db, the difference at 100 kHz,
 and unstable_roots, summed over the four loads.
 
 The figures below come from ``signoff sim signoff/jorldo.toml model
@@ -3089,3 +3089,29 @@ copy of 5ab9171). A stopped bench is no catch for a planted fault, so the
 fault keeps the 9 um squares, which the transistors show oscillating at
 0.1 mA. Such a layout still cannot pass, because a stopped bench fails its
 rows.
+
+Whole-run time with the model, trim model, calibration bench and flow
+---------------------------------------------------------------------
+
+The whole run of CI on 28a3a05 took 40 min 8 s on 8 cores, over the 30
+minutes that CI aims at. The spec check of jorldo took 1642 s and was bound
+by simulation time (about 214 core-minutes, the README gives the split), and
+its faults 660 s, led by the model bench under ea_c1_small at fast_hot.
+Three changes that move no figure followed:
+
+* The model bench took the transistors' PSRR from a fourth ngspice run with
+  its own 12 us operating point. The supply sweep of its block deck is the
+  same circuit at the same operating point, and in the run folders of
+  28a3a05 the two gave the same PSRR at 100 kHz to 0.0001 dB at tt,
+  slow_cold and fast_hot. The bench now reads the sweep. At tt it gives
+  0.051 dB as before (``signoff sim signoff/jorldo.toml model --corner tt
+  -j 1``).
+* trim_span reached its operating point through a 30 us transient. With
+  12 us, as the loop bench uses, the span is 38.792, 35.790 and 46.201 mV
+  at tt, slow_cold and fast_hot against 38.792, 35.790 and 46.200 mV, and
+  each step within 1 uV (``signoff sim signoff/jorldo.toml trim_span
+  --corner tt,slow_cold,fast_hot -j 3``). Each run took about 3 minutes
+  instead of 5.
+* ``make test`` runs jorldo_core.toml beside jorldo.toml, because the
+  core's DRC, LVS and extraction run on one core.
+

@@ -110,28 +110,6 @@ wrdata load.txt {probes}
 """
 
 
-def transistor_psrr_deck(header, netlist, root=ROOT):
-    """Supply rejection of the regulator on transistors at 5 mA, as the psrr bench runs it."""
-    return f"""jorldo supply rejection at 5 mA, transistors
-.include {header}
-.include {netlist}
-{FIXTURE.format(load=5e-3, root=root)}
-vjoin_inner pgate gate dc 0
-vjoin_outer fb vout dc 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-optran 0 0 0 5n 12u 0
-alter vin acmag=1
-ac dec 20 10 10meg
-wrdata psrr_transistors.txt v(vout)
-.endc
-.end
-"""
-
-
 def model_psrr_deck(params, corner_temp, vdd, vlogic, load=5e-3):
     """Supply rejection of the compiled model at one load."""
     values = " ".join(f"{name}={value:.10g}" for name, value in sorted(params.items()))
