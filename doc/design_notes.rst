@@ -2474,7 +2474,8 @@ figures at slow_cold and fast_hot (44.569 against 44.565 dB for the
 transistors at slow_cold) but saved only about 6 % of the time, so the
 bench keeps 12 us. The fast_hot run takes longer than the 5 minutes aimed
 at, and only fewer operating points would shorten it. The times vary by
-about a third with the load of the machine.
+about a third with the load of the machine. The transistors' run has since
+gone (section on the whole-run time below), which leaves three.
 
 Limits of the model. Node a's gain and the follower are held at their 5 mA
 values at every load, so the root check at light load follows only the
