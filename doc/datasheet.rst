@@ -84,7 +84,7 @@ Electrical characteristics
 Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
 1.98 V, 105 C). Each comes from the whole sign-off run that CI made on a
-clean clone of commit 28a3a05. The source says what was simulated:
+clean clone of commit 4b4441f. The source says what was simulated:
 "extracted" is the capacitance-only extraction of the drawn core with the
 other cells as schematics, "leaf schematics" the core from its schematics
 (headroom and dropout, which are DC or slow ramps), "model" the state-space
@@ -332,7 +332,7 @@ Plots
 
 Each plot was made by doc/plots.py (``make plots``) from runs at tt, which
 its foot names with their commit. The circuit of those commits is that of
-28a3a05.
+4b4441f.
 
 .. image:: plot_loadstep.png
    :width: 600

@@ -3116,3 +3116,9 @@ Three changes that move no figure followed:
 * ``make test`` runs jorldo_core.toml beside jorldo.toml, because the
   core's DRC, LVS and extraction run on one core.
 
+The whole run of CI on 4b4441f, with the three changes, passed in 35 min
+29 s on 8 cores (spec check 1470 s, faults 650 s) and gave the figures of
+28a3a05 but the span at fast_hot (46.201 against 46.200 mV). It is still over
+30 minutes. The faults hardly moved, and the spec check is still bound by
+the loop and wake-up runs, which these changes do not touch.
+

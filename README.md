@@ -38,12 +38,14 @@ except the loop bench.
 ## Results
 
 Every figure below comes from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit 28a3a05 with an empty HOME (spec/values.csv of
-jorldo and of jorldo_core). It passed in 40 min 8 s on 8 cores, with
+a clean clone of commit 4b4441f with an empty HOME (spec/values.csv of
+jorldo and of jorldo_core). It passed in 35 min 29 s on 8 cores, with
 SIGNOFF PASS for jorldo_core and SIGNOFF OPEN for jorldo (46 of 49 rows met,
 every miss on the pending list, three of four faults caught and the fourth
 listed). That is over the 30 minutes that CI aims at, and the section on CI
-time below says where the time goes. The datasheet, doc/datasheet.rst,
+time below says where the time goes. The run before it, on 28a3a05, gave
+the same figures but one (the trim span at fast_hot, 46.200 against
+46.201 mV) in 40 min 8 s. The datasheet, doc/datasheet.rst,
 gives the same figures with the pins, the sequencing, the noise, the model
 and a comparison with published FVF regulators.
 
@@ -92,20 +94,18 @@ state-space model, or from the FSM's RTL around it.
 
 ### CI time
 
-The build, pytest and jorldo_core's run took about 5 minutes together, and
-signoff gives 1642 s for jorldo's spec check and 660 s for its faults, which
-partly overlap. The run is bound by simulation time, since `-j 8` keeps
-every core busy through the spec check. The run folders of jorldo's spec
-check (time from a folder's creation to its last write, so only a rough
-figure) add up to 214 core-minutes: loop 54 (12 runs, the longest 14 minutes
-at fast_hot and 5 mA), startup 53 (11 runs), trim_model 25 (20 samples),
-comparator 17 (30 samples), trim_span 15, model 14, loadstep and psrr 9
-each, vinok 7, flow 4 and the rest 7. Among the faults, the longest runs are
-the model bench under ea_c1_small at fast_hot and the five mismatch wake-ups
-of comparator_tail. The model, trim model, calibration bench and flow added
-about 45 core-minutes to the spec check and two faults. jorldo_core's run
-(DRC, LVS, extraction, core_step) is mostly on one core and runs before
-jorldo's.
+On 4b4441f jorldo_core's run goes beside jorldo's, and signoff gives 1470 s
+for jorldo's spec check and 650 s for its faults, which partly overlap. The
+run is bound by simulation time, since `-j 8` keeps every core busy through
+the spec check. On 28a3a05 the run folders of jorldo's spec check (time from
+a folder's creation to its last write, so only a rough figure) added up to
+214 core-minutes: loop 54 (12 runs, the longest 14 minutes at fast_hot and
+5 mA), startup 53 (11 runs), trim_model 25 (20 samples), comparator 17 (30
+samples), trim_span 15, model 14, loadstep and psrr 9 each, vinok 7, flow 4
+and the rest 7. Since then the model bench has one operating point less and
+trim_span a shorter one (design notes, whole-run time). Among the faults,
+the longest runs are the model bench under ea_c1_small at fast_hot and the
+five mismatch wake-ups of comparator_tail.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
