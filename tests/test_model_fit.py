@@ -98,26 +98,15 @@ def test_missing_sweep_fails(tmp_path):
         fit.read_wrdata(tmp_path / "supply.txt", ["v(vout)"])
 
 
-def test_garbled_sweep_fails(tmp_path):
-    print("reading a sweep with a broken number")
+@pytest.mark.parametrize("case, text", [
+    ("a broken number", " frequency v(vout) v(vout)\n 1.0e1 1.0 0.0\n 1.0e2 1.0 abc\n 1.0e3 1.0 0.0\n"),
+    ("no column of the probe", " frequency v(fb) v(fb)\n 1.0e1 1.0 0.0\n 1.0e2 1.0 0.0\n 1.0e3 1.0 0.0\n"),
+    ("a line cut off", " frequency v(vout) v(vout)\n 1.0e1 1.0 0.0\n 1.0e2 1.0 0.0\n 1.0e3 1.0\n"),
+])
+def test_garbled_sweep_fails(tmp_path, case, text):
+    print(f"reading a sweep with {case}")
     path = tmp_path / "supply.txt"
-    path.write_text(" frequency v(vout) v(vout)\n 1.0e1 1.0 0.0\n 1.0e2 1.0 abc\n 1.0e3 1.0 0.0\n")
-    with pytest.raises(fit.FitError):
-        fit.read_wrdata(path, ["v(vout)"])
-
-
-def test_sweep_without_probe_fails(tmp_path):
-    print("reading a sweep that lacks the probe")
-    path = tmp_path / "supply.txt"
-    path.write_text(" frequency v(fb) v(fb)\n 1.0e1 1.0 0.0\n 1.0e2 1.0 0.0\n 1.0e3 1.0 0.0\n")
-    with pytest.raises(fit.FitError):
-        fit.read_wrdata(path, ["v(vout)"])
-
-
-def test_truncated_sweep_fails(tmp_path):
-    print("reading a sweep cut off in a line")
-    path = tmp_path / "supply.txt"
-    path.write_text(" frequency v(vout) v(vout)\n 1.0e1 1.0 0.0\n 1.0e2 1.0 0.0\n 1.0e3 1.0\n")
+    path.write_text(text)
     with pytest.raises(fit.FitError):
         fit.read_wrdata(path, ["v(vout)"])
 
