@@ -1,4 +1,4 @@
-jorldo load step from 0.1 to 5 mA
+jorldo load step and release from a base load
 .options method=gear reltol=1e-4
 * 1 Tohm from every node to ground keeps Newton away from floating nodes
 .options rshunt=1e12
@@ -19,21 +19,20 @@ vswap swap 0 0
 vstrobe strobe 0 0
 vcmp cmp_en 0 0
 
-* 0.1 mA base, step to 5 mA at 2 us with 20 ns edges, back at 6 us
-iload vout 0 pwl(0 0.1m 2u 0.1m 2.02u 5m 6u 5m 6.02u 0.1m)
+* base load, step to 5 mA at 2 us with 20 ns edges, back at 6 us
+.param base_load = 0.1m
+iload vout 0 pwl(0 {base_load} 2u {base_load} 2.02u 5m 6u 5m 6.02u {base_load})
 
 * regulator with its loop-break ports joined
 xdut vin 0 vout vout gate gate vref iref vlogic en
 + trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
-
-
 .control
-* reach the operating point through a 30 us transient, since Newton and stepping fail at slow_cold
-optran 0 0 0 5n 30u 0
+* reach the operating point through a 12 us transient, since Newton and stepping fail at slow_cold
+optran 0 0 0 5n 12u 0
 
-save v(vout)
+save v(vout) v(gate) v(x) v(xdut.xcore.a) v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.set) v(xdut.xcore.fold)
 tran 1n 10u
 
 * levels before the step and at the end of the high-load interval
@@ -48,6 +47,21 @@ let release_peak_v = vout_high
 * settling into 2 mV of the loaded level
 let outside = (abs(v(vout) - vout_loaded) gt 0.002) * (time ge 2u) * (time le 6u)
 let settle_us = (vecmax(time * outside) - 2u) * 1e6
+
+* largest lv pairs over the step and over the release
+let step_window = (time ge 2u) * (time lt 6u)
+let release_window = time ge 6u
+let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))
+let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
+let m1_span = max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold))
+let pair_follower_step_v = vecmax(follower_span * step_window)
+let pair_follower_release_v = vecmax(follower_span * release_window)
+let pair_shunt_step_v = vecmax(shunt_span * step_window)
+let pair_shunt_release_v = vecmax(shunt_span * release_window)
+let pair_m1_step_v = vecmax(m1_span * step_window)
+let pair_m1_release_v = vecmax(m1_span * release_window)
+print pair_follower_step_v pair_follower_release_v pair_shunt_step_v pair_shunt_release_v pair_m1_step_v pair_m1_release_v
+
 print undershoot_mv settle_us overshoot_mv release_peak_v
 .endc
 .end
