@@ -15,7 +15,16 @@ xcore vin gnd vlogic runl boot vref fb vout set gate trim4_b trim3_b trim2_b tri
 + vbn vbnc vbp vbpc run runb x xg jorldo_core
 
 * pass device, 4 mm for gate headroom at slow_cold and 5 mA
-xpass vout pgate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200
+xpass vout pass_gate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200
+
+* pass gate line, estimated
+* The 200 fingers form a row about 180 um long beside the core, fed at one end by a 2 um Metal2
+* strap, 200 um with the route. Strap to substrate (21 fF), strap to the VIN and VOUT straps at
+* 0.5 um (32 fF) and the poly heads with their pads (47 fF) give about 100 fF, split over the two
+* ends. The strap's 3.5 ohm and the 10 pF gate put a pole near 4.5 GHz.
+xwire_pgate pgate gnd cparasitic C=50f
+xwire_pgate_line pgate pass_gate Rparasitic R=3.5
+xwire_pass_gate pass_gate gnd cparasitic C=50f
 
 * output capacitor, 4 x 75 pF
 xcout1 vout gnd cap_cmim w=224u l=224u
