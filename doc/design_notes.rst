@@ -3122,3 +3122,188 @@ The whole run of CI on 4b4441f, with the three changes, passed in 35 min
 30 minutes. The faults hardly moved, and the spec check is still bound by
 the loop and wake-up runs, which these changes do not touch.
 
+
+lv pairs over the load step
+---------------------------
+
+The loadstep bench printed VOUT alone, so nothing showed the lv follower on
+a release. It now prints the largest terminal pair of three lv devices over
+the step (2 to 6 us) and over the release (6 to 10 us):
+
+* the follower, from its gate a, its source and body on the pass gate and
+  its drain x,
+* the shunt, from its drain shunt, its gate xg (joined to x in the bench),
+  its source limit and its grounded body,
+* M1, from its gate set, its drain fold, and its source and body on VOUT.
+
+The node lists are those of the startup bench, and match jorldo_ssf,
+jorldo_fvf and the devices of the extracted core. The deck parameter
+``base_load`` sets the load before the step and after the release. The
+locked rows (undershoot, settling, release_peak) keep the 0.1 mA base, and
+the project rows hold each pair to 1.32 V with a 0.1 mA base and with no
+base load, and the undershoot of the step from no load to 100 mV, at every
+corner. The pair lines are tested on known waveforms
+(tests/test_loadstep_pairs.py).
+
+The operating point now comes from a 12 us transient instead of 30 us. At
+0.1 mA and tt the undershoot, settling and release peak came out the same to
+the printed digits (76.625 mV, 0.3865 us and 1.2777 V), and at slow_cold and
+fast_hot the same as in the whole run on 4b4441f to its rounding (83.1 and
+84.4 mV, 0.78 and 0.37 us, 1.276 and 1.286 V). A run took about 100 s of one
+core instead of 140 s. The
+step from no load is a second run of the same deck, so that it starts from
+its own operating point rather than from the tail of the first release.
+The bench thus costs about 600 core-seconds for its six runs instead of
+about 420 for three.
+
+The figures below are from ``signoff sim signoff/jorldo.toml loadstep
+--corner tt,slow_cold,fast_hot -j 2`` on commit 3c8fcc3, which adds the pass
+gate line's wire load, extracted core. On 9a796e6, without the wire load,
+every pair was within 2 mV of these and the undershoot within 0.14 mV
+(follower on the release 1.3616 and 1.7634 V at fast_hot, undershoot from
+no load 84.554, 92.114 and 93.384 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Follower, step and release, 0.1 mA base
+     - 0.782, 0.847 V
+     - 0.524, 0.520 V
+     - 1.261, 1.362 V
+   * - Shunt, step and release, 0.1 mA base
+     - 0.545, 0.469 V
+     - 0.661, 0.587 V
+     - 0.611, 0.670 V
+   * - M1, step and release, 0.1 mA base
+     - 1.072, 1.097 V
+     - 1.107, 1.138 V
+     - 1.035, 1.055 V
+   * - Follower, step and release, no base load
+     - 0.825, 1.316 V
+     - 0.526, 1.472 V
+     - 1.306, 1.765 V
+   * - Shunt, step and release, no base load
+     - 0.560, 0.477 V
+     - 0.680, 0.595 V
+     - 0.612, 0.746 V
+   * - M1, step and release, no base load
+     - 1.072, 1.097 V
+     - 1.109, 1.139 V
+     - 1.035, 1.055 V
+   * - Undershoot from no load
+     - 84.6 mV
+     - 92.1 mV
+     - 93.5 mV
+
+The follower misses its rating on the release at fast_hot with a 0.1 mA
+base, and at slow_cold and fast_hot on the release to no load. Its span is
+VIN minus two thresholds by construction, and a release drives the pass
+gate toward VIN while x stays at the shunt's threshold. Both rows are on the
+pending list until the power stage is redesigned. The shunt and M1 keep at
+least 0.18 V of margin in every case. The step from no load stays within
+100 mV at every corner, with 6.5 mV of margin at fast_hot.
+
+Pass gate line wire load
+------------------------
+
+The extracted core keeps the wiring of gate inside the core (about 121 fF),
+but not the line from the core to the pass device. The 100 fF that
+jorldo_ssf carries on gate is a wire load, which the LVS copy of the
+schematic drops, so the benches on the extracted core had nothing for the
+line outside the core. jorldo_analog now carries an estimate of it.
+
+The pass device is 4000 um / 0.45 um in 200 fingers of 20 um. With 0.16 um
+contacts 0.11 um from the gate, a finger pitch is about 0.9 um, so the
+fingers make one row about 180 um long, close to the 168 um width of the
+core, beside which it is assumed to sit. The gate strap is taken on Metal2,
+2 um wide and fed from one end, 200 um long with the route from the core's
+gate port. The capacitances use the kit's Magic extraction rules for the
+ngspice style and the resistance its process stack (0.088 ohm per square on
+Metal2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Basis
+     - Estimate
+   * - Strap to substrate
+     - 200 um by 2 um, 18.2 aF/um2 of area and 34.8 aF/um of fringe on each
+       edge
+     - 21 fF
+   * - Strap to the VIN and VOUT straps
+     - 180 um on each side at 0.5 um, 41.0 aF/um over the spacing less
+       0.033 um
+     - 32 fF
+   * - Poly heads and their contact pads
+     - 200 heads of about 0.6 um2 and 3 um of edge on field oxide, 87.4
+       aF/um2 and 44.5 aF/um, and their Metal1 pads
+     - 47 fF
+   * - Strap resistance
+     - a third of 180 um over 2 um, for a load spread along the row, plus
+       the 20 um route, at 0.088 ohm per square
+     - 3.5 ohm
+
+The 100 fF is split over the two ends of the line (cparasitic), with the
+3.5 ohm (Rparasitic) between them, so both follow the kit's corners. With
+about 10 pF of gate the resistance puts a pole near 4.5 GHz, 1.3 degrees at
+100 MHz. That hardly matters, but the element costs nothing in run time.
+
+The figures below compare 9a796e6 (no wire load) with 3c8fcc3, extracted
+core. The loop figures come from ``signoff sim signoff/jorldo.toml loop
+--corner tt --at iload=5e-3 -j 1`` (and fast_hot) on each commit, and the
+load-step figures from the loadstep runs of the section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without the wire load
+     - With it
+   * - Inner margin at 5 mA, tt and fast_hot
+     - 55.96, 53.61 deg
+     - 55.18, 52.74 deg
+   * - Follower margin at 5 mA, tt and fast_hot
+     - 10.24 deg at 116.0 MHz, 9.29 deg at 103.6 MHz
+     - 10.95 deg at 114.7 MHz, 10.19 deg at 102.5 MHz
+   * - Undershoot at fast_hot, 0.1 mA base and no base load
+     - 84.385, 93.384 mV
+     - 84.463, 93.516 mV
+   * - Follower pair on the release at fast_hot, to 0.1 mA and to no load
+     - 1.3616, 1.7634 V
+     - 1.3620, 1.7647 V
+
+About 100 fF beside the 10 pF gate moves no margin by more than a degree,
+and the lightly damped follower pair stays as it was. The whole loop bench
+on 3c8fcc3 (``signoff sim signoff/jorldo.toml loop --corner
+tt,slow_cold,fast_hot -j 2``) gives these margins in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop, 0 / 0.1 / 1 / 5 mA
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Inner
+     - 74.7, 67.6, 61.4, 55.2
+     - 78.4, 72.0, 64.3, 59.4
+     - 69.6, 62.2, 56.8, 52.7
+   * - Outer
+     - 80.1, 83.6, 85.4, 85.5
+     - 78.5, 83.1, 84.9, 84.4
+     - 81.9, 84.3, 85.8, 86.1
+   * - Follower
+     - 49.1, 44.2, 28.6, 11.0
+     - 50.9, 45.3, 30.2, 18.9
+     - 49.9, 45.5, 29.8, 10.2
+
+Every row of the loop bench that was met is still met, with no extra unity
+crossing. The follower margin misses 45 degrees at 5 mA at every corner and
+at 0.1 mA at tt, as before, and stays on the pending list under pm_ssf. At
+1 mA, which has no row, it is 29 to 30 degrees. The damping of the pair
+comes with the redesign of the power stage.

@@ -546,3 +546,55 @@ give what each part leaves open, with the run or row that covers it.
      - low
      - Stated as an estimate, and high for that reason.
      - make records-noise (datasheet, Noise)
+
+Review of the drawn core, load step and pass gate line
+------------------------------------------------------
+
+The drawn core was run whole and read as netlists and benches by a reviewer
+who had no part in it, and run beyond the three corners on the extracted
+core. The rows below are the findings on the load step and on the pass gate
+line. None of them changes a circuit of the macro yet, because the power
+stage is redesigned next. Each now has a row or a wire load that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - Every load release takes the lv follower over its rating. At
+       fast_hot a release from 5 to 0.1 mA with 20 ns edges gives 1.36 V
+       from gate to x, while VOUT stays under 1.32 V, so release_peak
+       passes.
+     - high
+     - Open until the power stage is redesigned. The loadstep bench prints
+       the largest pair of the follower, the shunt and M1 over the step and
+       over the release, with a 0.1 mA base and with no base load. The
+       follower reads 1.362 V at fast_hot on the release to 0.1 mA, and
+       1.472 and 1.765 V at slow_cold and fast_hot on the release to no
+       load. Both rows are pending.
+     - loadstep (rows loadstep_follower_release and
+       loadstep_follower_release_no_load, with the step and the shunt and
+       M1 rows)
+   * - D4
+     - The follower's closed-loop pair is lightly damped (9.3 degrees of
+       follower margin at fast_hot and 5 mA), and the extraction drops the
+       pass gate line, so the margin was read without its wire load.
+     - high
+     - An estimated wire load of the 4 mm pass array's gate line is placed
+       in jorldo_analog (100 fF over 3.5 ohm, from a 200 um Metal2 strap and
+       the fingers' poly heads). The damping comes with the redesign of the
+       power stage.
+     - loop (row pm_ssf, pending); loadstep
+   * - D6
+     - The undershoot from no load is 84.6, 92.1 and 93.4 mV at tt,
+       slow_cold and fast_hot, against a 100 mV limit, and no row held it.
+     - medium
+     - No fix is required by the limit. The damping of D4 must not spend
+       the margin.
+     - loadstep (row undershoot_no_load, 93.5 mV at fast_hot with the wire
+       load)

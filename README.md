@@ -66,13 +66,18 @@ state-space model, or from the FSM's RTL around it.
 | Same, five mismatch samples at tt | 6 mV max | 0.4 to 1.4 mV |  |  | extracted | startup |
 | VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.03 to 1.84 mV |  |  | model on extracted mismatch benches | trim_model |
 | VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV |  |  | model on extracted mismatch benches | trim_model |
-| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.4 mV | extracted | loadstep |
+| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.5 mV | extracted | loadstep |
+| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.6 mV | 92.1 mV | 93.5 mV | extracted | loadstep |
 | Same, core and bias cell both extracted | 100 mV max | 76.7 mV | 83.2 mV | 84.5 mV | extracted | core_step |
 | Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | extracted | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | extracted | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/56 | 78/72/65/60 | 70/62/57/54 | extracted | loop |
+| lv follower pair, step / release, 0.1 mA base | 1.32 V max (project) | 0.782/0.847 V | 0.524/0.520 V | 1.261/1.362 V | extracted | loadstep |
+| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.825/1.316 V | 0.526/1.472 V | 1.306/1.765 V | extracted | loadstep |
+| lv shunt pair, step / release, 0.1 mA base and no base load | 1.32 V max (project) | 0.55/0.47, 0.56/0.48 V | 0.66/0.59, 0.68/0.60 V | 0.61/0.67, 0.61/0.75 V | extracted | loadstep |
+| M1 pair, step / release, 0.1 mA base and no base load | 1.32 V max (project) | 1.07/1.10, 1.07/1.10 V | 1.11/1.14, 1.11/1.14 V | 1.03/1.05, 1.04/1.06 V | extracted | loadstep |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/61/55 | 78/72/64/59 | 70/62/57/53 | extracted | loop |
 | Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | extracted | loop |
-| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/10 | 51/45/18 | 49/45/9 | extracted | loop |
+| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/11 | 51/45/19 | 50/45/10 | extracted | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | extracted | loop |
 | PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 108/50/31 | 105/45/26 | 103/52/32 | extracted | psrr |
 | Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.05 dB | 0.18 dB | 0.07 dB | model and extracted | model |
@@ -91,6 +96,15 @@ state-space model, or from the FSM's RTL around it.
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
+The loadstep and loop rows are not from that whole run. They come from
+`signoff sim signoff/jorldo.toml loadstep --corner tt,slow_cold,fast_hot -j 2`
+and `signoff sim signoff/jorldo.toml loop --corner tt,slow_cold,fast_hot -j 2`
+on commit 3c8fcc3, which adds the estimated wire load of the pass gate line
+and the lv pair rows of the load step. The lv follower misses its 1.32 V
+rating on the release at fast_hot, and on the release to no load at
+slow_cold and fast_hot. Both rows are on the pending list until the power
+stage is redesigned, and the design notes give the figures.
+
 
 ### CI time
 
@@ -106,6 +120,15 @@ and the rest 7. Since then the model bench has one operating point less and
 trim_span a shorter one (design notes, whole-run time). Among the faults,
 the longest runs are the model bench under ea_c1_small at fast_hot and the
 five mismatch wake-ups of comparator_tail.
+
+The loadstep bench now runs twice at each corner, with a 0.1 mA base and
+with no base load, and reaches its operating point through a 12 us
+transient instead of 30 us. A run took 94 to 114 s of one core on 3c8fcc3
+against 139 s before, so its six runs cost about 610 core-seconds against
+about 420 for three. Each added run (the step from no load) costs about
+100 core-seconds. The loop bench did not gain a run. Its twelve runs took
+about 2200 core-seconds on 3c8fcc3 with two runs at a time, 537 s of them at
+fast_hot and 5 mA.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
