@@ -15,7 +15,8 @@ rref vref_source vref 10k
 .param en_time = 1u
 .param en_gap = 0
 .param gap_start = 10u
-.param tstop = 26u
+* The run ends 30 us after EN, so a rail that never settles reads over the 25 us limit.
+.param tstop = 31u
 ven en_source en_step pwl(0 0 {en_time} 0 {en_time + 10n} {vlogic})
 vgap en_step 0 pulse(0 {-vlogic * (en_gap > 0)} {gap_start} 10n 10n {max(en_gap, 10n)} 1)
 ren en_source en 1k
@@ -27,8 +28,12 @@ rclk clk_source clk 100
 * 1 mA load at 1.2 V, resistive so that it lets go while the rail is down
 rload vout 0 1.2k
 
-* regulator with its loop-break ports joined
-xdut vin 0 vout vout gate gate vref iref vlogic en
+* sense-line drop from VOUT to fb, positive when fb sits above VOUT
+.param sense_offset = 0
+vsense fb vout {sense_offset}
+
+* regulator with its gate loop-break ports joined
+xdut vin 0 vout fb gate gate vref iref vlogic en
 + trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x x on jorldo_analog
 .include $ROOT/spice/jorldo_analog.spice
 
@@ -51,15 +56,16 @@ save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdu
 + v(xdut.set) v(xdut.xcore.a) v(gate) v(xdut.xcore.fold) v(x) v(boot)
 + v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.swapb) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
-+ v(on) v(xdut.run) v(xdut.runl) v(vin)
++ v(on) v(xdut.run) v(xdut.runl) v(vin) v(strobe)
 tran 2n $&tstop
 
-* EN to ready: done raised and vout inside 1 %
+* EN to ready: the last instant with done low or VOUT outside 1 %
+* A rail still not ready at the end reads tstop less EN, which is over the limit.
 meas tran t_en when v(en)=half rise=last
-meas tran t_done when v(done)=half rise=last
-let outside = abs(v(vout) - 1.2) gt 0.012
-let t_outside = vecmax(time * outside)
-let t_ready_us = (max(t_done, t_outside) - t_en) * 1e6
+let not_ready = (v(done) lt half) + (abs(v(vout) - 1.2) gt 0.012)
+let t_ready_us = (vecmax(time * (not_ready gt 0)) - t_en) * 1e6
+let end_index = length(time) - 1
+let ready_at_end = 1 - (not_ready[end_index] gt 0)
 
 * VIN and VOUT when on first rises
 meas tran t_on when v(on)=half rise=1
@@ -74,6 +80,29 @@ let vout_error_mv = abs(vout_final - 1.2) * 1000
 * final code from the buffered trim lines
 let last = length(time) - 1
 let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt half) + 4 * (v(xdut.trim2_b)[last] gt half) + 2 * (v(xdut.trim1_b)[last] gt half) + (v(xdut.trim0_b)[last] gt half)
+
+* expected code from VOUT before the first two strobes
+* The FSM holds code 16 and then its second trial code (24 or 8) for a settling interval
+* before each of these strobes, so the two levels give the untrimmed error and the local
+* DAC step without reference to the final code.
+meas tran t_strobe1 when v(strobe)=half rise=1 td=$&t_en
+meas tran t_strobe2 when v(strobe)=half rise=2 td=$&t_en
+let level_from = t_strobe1 - 0.2e-6
+let level_to = t_strobe1 - 1e-8
+meas tran vout_mid_v avg v(vout) from=$&level_from to=$&level_to
+let level_from = t_strobe2 - 0.2e-6
+let level_to = t_strobe2 - 1e-8
+meas tran vout_trial_v avg v(vout) from=$&level_from to=$&level_to
+meas tran trial4 find v(xdut.trim4_b) at=$&level_to
+meas tran trial3 find v(xdut.trim3_b) at=$&level_to
+meas tran trial2 find v(xdut.trim2_b) at=$&level_to
+meas tran trial1 find v(xdut.trim1_b) at=$&level_to
+meas tran trial0 find v(xdut.trim0_b) at=$&level_to
+let trial_code = 16 * (trial4 gt half) + 8 * (trial3 gt half) + 4 * (trial2 gt half) + 2 * (trial1 gt half) + (trial0 gt half)
+let step_mv = (vout_trial_v - vout_mid_v) * 1000 / (trial_code - 16)
+let untrimmed_mv = (vout_mid_v - 1.2) * 1000
+let expected_code = 16 - untrimmed_mv / step_mv
+let code_error = abs(code - expected_code)
 
 * wake-up stress
 let vout_peak_v = vecmax(v(vout))
@@ -98,6 +127,7 @@ let t_vout_peak_us = vecmax(time * (v(vout) ge vout_peak_v - 1e-6)) * 1e6
 let t_pair_shunt_us = vecmax(time * (shunt_span ge pair_shunt - 1e-6)) * 1e6
 let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), pair_swap)
 
-print t_ready_us vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
+print code expected_code code_error untrimmed_mv step_mv trial_code vout_mid_v vout_trial_v ready_at_end
+print t_ready_us vout_error_mv vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
 .endc
 .end
