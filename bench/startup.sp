@@ -28,7 +28,7 @@ rclk clk_source clk 100
 * 1 mA load at 1.2 V, resistive so that it lets go while the rail is down
 rload vout 0 1.2k
 
-* sense-line drop from VOUT to fb, positive when fb sits above VOUT
+* insert a sense-line drop between VOUT and fb, positive when fb sits above VOUT
 .param sense_offset = 0
 vsense fb vout {sense_offset}
 
@@ -59,7 +59,7 @@ save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdu
 + v(on) v(xdut.run) v(xdut.runl) v(vin) v(strobe)
 tran 2n $&tstop
 
-* EN to ready: the last instant with done low or VOUT outside 1 %
+* time EN to ready, the last instant with done low or VOUT outside 1 %
 * A rail still not ready at the end reads tstop less EN, which is over the limit.
 meas tran t_en when v(en)=half rise=last
 let not_ready = (v(done) lt half) + (abs(v(vout) - 1.2) gt 0.012)
@@ -81,10 +81,10 @@ let vout_error_mv = abs(vout_final - 1.2) * 1000
 let last = length(time) - 1
 let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt half) + 4 * (v(xdut.trim2_b)[last] gt half) + 2 * (v(xdut.trim1_b)[last] gt half) + (v(xdut.trim0_b)[last] gt half)
 
-* expected code from VOUT before the first two strobes
-* The FSM holds code 16 and then its second trial code (24 or 8) for a settling interval
-* before each of these strobes, so the two levels give the untrimmed error and the local
-* DAC step without reference to the final code.
+* find the expected code from VOUT before the first two strobes
+* The FSM holds code 16, then its second trial code (24 or 8), for a settling interval before
+* these strobes. The two levels give the untrimmed error and the local DAC step apart from the
+* final code.
 meas tran t_strobe1 when v(strobe)=half rise=1 td=$&t_en
 meas tran t_strobe2 when v(strobe)=half rise=2 td=$&t_en
 let level_from = t_strobe1 - 0.2e-6

@@ -3122,3 +3122,236 @@ The whole run of CI on 4b4441f, with the three changes, passed in 35 min
 30 minutes. The faults hardly moved, and the spec check is still bound by
 the loop and wake-up runs, which these changes do not touch.
 
+
+Calibration against a known sense offset
+----------------------------------------
+
+Without mismatch the amplifier has almost no offset to remove (1.2 mV at
+tt), and the five mismatch samples of startup_mismatch leave 0.4 to 1.4 mV,
+so a wake-up with a dead comparator still ends inside 6 mV. The startup
+bench therefore places a source, vsense, between VOUT and the amplifier's
+sense input fb. It stands for a drop on the sense line outside the macro.
+Its value is the deck parameter sense_offset, which is 0 by default, so
+every other row keeps its conditions. A positive value puts fb above VOUT.
+The loop holds fb at VREF, so +15 mV leaves VOUT about 15 mV low until the
+calibration trims it out. The comparator reads VOUT itself.
+
+The expected code comes from the same run and does not use the final code.
+The FSM holds code 16 for its start wait and a settling interval before the
+first strobe, and holds its second trial code (24 or 8) for a full settling
+interval before the second strobe. The bench averages VOUT over the 0.2 us
+before each of those strobes and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - untrimmed_mv
+     - VOUT at code 16 less 1.2 V
+   * - trial_code
+     - code held before the second strobe, read from the buffered trim lines
+   * - step_mv
+     - VOUT step for one code between code 16 and the trial code
+   * - expected_code
+     - 16 - untrimmed_mv / step_mv, the code at which VOUT crosses 1.2 V
+   * - code_error
+     - \|code - expected_code\|
+
+Each search ends at the largest code below the crossing that it sees, so a
+working calibration can end almost one step below the expected code. The
+limit of one step therefore has no margin beyond the search's own
+quantisation, and a search that ends one code too low or too high fails it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - sense_offset
+     - Corners
+     - Limit
+   * - sense_offset_error
+     - +15 mV
+     - every corner
+     - \|VOUT - VREF\| at most 6 mV
+   * - sense_offset_code
+     - +15 mV
+     - every corner
+     - code_error at most 1
+   * - sense_offset_error_negative
+     - -15 mV
+     - tt
+     - \|VOUT - VREF\| at most 6 mV
+   * - sense_offset_code_negative
+     - -15 mV
+     - tt
+     - code_error at most 1
+
+The final and expected codes have stretch rows of their own beside each code
+row. ``signoff sim signoff/jorldo.toml startup --corner tt --samples 0 -j 2``
+and the same command with ``--corner slow_cold,fast_hot`` on commit 59e8c9c
+gave the figures below (extracted core). The second command also ran the
+-15 mV case at slow_cold and fast_hot, which CI does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sense_offset
+     - untrimmed_mv
+     - step_mv
+     - Expected code
+     - Final code
+     - code_error
+     - Error
+   * - tt
+     - +15 mV
+     - -13.84
+     - 2.540
+     - 21.45
+     - 21
+     - 0.45
+     - 1.07 mV
+   * - slow_cold
+     - +15 mV
+     - -13.90
+     - 2.346
+     - 21.92
+     - 21
+     - 0.92
+     - 2.11 mV
+   * - fast_hot
+     - +15 mV
+     - -13.68
+     - 3.011
+     - 20.54
+     - 20
+     - 0.54
+     - 1.54 mV
+   * - tt
+     - -15 mV
+     - 16.15
+     - 2.493
+     - 9.52
+     - 9
+     - 0.52
+     - 1.48 mV
+   * - slow_cold
+     - -15 mV
+     - 16.09
+     - 2.297
+     - 8.99
+     - 9
+     - 0.01
+     - 0.14 mV
+   * - fast_hot
+     - -15 mV
+     - 16.32
+     - 2.964
+     - 10.49
+     - 10
+     - 0.49
+     - 1.63 mV
+
+Without the source (the default runs) the same figures are 15.54, 15.52 and
+15.55 for the expected code and 15 for the final code at tt, slow_cold and
+fast_hot. The final error at slow_cold with +15 mV, 2.11 mV, is 0.90 of the
+2.346 mV step, which agrees with its code_error of 0.92 to within the
+curvature of the DAC between codes 16 and 24.
+
+Each run with the source took 207 to 225 s of one core, so the four runs
+that CI adds (+15 mV at every corner, -15 mV at tt) cost about 870
+core-seconds.
+
+The planted fault comparator_tail (the comparator's tail gate on gnd) now
+aims at sense_offset_error_negative, which runs once, at tt. On a copy of
+59e8c9c with the patch applied and ``make all``, ``signoff sim
+signoff/jorldo.toml startup --corner tt --samples 0 -j 2`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sense_offset
+     - Final code
+     - Expected code
+     - code_error
+     - Error
+     - t_ready_us
+   * - 0
+     - 16
+     - 15.53
+     - 0.47
+     - 1.26 mV
+     - 16.66
+   * - +15 mV
+     - 16
+     - 21.47
+     - 5.47
+     - 13.73 mV
+     - 29.99
+   * - -15 mV
+     - 16
+     - 9.59
+     - 6.41
+     - 16.26 mV
+     - 29.99
+
+The fault is caught by both -15 mV rows and both +15 mV rows, and still
+passes every row of the default run. The second trial code under the fault
+is 24 in both cases, the wrong way for -15 mV, but the expected code still
+comes out within 0.07 of the clean run's, because it reads only VOUT and
+the code lines. The fault's run costs about 225 s of one core, against five
+mismatch wake-ups while it aimed at startup_mismatch. The wake-ups that end
+15 mV off also show the new t_ready_us reading over its limit.
+
+Wake-up time that can fail
+--------------------------
+
+The startup bench used to stop at 26 us with EN at 1 us, and t_ready_us was
+the later of the last rise of done and the last instant outside 1 %. Neither
+can lie past the stop time, so a rail that never settled read 25 us and met
+the 25 us limit of en_to_vout. The bench now stops at 31 us, 30 us after EN.
+t_ready_us is the last instant after EN at which done is low or VOUT lies
+outside 1 % of 1.2 V. A run that is not ready at its last point therefore
+reads the stop time less EN, 30 us, which fails the row, and ready_at_end
+prints 0. No measure of done can fail, so a done that never rises gives a
+figure and not a void run. The VIN-ramp rows set their own stop at 32 us
+with EN at 0.1 us, 31.9 us after EN, and the EN-gap runs of
+``make records-modes`` stop at 44 us, 33 us after their last EN rise.
+
+wakeup_error holds \|VOUT - VREF\|, averaged over the last 0.5 us, to 6 mV at
+every corner on the default wake-up runs. regulation_typical holds the same
+figure at tt only, and until now en_to_vout was the only row of that run at
+slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_ready_us
+     - wakeup_error
+     - Run time
+   * - tt
+     - 16.45 us
+     - 1.23 mV
+     - 232 s (219 s before)
+   * - slow_cold
+     - 17.15 us
+     - 1.07 mV
+     - 201 s
+   * - fast_hot
+     - 15.95 us
+     - 1.54 mV
+     - 190 s
+
+The figures come from the runs of the section above on 59e8c9c, and t_ready
+and the error are those of the 26 us runs on 8655a47 at tt (16.448 us,
+1.23 mV). The run times are wall times of one core with a second run beside
+it on a shared machine, so they show only the order of the cost. The 5 us
+added to every wake-up costs about 13 s a run at tt, or about 100
+core-seconds over the three default runs and the five mismatch samples.
+
+Note that the VIN-ramp wake-up at slow_cold reads t_ready_us = 26.25 us,
+counted from EN at 0.1 us while VIN is still rising (tt 24.65 us, fast_hot
+23.45 us). No row holds that figure, because the specification counts from
+EN with VIN up.

@@ -546,3 +546,43 @@ give what each part leaves open, with the run or row that covers it.
      - low
      - Stated as an estimate, and high for that reason.
      - make records-noise (datasheet, Noise)
+
+Review of the drawn core
+------------------------
+
+The landing with the drawn core was run whole on a clean clone and read as
+netlists and benches by a reviewer who had no part in it. The rows below
+give the findings on the wake-up bench, with the row or run that now covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - The wake-up bench stopped at 26 us with EN at 1 us, and t_ready
+       could not exceed the stop time, so a rail that never settled read
+       25 us and met en_to_vout.
+     - high
+     - The bench runs 30 us past EN, and t_ready is the last instant with
+       done low or VOUT outside 1 %, so a rail not ready at the end reads
+       30 us. A row holds the final error at every corner.
+     - startup (rows en_to_vout and wakeup_error at every corner); the
+       planted comparator fault's wake-ups read 29.99 us (design notes,
+       Wake-up time that can fail)
+   * - D3
+     - Without mismatch the amplifier has almost no offset, and the
+       mismatch samples leave 0.4 to 1.4 mV, so a dead comparator or a
+       wrong decision passed every row.
+     - high
+     - A bench source of +15 or -15 mV between VOUT and fb, with the final
+       error held to 6 mV and the final code to within one step of a code
+       expected from the DAC levels measured in the same run.
+     - startup (rows sense_offset_error and sense_offset_code at every
+       corner, their -15 mV rows at tt); fault comparator_tail, caught by
+       sense_offset_error_negative

@@ -64,6 +64,10 @@ state-space model, or from the FSM's RTL around it.
 | EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | extracted | startup |
 | VOUT error after calibration, 1 mA | 6 mV max (tt) | 1.2 mV |  |  | extracted | startup |
 | Same, five mismatch samples at tt | 6 mV max | 0.4 to 1.4 mV |  |  | extracted | startup |
+| VOUT error at the end of the wake-up (wakeup_error) * | 6 mV max | 1.23 mV | 1.07 mV | 1.54 mV | extracted | startup |
+| Same, fb 15 mV above VOUT (sense_offset_error) * | 6 mV max | 1.07 mV | 2.11 mV | 1.54 mV | extracted | startup |
+| Final / expected code, fb 15 mV above VOUT (sense_offset_code) * | 1 step max | 21 / 21.45 | 21 / 21.92 | 20 / 20.54 | extracted | startup |
+| Same two rows, fb 15 mV below VOUT * | 6 mV, 1 step max | 1.48 mV, 9 / 9.52 |  |  | extracted | startup |
 | VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.03 to 1.84 mV |  |  | model on extracted mismatch benches | trim_model |
 | VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV |  |  | model on extracted mismatch benches | trim_model |
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.4 mV | extracted | loadstep |
@@ -91,6 +95,16 @@ state-space model, or from the FSM's RTL around it.
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
+Rows marked * come from `signoff sim signoff/jorldo.toml startup --samples 0
+-j 2` at tt and at slow_cold and fast_hot on commit 59e8c9c, not from the
+whole run. The wake-up bench now stops 30 us after EN, so en_to_vout reads
+over its limit when the rail is not ready by then. The same runs gave
+t_ready of 16.45, 17.15 and 15.95 us. In the sense-offset runs a bench
+source between VOUT and fb (sense_offset, positive when fb sits above VOUT)
+gives calibration a known offset to remove. The code rows print the final
+code and the code expected from VOUT at code 16 and at the second trial code
+of the same run. The design notes give the method and the untrimmed levels.
+
 
 ### CI time
 
@@ -104,17 +118,23 @@ a folder's creation to its last write, so only a rough figure) added up to
 samples), trim_span 15, model 14, loadstep and psrr 9 each, vinok 7, flow 4
 and the rest 7. Since then the model bench has one operating point less and
 trim_span a shorter one (design notes, whole-run time). Among the faults,
-the longest runs are the model bench under ea_c1_small at fast_hot and the
-five mismatch wake-ups of comparator_tail.
+the longest runs were the model bench under ea_c1_small at fast_hot and the
+five mismatch wake-ups of comparator_tail, which now runs one wake-up at tt.
+
+The rows marked * add four wake-ups to the spec check (fb 15 mV above VOUT
+at every corner, 15 mV below at tt) of about 210 to 225 s of one core each,
+about 870 core-seconds in all. Stopping every wake-up 30 us after EN instead
+of 26 us adds about 13 s to each of the three default runs and five mismatch
+samples. The comparator fault now costs one wake-up instead of five.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
 model_roots), the mean of the two searches truncated in the FSM (caught by
 cal_bench), and in jorldo_core.toml the amplifier output left open in the
-layout (caught by LVS). The dead comparator tail is not caught: the
-five fixed-seed mismatch samples leave the amplifier's untrimmed error at
-0.4 to 1.4 mV, so calibration is not needed to stay within 6 mV, and the
-case stands on the pending list as a listed miss. The drawn core passes DRC
+layout (caught by LVS). The dead comparator tail is caught by
+sense_offset_error_negative (16.26 mV with fb 15 mV below VOUT, tt, a
+patched copy of 59e8c9c), one wake-up at tt in place of the five mismatch
+samples that it aimed at before. The drawn core passes DRC
 and LVS and is 70,394 um2, and the drawn bias cell 3,116 um2.
 
 signoff/pending lists every open row with its reason. The design notes give
