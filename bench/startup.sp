@@ -84,25 +84,37 @@ let code = 16 * (v(xdut.trim4_b)[last] gt half) + 8 * (v(xdut.trim3_b)[last] gt 
 * find the expected code from VOUT before the first two strobes
 * The FSM holds code 16, then its second trial code (24 or 8), for a settling interval before
 * these strobes. The two levels give the untrimmed error and the local DAC step apart from the
-* final code.
-meas tran t_strobe1 when v(strobe)=half rise=1 td=$&t_en
-meas tran t_strobe2 when v(strobe)=half rise=2 td=$&t_en
-let level_from = t_strobe1 - 0.2e-6
-let level_to = t_strobe1 - 1e-8
-meas tran vout_mid_v avg v(vout) from=$&level_from to=$&level_to
-let level_from = t_strobe2 - 0.2e-6
-let level_to = t_strobe2 - 1e-8
-meas tran vout_trial_v avg v(vout) from=$&level_from to=$&level_to
-meas tran trial4 find v(xdut.trim4_b) at=$&level_to
-meas tran trial3 find v(xdut.trim3_b) at=$&level_to
-meas tran trial2 find v(xdut.trim2_b) at=$&level_to
-meas tran trial1 find v(xdut.trim1_b) at=$&level_to
-meas tran trial0 find v(xdut.trim0_b) at=$&level_to
-let trial_code = 16 * (trial4 gt half) + 8 * (trial3 gt half) + 4 * (trial2 gt half) + 2 * (trial1 gt half) + (trial0 gt half)
-let step_mv = (vout_trial_v - vout_mid_v) * 1000 / (trial_code - 16)
-let untrimmed_mv = (vout_mid_v - 1.2) * 1000
-let expected_code = 16 - untrimmed_mv / step_mv
-let code_error = abs(code - expected_code)
+* final code. Skip it when the FSM strobes fewer than twice or the DAC does not move, so that
+* a broken search still gives t_ready.
+let strobe_high = (v(strobe) gt half) * (time gt t_en)
+let strobe_span = vecmax(time * strobe_high) - vecmin(time + (1 - strobe_high))
+let strobe_pair = strobe_span gt 5e-7
+print strobe_pair
+if strobe_pair
+  meas tran t_strobe1 when v(strobe)=half rise=1 td=$&t_en
+  meas tran t_strobe2 when v(strobe)=half rise=2 td=$&t_en
+  let level_from = t_strobe1 - 0.2e-6
+  let level_to = t_strobe1 - 1e-8
+  meas tran vout_mid_v avg v(vout) from=$&level_from to=$&level_to
+  let level_from = t_strobe2 - 0.2e-6
+  let level_to = t_strobe2 - 1e-8
+  meas tran vout_trial_v avg v(vout) from=$&level_from to=$&level_to
+  meas tran trial4 find v(xdut.trim4_b) at=$&level_to
+  meas tran trial3 find v(xdut.trim3_b) at=$&level_to
+  meas tran trial2 find v(xdut.trim2_b) at=$&level_to
+  meas tran trial1 find v(xdut.trim1_b) at=$&level_to
+  meas tran trial0 find v(xdut.trim0_b) at=$&level_to
+  let trial_code = 16 * (trial4 gt half) + 8 * (trial3 gt half) + 4 * (trial2 gt half) + 2 * (trial1 gt half) + (trial0 gt half)
+  let untrimmed_mv = (vout_mid_v - 1.2) * 1000
+  print trial_code untrimmed_mv
+  let level_step = abs(vout_trial_v - vout_mid_v) * (trial_code ne 16)
+  if level_step gt 1e-5
+    let step_mv = (vout_trial_v - vout_mid_v) * 1000 / (trial_code - 16)
+    let expected_code = 16 - untrimmed_mv / step_mv
+    let code_error = abs(code - expected_code)
+    print expected_code code_error step_mv
+  end
+end
 
 * wake-up stress
 let vout_peak_v = vecmax(v(vout))
@@ -127,7 +139,6 @@ let t_vout_peak_us = vecmax(time * (v(vout) ge vout_peak_v - 1e-6)) * 1e6
 let t_pair_shunt_us = vecmax(time * (shunt_span ge pair_shunt - 1e-6)) * 1e6
 let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), pair_swap)
 
-print code expected_code code_error untrimmed_mv step_mv trial_code vout_mid_v vout_trial_v ready_at_end
-print t_ready_us vout_error_mv vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
+print t_ready_us ready_at_end vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
 .endc
 .end
