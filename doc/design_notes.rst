@@ -3158,10 +3158,20 @@ before each of those strobes and prints:
    * - code_error
      - \|code - expected_code\|
 
+The bench takes these figures only when the FSM strobes at least twice
+after EN and the trial code moves VOUT. Otherwise the code rows get no
+figure, which fails them, while t_ready_us and the error are still printed.
+tests/test_startup_measures.py runs the bench's own measure lines on known
+waveforms (VOUT 14 mV low at code 16 and 2.5 mV a code, its mirror image, a
+single strobe, a DAC that does not move, done that never rises, and VOUT
+outside 1 % at the end).
+
 Each search ends at the largest code below the crossing that it sees, so a
 working calibration can end almost one step below the expected code. The
-limit of one step therefore has no margin beyond the search's own
-quantisation, and a search that ends one code too low or too high fails it.
+limit of one step therefore leaves no margin beyond the search's own
+quantisation. A result one code under the working one always fails it, and
+one code over it passes when the crossing lies in the upper half of a step
+(tt, +15 mV: code 22 would read 0.55).
 
 .. list-table::
    :header-rows: 1
@@ -3253,15 +3263,18 @@ gave the figures below (extracted core). The second command also ran the
      - 0.49
      - 1.63 mV
 
+The tt command on ff4478f, whose deck takes these figures only after two
+strobes, gave the same figures at tt to the last printed digit.
+
 Without the source (the default runs) the same figures are 15.54, 15.52 and
 15.55 for the expected code and 15 for the final code at tt, slow_cold and
 fast_hot. The final error at slow_cold with +15 mV, 2.11 mV, is 0.90 of the
 2.346 mV step, which agrees with its code_error of 0.92 to within the
 curvature of the DAC between codes 16 and 24.
 
-Each run with the source took 207 to 225 s of one core, so the four runs
-that CI adds (+15 mV at every corner, -15 mV at tt) cost about 870
-core-seconds.
+Each run with the source took 207 to 225 s of one core on 59e8c9c (254 and
+255 s at tt on ff4478f under a heavier load), so the four runs that CI adds
+(+15 mV at every corner, -15 mV at tt) cost about 900 core-seconds.
 
 The planted fault comparator_tail (the comparator's tail gate on gnd) now
 aims at sense_offset_error_negative, which runs once, at tt. On a copy of
@@ -3347,7 +3360,8 @@ slow_cold and fast_hot.
 The figures come from the runs of the section above on 59e8c9c, and t_ready
 and the error are those of the 26 us runs on 8655a47 at tt (16.448 us,
 1.23 mV). The run times are wall times of one core with a second run beside
-it on a shared machine, so they show only the order of the cost. The 5 us
+it on a shared machine, so they show only the order of the cost. The
+same four tt runs on ff4478f took 254 to 287 s each under a heavier load. The 5 us
 added to every wake-up costs about 13 s a run at tt, or about 100
 core-seconds over the three default runs and the five mismatch samples.
 

@@ -96,8 +96,8 @@ state-space model, or from the FSM's RTL around it.
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
 Rows marked * come from `signoff sim signoff/jorldo.toml startup --samples 0
--j 2` at tt and at slow_cold and fast_hot on commit 59e8c9c, not from the
-whole run. The wake-up bench now stops 30 us after EN, so en_to_vout reads
+-j 2` at tt and at slow_cold and fast_hot on commit 59e8c9c (tt again on
+ff4478f, with the same figures), not from the whole run. The wake-up bench now stops 30 us after EN, so en_to_vout reads
 over its limit when the rail is not ready by then. The same runs gave
 t_ready of 16.45, 17.15 and 15.95 us. In the sense-offset runs a bench
 source between VOUT and fb (sense_offset, positive when fb sits above VOUT)
@@ -122,8 +122,8 @@ the longest runs were the model bench under ea_c1_small at fast_hot and the
 five mismatch wake-ups of comparator_tail, which now runs one wake-up at tt.
 
 The rows marked * add four wake-ups to the spec check (fb 15 mV above VOUT
-at every corner, 15 mV below at tt) of about 210 to 225 s of one core each,
-about 870 core-seconds in all. Stopping every wake-up 30 us after EN instead
+at every corner, 15 mV below at tt) of about 207 to 255 s of one core each,
+about 900 core-seconds in all. Stopping every wake-up 30 us after EN instead
 of 26 us adds about 13 s to each of the three default runs and five mismatch
 samples. The comparator fault now costs one wake-up instead of five.
 
