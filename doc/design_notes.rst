@@ -3169,9 +3169,10 @@ outside 1 % at the end).
 Each search ends at the largest code below the crossing that it sees, so a
 working calibration can end almost one step below the expected code. The
 limit of one step therefore leaves no margin beyond the search's own
-quantisation. A result one code under the working one always fails it, and
-one code over it passes when the crossing lies in the upper half of a step
-(tt, +15 mV: code 22 would read 0.55).
+quantisation. A result one code under the largest code below the crossing
+always fails it. One code over it passes, and that is also what the
+rounded mean gives when the comparator's own offset splits the two
+searches (slow_cold, -15 mV: expected 8.99, final 9).
 
 .. list-table::
    :header-rows: 1
