@@ -34,6 +34,8 @@ whole-circuit bench simulates its extraction. The bias cell is drawn as well.
 The open contacts are the loop-break ports (fb, gate to pgate, and the
 follower's x to xg, not drawn). Every level above jorldo_analog joins them,
 except the loop bench.
+The startup bench joins fb to VOUT through a source, which is 0 V unless a
+row sets sense_offset.
 
 ## Results
 
