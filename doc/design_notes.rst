@@ -3278,9 +3278,10 @@ Each run with the source took 207 to 225 s of one core on 59e8c9c (254 and
 (+15 mV at every corner, -15 mV at tt) cost about 900 core-seconds.
 
 The planted fault comparator_tail (the comparator's tail gate on gnd) now
-aims at sense_offset_error_negative, which runs once, at tt. On a copy of
-59e8c9c with the patch applied and ``make all``, ``signoff sim
-signoff/jorldo.toml startup --corner tt --samples 0 -j 2`` gave:
+aims at sense_offset_error_negative, which runs once, at tt. On copies of
+59e8c9c and of ff4478f with the patch applied and ``make all``, ``signoff sim
+signoff/jorldo.toml startup --corner tt --samples 0 -j 2`` gave the same
+figures:
 
 .. list-table::
    :header-rows: 1

@@ -135,7 +135,7 @@ model_roots), the mean of the two searches truncated in the FSM (caught by
 cal_bench), and in jorldo_core.toml the amplifier output left open in the
 layout (caught by LVS). The dead comparator tail is caught by
 sense_offset_error_negative (16.26 mV with fb 15 mV below VOUT, tt, a
-patched copy of 59e8c9c), one wake-up at tt in place of the five mismatch
+patched copies of 59e8c9c and ff4478f), one wake-up at tt in place of the five mismatch
 samples that it aimed at before. The drawn core passes DRC
 and LVS and is 70,394 um2, and the drawn bias cell 3,116 um2.
 
