@@ -33,7 +33,8 @@ xdut vin 0 vout vout gate gate vref iref vlogic en
 optran 0 0 0 5n 12u 0
 
 save v(vout)
-tran 2n 35u
+* cap the step at 20 ns, which gave the same levels as 2 ns at tt in under half the time
+tran 2n 35u 0 20n
 setplot const
 let level = vector(32)
 let code = 0
