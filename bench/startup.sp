@@ -57,7 +57,8 @@ save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdu
 + v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.swapb) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
 + v(on) v(xdut.run) v(xdut.runl) v(vin) v(strobe)
-tran 2n $&tstop
+* cap the step at 20 ns, which gave the figures of a 2 ns cap at every corner in about half the time
+tran 2n $&tstop 0 20n
 
 * time EN to ready, the last instant with done low or VOUT outside 1 %
 * A rail still not ready at the end reads tstop less EN, which is over the limit.
