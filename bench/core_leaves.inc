@@ -8,7 +8,8 @@ ven en 0 {vlogic}
 vboot boot 0 0
 
 * bias cell from a 10 uA reference
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 xbias vin 0 vlogic iref en vbn vbnc vbp vbpc env envb jorldo_bias
 
 * trim at mid-scale

@@ -6,7 +6,8 @@ jorldo core load step from 0.1 to 5 mA
 * supplies, bias and mid-scale trim
 vin vin 0 {vdd}
 vlogic vlogic 0 {vlogic}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 ven en 0 {vlogic}
 vboot boot 0 0
 vt4 trim4 0 {vlogic}

@@ -6,7 +6,8 @@ jorldo quiescent current at no load
 * supplies, references and fixed controls at mid-scale, calibration off
 vin vin 0 {vdd}
 vlogic vlogic 0 {vlogic}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k
 ven en_source 0 pwl(0 0 0.5u 0 0.51u {vlogic})

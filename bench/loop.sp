@@ -6,7 +6,8 @@ jorldo inner and outer loop gain by double injection
 * supplies, references and fixed controls at mid-scale, calibration off
 vin vin 0 {vdd}
 vlogic vlogic 0 {vlogic}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k
 ven en 0 {vlogic}

@@ -9,7 +9,8 @@ jorldo output noise at 5 mA and comparator noise estimate
 * and not that of the host's reference.
 vin vin 0 dc {vdd} ac 1
 vlogic vlogic 0 {vlogic}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k noisy=0
 ven en 0 {vlogic}

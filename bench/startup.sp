@@ -7,7 +7,8 @@ jorldo wake-up with calibration, whole circuit
 .param vin_ramp = 0
 vin vin 0 pwl(0 {vdd * (vin_ramp < 1e-12)} {max(vin_ramp, 1n)} {vdd})
 vlogic vlogic 0 {vlogic}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k
 

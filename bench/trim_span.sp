@@ -6,7 +6,8 @@ jorldo trim span at vout
 * supplies and references, calibration off, 1 mA load
 vin vin 0 {vdd}
 vlogic vlogic 0 {vlogic}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k
 ven en 0 {vlogic}

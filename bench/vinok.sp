@@ -6,7 +6,8 @@ vin vin 0 pwl(0 0 5u {vdd} 17u {vdd} 57u 1.3 97u {vdd})
 vlogic vlogic 0 {vlogic}
 ven en_source 0 pwl(0 0 10u 0 10.01u {vlogic} 15u {vlogic} 15.01u 0 17u 0 17.01u {vlogic})
 ren en_source en 1k
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k
 

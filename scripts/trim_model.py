@@ -43,7 +43,8 @@ jorldo trim model, regulator offset and DAC steps
 * supplies and references, calibration off, 1 mA load
 vin vin 0 {{vdd}}
 vlogic vlogic 0 {{vlogic}}
-iref vin iref 10u
+xiref vin iref iref_mirror
+.include "{root}/bench/iref_mirror.inc"
 vref vref_source 0 {vref}
 rref vref_source vref 10k
 ven en 0 {{vlogic}}
