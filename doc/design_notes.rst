@@ -3122,3 +3122,243 @@ The whole run of CI on 4b4441f, with the three changes, passed in 35 min
 30 minutes. The faults hardly moved, and the spec check is still bound by
 the loop and wake-up runs, which these changes do not touch.
 
+
+Reference current with a compliance
+-----------------------------------
+
+Every testbench used to feed IREF from an ideal 10 uA source between VIN and
+iref. The node iref has no DC path until the enable latch of jorldo_bias
+sets env or envb, so the source then drove 10 uA into the 1 Tohm shunt, and
+this was one way for optran's first steps to turn to NaN (Time step too small
+at IREF, above). A real reference has a compliance, so every deck now takes
+IREF from a 1:1 mirror of two sg13_hv_pmos devices from VIN, written once as
+the subcircuit iref_mirror in bench/iref_mirror.inc. The mirror's diode draws
+10 uA from an ideal sink. The sink returns its current to VIN, so the VIN
+current of a deck still holds the mirrored 10 uA alone, and the iq, shutdown
+and vinok benches read the same quantity as before. Every bench that feeds
+iref uses the include, and so do the inline decks of model/fit.py and
+scripts/trim_model.py.
+
+Both devices are 40u/4u with four fingers. The long channel keeps the error
+from the unequal VSD of diode and output small, and the width keeps the
+overdrive low, so the output stays within 1 % of its current down to 0.27 V
+across it. At VIN = 1.62 V the bias cell holds iref at 0.90 V or less, which
+leaves 0.72 V across the output. The two devices are 160 um2 each, so their
+mismatch adds little to the spread of IREF. Note that the mismatch samples
+of a whole-circuit deck can differ from the earlier ones with the same seed,
+because the mirror's devices come first in the deck and the extracted bias
+cell lists its devices in another order than its schematic.
+
+The figures below come from plain ngspice operating points of the bias
+cell's schematic on the mirror, with EN high, at the kit's MOS corners. The
+compliance is the voltage across the output at which the mirror delivers
+1 % less than 10 uA, swept with the output held by a source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, VIN, temperature
+     - iref
+     - IREF
+     - Across the output
+     - Compliance
+   * - tt, 1.8 V, 27 C
+     - 0.828 V
+     - 10.002 uA
+     - 0.972 V
+     - 0.235 V
+   * - ss, 1.62 V, -40 C
+     - 0.898 V
+     - 9.987 uA
+     - 0.722 V
+     - 0.209 V
+   * - ss, 1.62 V, 105 C
+     - 0.849 V
+     - 9.994 uA
+     - 0.771 V
+     - 0.272 V
+   * - ff, 1.98 V, 105 C
+     - 0.745 V
+     - 10.016 uA
+     - 1.235 V
+     - 0.264 V
+   * - ff, 1.98 V, -40 C
+     - 0.795 V
+     - 10.010 uA
+     - 1.185 V
+     - 0.203 V
+   * - ff, 1.62 V, 105 C
+     - 0.745 V
+     - 10.003 uA
+     - 0.875 V
+     - 0.264 V
+
+With EN low, envb pulls iref to ground and the whole of VIN lies across the
+output, where the mirror gives 10.024 uA at tt. The vinok bench's
+off_current_na subtracts an ideal 10 uA from the VIN current, so it now reads
+24.2 nA instead of 0.02 nA. That figure has no row, and the 24 nA is the
+mirror's, not the monitor's.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+You can repeat each run with ``signoff sim signoff/jorldo.toml BENCH
+--corner tt -j 1 --samples 0`` (core_step from signoff/jorldo_core.toml).
+"Before" is commit 8655a47 (ideal source, bias cell as a schematic in the
+whole circuit). "Mirror" is the mirror with the bias cell's schematic, from a
+scratch copy of signoff/jorldo.toml without the bias cell's layout key, run
+only for the benches whose figures moved. "After" is commit 2ab8c4c, with
+the mirror and the bias cell's extraction. Figures that agree to the digits
+that signoff prints in every column are left out, among them every wake-up
+figure that a row reads (t_ready_us 16.448 and 24.648 us, vout_error_mv 1.23
+mV and code 15 in the wake-up and the VIN ramp), vref_load_mv and the trips
+of the monitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Before
+     - Mirror
+     - After
+   * - loadstep, undershoot_mv
+     - 76.625
+     - 
+     - 76.685
+   * - loadstep, release_peak_v
+     - 1.27768
+     - 
+     - 1.27774
+   * - loop, pm_inner_deg, 0 / 0.1 / 1 / 5 mA
+     - 74.696, 67.662, 61.643, 55.964
+     - 
+     - 74.597, 67.688, 61.812, 56.021
+   * - loop, pm_ssf_deg, 0 / 0.1 / 5 mA
+     - 48.779, 43.763, 10.244
+     - 
+     - 48.776, 43.758, 10.199
+   * - loop, pm_outer_deg, 0 / 0.1 / 1 / 5 mA
+     - 80.069, 83.591, 85.370, 85.458
+     - 
+     - 80.069, 83.591, 85.370, 85.458
+   * - psrr, psrr_dc_db
+     - 108.19
+     - 111.61
+     - 111.61
+   * - psrr, psrr_100k_db
+     - 50.203
+     - 50.021
+     - 50.001
+   * - psrr, psrr_1m_db
+     - 30.724
+     - 30.358
+     - 29.719
+   * - startup, lv_pair_max_v, wake-up and VIN ramp
+     - 1.5908, 1.4960
+     - 
+     - 1.5893, 1.4938
+   * - iq, iq_ua
+     - 279.54
+     - 
+     - 279.60
+   * - trim_span, span_mv
+     - 38.792
+     - 
+     - 38.794
+   * - headroom, margin_min_mv
+     - 16.470
+     - 
+     - 16.474
+   * - shutdown, vin_current_ua, VIN at 0 V
+     - 0.00006
+     - 
+     - 0.00018
+   * - vinok, vref_kick_mv
+     - 6.527
+     - 6.306
+     - 7.120
+   * - model, psrr_100k_error_db
+     - 0.051
+     - 
+     - 0.151
+   * - trim_model, step4_mv
+     - 40.604
+     - 
+     - 40.606
+
+No met figure crosses its limit. PSRR moves by more than the others because
+the ideal source held IREF free of VIN at every frequency, while the mirror's
+output conductance and capacitances pass some of VIN's ripple into iref. At 1
+MHz, 0.37 dB of the 1.0 dB comes from the mirror and the rest from the bias
+cell's extraction, which also gives the larger VREF kick at the EN edges.
+The shutdown bench's vref_current_ua and vin_current_ua at tt print as "not
+measured" in both columns, because a current below 1 nA printed in uA reads
+to signoff as a figure without its unit's prefix.
+
+The runs took the times below on one core each, with two queues side by side
+and other work on the machine, so differences of 10 % are within their
+spread. The mirror adds two devices and two nodes to every deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Runs
+     - Before
+     - After
+   * - loadstep
+     - 1
+     - 144 s
+     - 154 s
+   * - loop
+     - 4
+     - 684 s
+     - 672 s
+   * - startup
+     - 2
+     - 402 s
+     - 435 s
+   * - psrr
+     - 1
+     - 91 s
+     - 99 s
+   * - iq
+     - 1
+     - 38 s
+     - 40 s
+   * - trim_span
+     - 1
+     - 184 s
+     - 181 s
+   * - headroom
+     - 1
+     - 52 s
+     - 47 s
+   * - shutdown
+     - 3
+     - 13 s
+     - 14 s
+   * - dropout
+     - 1
+     - 31 s
+     - 32 s
+   * - ea
+     - 1
+     - 11 s
+     - 10 s
+   * - vinok
+     - 4
+     - 42 s
+     - 43 s
+   * - model
+     - 1
+     - 78 s
+     - 83 s
+   * - trim_model, no mismatch
+     - 1
+     - 50 s
+     - 61 s
+   * - Total
+     - 
+     - 1820 s
+     - 1871 s

@@ -546,3 +546,29 @@ give what each part leaves open, with the run or row that covers it.
      - low
      - Stated as an estimate, and high for that reason.
      - make records-noise (datasheet, Noise)
+
+Reference current of the testbenches
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D5
+     - IREF came from an ideal 10 uA source into iref, which has no path
+       until the enable latch of jorldo_bias resolves, so the 1 Tohm shunt
+       took the source's current and the first operating-point steps could
+       turn to NaN. The load step at ff, 1.98 V and -40 C stopped there.
+     - medium
+     - Every deck and inline deck takes IREF from VIN through a 1:1 mirror
+       of two sg13_hv_pmos devices (40u/4u), which leaves at least 0.72 V
+       across its output against a compliance of 0.27 V (design notes,
+       Reference current with a compliance).
+     - every whole-circuit and block bench through bench/iref_mirror.inc;
+       loadstep and loop at the crossing fast_cold of records/crossings.toml
+       (design notes, Fast and cold on the drawn cells)

@@ -14,8 +14,10 @@ SAR searches whose mean cancels the comparator's own offset. A VIN monitor
 has passed about 1.55 V, so a host may raise VIN with EN already high. Its
 output `on` (EN and VIN good) is a port of jorldo_analog that drives the
 FSM's enable. The core (error
-amplifier, trim DAC, FVF and follower) is drawn in Magic, and every
-whole-circuit bench simulates its extraction. The bias cell is drawn as well.
+amplifier, trim DAC, FVF and follower) and the bias cell are drawn in Magic,
+and every whole-circuit bench simulates both extractions. The VIN monitor,
+the start-up one-shot, the swap switches and the comparator are simulated as
+schematics.
 
 ```
  VREF ─┬─────────────────────────────┐
