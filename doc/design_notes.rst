@@ -3362,3 +3362,73 @@ spread. The mirror adds two devices and two nodes to every deck.
      - 
      - 1820 s
      - 1871 s
+
+Fast and cold on the drawn cells
+--------------------------------
+
+Fast devices at -40 C and 1.98 V is a crossing of the specification's ranges
+that the three corners leave out. records/crossings.toml holds it as
+fast_cold (ff, 1.98 V, -40 C, passives bcs, vlogic 1.32 V). Before the
+reference mirror, the load step there stopped in optran with a time step too
+small at iref. On 2ab8c4c, with the mirror and the extracted core and bias
+cell, you get the figures below from ``signoff sim records/crossings.toml
+BENCH --corner fast_cold -j 1 --samples 0``, the loop one load at a time
+with ``--at iload=LOAD``. The 1 ns edges come from a scratch copy of the
+loadstep deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load step
+     - Undershoot
+     - Release peak
+     - Settling into 2 mV
+   * - 0.1 to 5 mA, 20 ns edges
+     - 61.7 mV
+     - 1.265 V
+     - 0.31 us
+   * - 0.1 to 5 mA, 1 ns edges
+     - 73.9 mV
+     - 1.285 V
+     - 0.30 us
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Inner margin
+     - Outer margin
+     - Follower margin
+     - Extra crossings
+   * - none
+     - 71.2 deg
+     - 81.1 deg
+     - 47.0 deg
+     - 0
+   * - 0.1 mA
+     - 62.2 deg
+     - 83.8 deg
+     - 41.5 deg
+     - 0
+   * - 1 mA
+     - 57.3 deg
+     - 85.3 deg
+     - 25.6 deg
+     - 0
+   * - 5 mA
+     - 53.1 deg
+     - 85.4 deg
+     - 7.8 deg
+     - 0
+
+Every run reached its operating point. The follower margin is the known
+miss of pm_ssf, and at 5 mA it is the lowest of any condition run so far.
+Each loop run took 190 to 210 s on one core, and 701 s at 5 mA. Each load
+step took about 135 s.
+
+The mirror does not remove every NaN at the start of optran. The copy of the
+loop deck with reltol 1e-3 at fast_hot and 5 mA (Time step too small at
+IREF, above) still turns to NaN on 2ab8c4c with a 5 ns step, now with the
+mirror's diode node and iref first in the list of NaN nodes. The ideal
+source was therefore not the only trigger. The project's reltol of 1e-4
+gave no such stop in any run of this section or of the runs at tt.
