@@ -3432,3 +3432,68 @@ IREF, above) still turns to NaN on 2ab8c4c with a 5 ns step, now with the
 mirror's diode node and iref first in the list of NaN nodes. The ideal
 source was therefore not the only trigger. The project's reltol of 1e-4
 gave no such stop in any run of this section or of the runs at tt.
+
+Bias cell extracted in the whole circuit
+----------------------------------------
+
+jorldo_bias has its ``layout`` key in signoff/jorldo.toml since 2ab8c4c, so
+every whole-circuit bench and every block bench that instantiates the bias
+cell simulates its capacitance-only extraction (31 devices and 118
+capacitors) beside the extracted core. The cell's DRC and LVS stay in
+jorldo_core.toml. At tt every bench ran on the extraction (Figures before and
+after, above). In the three benches that were also run with the mirror on
+the bias cell's schematic (loadstep, psrr and vinok), the extraction moves
+the undershoot by +0.07 mV, PSRR at 1 MHz by -0.64 dB and the VREF kick at
+the EN edges by +0.8 mV.
+
+The loop and startup benches also ran at slow_cold and fast_hot on 2ab8c4c
+(``signoff sim signoff/jorldo.toml BENCH --corner CORNER -j 1 --samples 0``,
+the loop one load at a time). The table compares them with the whole run of
+CI on 4b4441f, where the bias cell was a schematic fed by the ideal source,
+at the precision that the README gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold, 4b4441f
+     - slow_cold, 2ab8c4c
+     - fast_hot, 4b4441f
+     - fast_hot, 2ab8c4c
+   * - Inner margin, 0 / 0.1 / 1 / 5 mA (deg)
+     - 78/72/65/60
+     - 78.5/71.9/64.8/60.0
+     - 70/62/57/54
+     - 69.6/62.4/57.3/53.7
+   * - Outer margin, 0 / 0.1 / 1 / 5 mA (deg)
+     - 78/83/85/84
+     - 78.5/83.1/84.9/84.4
+     - 82/84/86/86
+     - 81.9/84.3/85.8/86.1
+   * - Follower margin, 0 / 0.1 / 1 / 5 mA (deg)
+     - 51/45/not given/18
+     - 50.8/44.9/29.6/18.3
+     - 49/45/not given/9
+     - 49.4/44.9/28.9/9.3
+   * - EN to VOUT within 1 % (us)
+     - 17.1
+     - 17.15
+     - 15.9
+     - 15.95
+   * - VOUT error after calibration, wake-up and VIN ramp (mV)
+     - not given, 1.1
+     - 1.07, 1.07
+     - not given, 1.5
+     - 1.54, 1.54
+   * - Largest lv pair, wake-up and VIN ramp (V)
+     - 1.57, 1.53
+     - 1.564, 1.525
+     - 1.83, 1.38
+     - 1.842, 1.375
+
+Every extra unity crossing count is 0. The margins agree within the
+rounding, and at fast_hot and 5 mA they match the extracted-bias run with
+the ideal source in Time step too small at IREF (53.64, 86.08 and 9.24 deg)
+to 0.03 deg. The lv pair figures are the known misses of wakeup_lv_pair and
+vin_ramp_lv_pair. The loop runs took 145 to 185 s each and 160 s (slow_cold)
+and 562 s (fast_hot) at 5 mA. Each startup run pair took about 415 s.

@@ -56,6 +56,13 @@ The corners are those of the specification (tt: 1.8 V, 27 C; slow_cold: ss,
 simulated. "Extracted" is the capacitance-only extraction of the drawn core
 with the bias, monitor, start-up, swap and comparator cells as schematics,
 which signoff labels "on the schematic" because those cells are schematics.
+Since 2ab8c4c the bias cell is simulated as its extraction too, and every
+deck takes the 10 uA reference from VIN through a PMOS mirror in the
+testbench. The tt figures, and the slow_cold and fast_hot figures of the
+startup and loop benches, were rerun on 2ab8c4c one bench at a time, and
+the cells of this table where they differ at the printed precision hold the
+new figures (design notes, Reference current with a compliance, and Bias
+cell extracted in the whole circuit). The mismatch rows were not rerun.
 "Leaf schematics" is the core from its leaf schematics, for the headroom and
 dropout benches, which read device parameters or need the core without its
 enable sequencing (DC or slow ramps). "Model" figures come from the
@@ -68,25 +75,25 @@ state-space model, or from the FSM's RTL around it.
 | Same, five mismatch samples at tt | 6 mV max | 0.4 to 1.4 mV |  |  | extracted | startup |
 | VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.03 to 1.84 mV |  |  | model on extracted mismatch benches | trim_model |
 | VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV |  |  | model on extracted mismatch benches | trim_model |
-| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.4 mV | extracted | loadstep |
+| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.7 mV | 83.1 mV | 84.4 mV | extracted | loadstep |
 | Same, core and bias cell both extracted | 100 mV max | 76.7 mV | 83.2 mV | 84.5 mV | extracted | core_step |
 | Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | extracted | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | extracted | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/56 | 78/72/65/60 | 70/62/57/54 | extracted | loop |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/56 | 79/72/65/60 | 70/62/57/54 | extracted | loop |
 | Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | extracted | loop |
 | Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/10 | 51/45/18 | 49/45/9 | extracted | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | extracted | loop |
-| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 108/50/31 | 105/45/26 | 103/52/32 | extracted | psrr |
-| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.05 dB | 0.18 dB | 0.07 dB | model and extracted | model |
+| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/30 | 105/45/26 | 103/52/32 | extracted | psrr |
+| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.15 dB | 0.18 dB | 0.07 dB | model and extracted | model |
 | Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model | model |
-| Quiescent current, no load, calibration off | 300 uA max | 279.5 uA |  |  | extracted | iq |
+| Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
 | Comparator offset sigma, 30 samples | 4 mV max | 3.53 mV |  |  | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.09/1.10/1.57 | 1.32/1.32/1.83 | extracted, leaf schematics | shutdown, headroom, startup |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.09/1.10/1.56 | 1.32/1.32/1.84 | extracted, leaf schematics | shutdown, headroom, startup |
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.0 mV | 15.3 mV | leaf schematics | headroom |
-| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.50 V | 1.1 mV, 1.53 V | 1.5 mV, 1.38 V | extracted | startup |
+| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.49 V | 1.1 mV, 1.52 V | 1.5 mV, 1.38 V | extracted | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | schematic | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | leaf schematics | dropout |
 | Failed cases of the calibration bench, 137 cases | 0 | 0 |  |  | RTL around the model | cal_bench |
