@@ -3143,55 +3143,55 @@ Both devices are 40u/4u with four fingers. The long channel keeps the error
 from the unequal VSD of diode and output small, and the width keeps the
 overdrive low, so the output stays within 1 % of its current down to 0.27 V
 across it. At VIN = 1.62 V the bias cell holds iref at 0.90 V or less, which
-leaves 0.72 V across the output. The two devices are 160 um2 each, so their
+leaves 0.72 V across the output. IREF stays within 0.2 % of 10 uA at every
+corner in the table below. The two devices are 160 um2 each, so their
 mismatch adds little to the spread of IREF. Note that the mismatch samples
 of a whole-circuit deck can differ from the earlier ones with the same seed,
 because the mirror's devices come first in the deck and the extracted bias
 cell lists its devices in another order than its schematic.
 
-The figures below come from plain ngspice operating points of the bias
-cell's schematic on the mirror, with EN high, at the kit's MOS corners. The
-compliance is the voltage across the output at which the mirror delivers
-1 % less than 10 uA, swept with the output held by a source.
+The bench bench/iref_mirror.sp gives the figures below. It feeds the bias
+cell from the mirror with EN high, reads the operating point, and sweeps a
+second mirror with its output held by a source. The compliance is the
+voltage across that output at which the mirror delivers 1 % less than
+10 uA. It runs outside CI from records/iref_mirror.toml, at the corners and
+at the crossings, in a few seconds a corner. The table comes from
+``signoff sim records/iref_mirror.toml iref_mirror --corner CORNER -j 1
+--samples 0`` on d29e168.
 
 .. list-table::
    :header-rows: 1
 
-   * - Process, VIN, temperature
+   * - Corner
      - iref
      - IREF
      - Across the output
      - Compliance
-   * - tt, 1.8 V, 27 C
+   * - tt
      - 0.828 V
      - 10.002 uA
      - 0.972 V
      - 0.235 V
-   * - ss, 1.62 V, -40 C
+   * - slow_cold
      - 0.898 V
      - 9.987 uA
      - 0.722 V
-     - 0.209 V
-   * - ss, 1.62 V, 105 C
-     - 0.849 V
-     - 9.994 uA
-     - 0.771 V
-     - 0.272 V
-   * - ff, 1.98 V, 105 C
+     - 0.210 V
+   * - fast_hot
      - 0.745 V
      - 10.016 uA
      - 1.235 V
-     - 0.264 V
-   * - ff, 1.98 V, -40 C
+     - 0.265 V
+   * - fast_cold
      - 0.795 V
      - 10.010 uA
      - 1.185 V
      - 0.203 V
-   * - ff, 1.62 V, 105 C
+   * - fast_hot_low
      - 0.745 V
      - 10.003 uA
      - 0.875 V
-     - 0.264 V
+     - 0.265 V
 
 With EN low, envb pulls iref to ground and the whole of VIN lies across the
 output, where the mirror gives 10.024 uA at tt. The vinok bench's
@@ -3285,12 +3285,19 @@ of the monitor.
      - 40.604
      - 
      - 40.606
+   * - noise, noise_uv and noise_100k_nv
+     - 65.852, 50.185
+     - 
+     - 66.708, 50.246
 
 No met figure crosses its limit. PSRR moves by more than the others because
 the ideal source held IREF free of VIN at every frequency, while the mirror's
 output conductance and capacitances pass some of VIN's ripple into iref. At 1
 MHz, 0.37 dB of the 1.0 dB comes from the mirror and the rest from the bias
 cell's extraction, which also gives the larger VREF kick at the EN edges.
+The output noise from 10 Hz to 1 MHz rises by 1.3 % (noise bench of
+records/noise.toml at tt, outside CI), because the mirror's own noise now
+reaches IREF.
 The shutdown bench's vref_current_ua and vin_current_ua at tt print as "not
 measured" in both columns, because a current below 1 nA printed in uA reads
 to signoff as a figure without its unit's prefix.
