@@ -1,12 +1,12 @@
 * Bench reference current
 
-* The output must have a compliance. An ideal 10 uA into iref has no DC path until the bias cell's
-* enable latch resolves, and the 1 Tohm shunt then turns optran's first steps to NaN.
+* A reference into iref needs a compliance. iref has no DC path until the bias cell's enable
+* latch resolves, and an ideal source would then push its 10 uA into the 1 Tohm shunt.
 .subckt iref_mirror vin out
 
 * draw 10 uA through the diode
-* The sink returns its current to vin, so that a deck's VIN current holds the mirrored 10 uA
-* alone, as it did with an ideal source, and the iq, shutdown and vinok figures keep their meaning.
+* The sink returns its current to vin, so that a deck's VIN current holds only the 10 uA that
+* the macro draws at iref, which the iq, shutdown and vinok figures assume.
 isink in vin 10u
 xin in in vin vin sg13_hv_pmos w=40u l=4u ng=4
 

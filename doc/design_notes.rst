@@ -3296,8 +3296,8 @@ output conductance and capacitances pass some of VIN's ripple into iref. At 1
 MHz, 0.37 dB of the 1.0 dB comes from the mirror and the rest from the bias
 cell's extraction, which also gives the larger VREF kick at the EN edges.
 The output noise from 10 Hz to 1 MHz rises by 1.3 % (noise bench of
-records/noise.toml at tt, outside CI), because the mirror's own noise now
-reaches IREF.
+records/noise.toml at tt, outside CI). The mirror's own noise now reaches
+IREF, and the mirror and the extraction were not run apart on this bench.
 The shutdown bench's vref_current_ua and vin_current_ua at tt print as "not
 measured" in both columns, because a current below 1 nA printed in uA reads
 to signoff as a figure without its unit's prefix.
