@@ -148,7 +148,8 @@ tb/            RTL self-check, reset and trim-search testbenches
 bench/         ngspice testbenches, one per figure group
 signoff/       sign-off configurations (jorldo and the drawn jorldo_core), locked limits
                and the pending list
-records/       configurations of the runs outside CI (crossings, trim record, noise)
+records/       configurations of the runs outside CI (crossings, trim record, noise,
+               reference mirror)
 tests/         pytest tests of the project's own measurements and the planted faults
 doc/           datasheet, design notes, design review, core layout guide, and the
                datasheet plots with doc/plots.py, which generates them
