@@ -3505,5 +3505,5 @@ to 0.03 deg. The lv pair figures are the known misses of wakeup_lv_pair and
 vin_ramp_lv_pair. At fast_hot the wake-up's largest pair is the follower's,
 at 1.8304 V on 8655a47, 1.8305 V with the mirror on the bias cell's
 schematic and 1.8424 V on 2ab8c4c, so the 12 mV come from the bias cell's
-extraction, which slows the bias nodes at the EN edge. The loop runs took 145 to 185 s each and 160 s (slow_cold)
+extraction. The loop runs took 145 to 185 s each, and 160 s (slow_cold)
 and 562 s (fast_hot) at 5 mA. Each startup run pair took about 415 s.
