@@ -3507,3 +3507,11 @@ at 1.8304 V on 8655a47, 1.8305 V with the mirror on the bias cell's
 schematic and 1.8424 V on 2ab8c4c, so the 12 mV come from the bias cell's
 extraction. The loop runs took 145 to 185 s each, and 160 s (slow_cold)
 and 562 s (fast_hot) at 5 mA. Each startup run pair took about 415 s.
+
+The five mismatch samples of startup_mismatch at tt give 0.762 to 1.936 mV
+after calibration, with codes 13 to 15, against 0.4 to 1.4 mV on 4b4441f
+(``signoff sim signoff/jorldo.toml startup --corner tt -j 2 --samples 5`` on
+5e18b80, 751 s for seven runs on two cores). The samples are new draws with
+the same seeds, because the decks now hold the mirror's devices and the
+extracted bias cell, so the spread is not comparable sample by sample. The
+trim_model and vinok mismatch rows were not rerun.

@@ -62,7 +62,8 @@ testbench. The tt figures, and the slow_cold and fast_hot figures of the
 startup and loop benches, were rerun on 2ab8c4c one bench at a time, and
 the cells of this table where they differ at the printed precision hold the
 new figures (design notes, Reference current with a compliance, and Bias
-cell extracted in the whole circuit). The mismatch rows were not rerun.
+cell extracted in the whole circuit). Of the mismatch rows only
+startup_mismatch was rerun.
 "Leaf schematics" is the core from its leaf schematics, for the headroom and
 dropout benches, which read device parameters or need the core without its
 enable sequencing (DC or slow ramps). "Model" figures come from the
@@ -72,7 +73,7 @@ state-space model, or from the FSM's RTL around it.
 |---|---|---|---|---|---|---|
 | EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | extracted | startup |
 | VOUT error after calibration, 1 mA | 6 mV max (tt) | 1.2 mV |  |  | extracted | startup |
-| Same, five mismatch samples at tt | 6 mV max | 0.4 to 1.4 mV |  |  | extracted | startup |
+| Same, five mismatch samples at tt | 6 mV max | 0.8 to 1.9 mV |  |  | extracted | startup |
 | VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.03 to 1.84 mV |  |  | model on extracted mismatch benches | trim_model |
 | VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV |  |  | model on extracted mismatch benches | trim_model |
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.7 mV | 83.1 mV | 84.4 mV | extracted | loadstep |
