@@ -3556,3 +3556,396 @@ Note that the VIN-ramp wake-up at slow_cold reads t_ready_us = 26.25 us,
 counted from EN at 0.1 us while VIN is still rising (tt 24.65 us, fast_hot
 23.45 us). No row holds that figure, because the specification counts from
 EN with VIN up.
+
+Reference current with a compliance
+-----------------------------------
+
+Every testbench used to feed IREF from an ideal 10 uA source between VIN and
+iref. The node iref has no DC path until the enable latch of jorldo_bias
+sets env or envb, so the source then drove 10 uA into the 1 Tohm shunt, and
+this was one way for optran's first steps to turn to NaN (Time step too small
+at IREF, above). A real reference has a compliance, so every deck now takes
+IREF from a 1:1 mirror of two sg13_hv_pmos devices from VIN, written once as
+the subcircuit iref_mirror in bench/iref_mirror.inc. The mirror's diode draws
+10 uA from an ideal sink. The sink returns its current to VIN, so the VIN
+current of a deck still holds the mirrored 10 uA alone, and the iq, shutdown
+and vinok benches read the same quantity as before. Every bench that feeds
+iref uses the include, and so do the inline decks of model/fit.py and
+scripts/trim_model.py.
+
+Both devices are 40u/4u with four fingers. The long channel keeps the error
+from the unequal VSD of diode and output small, and the width keeps the
+overdrive low, so the output stays within 1 % of its current down to 0.27 V
+across it. At VIN = 1.62 V the bias cell holds iref at 0.90 V or less, which
+leaves 0.72 V across the output. IREF stays within 0.2 % of 10 uA at every
+corner in the table below. The two devices are 160 um2 each, so their
+mismatch adds little to the spread of IREF. Note that the mismatch samples
+of a whole-circuit deck can differ from the earlier ones with the same seed,
+because the mirror's devices come first in the deck and the extracted bias
+cell lists its devices in another order than its schematic.
+
+The bench bench/iref_mirror.sp gives the figures below. It feeds the bias
+cell from the mirror with EN high, reads the operating point, and sweeps a
+second mirror with its output held by a source. The compliance is the
+voltage across that output at which the mirror delivers 1 % less than
+10 uA. It runs outside CI from records/iref_mirror.toml, at the corners and
+at the crossings, in a few seconds a corner. The table comes from
+``signoff sim records/iref_mirror.toml iref_mirror --corner CORNER -j 1
+--samples 0`` on d29e168.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref
+     - IREF
+     - Across the output
+     - Compliance
+   * - tt
+     - 0.828 V
+     - 10.002 uA
+     - 0.972 V
+     - 0.235 V
+   * - slow_cold
+     - 0.898 V
+     - 9.987 uA
+     - 0.722 V
+     - 0.210 V
+   * - fast_hot
+     - 0.745 V
+     - 10.016 uA
+     - 1.235 V
+     - 0.265 V
+   * - fast_cold
+     - 0.795 V
+     - 10.010 uA
+     - 1.185 V
+     - 0.203 V
+   * - fast_hot_low
+     - 0.745 V
+     - 10.003 uA
+     - 0.875 V
+     - 0.265 V
+
+With EN low, envb pulls iref to ground and the whole of VIN lies across the
+output, where the mirror gives 10.024 uA at tt. The vinok bench's
+off_current_na subtracts an ideal 10 uA from the VIN current, so it now reads
+24.2 nA instead of 0.02 nA. That figure has no row, and the 24 nA is the
+mirror's, not the monitor's.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+You can repeat each run with ``signoff sim signoff/jorldo.toml BENCH
+--corner tt -j 1 --samples 0`` (core_step from signoff/jorldo_core.toml).
+"Before" is commit 8655a47 (ideal source, bias cell as a schematic in the
+whole circuit). "Mirror" is the mirror with the bias cell's schematic, from a
+scratch copy of signoff/jorldo.toml without the bias cell's layout key, run
+only for the benches whose figures moved. "After" is commit 2ab8c4c, with
+the mirror and the bias cell's extraction. Figures that agree to the digits
+that signoff prints in every column are left out, among them every wake-up
+figure that a row reads (t_ready_us 16.448 and 24.648 us, vout_error_mv 1.23
+mV and code 15 in the wake-up and the VIN ramp), vref_load_mv and the trips
+of the monitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Before
+     - Mirror
+     - After
+   * - loadstep, undershoot_mv
+     - 76.625
+     - 
+     - 76.685
+   * - loadstep, release_peak_v
+     - 1.27768
+     - 
+     - 1.27774
+   * - loop, pm_inner_deg, 0 / 0.1 / 1 / 5 mA
+     - 74.696, 67.662, 61.643, 55.964
+     - 
+     - 74.597, 67.688, 61.812, 56.021
+   * - loop, pm_ssf_deg, 0 / 0.1 / 5 mA
+     - 48.779, 43.763, 10.244
+     - 
+     - 48.776, 43.758, 10.199
+   * - loop, pm_outer_deg, 0 / 0.1 / 1 / 5 mA
+     - 80.069, 83.591, 85.370, 85.458
+     - 
+     - 80.069, 83.591, 85.370, 85.458
+   * - psrr, psrr_dc_db
+     - 108.19
+     - 111.61
+     - 111.61
+   * - psrr, psrr_100k_db
+     - 50.203
+     - 50.021
+     - 50.001
+   * - psrr, psrr_1m_db
+     - 30.724
+     - 30.358
+     - 29.719
+   * - startup, lv_pair_max_v, wake-up and VIN ramp
+     - 1.5908, 1.4960
+     - 
+     - 1.5893, 1.4938
+   * - iq, iq_ua
+     - 279.54
+     - 
+     - 279.60
+   * - trim_span, span_mv
+     - 38.792
+     - 
+     - 38.794
+   * - headroom, margin_min_mv
+     - 16.470
+     - 
+     - 16.474
+   * - shutdown, vin_current_ua, VIN at 0 V
+     - 0.00006
+     - 
+     - 0.00018
+   * - vinok, vref_kick_mv
+     - 6.527
+     - 6.306
+     - 7.120
+   * - model, psrr_100k_error_db
+     - 0.051
+     - 
+     - 0.151
+   * - trim_model, step4_mv
+     - 40.604
+     - 
+     - 40.606
+   * - noise, noise_uv and noise_100k_nv
+     - 65.852, 50.185
+     - 
+     - 66.708, 50.246
+
+No met figure crosses its limit. PSRR moves by more than the others because
+the ideal source held IREF free of VIN at every frequency, while the mirror's
+output conductance and capacitances pass some of VIN's ripple into iref. At 1
+MHz, 0.37 dB of the 1.0 dB comes from the mirror and the rest from the bias
+cell's extraction, which also gives the larger VREF kick at the EN edges.
+The output noise from 10 Hz to 1 MHz rises by 1.3 % (noise bench of
+records/noise.toml at tt, outside CI). The mirror's own noise now reaches
+IREF, and the mirror and the extraction were not run apart on this bench.
+The shutdown bench's vref_current_ua and vin_current_ua at tt print as "not
+measured" in both columns, because a current below 1 nA printed in uA reads
+to signoff as a figure without its unit's prefix.
+
+The runs took the times below on one core each, with two queues side by side
+and other work on the machine, so differences of 10 % are within their
+spread. The mirror adds two devices and two nodes to every deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Runs
+     - Before
+     - After
+   * - loadstep
+     - 1
+     - 144 s
+     - 154 s
+   * - loop
+     - 4
+     - 684 s
+     - 672 s
+   * - startup
+     - 2
+     - 402 s
+     - 435 s
+   * - psrr
+     - 1
+     - 91 s
+     - 99 s
+   * - iq
+     - 1
+     - 38 s
+     - 40 s
+   * - trim_span
+     - 1
+     - 184 s
+     - 181 s
+   * - headroom
+     - 1
+     - 52 s
+     - 47 s
+   * - shutdown
+     - 3
+     - 13 s
+     - 14 s
+   * - dropout
+     - 1
+     - 31 s
+     - 32 s
+   * - ea
+     - 1
+     - 11 s
+     - 10 s
+   * - vinok
+     - 4
+     - 42 s
+     - 43 s
+   * - model
+     - 1
+     - 78 s
+     - 83 s
+   * - trim_model, no mismatch
+     - 1
+     - 50 s
+     - 61 s
+   * - Total
+     - 
+     - 1820 s
+     - 1871 s
+
+Fast and cold on the drawn cells
+--------------------------------
+
+Fast devices at -40 C and 1.98 V is a crossing of the specification's ranges
+that the three corners leave out. records/crossings.toml holds it as
+fast_cold (ff, 1.98 V, -40 C, passives bcs, vlogic 1.32 V). Before the
+reference mirror, the load step there stopped in optran with a time step too
+small at iref. On 2ab8c4c, with the mirror and the extracted core and bias
+cell, you get the figures below from ``signoff sim records/crossings.toml
+BENCH --corner fast_cold -j 1 --samples 0``, the loop one load at a time
+with ``--at iload=LOAD``. The 1 ns edges come from a scratch copy of the
+loadstep deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load step
+     - Undershoot
+     - Release peak
+     - Settling into 2 mV
+   * - 0.1 to 5 mA, 20 ns edges
+     - 61.7 mV
+     - 1.265 V
+     - 0.31 us
+   * - 0.1 to 5 mA, 1 ns edges
+     - 73.9 mV
+     - 1.285 V
+     - 0.30 us
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Inner margin
+     - Outer margin
+     - Follower margin
+     - Extra crossings
+   * - none
+     - 71.2 deg
+     - 81.1 deg
+     - 47.0 deg
+     - 0
+   * - 0.1 mA
+     - 62.2 deg
+     - 83.8 deg
+     - 41.5 deg
+     - 0
+   * - 1 mA
+     - 57.3 deg
+     - 85.3 deg
+     - 25.6 deg
+     - 0
+   * - 5 mA
+     - 53.1 deg
+     - 85.4 deg
+     - 7.8 deg
+     - 0
+
+Every run reached its operating point. The follower margin is the known
+miss of pm_ssf, and at 5 mA it is the lowest of any condition run so far.
+Each loop run took 190 to 210 s on one core, and 701 s at 5 mA. Each load
+step took about 135 s.
+
+The mirror does not remove every NaN at the start of optran. The copy of the
+loop deck with reltol 1e-3 at fast_hot and 5 mA (Time step too small at
+IREF, above) still turns to NaN on 2ab8c4c with a 5 ns step, now with the
+mirror's diode node and iref first in the list of NaN nodes. The ideal
+source was therefore not the only trigger. The project's reltol of 1e-4
+gave no such stop in any run of this section or of the runs at tt.
+
+Bias cell extracted in the whole circuit
+----------------------------------------
+
+jorldo_bias has its ``layout`` key in signoff/jorldo.toml since 2ab8c4c, so
+every whole-circuit bench and every block bench that instantiates the bias
+cell simulates its capacitance-only extraction (31 devices and 118
+capacitors) beside the extracted core. The cell's DRC and LVS stay in
+jorldo_core.toml. At tt every bench ran on the extraction (Figures before and
+after, above). In the three benches that were also run with the mirror on
+the bias cell's schematic (loadstep, psrr and vinok), the extraction moves
+the undershoot by +0.07 mV, PSRR at 1 MHz by -0.64 dB and the VREF kick at
+the EN edges by +0.8 mV.
+
+The loop and startup benches also ran at slow_cold and fast_hot on 2ab8c4c
+(``signoff sim signoff/jorldo.toml BENCH --corner CORNER -j 1 --samples 0``,
+the loop one load at a time). The table compares them with the whole run of
+CI on 4b4441f, where the bias cell was a schematic fed by the ideal source,
+at the precision that the README gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold, 4b4441f
+     - slow_cold, 2ab8c4c
+     - fast_hot, 4b4441f
+     - fast_hot, 2ab8c4c
+   * - Inner margin, 0 / 0.1 / 1 / 5 mA (deg)
+     - 78/72/65/60
+     - 78.5/71.9/64.8/60.0
+     - 70/62/57/54
+     - 69.6/62.4/57.3/53.7
+   * - Outer margin, 0 / 0.1 / 1 / 5 mA (deg)
+     - 78/83/85/84
+     - 78.5/83.1/84.9/84.4
+     - 82/84/86/86
+     - 81.9/84.3/85.8/86.1
+   * - Follower margin, 0 / 0.1 / 1 / 5 mA (deg)
+     - 51/45/not given/18
+     - 50.8/44.9/29.6/18.3
+     - 49/45/not given/9
+     - 49.4/44.9/28.9/9.3
+   * - EN to VOUT within 1 % (us)
+     - 17.1
+     - 17.15
+     - 15.9
+     - 15.95
+   * - VOUT error after calibration, wake-up and VIN ramp (mV)
+     - not given, 1.1
+     - 1.07, 1.07
+     - not given, 1.5
+     - 1.54, 1.54
+   * - Largest lv pair, wake-up and VIN ramp (V)
+     - 1.57, 1.53
+     - 1.564, 1.525
+     - 1.83, 1.38
+     - 1.842, 1.375
+
+Every extra unity crossing count is 0. The margins agree within the
+rounding, and at fast_hot and 5 mA they match the extracted-bias run with
+the ideal source in Time step too small at IREF (53.64, 86.08 and 9.24 deg)
+to 0.03 deg. The lv pair figures are the known misses of wakeup_lv_pair and
+vin_ramp_lv_pair. At fast_hot the wake-up's largest pair is the follower's,
+at 1.8304 V on 8655a47, 1.8305 V with the mirror on the bias cell's
+schematic and 1.8424 V on 2ab8c4c, so the 12 mV come from the bias cell's
+extraction. The loop runs took 145 to 185 s each, and 160 s (slow_cold)
+and 562 s (fast_hot) at 5 mA. Each startup run pair took about 415 s.
+
+The five mismatch samples of startup_mismatch at tt give 0.762 to 1.936 mV
+after calibration, with codes 13 to 15, against 0.4 to 1.4 mV on 4b4441f
+(``signoff sim signoff/jorldo.toml startup --corner tt -j 2 --samples 5`` on
+5e18b80, 751 s for seven runs on two cores). The samples are new draws with
+the same seeds, because the decks now hold the mirror's devices and the
+extracted bias cell, so the spread is not comparable sample by sample. The
+trim_model and vinok mismatch rows were not rerun.

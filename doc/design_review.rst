@@ -612,6 +612,19 @@ circuit of the macro, because the power stage is redesigned next.
        the fingers' poly heads). The damping comes with the redesign of the
        power stage.
      - loop (row pm_ssf, pending); loadstep
+   * - D5
+     - IREF came from an ideal 10 uA source into iref, which has no path
+       until the enable latch of jorldo_bias resolves, so the 1 Tohm shunt
+       took the source's current and the first operating-point steps could
+       turn to NaN. The load step at ff, 1.98 V and -40 C stopped there.
+     - medium
+     - Every deck and inline deck takes IREF from VIN through a 1:1 mirror
+       of two sg13_hv_pmos devices (40u/4u), which leaves at least 0.72 V
+       across its output against a compliance of 0.27 V (design notes,
+       Reference current with a compliance).
+     - every whole-circuit and block bench through bench/iref_mirror.inc;
+       loadstep and loop at the crossing fast_cold of records/crossings.toml
+       (design notes, Fast and cold on the drawn cells)
    * - D6
      - The undershoot from no load is 84.6, 92.1 and 93.4 mV at tt,
        slow_cold and fast_hot, against a 100 mV limit, and no row held it.
