@@ -6,7 +6,8 @@ vin vin 0 pwl(0 0 5u {vdd} 17u {vdd} 57u 1.3 97u {vdd})
 vlogic vlogic 0 {vlogic}
 ven en_source 0 pwl(0 0 10u 0 10.01u {vlogic} 15u {vlogic} 15.01u 0 17u 0 17.01u {vlogic})
 ren en_source en 1k
-xiref vin iref iref_mirror
+xiref vin iref_feed iref_mirror
+viref iref_feed iref 0
 .include $ROOT/bench/iref_mirror.inc
 vref vref_source 0 1.2
 rref vref_source vref 10k
@@ -21,7 +22,7 @@ crunl runl 0 200f
 .csparam half = {vlogic/2}
 .csparam rail = {vlogic}
 .control
-save v(vin) v(en) v(on) v(run) v(runl) v(vref) i(vin)
+save v(vin) v(en) v(on) v(run) v(runl) v(vref) i(vin) i(viref)
 tran 10n 97u
 
 * delay from EN to on with VIN good
@@ -43,8 +44,10 @@ meas tran runl_low_v avg v(runl) from=16u to=16.9u
 let runl_swing_mv = max(abs(runl_high_v - rail), abs(runl_low_v)) * 1000
 
 * current with EN low and VIN good
+* The reference current comes out of VIN, so it is taken off.
 meas tran ivin_off avg i(vin) from=6u to=9u
-let off_current_na = -ivin_off * 1e9 - 10000
+meas tran iref_off avg i(viref) from=6u to=9u
+let off_current_na = (-ivin_off - iref_off) * 1e9
 
 * trips, from the falling and rising VIN ramps
 meas tran t_fall when v(on)=half fall=2
