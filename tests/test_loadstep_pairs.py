@@ -1,10 +1,11 @@
 # Load step's lv pair lines against known node waveforms
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_lines import bench_lines, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "loadstep_pairs_known.sp"
@@ -16,25 +17,12 @@ EXPECTED = {"pair_follower_step_v": 1.2, "pair_follower_release_v": 1.4,
             "pair_m1_step_v": 1.1, "pair_m1_release_v": 1.05}
 
 
-def pair_lines():
-    """The bench's lines from the step window to the printed pairs."""
-    lines = BENCH.read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("let step_window"))
-    end = next(i for i, line in enumerate(lines) if line.startswith("print pair_follower_step_v"))
-    return "\n".join(lines[start:end + 1])
-
-
 def run_case(tmp_path, drop=None):
-    text = CASE.read_text().replace("* pair lines", pair_lines())
+    text = CASE.read_text().replace("* pair lines", bench_lines(BENCH, "let step_window", "print pair_follower_step_v"))
     if drop is not None:
         text, count = re.subn(rf"^{drop} .*\n", "", text, flags=re.M)
         assert count == 1, f"no source {drop} in the case"
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(pair_\w+) = ([-+0-9.eE]+)", result.stdout, re.M)}
-    return result, figures
+    return run_deck(text, tmp_path, r"^(pair_\w+) = ([-+0-9.eE]+)")
 
 
 def test_ngspice_present():

@@ -1,38 +1,26 @@
 # Ready time and expected code of the startup bench against known waveforms
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_lines import bench_lines, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "startup_measures_known.sp"
 BENCH = ROOT / "bench" / "startup.sp"
 
 
-def bench_lines(first, last):
-    """The bench's lines from the one starting with first to the one starting with last."""
-    lines = BENCH.read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith(first))
-    end = next(i for i, line in enumerate(lines) if i > start and line.startswith(last))
-    return "\n".join(lines[start:end + 1])
-
-
 def run_case(tmp_path, changes=()):
     text = CASE.read_text()
-    text = text.replace("* ready lines", bench_lines("meas tran t_en", "let ready_at_end"))
-    text = text.replace("* code lines", bench_lines("let last =", "end"))
+    text = text.replace("* ready lines", bench_lines(BENCH, "meas tran t_en", "let ready_at_end"))
+    text = text.replace("* code lines", bench_lines(BENCH, "let last =", "end"))
     text = text.replace(".endc", "print t_ready_us ready_at_end code\n.endc")
     for old, new in changes:
         assert old in text
         text = text.replace(old, new)
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.M)}
-    return result, figures
+    return run_deck(text, tmp_path)
 
 
 def test_ngspice_present():
