@@ -3982,5 +3982,6 @@ operating point is not reached by then. Trying Newton first before each
 sweep (optran 1 0 0) failed at tt and fell back on the transient, which
 made the run longer. The loop bench keeps 5 ns and 6 us.
 
-The figures above come from `signoff sim` of the changed benches at one
-corner each on a copy of 8655a47 (startup and trim_span at all three).
+The figures above come from ``signoff sim`` of the changed benches on a copy
+of 8655a47: startup, trim_span and psrr at all three corners, loop at tt and
+fast_hot with 5 mA.
