@@ -3985,3 +3985,25 @@ made the run longer. The loop bench keeps 5 ns and 6 us.
 The figures above come from ``signoff sim`` of the changed benches on a copy
 of 8655a47: startup, trim_span and psrr at all three corners, loop at tt and
 fast_hot with 5 mA.
+
+The model bench under the planted C1 fault
+------------------------------------------
+
+The whole run on 07d4cb4 (the reference mirror, the bias cell's extraction
+and the gate line's wire load all in) failed on the planted fault
+ea_c1_small. With C1 drawn at 0.5 pF the model bench at tt no longer reached
+an operating point: each of the block deck's three operating-point
+transients stopped with a time step too small at a 5 ns step, the bench
+exited with an error, and signoff counted the fault as not caught instead of
+reading model_roots. Before these changes the same fault gave model_roots = 4
+at every corner (whole run on 4b4441f). slow_cold and fast_hot still ran on
+07d4cb4 and gave 4 each.
+
+The cause is the time step of the operating-point transient (the optran-nan
+row), not the fit. The faulted block deck at tt reached its operating point
+with a 2 ns step (VOUT 1.2012 V, gate 1.0204 V). The block deck now stops at
+the first failed operating-point transient, because ngspice would otherwise
+go on through the later sweeps, and runs again with a 2 ns step. The first
+log is kept as blocks-5n.log and the bench says that it reran. A failure of
+any other kind is not rerun. A run that reaches its operating point at 5 ns,
+as every unfaulted corner does, is unchanged.

@@ -58,7 +58,7 @@ xdut vin 0 vout fb gate pgate vref iref vlogic en
 """
 
 
-def block_deck(header, netlist, load=5e-3, root=ROOT):
+def block_deck(header, netlist, load=5e-3, root=ROOT, step="5n"):
     """Deck with the supply, outer-break and load sweeps of the fit."""
     probes = " ".join(PROBES.values())
     op_let = "\n".join(f"let {name}_op = -@dprobe_{name}[vd]" for name in OP_NAMES)
@@ -83,7 +83,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * reach the operating point through a 12 us transient, since Newton and stepping fail
-optran 0 0 0 5n 12u 0
+optran 0 0 0 {step} 12u 0
 
 * supply run
 alter vin acmag=1
@@ -94,7 +94,7 @@ alter vin acmag=0
 print {op_print}
 
 * later sweeps redo the operating point from 6 us, as the loop bench does
-optran 0 0 0 5n 6u 0
+optran 0 0 0 {step} 6u 0
 
 * outer break, vout to fb
 alter vinj_outer acmag=1
@@ -150,8 +150,11 @@ def prepend_osdi(deck, osdi):
     return "\n".join(lines)
 
 
-def run_ngspice(deck_text, name, workdir, outputs):
-    """Run one deck in workdir and check that it wrote every output file."""
+def run_ngspice(deck_text, name, workdir, outputs, stop_on=None):
+    """Run one deck in workdir and check that it wrote every output file.
+
+    A line holding stop_on ends the run at once, since ngspice goes on through every later
+    sweep after a failed operating point."""
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
@@ -159,11 +162,19 @@ def run_ngspice(deck_text, name, workdir, outputs):
         (workdir / output).unlink(missing_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=env)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, env=env, text=True, errors="replace")
+        for line in process.stdout:
+            log.write(line)
+            if stop_on is not None and stop_on in line:
+                process.kill()
+                process.wait()
+                log.flush()
+                raise FitError(f"ngspice reported '{stop_on}' on {name}, see {name}.log")
+        returncode = process.wait()
     text = (workdir / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise FitError(f"ngspice stopped on {name} with code {result.returncode}, see {name}.log")
+    if returncode != 0:
+        raise FitError(f"ngspice stopped on {name} with code {returncode}, see {name}.log")
     for marker in ("Error", "simulation(s) aborted", "Timestep too small", "doAnalyses"):
         if marker in text:
             raise FitError(f"ngspice reported '{marker}' on {name}, see {name}.log")
@@ -521,11 +532,25 @@ def progress(line):
     print(line, flush=True)
 
 
+def run_blocks(header, netlist, workdir, log=progress):
+    """Run the block deck, again with a 2 ns step if the operating-point transient fails at 5 ns."""
+    workdir = Path(workdir)
+    outputs = [f"{run}.txt" for run in RUNS]
+    try:
+        return run_ngspice(block_deck(header, netlist), "blocks", workdir, outputs, stop_on="Transient op failed")
+    except FitError:
+        first = workdir / "blocks.log"
+        if "Transient op failed" not in first.read_text(errors="replace"):
+            raise
+        first.rename(workdir / "blocks-5n.log")
+        log("fit: the operating-point transient failed with a 5 ns step (blocks-5n.log), rerunning with 2 ns")
+        return run_ngspice(block_deck(header, netlist, step="2n"), "blocks", workdir, outputs)
+
+
 def fit_corner(workdir, header, netlist, temp, vdd, log=progress):
     """Run the block benches in workdir and fit the model at 5 mA."""
     log("fit: block benches at 5 mA, sweeps of VIN, the outer break and the load current")
-    text = run_ngspice(block_deck(header, netlist), "blocks", workdir,
-                       [f"{run}.txt" for run in RUNS])
+    text = run_blocks(header, netlist, workdir, log)
     op = read_op(text)
     log("fit: operating point " + ", ".join(f"{name} {op[name]:.4f} V" for name in OP_NAMES))
     op["vin"] = vdd

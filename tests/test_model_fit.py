@@ -167,3 +167,54 @@ def test_psrr_error_in_both_orders():
     base = np.linspace(100, 20, len(FREQ))
     assert abs(bench.psrr_error_db(FREQ, base + 3.5, FREQ, base) - 3.5) < 1e-9
     assert abs(bench.psrr_error_db(FREQ, base - 3.5, FREQ, base) - 3.5) < 1e-9
+
+
+def fake_ngspice(workdir, failing_log):
+    """A stand-in for run_ngspice whose first run writes failing_log and fails."""
+    decks = []
+
+    def run(deck_text, name, folder, outputs, stop_on=None):
+        decks.append(deck_text)
+        if len(decks) == 1:
+            (Path(folder) / f"{name}.log").write_text(failing_log)
+            raise fit.FitError(f"ngspice stopped on {name} with code 1, see {name}.log")
+        return "vout_op = 1.2\n"
+    return run, decks
+
+
+def test_blocks_rerun_with_a_smaller_step(tmp_path, monkeypatch):
+    print("first run: operating-point transient fails at 5 ns")
+    run, decks = fake_ngspice(tmp_path, "Error: Transient op failed, timestep too small\n")
+    monkeypatch.setattr(fit, "run_ngspice", run)
+    assert fit.run_blocks("header.spice", "cells.spice", tmp_path, log=print) == "vout_op = 1.2\n"
+    assert len(decks) == 2
+    assert "optran 0 0 0 5n 12u 0" in decks[0] and "optran 0 0 0 2n 12u 0" in decks[1]
+    assert "optran 0 0 0 2n 6u 0" in decks[1]
+    assert (tmp_path / "blocks-5n.log").is_file()
+
+
+def test_blocks_other_failure_is_not_rerun(tmp_path, monkeypatch):
+    print("first run: a netlist error, which a smaller step cannot cure")
+    run, decks = fake_ngspice(tmp_path, "Error on line 12: unknown subckt\n")
+    monkeypatch.setattr(fit, "run_ngspice", run)
+    with pytest.raises(fit.FitError):
+        fit.run_blocks("header.spice", "cells.spice", tmp_path, log=print)
+    assert len(decks) == 1
+
+
+def test_run_stops_on_marker(tmp_path):
+    print("deck echoes a marker, then runs a transient of 10 million steps")
+    deck = """stop test
+r1 a 0 1k
+c1 a 0 1n
+i1 0 a pulse(0 1m 0 1n 1n 1u 2u)
+.control
+echo Transient op failed here
+tran 1n 10m 0 1n
+echo not reached
+.endc
+.end
+"""
+    with pytest.raises(fit.FitError, match="Transient op failed"):
+        fit.run_ngspice(deck, "stop", tmp_path, [], stop_on="Transient op failed")
+    assert "not reached" not in (tmp_path / "stop.log").read_text()

@@ -42,69 +42,63 @@ row sets sense_offset.
 ## Results
 
 Every figure below comes from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit 4b4441f with an empty HOME (spec/values.csv of
-jorldo and of jorldo_core). It passed in 35 min 29 s on 8 cores, with
-SIGNOFF PASS for jorldo_core and SIGNOFF OPEN for jorldo (46 of 49 rows met,
-every miss on the pending list, three of four faults caught and the fourth
-listed). That is over the 30 minutes that CI aims at, and the section on CI
-time below says where the time goes. The run before it, on 28a3a05, gave
-the same figures but one (the trim span at fast_hot, 46.200 against
-46.201 mV) in 40 min 8 s. The datasheet, doc/datasheet.rst,
-gives the same figures with the pins, the sequencing, the noise, the model
-and a comparison with published FVF regulators.
+a clean clone of commit 07d4cb4 with an empty HOME (spec/values.csv of
+jorldo and of jorldo_core), in 26 min 25 s on 8 cores. jorldo_core signed off
+as PASS. jorldo met 62 of its 67 rows, every miss on the pending list, but
+that run failed on the planted C1 fault, whose model bench no longer reached
+an operating point at tt. The commit after it reruns that deck with a
+smaller step (design notes, the model bench under the planted C1 fault),
+which moves no figure of an unfaulted run. The section on CI time gives the
+run that checked it. The datasheet, doc/datasheet.rst, gives the pins, the
+sequencing, the noise, the model and a comparison with published FVF
+regulators.
 
 The corners are those of the specification (tt: 1.8 V, 27 C; slow_cold: ss,
 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). The Source column says what was
 simulated. "Extracted" is the capacitance-only extraction of the drawn core
-with the bias, monitor, start-up, swap and comparator cells as schematics,
-which signoff labels "on the schematic" because those cells are schematics.
-Since 2ab8c4c the bias cell is simulated as its extraction too, and every
-deck takes the 10 uA reference from VIN through a PMOS mirror in the
-testbench. The tt figures, and the slow_cold and fast_hot figures of the
-startup and loop benches, were rerun on 2ab8c4c one bench at a time, and
-the cells of this table where they differ at the printed precision hold the
-new figures (design notes, Reference current with a compliance, and Bias
-cell extracted in the whole circuit). Of the mismatch rows only
-startup_mismatch was rerun.
-"Leaf schematics" is the core from its leaf schematics, for the headroom and
-dropout benches, which read device parameters or need the core without its
-enable sequencing (DC or slow ramps). "Model" figures come from the
-state-space model, or from the FSM's RTL around it.
+and the drawn bias cell, with the monitor, start-up, swap and comparator
+cells as schematics, which signoff labels "on the schematic" because those
+cells are schematics. Every deck takes the 10 uA reference from VIN through
+an hv PMOS mirror in the testbench, and jorldo_analog carries an estimated
+wire load for the pass array's gate line. "Leaf schematics" is the core from
+its leaf schematics, for the headroom and dropout benches, which read device
+parameters or need the core without its enable sequencing (DC or slow
+ramps). "Model" figures come from the state-space model, or from the FSM's
+RTL around it.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | extracted | startup |
-| VOUT error after calibration, 1 mA | 6 mV max (tt) | 1.2 mV |  |  | extracted | startup |
-| Same, five mismatch samples at tt | 6 mV max | 0.8 to 1.9 mV |  |  | extracted | startup |
-| VOUT error at the end of the wake-up (wakeup_error) * | 6 mV max | 1.23 mV | 1.07 mV | 1.54 mV | extracted | startup |
-| Same, fb 15 mV above VOUT (sense_offset_error) * | 6 mV max | 1.07 mV | 2.11 mV | 1.54 mV | extracted | startup |
-| Final / expected code, fb 15 mV above VOUT (sense_offset_code) * | 1 step max | 21 / 21.45 | 21 / 21.92 | 20 / 20.54 | extracted | startup |
-| Same two rows, fb 15 mV below VOUT * | 6 mV, 1 step max | 1.48 mV, 9 / 9.52 |  |  | extracted | startup |
-| VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.03 to 1.84 mV |  |  | model on extracted mismatch benches | trim_model |
-| VOUT error at the reset code, same samples | printed | 0.40 to 7.16 mV |  |  | model on extracted mismatch benches | trim_model |
-| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.1 mV | 84.5 mV | extracted | loadstep |
-| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.6 mV | 92.1 mV | 93.5 mV | extracted | loadstep |
-| Same, core and bias cell both extracted | 100 mV max | 76.7 mV | 83.2 mV | 84.5 mV | extracted | core_step |
+| VOUT error 30 us after EN, 1 mA | 6 mV max | 1.23 mV | 1.07 mV | 1.54 mV | extracted | startup |
+| Same, five mismatch samples at tt | 6 mV max | 0.76 to 1.94 mV |  |  | extracted | startup |
+| Same, fb 15 mV above VOUT | 6 mV max (project) | 1.07 mV | 2.12 mV | 1.54 mV | extracted | startup |
+| Final / expected code, fb 15 mV above VOUT | 1 step max (project) | 21 / 21.45 | 21 / 21.93 | 20 / 20.54 | extracted | startup |
+| Error, final / expected code, fb 15 mV below VOUT | 6 mV, 1 step max (project) | 1.48 mV, 9 / 9.52 |  |  | extracted | startup |
+| VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.14 to 2.45 mV |  |  | model on extracted mismatch benches | trim_model |
+| VOUT error at the reset code, same samples | printed | 0.14 to 6.98 mV |  |  | model on extracted mismatch benches | trim_model |
+| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.7 mV | 83.2 mV | 84.5 mV | extracted | loadstep |
+| Same, jorldo_core's own sign-off | 100 mV max | 76.7 mV | 83.3 mV | 84.5 mV | extracted | core_step |
+| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.6 mV | 92.3 mV | 93.5 mV | extracted | loadstep |
 | Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | extracted | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | extracted | loadstep |
-| lv follower pair, step / release, 0.1 mA base | 1.32 V max (project) | 0.782/0.847 V | 0.524/0.520 V | 1.261/1.362 V | extracted | loadstep |
-| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.825/1.316 V | 0.526/1.472 V | 1.306/1.765 V | extracted | loadstep |
-| lv shunt pair, step / release, 0.1 mA base and no base load | 1.32 V max (project) | 0.55/0.47, 0.56/0.48 V | 0.66/0.59, 0.68/0.60 V | 0.61/0.67, 0.61/0.75 V | extracted | loadstep |
-| M1 pair, step / release, 0.1 mA base and no base load | 1.32 V max (project) | 1.07/1.10, 1.07/1.10 V | 1.11/1.14, 1.11/1.14 V | 1.03/1.05, 1.04/1.06 V | extracted | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/61/55 | 78/72/64/59 | 70/62/57/53 | extracted | loop |
+| lv follower pair, step / release, 0.1 mA base | 1.32 V max (project) | 0.78 / 0.85 V | 0.52 / 0.52 V | 1.26 / 1.36 V | extracted | loadstep |
+| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.82 / 1.32 V | 0.53 / 1.49 V | 1.31 / 1.76 V | extracted | loadstep |
+| lv shunt pair, largest of step and release, either base | 1.32 V max (project) | 0.56 V | 0.68 V | 0.75 V | extracted | loadstep |
+| M1 pair, largest of step and release, either base | 1.32 V max (project) | 1.10 V | 1.14 V | 1.06 V | extracted | loadstep |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/55 | 78/72/65/59 | 70/62/57/53 | extracted | loop |
 | Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | extracted | loop |
 | Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/11 | 51/45/19 | 50/45/10 | extracted | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | extracted | loop |
-| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/30 | 105/45/26 | 103/52/32 | extracted | psrr |
-| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.15 dB | 0.18 dB | 0.07 dB | model and extracted | model |
+| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/30 | 103/44/25 | 104/51/30 | extracted | psrr |
+| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.14 dB | 0.04 dB | 0.25 dB | model and extracted | model |
 | Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model | model |
 | Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
 | Comparator offset sigma, 30 samples | 4 mV max | 3.53 mV |  |  | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.09/1.10/1.56 | 1.32/1.32/1.84 | extracted, leaf schematics | shutdown, headroom, startup |
-| Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.0 mV | 15.3 mV | leaf schematics | headroom |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.09/1.10/1.56 | 1.32/1.32/1.85 | extracted, leaf schematics | shutdown, headroom, startup |
+| Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.1 mV | 15.3 mV | leaf schematics | headroom |
 | VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.49 V | 1.1 mV, 1.52 V | 1.5 mV, 1.38 V | extracted | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | schematic | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | leaf schematics | dropout |
@@ -112,65 +106,42 @@ state-space model, or from the FSM's RTL around it.
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
-The loadstep and loop rows are not from that whole run. They come from
-`signoff sim signoff/jorldo.toml loadstep --corner tt,slow_cold,fast_hot -j 2`
-and `signoff sim signoff/jorldo.toml loop --corner tt,slow_cold,fast_hot -j 2`
-on commit 3c8fcc3, which adds the estimated wire load of the pass gate line
-and the lv pair rows of the load step. The lv follower misses its 1.32 V
-rating on the release at fast_hot, and on the release to no load at
-slow_cold and fast_hot. Both rows are on the pending list until the power
-stage is redesigned, and the design notes give the figures.
-
-Rows marked * come from `signoff sim signoff/jorldo.toml startup --samples 0
--j 2` at tt and at slow_cold and fast_hot on commit 59e8c9c (tt again on
-ff4478f, with the same figures), not from the whole run. The wake-up bench now stops 30 us after EN, so en_to_vout reads
-over its limit when the rail is not ready by then. The same runs gave
-t_ready of 16.45, 17.15 and 15.95 us. In the sense-offset runs a bench
-source between VOUT and fb (sense_offset, positive when fb sits above VOUT)
-gives calibration a known offset to remove. The code rows print the final
-code and the code expected from VOUT at code 16 and at the second trial code
-of the same run. The design notes give the method and the untrimmed levels.
-
+The wake-up bench stops 30 us after EN, so en_to_vout reads over its limit
+when the rail is not ready by then. In the rows with fb above or below VOUT
+a bench source between VOUT and fb (sense_offset, positive when fb sits above
+VOUT) gives calibration a known offset to remove, and the code rows compare
+the final code with the code expected from VOUT at code 16 and at the second
+trial code of the same run. The lv follower misses its 1.32 V rating on the
+release at fast_hot, and on the release to no load at slow_cold and
+fast_hot, and these rows, the follower margin at 5 mA and the wake-up pairs
+are on the pending list until the power stage is redesigned. The mismatch
+rows draw new samples from the same seeds since the reference mirror and the
+bias cell's extraction joined the decks, so their figures are not those of
+the same dice as before.
 
 ### CI time
 
-On 4b4441f jorldo_core's run goes beside jorldo's, and signoff gives 1470 s
-for jorldo's spec check and 650 s for its faults, which partly overlap. The
-run is bound by simulation time, since `-j 8` keeps every core busy through
-the spec check. On 28a3a05 the run folders of jorldo's spec check (time from
-a folder's creation to its last write, so only a rough figure) added up to
-214 core-minutes: loop 54 (12 runs, the longest 14 minutes at fast_hot and
-5 mA), startup 53 (11 runs), trim_model 25 (20 samples), comparator 17 (30
-samples), trim_span 15, model 14, loadstep and psrr 9 each, vinok 7, flow 4
-and the rest 7. Since then the model bench has one operating point less and
-trim_span a shorter one (design notes, whole-run time). Among the faults,
-the longest runs were the model bench under ea_c1_small at fast_hot and the
-five mismatch wake-ups of comparator_tail, which now runs one wake-up at tt.
-
-The rows marked * add four wake-ups to the spec check (fb 15 mV above VOUT
-at every corner, 15 mV below at tt) of about 207 to 255 s of one core each,
-about 900 core-seconds in all. Stopping every wake-up 30 us after EN instead
-of 26 us adds about 13 s to each of the three default runs and five mismatch
-samples. The comparator fault now costs one wake-up instead of five.
-
-The loadstep bench now runs twice at each corner, with a 0.1 mA base and
-with no base load, and reaches its operating point through a 12 us
-transient instead of 30 us. A run took 94 to 114 s of one core on 3c8fcc3
-against 139 s before, so its six runs cost about 610 core-seconds against
-about 420 for three. Each added run (the step from no load) costs about
-100 core-seconds. The loop bench did not gain a run. Its twelve runs took
-about 2200 core-seconds on 3c8fcc3 with two runs at a time, 537 s of them at
-fast_hot and 5 mA.
+The run on 07d4cb4 took 26 min 25 s: 1226 s for jorldo's spec check and
+351 s for its faults, which start when the spec check ends, with
+jorldo_core's run beside them. The run is bound by simulation time, since
+`-j 8` keeps every core busy through the spec check. The benches of every
+state added four wake-ups against a known offset, a second load step at
+each corner and 5 us to every wake-up, about 2,000 core-seconds. A 20 ns
+step cap on the wake-up and trim-span transients, one operating point
+instead of two in the supply-rejection bench and a 12 us one in the load
+step took more than that back without moving a figure (design notes,
+whole-run time with the benches of every state). The comparator fault now
+runs one wake-up instead of five mismatch samples. The loop bench is the
+largest item, twelve runs with the longest at fast_hot and 5 mA.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
-model_roots), the mean of the two searches truncated in the FSM (caught by
-cal_bench), and in jorldo_core.toml the amplifier output left open in the
-layout (caught by LVS). The dead comparator tail is caught by
-sense_offset_error_negative (16.26 mV with fb 15 mV below VOUT, tt, a
-patched copies of 59e8c9c and ff4478f), one wake-up at tt in place of the five mismatch
-samples that it aimed at before. The drawn core passes DRC
-and LVS and is 70,394 um2, and the drawn bias cell 3,116 um2.
+model_roots on the commit after 07d4cb4), the mean of the two searches
+truncated in the FSM (caught by cal_bench), the dead comparator tail (caught
+by sense_offset_error_negative, which reads 16.26 mV with the fault), and in
+jorldo_core.toml the amplifier output left open in the layout (caught by
+LVS). The drawn core passes DRC and LVS and is 70,394 um2, and the drawn
+bias cell 3,116 um2.
 
 signoff/pending lists every open row with its reason. The design notes give
 every failed attempt, the crossing runs, the mode changes, the trim record
