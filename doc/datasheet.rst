@@ -44,7 +44,12 @@ dout        out    vlogic                comparator decision (FSM)
 ==========  =====  ====================  ==============================================
 
 gate with pgate, fb with vout, and x with xg are loop-break ports for the
-stability benches. Every level above jorldo_analog joins them.
+stability benches. Every level above jorldo_analog joins them. The
+calibration trims out an offset of 15 mV on the line from vout to fb, since
+its comparator reads vout itself (tested with fb 15 mV above vout at every
+corner and 15 mV below at tt). The reference
+current must come from a source that holds 10 uA with the iref pin at up to
+0.9 V, which the benches model with a PMOS mirror from VIN.
 
 The FSM has the ports clk (10 MHz), en, boot, dout, trim[4:0], swap,
 strobe, cmp_en and done. done is asserted when the final code is loaded.
@@ -83,10 +88,12 @@ Electrical characteristics
 
 Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
-1.98 V, 105 C). Each comes from the whole sign-off run that CI made on a
-clean clone of commit 4b4441f. The source says what was simulated:
-"extracted" is the capacitance-only extraction of the drawn core with the
-other cells as schematics, "leaf schematics" the core from its schematics
+1.98 V, 105 C). Each comes from the whole sign-off run on a clean clone of
+commit 07d4cb4. The source says what was simulated: "extracted" is the
+capacitance-only extraction of the drawn core and bias cell with the other
+cells as schematics, a reference current from VIN through a PMOS mirror of
+the testbench, and an estimated wire load on the pass array's gate line,
+"leaf schematics" the core from its schematics
 (headroom and dropout, which are DC or slow ramps), "model" the state-space
 model or the FSM's RTL around it. Project rows hold states that the
 specification does not name but an IP user expects, such as no load and
@@ -110,48 +117,76 @@ shutdown.
      - 15.9 us
      - extracted
      - startup
-   * - VOUT error after calibration, 1 mA
-     - 6 mV max (tt)
-     - 1.2 mV
-     -
-     -
+   * - VOUT error 30 us after EN, 1 mA
+     - 6 mV max
+     - 1.23 mV
+     - 1.07 mV
+     - 1.54 mV
      - extracted
      - startup
    * - Same, five mismatch samples at tt
      - 6 mV max
-     - 0.4 to 1.4 mV
+     - 0.76 to 1.94 mV
+     -
+     -
+     - extracted
+     - startup
+   * - Same, fb 15 mV above VOUT
+     - 6 mV max (project)
+     - 1.07 mV
+     - 2.12 mV
+     - 1.54 mV
+     - extracted
+     - startup
+   * - Final / expected code, fb 15 mV above VOUT
+     - 1 step max (project)
+     - 21 / 21.45
+     - 21 / 21.93
+     - 20 / 20.54
+     - extracted
+     - startup
+   * - Error, final / expected code, fb 15 mV below VOUT
+     - 6 mV, 1 step max (project)
+     - 1.48 mV, 9 / 9.52
      -
      -
      - extracted
      - startup
    * - VOUT error after trim, 20 mismatch samples at tt
      - 6 mV max
-     - 0.03 to 1.84 mV
+     - 0.14 to 2.45 mV
      -
      -
      - model on extracted mismatch benches
      - trim_model
    * - VOUT error at the reset code, same samples
      - printed
-     - 0.40 to 7.16 mV
+     - 0.14 to 6.98 mV
      -
      -
      - model on extracted mismatch benches
      - trim_model
    * - Undershoot, 0.1 to 5 mA in 20 ns
      - 100 mV max
-     - 76.6 mV
-     - 83.1 mV
-     - 84.4 mV
-     - extracted
-     - loadstep
-   * - Same, core and bias cell both extracted
-     - 100 mV max
      - 76.7 mV
      - 83.2 mV
      - 84.5 mV
      - extracted
+     - loadstep
+   * - Same, jorldo_core's own sign-off
+     - 100 mV max
+     - 76.7 mV
+     - 83.3 mV
+     - 84.5 mV
+     - extracted
      - core_step
+   * - Undershoot, 0 to 5 mA in 20 ns
+     - 100 mV max (project)
+     - 84.6 mV
+     - 92.3 mV
+     - 93.5 mV
+     - extracted
+     - loadstep
    * - Release peak of VOUT
      - 1.32 V max
      - 1.278 V
@@ -166,11 +201,39 @@ shutdown.
      - 0.37 us
      - extracted
      - loadstep
+   * - lv follower pair, step / release, 0.1 mA base
+     - 1.32 V max (project)
+     - 0.78 / 0.85 V
+     - 0.52 / 0.52 V
+     - 1.26 / 1.36 V
+     - extracted
+     - loadstep
+   * - lv follower pair, step / release, no base load
+     - 1.32 V max (project)
+     - 0.82 / 1.32 V
+     - 0.53 / 1.49 V
+     - 1.31 / 1.76 V
+     - extracted
+     - loadstep
+   * - lv shunt pair, largest of step and release, either base
+     - 1.32 V max (project)
+     - 0.56 V
+     - 0.68 V
+     - 0.75 V
+     - extracted
+     - loadstep
+   * - M1 pair, largest of step and release, either base
+     - 1.32 V max (project)
+     - 1.10 V
+     - 1.14 V
+     - 1.06 V
+     - extracted
+     - loadstep
    * - Inner loop margin, 0 / 0.1 / 1 / 5 mA
      - 45 deg min
-     - 75/68/62/56
-     - 78/72/65/60
-     - 70/62/57/54
+     - 75/68/62/55
+     - 78/72/65/59
+     - 70/62/57/53
      - extracted
      - loop
    * - Outer loop margin, 0 / 0.1 / 1 / 5 mA
@@ -182,9 +245,9 @@ shutdown.
      - loop
    * - Follower loop margin, 0 / 0.1 / 5 mA
      - 45 deg min (project)
-     - 49/44/10
-     - 51/45/18
-     - 49/45/9
+     - 49/44/11
+     - 51/45/19
+     - 50/45/10
      - extracted
      - loop
    * - Extra unity crossings, every loop and load
@@ -196,16 +259,16 @@ shutdown.
      - loop
    * - PSRR at 5 mA, DC / 100 kHz / 1 MHz
      - 55 / 30 / 20 dB (1 MHz stretch)
-     - 108/50/31
-     - 105/45/26
-     - 103/52/32
+     - 112/50/30
+     - 103/44/25
+     - 104/51/30
      - extracted
      - psrr
    * - Model PSRR at 100 kHz against the transistors, 5 mA
      - 3 dB max
-     - 0.05 dB
-     - 0.18 dB
-     - 0.07 dB
+     - 0.14 dB
+     - 0.04 dB
+     - 0.25 dB
      - model and extracted
      - model
    * - Model roots with a positive real part, no load to 5 mA
@@ -217,7 +280,7 @@ shutdown.
      - model
    * - Quiescent current, no load, calibration off
      - 300 uA max
-     - 279.5 uA
+     - 279.6 uA
      -
      -
      - extracted
@@ -253,21 +316,21 @@ shutdown.
    * - Largest lv pair: shutdown / headroom / wake-up
      - 1.32 V max
      - 1.20/1.20/1.59
-     - 1.09/1.10/1.57
-     - 1.32/1.32/1.83
+     - 1.09/1.10/1.56
+     - 1.32/1.32/1.85
      - extracted, leaf schematics
      - shutdown, headroom, startup
    * - Headroom margin (VDS - VDSsat)
      - 0 min
      - 16.5 mV
-     - 4.0 mV
+     - 4.1 mV
      - 15.3 mV
      - leaf schematics
      - headroom
    * - VIN ramp in 10 us with EN high: error, lv pair
      - 6 mV, 1.32 V
-     - 1.2 mV, 1.50 V
-     - 1.1 mV, 1.53 V
+     - 1.2 mV, 1.49 V
+     - 1.1 mV, 1.52 V
      - 1.5 mV, 1.38 V
      - extracted
      - startup
@@ -307,12 +370,13 @@ shutdown.
      - routed FSM
      - flow
 
-Three project rows are not met, and each stands on the project's pending
-list with its attempts in the design notes. The follower loop's margin at
-5 mA is 9 to 18 degrees against the project's 45, because the closed
-regulator has a lightly damped pole pair near 100 to 130 MHz. The lv
-follower and shunt see 1.57 to 1.83 V during the first tens of ns of a
-wake-up, and 1.38 to 1.53 V when VIN ramps with EN high, against their
+The project rows that are not met stand on the project's pending list with
+their attempts in the design notes. The follower loop's margin at 5 mA is 10
+to 19 degrees against the project's 45, because the closed regulator has a
+lightly damped pole pair near 100 to 130 MHz. The lv follower sees 1.56 to
+1.85 V during the first tens of ns of a wake-up, 1.38 to 1.52 V when VIN
+ramps with EN high, and 1.36 V on a release to 0.1 mA at fast_hot (1.49 and
+1.76 V on a release to no load at slow_cold and fast_hot), against its
 1.32 V rating. Two more stress cases stand on the same list: the
 comparator's latch nodes reach 1.324 V at fast_hot, and an EN fall during
 the one-shot pulse takes the lv shunt to 1.66 V. All of these are device
@@ -322,10 +386,12 @@ VOUT error after trim comes from the model over 20 mismatch samples: short
 transistor benches of each sample measure the amplifier's offset, each DAC
 bit's step and the comparator's trips in both swap states, and the FSM's RTL
 runs in Icarus against the VOUT that they give. A longer record of the
-same bench over 200 samples (``make trim-record`` on 28a3a05) gives 0.012
-to 2.61 mV after trim against up to 9.4 mV at the reset code. The whole
-wake-up on transistors gives 1.2 mV at tt and 0.4 to 1.4 mV over five
-mismatch samples.
+same bench over 200 samples (``make trim-record`` on 28a3a05, before the
+reference mirror joined the decks) gives 0.012 to 2.61 mV after trim against
+up to 9.4 mV at the reset code. The whole wake-up on transistors gives 1.2 mV
+at tt and 0.8 to 1.9 mV over five mismatch samples. With 15 mV between VOUT
+and its sense input, the wake-up still ends within 2.1 mV at every corner and
+within one step of the code that removes the offset.
 
 Plots
 -----
