@@ -290,7 +290,9 @@ configuration; "pending" means the row stands on signoff/pending.
      - Five fixed-seed mismatch samples of the whole wake-up at tt, and a
        planted comparator fault (tail gate on ground) that the deck without
        mismatch passes.
-     - startup (row startup_mismatch), fault comparator_tail
+     - startup (row startup_mismatch); the fault comparator_tail aims at
+       sense_offset_error_negative since D3 below, because the mismatch
+       samples alone leave too little offset to catch it
 
 Review of the changed power stage
 ---------------------------------
