@@ -4007,3 +4007,8 @@ go on through the later sweeps, and runs again with a 2 ns step. The first
 log is kept as blocks-5n.log and the bench says that it reran. A failure of
 any other kind is not rerun. A run that reaches its operating point at 5 ns,
 as every unfaulted corner does, is unchanged.
+
+The whole run on 34aabf7 (``CI=true bash .ci/run`` on a clean clone with an
+empty HOME) then caught all four faults, ea_c1_small with model_roots = 4 at
+every corner, and passed in 24 min 44 s on 8 cores (spec check 1162 s,
+faults 311 s), with every figure the same as on 07d4cb4.

@@ -46,10 +46,10 @@ a clean clone of commit 07d4cb4 with an empty HOME (spec/values.csv of
 jorldo and of jorldo_core), in 26 min 25 s on 8 cores. jorldo_core signed off
 as PASS. jorldo met 62 of its 67 rows, every miss on the pending list, but
 that run failed on the planted C1 fault, whose model bench no longer reached
-an operating point at tt. The commit after it reruns that deck with a
-smaller step (design notes, the model bench under the planted C1 fault),
-which moves no figure of an unfaulted run. The section on CI time gives the
-run that checked it. The datasheet, doc/datasheet.rst, gives the pins, the
+an operating point at tt. Commit 34aabf7 reruns that deck with a smaller
+step (design notes, the model bench under the planted C1 fault), and its
+whole run, made the same way, passed in 24 min 44 s with every figure of the
+table unchanged and all four faults caught. The datasheet, doc/datasheet.rst, gives the pins, the
 sequencing, the noise, the model and a comparison with published FVF
 regulators.
 
@@ -121,9 +121,10 @@ the same dice as before.
 
 ### CI time
 
-The run on 07d4cb4 took 26 min 25 s: 1226 s for jorldo's spec check and
-351 s for its faults, which start when the spec check ends, with
-jorldo_core's run beside them. The run is bound by simulation time, since
+The run on 34aabf7 took 24 min 44 s: 1162 s for jorldo's spec check and
+311 s for its faults, which start when the spec check ends, with
+jorldo_core's run beside them (26 min 25 s on 07d4cb4, 35 min 29 s on
+4b4441f). The run is bound by simulation time, since
 `-j 8` keeps every core busy through the spec check. The benches of every
 state added four wake-ups against a known offset, a second load step at
 each corner and 5 us to every wake-up, about 2,000 core-seconds. A 20 ns
@@ -136,7 +137,7 @@ largest item, twelve runs with the longest at fast_hot and 5 mA.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
-model_roots on the commit after 07d4cb4), the mean of the two searches
+model_roots, 4 at every corner), the mean of the two searches
 truncated in the FSM (caught by cal_bench), the dead comparator tail (caught
 by sense_offset_error_negative, which reads 16.26 mV with the fault), and in
 jorldo_core.toml the amplifier output left open in the layout (caught by
