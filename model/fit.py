@@ -20,6 +20,7 @@ PROBES = {
 OP_NAMES = ["vout", "gate"]
 RUNS = ["supply", "outer", "load"]
 LOAD_AC = 1e-3
+OPTRAN_FAILED = "Transient op failed"
 BOLTZMANN_Q = 8.617333262e-5
 
 
@@ -537,12 +538,11 @@ def run_blocks(header, netlist, workdir, log=progress):
     workdir = Path(workdir)
     outputs = [f"{run}.txt" for run in RUNS]
     try:
-        return run_ngspice(block_deck(header, netlist), "blocks", workdir, outputs, stop_on="Transient op failed")
-    except FitError:
-        first = workdir / "blocks.log"
-        if "Transient op failed" not in first.read_text(errors="replace"):
+        return run_ngspice(block_deck(header, netlist), "blocks", workdir, outputs, stop_on=OPTRAN_FAILED)
+    except FitError as error:
+        if OPTRAN_FAILED not in str(error):
             raise
-        first.rename(workdir / "blocks-5n.log")
+        (workdir / "blocks.log").rename(workdir / "blocks-5n.log")
         log("fit: the operating-point transient failed with a 5 ns step (blocks-5n.log), rerunning with 2 ns")
         return run_ngspice(block_deck(header, netlist, step="2n"), "blocks", workdir, outputs)
 

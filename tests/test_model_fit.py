@@ -170,13 +170,15 @@ def test_psrr_error_in_both_orders():
 
 
 def fake_ngspice(workdir, failing_log):
-    """A stand-in for run_ngspice whose first run writes failing_log and fails."""
+    """A stand-in for run_ngspice whose first run writes failing_log and fails on it."""
     decks = []
 
     def run(deck_text, name, folder, outputs, stop_on=None):
         decks.append(deck_text)
         if len(decks) == 1:
             (Path(folder) / f"{name}.log").write_text(failing_log)
+            if stop_on is not None and stop_on in failing_log:
+                raise fit.FitError(f"ngspice reported '{stop_on}' on {name}, see {name}.log")
             raise fit.FitError(f"ngspice stopped on {name} with code 1, see {name}.log")
         return "vout_op = 1.2\n"
     return run, decks
