@@ -124,7 +124,8 @@ the same dice as before.
 The run on 34aabf7 took 24 min 44 s: 1162 s for jorldo's spec check and
 311 s for its faults, which start when the spec check ends, with
 jorldo_core's run beside them (26 min 25 s on 07d4cb4, 35 min 29 s on
-4b4441f). The run is bound by simulation time, since
+4b4441f). The same run on ff6a605, which only simplifies the model bench's
+rerun, passed in 26 min 17 s with the same figures. The run is bound by simulation time, since
 `-j 8` keeps every core busy through the spec check. The benches of every
 state added four wake-ups against a known offset, a second load step at
 each corner and 5 us to every wake-up, about 2,000 core-seconds. A 20 ns
