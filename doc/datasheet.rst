@@ -469,7 +469,7 @@ pins move VOUT by the DAC steps (parameters voff and step0 to step4).
 model/fit.py fits the parameters at a corner from three AC sweeps of the
 transistor regulator at 5 mA (VIN, a series source between VOUT and fb, and
 an AC load current) and builds the closed-loop state matrix. The default
-parameters are the tt fit. The design notes give the equations and every
+parameters are the tt fit. The verification guide gives the equations and every
 parameter.
 
 The model does not follow the follower's supply coupling between 0.1 and

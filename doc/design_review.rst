@@ -88,7 +88,7 @@ Findings on the architecture
      - startup; a settle-count sweep at slow_cold is not yet recorded;
        cal_bench makes decisions 0.01 LSB from their threshold with the
        model's settling, where one wrong decision does not move the rounded
-       code (design notes, Calibration bench)
+       code (verification guide, Calibration bench)
    * - R9
      - An hv switch in series with C2, gated at vlogic, cannot conduct with
        set near 0.7 V.
@@ -195,7 +195,7 @@ fixed in the first cut. Each stands on the pending list.
        term from VOUT, fitted from the model bench's sweeps of VIN, the
        outer break and the load current, and checked at both crossovers.
        The model's loop gain is within 1 dB of the block responses' at
-       both crossovers at every corner (design notes, State-space model).
+       both crossovers at every corner (verification guide, State-space model).
      - model bench at every corner (rows model_agreement, model_roots);
        planted fault ea_c1_small (C1 drawn at 0.5 pF, which oscillates
        at 0.1 mA) must fail model_roots
@@ -525,8 +525,8 @@ give what each part leaves open, with the run or row that covers it.
        2 ns. The three samples then passed by hand, and the whole record
        on 28a3a05 gave figures on all 200 samples, trimmed to 2.61 mV or
        less.
-     - trim_error over 20 samples in CI; make trim-record (design notes,
-       Trim over mismatch)
+     - trim_error over 20 samples in CI; make trim-record (verification
+       guide, Trim over mismatch)
    * - P4
      - With the ideal code at n + 0.49 and 0.5 LSB of offset, two
        decisions are 0.01 LSB from their thresholds, so the case checks the
@@ -592,7 +592,7 @@ circuit of the macro, because the power stage is redesigned next.
        30 us. A row holds the final error at every corner.
      - startup (rows en_to_vout and wakeup_error at every corner); the
        planted comparator fault's wake-ups read 29.99 us (design notes,
-       Wake-up time that can fail)
+       Wake-up time that could not fail)
    * - D3
      - Without mismatch the amplifier has almost no offset, and the
        mismatch samples leave 0.4 to 1.4 mV, so a dead comparator or a
@@ -622,11 +622,11 @@ circuit of the macro, because the power stage is redesigned next.
      - medium
      - Every deck and inline deck takes IREF from VIN through a 1:1 mirror
        of two sg13_hv_pmos devices (40u/4u), which leaves at least 0.72 V
-       across its output against a compliance of 0.27 V (design notes,
-       Reference current with a compliance).
+       across its output against a compliance of 0.27 V (verification
+       guide, Reference current with a compliance).
      - every whole-circuit and block bench through bench/iref_mirror.inc;
        loadstep and loop at the crossing fast_cold of records/crossings.toml
-       (design notes, Fast and cold on the drawn cells)
+       (design notes, Crossings of the ranges)
    * - D6
      - The undershoot from no load is 84.6, 92.1 and 93.4 mV at tt,
        slow_cold and fast_hot, against a 100 mV limit, and no row held it.

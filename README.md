@@ -47,7 +47,7 @@ jorldo and of jorldo_core), in 26 min 25 s on 8 cores. jorldo_core signed off
 as PASS. jorldo met 62 of its 67 rows, every miss on the pending list, but
 that run failed on the planted C1 fault, whose model bench no longer reached
 an operating point at tt. Commit 34aabf7 reruns that deck with a smaller
-step (design notes, the model bench under the planted C1 fault), and its
+step (design notes, Planted C1 fault and the model bench), and its
 whole run, made the same way, passed in 24 min 44 s with every figure of the
 table unchanged and all four faults caught. The datasheet, doc/datasheet.rst, gives the pins, the
 sequencing, the noise, the model and a comparison with published FVF
@@ -132,7 +132,7 @@ each corner and 5 us to every wake-up, about 2,000 core-seconds. A 20 ns
 step cap on the wake-up and trim-span transients, one operating point
 instead of two in the supply-rejection bench and a 12 us one in the load
 step took more than that back without moving a figure (design notes,
-whole-run time with the benches of every state). The comparator fault now
+Whole-run time). The comparator fault now
 runs one wake-up instead of five mismatch samples. The loop bench is the
 largest item, twelve runs with the longest at fast_hot and 5 mA.
 
@@ -146,9 +146,10 @@ LVS). The drawn core passes DRC and LVS and is 70,394 um2, and the drawn
 bias cell 3,116 um2.
 
 signoff/pending lists every open row with its reason. The design notes give
-every failed attempt, the crossing runs, the mode changes, the trim record
-and the model's fit, and the design review gives the findings and their
-status.
+every failed attempt and the crossing runs. The verification guide describes
+the model and its fit, the trim model and its record, the calibration bench
+and the figures that the benches take beyond VOUT. The design review gives
+the findings and their status.
 
 ## Layout
 
@@ -170,7 +171,7 @@ signoff/       sign-off configurations (jorldo and the drawn jorldo_core), locke
 records/       configurations of the runs outside CI (crossings, trim record, noise,
                reference mirror)
 tests/         pytest tests of the project's own measurements and the planted faults
-doc/           datasheet, design notes, design review, core layout guide, and the
+doc/           datasheet, design notes, verification guide, design review, core layout guide, and the
                datasheet plots with doc/plots.py, which generates them
 ```
 
