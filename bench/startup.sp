@@ -125,7 +125,7 @@ let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), 
 let pair_follower = vecmax(follower_span)
 let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
 let pair_shunt = vecmax(shunt_span)
-let pair_startup = vecmax(max(max(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), v(xdut.set)) - min(min(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), min(v(xdut.set), 0)))
+* the start-up switch is hv, so it has no lv pair here
 let pair_swap1 = vecmax(max(max(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)) - min(min(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)))
 let pair_swap4 = vecmax(max(max(v(xdut.cmp_n), v(xdut.xswap.swapb)), v(vout)) - min(min(v(xdut.cmp_n), v(xdut.xswap.swapb)), v(vout)))
 let pair_swap2 = vecmax(max(max(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)) - min(min(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)))
@@ -139,8 +139,8 @@ let pair_follower_fall = vecmax(follower_span * fall_window)
 * times of the largest stresses, for the edge order
 let t_vout_peak_us = vecmax(time * (v(vout) ge vout_peak_v - 1e-6)) * 1e6
 let t_pair_shunt_us = vecmax(time * (shunt_span ge pair_shunt - 1e-6)) * 1e6
-let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), pair_swap)
+let lv_pair_max_v = max(max(pair_m1, pair_follower), max(pair_shunt, pair_swap))
 
-print t_ready_us ready_at_end vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
+print t_ready_us ready_at_end vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_swap1 pair_swap4 pair_swap2 pair_swap3
 .endc
 .end

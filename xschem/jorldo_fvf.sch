@@ -108,3 +108,15 @@ C {lab_pin.sym} 420 -50 0 1 {name=l90 lab=vcg}
 C {lab_pin.sym} 380 -20 0 0 {name=l91 lab=envb}
 C {lab_pin.sym} 420 10 0 1 {name=l92 lab=gnd}
 C {lab_pin.sym} 420 -20 0 1 {name=l93 lab=gnd}
+T {wake-up diodes across Ra, 8u/0.45u hv PMOS each in its own n-well on its source:
+node a follows its own step without waiting on Cb, off in regulation} 1440 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -80 0 0 {name=M12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -110 0 1 {name=l60 lab=a}
+C {lab_pin.sym} 1380 -80 0 0 {name=l61 lab=track}
+C {lab_pin.sym} 1420 -50 0 1 {name=l62 lab=track}
+C {lab_pin.sym} 1420 -80 0 1 {name=l63 lab=a}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -80 0 0 {name=M13 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -110 0 1 {name=l64 lab=track}
+C {lab_pin.sym} 1580 -80 0 0 {name=l65 lab=a}
+C {lab_pin.sym} 1620 -50 0 1 {name=l66 lab=a}
+C {lab_pin.sym} 1620 -80 0 1 {name=l67 lab=track}

@@ -52,7 +52,7 @@ T {shunt, 80 uA, 32u keeps x high enough at fast_hot
 and low enough at slow_cold for the follower} 540 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=shunt}
-C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=xg}
+C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=xs}
 C {lab_pin.sym} 520 -410 0 1 {name=l19 lab=limit}
 C {lab_pin.sym} 520 -440 0 1 {name=l20 lab=gnd}
 T {boot limit, 34 units at vbn, 50 uA over the pull-up;
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l55 lab=a}
 C {lab_pin.sym} 1220 -440 0 1 {name=l56 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -280 0 0 {name=M15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -310 0 1 {name=l57 lab=vlogic}
-C {lab_pin.sym} 1180 -280 0 0 {name=l58 lab=envb}
+C {lab_pin.sym} 1180 -280 0 0 {name=l58 lab=xhold}
 C {lab_pin.sym} 1220 -250 0 1 {name=l59 lab=x}
 C {lab_pin.sym} 1220 -280 0 1 {name=l60 lab=gnd}
 T {bleeds the follower's leakage so x
@@ -168,3 +168,49 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
+T {x clamp lets go about 100 ns after run, once node a has fallen:
+R3 about 100 kohm, C6 about 1 pF} 2140 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 -240 0 0 {name=R3 w=0.5e-6 l=191.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 -270 0 1 {name=l95 lab=envb}
+C {lab_pin.sym} 2120 -210 0 1 {name=l96 lab=xhold}
+C {sg13g2_pr/cap_cmim.sym} 2120 -120 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -150 0 1 {name=l97 lab=xhold}
+C {lab_pin.sym} 2120 -90 0 1 {name=l98 lab=gnd}
+T {recharges xhold at once when run falls} 2440 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -240 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -270 0 1 {name=l99 lab=vin}
+C {lab_pin.sym} 2380 -240 0 0 {name=l100 lab=env}
+C {lab_pin.sym} 2420 -210 0 1 {name=l101 lab=xhold}
+C {lab_pin.sym} 2420 -240 0 1 {name=l102 lab=vin}
+T {boot clamp of x, one 30u finger in an n-well on x: holds x near an
+hv threshold while boot is high, off after boot (one finger converges)} 2440 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -80 0 0 {name=M28 l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -110 0 1 {name=l103 lab=x}
+C {lab_pin.sym} 2380 -80 0 0 {name=l104 lab=bootb}
+C {lab_pin.sym} 2420 -50 0 1 {name=l105 lab=gnd}
+C {lab_pin.sym} 2420 -80 0 1 {name=l106 lab=x}
+T {x level over the shunt gate, R4 75 kohm: the shift grows with the pass gate,
+so x rises at light load and stays put at slow_cold and 5 mA} 2740 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 -600 0 0 {name=R4 w=0.5e-6 l=143.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2720 -630 0 1 {name=l107 lab=xg}
+C {lab_pin.sym} 2720 -570 0 1 {name=l108 lab=xs}
+T {2 pF across R4 passes the loops' own band to the shunt
+(0.5 pF cost 2.5 deg of inner margin at 5 mA)} 2740 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2720 -470 0 1 {name=l109 lab=xg}
+C {lab_pin.sym} 2720 -410 0 1 {name=l110 lab=xs}
+T {shift device, 1u/4u in triode from xs: its conductance follows the pass gate,
+so R4 lifts x at light load, and it is off at slow_cold and 5 mA (gate 0.72 V)} 3040 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -600 0 0 {name=M30 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -630 0 1 {name=l111 lab=xs}
+C {lab_pin.sym} 2980 -600 0 0 {name=l112 lab=shiftg}
+C {lab_pin.sym} 3020 -570 0 1 {name=l113 lab=gnd}
+C {lab_pin.sym} 3020 -600 0 1 {name=l114 lab=gnd}
+T {R6 (100 kohm) and C8 (0.2 pF) keep the pass gate's own band, 8 MHz and up,
+off the shift device, which only has to follow the load} 3040 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3020 -400 0 0 {name=R6 w=0.5e-6 l=191.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3020 -430 0 1 {name=l117 lab=gate}
+C {lab_pin.sym} 3020 -370 0 1 {name=l118 lab=shiftg}
+C {sg13g2_pr/cap_cmim.sym} 3220 -400 0 0 {name=C8 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3220 -430 0 1 {name=l119 lab=shiftg}
+C {lab_pin.sym} 3220 -370 0 1 {name=l120 lab=gnd}

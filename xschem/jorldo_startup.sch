@@ -11,7 +11,8 @@ T {empties 10 pF in about 10 ns} 240 140 0 0 0.2 0.2 {}
 T {long channels keep the crowbar current low on the slow ramp} 460 -160 0 0 0.2 0.2 {}
 T {C2, 40 pF, holds set below the boot-limited ramp of vout} 1040 280 0 0 0.2 0.2 {}
 T {hv, since the floating plate follows set} 1240 440 0 0 0.2 0.2 {}
-T {shorts C2 while boot is low, so C2 does not load set} 1440 440 0 0 0.2 0.2 {}
+T {shorts C2 while boot is low, so C2 does not load set; hv, because an lv switch with its gate on
+vlogic and its body on ground sits exactly at the rating, and bootb rings 28 mV over vlogic at fast_hot} 1440 440 0 0 0.2 0.2 {}
 C {ipin.sym} -800 -400 0 0 {name=p1 lab=vlogic}
 C {ipin.sym} -800 -360 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -800 -320 0 0 {name=p3 lab=en}
@@ -62,7 +63,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l30 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 1180 400 0 0 {name=l31 sig_type=std_logic lab=boot}
 C {lab_pin.sym} 1220 430 0 1 {name=l32 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1220 400 0 1 {name=l33 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l34 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 1380 400 0 0 {name=l40 sig_type=std_logic lab=bootb}
 C {lab_pin.sym} 1420 430 0 1 {name=l35 sig_type=std_logic lab=set}
@@ -76,3 +77,7 @@ C {lab_pin.sym} 600 330 0 1 {name=l37 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l38 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 1600 430 0 1 {name=l39 sig_type=std_logic lab=gnd}
+T {50 fF on bootb, so the inverter's own output rings less over vlogic when boot rises} 1640 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 240 0 0 {name=C5 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 210 0 1 {name=l40 sig_type=std_logic lab=bootb}
+C {lab_pin.sym} 1600 270 0 1 {name=l41 sig_type=std_logic lab=gnd}

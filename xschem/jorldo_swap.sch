@@ -58,3 +58,12 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 -540 0 0 {name=x3 VDD=vlogic VSS=gnd 
 C {lab_pin.sym} 540 -560 0 0 {name=l28 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 540 -520 0 0 {name=l29 sig_type=std_logic lab=cmp_en}
 C {lab_pin.sym} 660 -540 0 1 {name=l30 sig_type=std_logic lab=refn_b}
+T {0.5 pF on each comparator input, three times the switch's 1.5 ns reset kick
+through about 6 kohm: the kick lifted both inputs 0.11 to 0.13 V over VOUT or VREF,
+to 1.3225 V with a switch gate at ground (fast_hot)} 1300 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 240 0 0 {name=C4 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 210 0 1 {name=l31 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1300 270 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1500 240 0 0 {name=C5 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 210 0 1 {name=l33 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1500 270 0 1 {name=l34 sig_type=std_logic lab=gnd}
