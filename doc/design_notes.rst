@@ -4012,3 +4012,298 @@ The whole run on 34aabf7 (``CI=true bash .ci/run`` on a clean clone with an
 empty HOME) then caught all four faults, ea_c1_small with model_roots = 4 at
 every corner, and passed in 24 min 44 s on 8 cores (spec check 1162 s,
 faults 311 s), with every figure the same as on 07d4cb4.
+
+An x level that follows the pass gate
+-------------------------------------
+
+The lv follower spans the pass gate minus x, and x used to sit at the
+shunt's own threshold, so the span grew with the gate at light load and on
+every release. In this candidate the shunt's gate is no longer x. A
+resistor R4 joins x to the shunt's gate xs, and a long hv NMOS (M30) in
+triode pulls xs to ground with a conductance that follows the pass gate.
+The pair forms a divider, so x sits at the shunt's threshold times
+(1 + G R4). At slow_cold and 5 mA the gate is at 0.72 V, M30 is off and x
+stays where it was. At fast_hot with no load the gate is at 1.64 V and x
+rises by 0.5 V. The divider keeps the follower loop's sign at every gate
+level, because xs falls less than x rises. C7 across R4 passes the loops'
+own band to the shunt, and R6 with C8 keeps the gate's fast signal off M30.
+The shunt keeps its whole pull-down, since the divider sits on its gate and
+not in its source.
+
+The wake-up candidate of the sections "Node-a diodes, an attempt" and "x
+hold and boot clamp" is drawn in the sheets unchanged. The start-up switch
+and the swap switches, which passed the rating at fast_hot behind it, are
+fixed in their own cells (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type and size
+     - Connection
+     - Reason for the size
+   * - M12, M13 (jorldo_fvf)
+     - hv PMOS 8u/0.45u, each in its own n-well on its source
+     - diodes both ways across Ra, node a to track
+     - node a follows its own step at the wake-up without waiting on Cb;
+       Ra carries no DC current, so the pair is off in regulation
+   * - R3, C6 (jorldo_ssf)
+     - rppd 0.5u/191.5u (about 100 kohm), cap_cmim 25.8 um square (about 1 pF)
+     - runb to xhold, xhold to ground; the gate of the x clamp M15 moves
+       from runb to xhold
+     - the x clamp lets go about 100 ns after run, once node a has fallen
+   * - M29 (jorldo_ssf)
+     - hv PMOS 1u/0.45u
+     - vin to xhold, gate on run
+     - recharges xhold at once when run falls
+   * - M28 (jorldo_ssf)
+     - hv PMOS 30u/0.45u, one finger, n-well on x
+     - x to ground, gate on bootb
+     - holds x near an hv threshold while boot is high; three fingers
+       stopped the operating point at fast_hot
+   * - R4 (jorldo_ssf)
+     - rppd 0.5u/143.6u (about 75 kohm)
+     - x (the pin xg) to xs, the shunt's gate
+     - 30 and 50 kohm left the release to no load at 1.50 and 1.38 V
+       (fast_hot)
+   * - C7 (jorldo_ssf)
+     - cap_cmim 36.5 um square (about 2 pF)
+     - across R4
+     - 0.5 pF cost 2.5 degrees of inner margin at 5 mA
+   * - M30 (jorldo_ssf)
+     - hv NMOS 1u/4u
+     - xs to ground, gate on shiftg
+     - 7.9 uA at fast_hot with the gate at 1.64 V and 0.07 uA at slow_cold
+       with the gate at 0.72 V (the device alone, drain at the shunt's
+       threshold); at slow_cold and 5 mA each 0.1 uA of extra follower
+       current takes about 0.3 mV from the FVF cascode's 4.1 mV
+   * - R6, C8 (jorldo_ssf)
+     - rppd 0.5u/191.5u (about 100 kohm), cap_cmim 11.5 um square (about 0.2 pF)
+     - gate to shiftg, shiftg to ground
+     - an 8 MHz low pass, below the inner loop's 40 to 60 MHz crossing at 5 mA
+   * - M5 (jorldo_startup)
+     - hv NMOS 2u/0.45u, was lv NMOS 1u/0.5u
+     - plate to set, gate on bootb
+     - see "Start-up and swap switches at fast_hot" below
+   * - C5 (jorldo_startup)
+     - cap_cmim 5.8 um square (about 50 fF)
+     - bootb to ground
+     - cuts the inverter's own ring on bootb from 1.348 to 1.329 V
+   * - C4, C5 (jorldo_swap)
+     - cap_cmim 18.3 um square (about 0.5 pF) each
+     - outp and outn to ground
+     - three times the comparator's 1.5 ns reset kick through the switch's
+       on-resistance; 100 fF left the inputs at 1.314 V
+
+The shunt's gate moved from the pin xg to xs. The pin stays, so the loop
+bench still breaks the follower loop between x and xg, ahead of the
+divider. The benches read the shunt's pair with x in place of its gate,
+which overstates it by the divider's drop.
+
+Attempts on the way
+~~~~~~~~~~~~~~~~~~~
+
+Each was judged on the headroom bench (``signoff sim signoff/jorldo.toml
+headroom --corner slow_cold,fast_hot,tt -j 1 --schematic``) and, if it held
+there, on the load step at fast_hot with no base load.
+
+* M30 as a current sink from xs with a 100 kohm degeneration resistor:
+  xs at fast_hot is only 0.34 V, so the sink left its saturation and gave
+  about 3 uA at every load. x rose 0.09 V at fast_hot, and the 0.2 uA that
+  it drew at slow_cold and 5 mA took the headroom margin from 4.13 to
+  3.54 mV.
+* A shift current from an hv NMOS follower on the gate through R5 (50 kohm)
+  into an hv NMOS mirror: two thresholds under the gate leave only 0.1 V of
+  drive at fast_hot with no load, so x rose 0.07 V. More drive needs a
+  ratio of R4 to R5 above one, which turns the follower loop's sign at DC.
+* M30 in triode from xs with R4 at 30 kohm: x rose 0.2 V at fast_hot with
+  no load (follower 1.109 V), the release to 0.1 mA fell from 1.338 to
+  1.151 V, but the release to no load gave 1.503 V (loadstep, fast_hot).
+  At 50 kohm it gave 1.380 V, and 1.004 V at slow_cold.
+* C7 at 0.5 pF: the inner margin at 5 mA fell to 42.6 and 40.9 degrees
+  (tt, fast_hot). 2 pF gave 44.8 and 43.3 degrees, and R6 with C8 45.2 and
+  43.8 degrees (loop with ``--at iload=5e-3``). The wake-up clamps alone
+  give 46.6 and 45.4 degrees there. The release to no load pays for the
+  larger C7: 1.231 V with 0.5 pF, 1.310 V with 2 pF and the low pass, and
+  1.313 V with 4 pF and no low pass, which also gave only 43.7 degrees.
+* M30's gate one hv threshold under the pass gate (an hv NMOS follower
+  from VIN into 300 kohm), so that the shift fades at 5 mA: the body effect
+  left too little drive at rest, x rose only a little (follower 1.191 V on
+  the step from no load), the release to no load gave 1.554 V, and the
+  inner margin at 5 mA was 44.3 degrees (fast_hot). The inner margin lost
+  to the candidate thus comes with the higher x, not with the shift's
+  network.
+
+Start-up and swap switches at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the startup deck (fast_hot, stopped at 13 us with a 0.5 ns step,
+run in build/ outside the product) wrote each terminal of both cells. The
+logic rail is an ideal source in every bench, so no source impedance lifts
+vlogic. Every excursion comes from a cell.
+
+* The start-up switch M5 had its gate on bootb, its body on ground and
+  set or plate on its channel. bootb, the output of a kit inverter that
+  drives only this gate, rang to 1.348 V when boot rose, because the input
+  edge couples through the inverter's own gate-drain capacitance. Before
+  ``on`` the EA's bias edges also pull set and plate 0.4 mV under ground
+  while bootb sits at vlogic, which alone gives 1.3204 V. An lv switch with
+  a gate at vlogic and a grounded body sits exactly at the rating, so M5 is
+  now an hv device. It still closes while set is near ground and while
+  plate starts at ground after boot, and with plate floating C2 loads set
+  with no more than the plate's own 30 fF. The startup and shutdown benches
+  no longer count it as an lv pair.
+* The swap switches passed the rating with their gate at ground. When the
+  comparator resets, its input pair kicks both inputs up by 0.11 to 0.13 V
+  for about 3 ns (1.3225 V on both VREF-side pairs, and 1.341 V on a
+  VOUT-side pair in the bench's own run). With 0.5 pF on each input the largest swap pair is 1.314 V, which is
+  the idle state (gate at vlogic, input at VOUT, 5.7 mV above ground).
+* One excursion is left, outside both cells. About 20 ns after ``on`` VOUT
+  dips 0.11 mV under ground while the VOUT-side switch M4 is off with its
+  gate at vlogic, which gives 1.3201 V (pair_swap4). Some swap switch must
+  hold its gate at vlogic against VOUT while VOUT is at ground, whatever the
+  swap logic does, so the dip itself has to go.
+
+The calibration rows stay met with the same codes, but the 0.5 pF moved
+the untrimmed error at fast_hot from 1.07 to 0.05 mV, and the distance of
+the code from its expected value with the 15 mV sense offset from 0.54 to
+0.71 (startup, fast_hot, schematic).
+
+Figures of the candidate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+"After" is commit 25b1911 on the leaf schematics (``signoff sim
+signoff/jorldo.toml BENCH --corner CORNER -j 2 --schematic``, startup with
+``--samples 0``, loop with ``--at iload=0,1e-4,5e-3`` and ``--at
+iload=1e-3``). "Before" is f1670f4 on the leaf schematics where it was run,
+"clamps" is the wake-up candidate alone on the same base with the hv
+start-up switch and the swap capacitors where marked, and "extracted" is the
+figure of the review or the pending list (whole run on 07d4cb4 or 34aabf7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - headroom, margin_min_mv
+     - slow_cold, tt, fast_hot
+     - 4.13, 16.5, 15.33
+     - 3.70, 16.59, 16.32
+   * - headroom, follower VSD at 5 mA (slow_cold) and with no load (fast_hot)
+     - slow_cold, fast_hot
+     - 0.137, 1.306 V
+     - 0.131, 0.805 V
+   * - headroom, lv_pair_max_v (the boot limiter at the logic rail)
+     - fast_hot
+     - 1.320 V
+     - 1.320 V
+   * - loadstep, undershoot_mv, 0.1 mA base
+     - slow_cold, fast_hot
+     - 81.49, 74.19
+     - 81.63, 75.10
+   * - loadstep, undershoot_mv from no load
+     - slow_cold, fast_hot
+     - 90.26, 81.57
+     - 90.67, 83.19
+   * - loadstep, release_peak_v
+     - slow_cold, fast_hot
+     - 1.2730, 1.2801
+     - 1.2731, 1.2807
+   * - loadstep, settle_us
+     - slow_cold, fast_hot
+     - 0.7655, 0.3725
+     - 0.7455, 0.3755
+   * - loadstep, follower pair, step and release, 0.1 mA base
+     - slow_cold, fast_hot
+     - 0.524 and 0.520, 1.260 and 1.338 V
+     - 0.531 and 0.521, 0.782 and 0.988 V
+   * - loadstep, follower pair, step and release, no base load
+     - slow_cold, fast_hot
+     - 0.526 and 1.185, 1.306 and 1.663 V
+     - 0.541 and 1.105, 0.805 and 1.310 V
+   * - loadstep, shunt pair (read on x), step and release, no base load
+     - slow_cold, fast_hot
+     - 0.683 and 0.595, 0.612 and 0.687 V
+     - 0.764 and 1.169, 0.963 and 0.865 V
+   * - loadstep, M1 pair, step and release, no base load
+     - slow_cold, fast_hot
+     - 1.109 and 1.137, 1.035 and 1.051 V
+     - 1.108 and 1.137, 1.035 and 1.052 V
+   * - startup, lv_pair_max_v, wake-up
+     - tt, fast_hot
+     - 1.294 (clamps, from "x hold and boot clamp"), 1.348 V (clamps)
+     - 1.294, 1.3201 V (pair_swap4)
+   * - startup, follower, shunt and M1 pairs, wake-up
+     - fast_hot
+     - 1.263, 1.253, 1.012 V (clamps)
+     - 1.277, 1.111, 1.013 V
+   * - startup, swap pairs 1 to 4, wake-up
+     - fast_hot
+     - 1.341, 1.3225, 1.3225, 1.3201 V (clamps)
+     - 1.292, 1.314, 1.283, 1.3201 V
+   * - startup, lv_pair_max_v, VIN ramp
+     - tt, fast_hot
+     - 1.278, 1.348 V (clamps, from "x hold and boot clamp")
+     - 1.266, 1.320 V
+   * - startup, vout_error_mv and code, wake-up
+     - tt, fast_hot
+     - 1.23 mV and 15 (README), 1.543 mV and 15 (clamps)
+     - 1.226 mV and 15, 1.538 mV and 15
+   * - startup, sense offset +15 and -15 mV, error and code
+     - fast_hot
+     - 1.54 and 1.63 mV, 20 and 10 (clamps)
+     - 1.535 and 1.625 mV, 20 and 10
+   * - startup, code_error at +15 and -15 mV
+     - tt, fast_hot
+     - not run, 0.538 and 0.497 (clamps)
+     - 0.598 and 0.632, 0.715 and 0.643
+   * - startup, t_ready_us, wake-up and VIN ramp
+     - tt, fast_hot
+     - 16.45 and 24.65 (README), 15.95 (clamps)
+     - 16.45 and 24.65, 15.95 and 23.45
+   * - loop, inner, outer and follower margin, no load
+     - tt
+     - 78.8, 80.3, 49.5 deg (clamps, from "x hold and boot clamp")
+     - 77.5, 80.6, 51.8 deg
+   * - loop, inner, outer and follower margin, no load
+     - fast_hot
+     - 73.7, 82.2, 49.5 deg (clamps, from "x hold and boot clamp")
+     - 72.5, 82.3, 55.0 deg
+   * - loop, inner, outer and follower margin, 0.1 mA
+     - tt, fast_hot
+     - 44 to 45.5 deg follower (extracted)
+     - 69.6, 84.0, 47.2 deg and 63.7, 84.6, 50.7 deg
+   * - loop, inner, outer and follower margin, 1 mA
+     - tt, fast_hot
+     - 29 to 30 deg follower (extracted)
+     - 58.5, 85.6, 33.4 deg and 54.8, 86.1, 36.3 deg
+   * - loop, inner, outer and follower margin, 5 mA
+     - tt, fast_hot
+     - 46.6, 85.7, 18.4 deg and 45.4, 86.4, 16.7 deg (clamps, hv start-up
+       switch, 0.5 pF swap capacitors)
+     - 45.2, 85.7, 17.9 deg and 43.8, 86.4, 18.2 deg
+   * - iq, iq_ua
+     - tt
+     - 279.6
+     - 279.55
+   * - shutdown, lv_pair_max_v, and VREF current at low rails
+     - fast_hot
+     - 1.32 V, 0.066 uA
+     - 1.32 V, 0.066 uA
+
+Every loop run counts zero extra crossings. The shutdown rows stay met at
+fast_hot (VIN absent 0.013 uA, 0.015 uA before).
+
+The candidate leaves three things open. The inner margin at 5 mA is 43.8
+degrees at fast_hot against the locked 45, 1.6 degrees under the clamps
+alone, which are themselves only 0.4 degrees over it on the schematic (the
+extracted core gave 54 to 56 degrees before). The follower's release to
+no load keeps only 10 mV at fast_hot. And the wake-up at fast_hot misses by
+0.11 mV on pair_swap4, from the VOUT dip after ``on``. The follower margin
+at 5 mA is where it was, since the damping is another candidate's work.
+The benches ran on 25b1911 in about 95 s (headroom, three corners), 115 s
+(loadstep, two corners and both bases), 270 s (loop, two corners and three
+loads), 306 s (startup, two corners and four runs each), 17 s (iq) and 5 s
+(shutdown), each with ``-j 2``.
