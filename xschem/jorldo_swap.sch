@@ -38,7 +38,7 @@ C {lab_pin.sym} -180 230 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -180 200 0 1 {name=l14 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l15 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 180 200 0 0 {name=l16 sig_type=std_logic lab=swapb}
+C {lab_pin.sym} 180 200 0 0 {name=l16 sig_type=std_logic lab=voutn_b}
 C {lab_pin.sym} 220 230 0 1 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 200 0 1 {name=l18 sig_type=std_logic lab=vout}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=127e-6 l=127e-6 m=1 spiceprefix=X}
@@ -67,3 +67,12 @@ C {lab_pin.sym} 1300 270 0 1 {name=l32 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1500 240 0 0 {name=C5 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 210 0 1 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 270 0 1 {name=l34 sig_type=std_logic lab=gnd}
+T {VOUT side of the second input stays closed while cmp_en is low, so its gate sits at
+ground and not at vlogic while VOUT is discharged or rising} 300 -800 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 -660 0 0 {name=x4 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 560 -660 0 0 {name=l60 sig_type=std_logic lab=cmp_en}
+C {lab_pin.sym} 640 -660 0 1 {name=l61 sig_type=std_logic lab=cmp_enb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 -760 0 0 {name=x5 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 540 -780 0 0 {name=l62 sig_type=std_logic lab=swap}
+C {lab_pin.sym} 540 -740 0 0 {name=l63 sig_type=std_logic lab=cmp_enb}
+C {lab_pin.sym} 660 -760 0 1 {name=l64 sig_type=std_logic lab=voutn_b}
