@@ -18,6 +18,7 @@ rref vref_source vref 10k
 .param gap_start = 10u
 * The run ends 30 us after EN, so a rail that never settles reads over the 25 us limit.
 .param tstop = 31u
+.param step_max = 20n
 ven en_source en_step pwl(0 0 {en_time} 0 {en_time + 10n} {vlogic})
 vgap en_step 0 pulse(0 {-vlogic * (en_gap > 0)} {gap_start} 10n 10n {max(en_gap, 10n)} 1)
 ren en_source en 1k
@@ -49,6 +50,7 @@ abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d do
 
 .csparam half = {vlogic/2}
 .csparam tstop = {tstop}
+.csparam step_max = {step_max}
 .csparam en_gap = {en_gap}
 .csparam gap_start = {gap_start}
 
@@ -59,7 +61,9 @@ save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdu
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.voutn_b) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
 + v(on) v(xdut.run) v(xdut.runl) v(vin) v(strobe)
 * cap the step at 20 ns, which gave the figures of a 2 ns cap at every corner in about half the time
-tran 2n $&tstop 0 20n
+* The EN-gap runs take 5 ns, because at slow_cold the second wake-up stopped with a time step too
+* small at a 20 ns cap.
+tran 2n $&tstop 0 $&step_max
 
 * time EN to ready, the last instant with done low or VOUT outside 1 %
 * A rail still not ready at the end reads tstop less EN, which is over the limit.
