@@ -586,7 +586,23 @@ proc fvf_block {x0 y0 map} {
     set qright [expr {$x4 + 2.0}]
     nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
     tie fvf_r4_s vout $qright [track_y fvf_r4_s vout]
-    list [expr {max($nright, $pright, $qright) + 2.0}] [expr {$y + 2.0}]
+
+    # Node-a diodes, each in a well of its own on its source
+    set dy [expr {$y + 3.0}]
+    lassign [mos_row fvf_r5 $x [expr {$dy + 1.0}] [list \
+        [list diodea $hvp 8 0.45 1 {track a} {track}] \
+        ] $m fvf] x5 y
+    set dright [expr {$x5 + 2.0}]
+    nwell_ring $x0 $dy $dright [expr {$y + 0.5}]
+    tie fvf_r5_s a $dright [track_y fvf_r5_s a]
+    set ey [expr {$y + 3.0}]
+    lassign [mos_row fvf_r6 $x [expr {$ey + 1.0}] [list \
+        [list diodet $hvp 8 0.45 1 {a track} {a}] \
+        ] $m fvf] x6 y
+    set eright [expr {$x6 + 2.0}]
+    nwell_ring $x0 $ey $eright [expr {$y + 0.5}]
+    tie fvf_r6_s fvf_track $eright [track_y fvf_r6_s fvf_track]
+    list [expr {max($nright, $pright, $qright, $dright, $eright) + 2.0}] [expr {$y + 2.0}]
 }
 
 # ---------------------------------------------------------------------------
@@ -602,10 +618,14 @@ proc ssf_block {x0 y0 map} {
     set lvp sg13_lv_pmos
     set x [expr {$x0 + 2.0}]
 
-    # Damping resistor on a row of its own, x end up next to the sink
+    # Resistors on a row of their own, x end up next to the sink; the
+    # x level, its pass-gate filter and the x hold delay set the height
     set y [expr {$y0 + 1.5}]
     lassign [mos_row ssf_r0 $x $y [list \
         [list rdamp rppd 0.5 38.3 1 {x} {damp}] \
+        [list rshift rppd 0.5 143.6 1 {xg} {xs}] \
+        [list rfilter rppd 0.5 191.5 1 {gate} {shiftg}] \
+        [list rhold rppd 0.5 191.5 1 {envb} {xhold}] \
         ] $m ssf] x0r y
     lassign [mos_row ssf_r1 $x [expr {$y + 1.0}] [list \
         [list sink $hvn 4 1 4 [fingers 4 x gnd] {vbn}] \
@@ -613,13 +633,14 @@ proc ssf_block {x0 y0 map} {
         [list limit $hvn 4 1 17 [fingers 17 limit gnd] {vlim}] \
         ] $m ssf] x1 y
     lassign [mos_row ssf_r2 $x [expr {$y + 1.0}] [list \
-        [list clamp $lvn 4 0.13 8 {shunt limit shunt limit shunt limit shunt limit shunt} {xg}] \
+        [list clamp $lvn 4 0.13 8 {shunt limit shunt limit shunt limit shunt limit shunt} {xs}] \
         [list pass_en $lvn 1 0.13 1 {en vlim} {bootb}] \
         [list pass_vbn $lvn 1 0.13 1 {vbn vlim} {boot}] \
         [list invn $lvn 0.5 0.13 1 {bootb gnd} {boot}] \
         [list enn $lvn 0.5 0.13 1 {enb gnd} {en}] \
         [list leak $hvn 0.5 10 1 {x gnd} {enb}] \
-        [list offx $hvn 4 0.45 1 {vlogic x} {envb}] \
+        [list offx $hvn 4 0.45 1 {vlogic x} {xhold}] \
+        [list shift $hvn 1 4 1 {xs gnd} {shiftg}] \
         ] $m ssf 2.0] x2 y
     set nright [expr {max($x0r, $x1, $x2) + 2.0}]
     ptap_ring $x0 $y0 $nright [expr {$y + 0.5}]
@@ -633,6 +654,7 @@ proc ssf_block {x0 y0 map} {
         [list offa $hvp 1 0.45 1 {a vin} {env}] \
         [list clampa $hvp 1 0.45 1 {a gate} {a}] \
         [list replica $hvp 16 0.45 2 {a replica a} {gate}] \
+        [list holdup $hvp 1 0.45 1 {xhold vin} {env}] \
         ] $m ssf] x3 y
     lassign [mos_row ssf_r3b $x [expr {$y + 1.0}] [list \
         [list repcap $hvp 4 1 10 [fingers 10 replica vin] {vbp}] \
@@ -650,6 +672,15 @@ proc ssf_block {x0 y0 map} {
     nwell_ring $x0 $ry $rright [expr {$y + 0.5}]
     tie ssf_r5_s gate $rright [track_y ssf_r5_s gate]
 
+    # Boot clamp of x in a well of its own on x
+    set by [expr {$y + 3.0}]
+    lassign [mos_row ssf_r6 $x [expr {$by + 1.0}] [list \
+        [list bootclamp $hvp 30 0.45 1 {gnd x} {bootb}] \
+        ] $m ssf] x6 y
+    set bright [expr {$x6 + 2.0}]
+    nwell_ring $x0 $by $bright [expr {$y + 0.5}]
+    tie ssf_r6_s x $bright [track_y ssf_r6_s x]
+
     # Logic-rail PMOS
     set qy [expr {$y + 3.0}]
     lassign [mos_row ssf_r4 $x [expr {$qy + 1.0}] [list \
@@ -661,7 +692,16 @@ proc ssf_block {x0 y0 map} {
     set qright [expr {$x4 + 2.0}]
     nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
     tie ssf_r4_s vlogic $qright [track_y ssf_r4_s vlogic]
-    list [expr {max($nright, $pright, $qright, $rright) + 2.0}] [expr {$y + 2.0}]
+    list [expr {max($nright, $pright, $qright, $rright, $bright) + 2.0}] [expr {$y + 2.0}]
+}
+
+# Follower MIMs over the resistor row, bottom up: the x level cap C7, the
+# x hold cap C6 and the pass-gate filter cap C8; returns the right and top
+proc ssf_caps {y} {
+    lassign [cap_bank ssf_c7 0 $y 36.5 1 1 xg xs] x7 y
+    lassign [cap_bank ssf_c6 0 [expr {$y + 5.0}] 25.8 1 1 ssf_xhold gnd] x6 y
+    lassign [cap_bank ssf_c8 0 [expr {$y + 5.0}] 11.5 1 1 ssf_shiftg gnd] x8 y
+    list [expr {max($x7, $x6, $x8)}] $y
 }
 
 # ---------------------------------------------------------------------------
@@ -752,7 +792,7 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x fold shunt limit xg ssf_replica vout fvf_vcg
+set power_nets {a gate x fold shunt limit xg xs ssf_replica vout fvf_vcg
     fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because
@@ -784,18 +824,19 @@ proc draw_cell {top} {
             set ports {vin gnd vout set a vbn vbp vbpc envb fold}
         }
         jorldo_ssf {
-            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}] right ytop
+            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb xs xs}] right ytop
             set right [local_field $right $::power_nets]
             lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
-            set right [expr {max($right, $capx) + 2.0}]
+            lassign [ssf_caps [expr {$capy + 5.0}]] capx2 capy
+            set right [expr {max($right, $capx, $capx2) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
-            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb}
+            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb xs}
         }
         jorldo_core {
             set ea {inp vref inn fb out set vbn vbn vbp vbp vbpc vbpc envb envb foldp foldp foldn foldn}
             set dac {trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 vbn vbn foldp foldp foldn foldn}
             set fvf {vout vout set set a a vbn vbn vbp vbp vbpc vbpc envb envb fold fold}
-            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}
+            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb xs xs}
             lassign [dac_block 0 0 $dac] r1 y
             lassign [ea_block 0 [expr {$y + 2.0}] $ea] r2 y
             set fy [expr {$y + 2.0}]
@@ -814,7 +855,11 @@ proc draw_cell {top} {
             set c4y [expr {max($sy, $c2y + 5.0, $c3y + 5.0)}]
             lassign [cap_bank ssf_c4 0 $c4y 36.5 1 1 ssf_damp gnd] c4x c4y
             puts "damping cap top at y $c4y"
-            set right [expr {max($r1, $r2, $r3, $r4, $c1x, $c2x, $c3x, $c4x) + 2.0}]
+
+            # Level, hold and filter caps stacked above it, over the resistor row
+            lassign [ssf_caps [expr {$c4y + 5.0}]] c6x c4y
+            puts "follower caps top at y $c4y"
+            set right [expr {max($r1, $r2, $r3, $r4, $c1x, $c2x, $c3x, $c4x, $c6x) + 2.0}]
             set ytop [expr {max($ytop, $c3y, $c4y)}]
             set ports {vin gnd vlogic en boot vref fb vout set gate trim4 trim3 trim2 trim1 trim0 vbn vbnc vbp vbpc env envb x xg}
         }

@@ -20,6 +20,7 @@ C {ipin.sym} 0 -620 0 0 {name=p12 lab=xg}
 C {iopin.sym} 0 -600 0 0 {name=p13 lab=shunt}
 C {iopin.sym} 0 -580 0 0 {name=p14 lab=limit}
 C {ipin.sym} 0 -560 0 0 {name=p15 lab=envb}
+C {opin.sym} 0 -540 0 0 {name=p16 lab=xs}
 T {pull-up source, 24 units, 120 uA;
 no cascode, gate may reach vin - 0.37 V} 240 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M1 l=1u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
