@@ -618,14 +618,10 @@ proc ssf_block {x0 y0 map} {
     set lvp sg13_lv_pmos
     set x [expr {$x0 + 2.0}]
 
-    # Resistors on a row of their own, x end up next to the sink; the
-    # x level, its pass-gate filter and the x hold delay set the height
+    # Damping resistor on a row of its own, x end up next to the sink
     set y [expr {$y0 + 1.5}]
     lassign [mos_row ssf_r0 $x $y [list \
         [list rdamp rppd 0.5 38.3 1 {x} {damp}] \
-        [list rshift rppd 0.5 143.6 1 {xg} {xs}] \
-        [list rfilter rppd 0.5 191.5 1 {gate} {shiftg}] \
-        [list rhold rppd 0.5 191.5 1 {envb} {xhold}] \
         ] $m ssf] x0r y
     lassign [mos_row ssf_r1 $x [expr {$y + 1.0}] [list \
         [list sink $hvn 4 1 4 [fingers 4 x gnd] {vbn}] \
@@ -692,11 +688,22 @@ proc ssf_block {x0 y0 map} {
     set qright [expr {$x4 + 2.0}]
     nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
     tie ssf_r4_s vlogic $qright [track_y ssf_r4_s vlogic]
-    list [expr {max($nright, $pright, $qright, $rright, $bright) + 2.0}] [expr {$y + 2.0}]
+
+    # Long resistors on top, so that a, x and the pass gate keep their short
+    # trunks; their fast ends (xg, gate) are at the bottom
+    set ty [expr {$y + 2.0}]
+    lassign [mos_row ssf_r7 $x $ty [list \
+        [list rshift rppd 0.5 143.6 1 {xs} {xg}] \
+        [list rfilter rppd 0.5 191.5 1 {shiftg} {gate}] \
+        [list rhold rppd 0.5 191.5 1 {envb} {xhold}] \
+        ] $m ssf] x7 y
+    set ::ssf_resistor_y $ty
+    list [expr {max($nright, $pright, $qright, $rright, $bright, $x7) + 2.0}] [expr {$y + 2.0}]
 }
 
-# Follower MIMs over the resistor row, bottom up: the x level cap C7, the
-# x hold cap C6 and the pass-gate filter cap C8; returns the right and top
+# Follower MIMs over the long resistors, bottom up: the x level cap C7 next
+# to the xg end, the x hold cap C6 and the pass-gate filter cap C8; returns
+# the right and top
 proc ssf_caps {y} {
     lassign [cap_bank ssf_c7 0 $y 36.5 1 1 xg xs] x7 y
     lassign [cap_bank ssf_c6 0 [expr {$y + 5.0}] 25.8 1 1 ssf_xhold gnd] x6 y
@@ -827,7 +834,7 @@ proc draw_cell {top} {
             lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb xs xs}] right ytop
             set right [local_field $right $::power_nets]
             lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
-            lassign [ssf_caps [expr {$capy + 5.0}]] capx2 capy
+            lassign [ssf_caps [expr {$::ssf_resistor_y + 2.0}]] capx2 capy
             set right [expr {max($right, $capx, $capx2) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
             set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb xs}
@@ -856,11 +863,11 @@ proc draw_cell {top} {
             lassign [cap_bank ssf_c4 0 $c4y 36.5 1 1 ssf_damp gnd] c4x c4y
             puts "damping cap top at y $c4y"
 
-            # Level, hold and filter caps stacked above it, over the resistor row
-            lassign [ssf_caps [expr {$c4y + 5.0}]] c6x c4y
-            puts "follower caps top at y $c4y"
+            # Level, hold and filter caps over the long resistors
+            lassign [ssf_caps [expr {$::ssf_resistor_y + 2.0}]] c6x c6y
+            puts "follower caps top at y $c6y"
             set right [expr {max($r1, $r2, $r3, $r4, $c1x, $c2x, $c3x, $c4x, $c6x) + 2.0}]
-            set ytop [expr {max($ytop, $c3y, $c4y)}]
+            set ytop [expr {max($ytop, $c3y, $c4y, $c6y)}]
             set ports {vin gnd vlogic en boot vref fb vout set gate trim4 trim3 trim2 trim1 trim0 vbn vbnc vbp vbpc env envb x xg}
         }
         jorldo_bias {
