@@ -690,13 +690,15 @@ proc ssf_block {x0 y0 map} {
     tie ssf_r4_s vlogic $qright [track_y ssf_r4_s vlogic]
 
     # Long resistors on top, so that a, x and the pass gate keep their short
-    # trunks; their fast ends (xg, gate) are at the bottom
+    # trunks; their fast ends (xg, gate) are at the bottom. R4 stands between
+    # the filter and the hold resistor to keep the wake-up edges of envb and
+    # xhold off shiftg.
     set ty [expr {$y + 2.0}]
     lassign [mos_row ssf_r7 $x $ty [list \
-        [list rshift rppd 0.5 143.6 1 {xs} {xg}] \
         [list rfilter rppd 0.5 191.5 1 {shiftg} {gate}] \
+        [list rshift rppd 0.5 143.6 1 {xs} {xg}] \
         [list rhold rppd 0.5 191.5 1 {envb} {xhold}] \
-        ] $m ssf] x7 y
+        ] $m ssf 2.0] x7 y
     set ::ssf_resistor_y $ty
     list [expr {max($nright, $pright, $qright, $rright, $bright, $x7) + 2.0}] [expr {$y + 2.0}]
 }
@@ -799,7 +801,7 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x fold shunt limit xg xs ssf_replica vout fvf_vcg
+set power_nets {a gate x fold shunt limit xg xs ssf_shiftg ssf_replica vout fvf_vcg
     fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because
