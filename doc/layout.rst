@@ -55,18 +55,22 @@ because separate pads at 0.13 um gate length violate M1.b.
 
 NMOS rows sit inside a substrate guard ring tied to gnd. PMOS rows sit in an
 n-well with its own tap ring, tied to the body net: vin for the hv PMOS,
-vlogic for the logic PMOS, vout for the FVF control device and the gate node
-for the follower. The trim DAC also has a substrate tap strip under each
+vlogic for the logic PMOS, vout for the FVF control device, the gate node
+for the follower and x for the boot clamp (M28). The two node-a diodes of
+the FVF (M12 and M13) have a well each, on a and on track, which are their
+sources. The trim DAC also has a substrate tap strip under each
 unit row.
 
 Trunk field
 -----------
 
-The fast nets of the power stage (a, fold, gate, x, xg, shunt, limit and
-replica) and its other own nets, including the ports vout, en, boot and env
-that reach no other block, have their trunks in a field just right of the
-widest amplifier, FVF or follower row, about 38 um from the cell's left
-edge. Each net has a fixed slot in that field, and the fastest nets take the
+The fast nets of the power stage (a, fold, gate, x, xg, xs, shunt, limit
+and replica) and its other own nets, including the ports vout, en, boot and
+env that reach no other block, have their trunks in a field just right of
+the widest amplifier, FVF or follower row, about 38 um from the cell's left
+edge. The shift device's gate shiftg takes the slot after xs. On the right
+its trunk ran beside the xhold trunk, with 36 fF between the two, and xhold
+falls by the whole rail at every wake-up. Each net has a fixed slot in that field, and the fastest nets take the
 slots nearest the devices, so their tracks are no longer than the rows
 themselves. The amplifier's own nets, foldp, foldn, fb and vref take the
 slots after them. set keeps its trunk on the right, because a strap back to
@@ -83,8 +87,20 @@ The rows are kept small, because every track runs to the field:
 * the follower's 20 kohm damping resistor (R1) stands on a row of its own
   at the bottom of the follower, with its x end at the top, next to the
   sink row
-* the logic PMOS row is on top, above the follower, so a, gate and x span
+* the logic PMOS row is above the follower, so a, gate and x span
   one row less
+* the node-a diodes (M12, M13) are two rows of their own on top of the FVF,
+  each in its own well
+* the boot clamp of x (M28, one 30 um finger) is a row of its own between
+  the follower and the logic PMOS rows, in a well on x
+* the x-level device M30 sits in the logic NMOS row, and the hold pull-up
+  M29 in the VIN PMOS row
+* the three long resistors of the follower (R6 191.5 um, R4 143.6 um and
+  R3 191.5 um, left to right) stand on a row of their own at the top of the
+  core, so that they do not stretch the trunks of a, x and the pass gate.
+  Their fast ends (gate and xg) are at the bottom, and shiftg, xs and envb
+  at the top. R4 stands between the other two to keep the wake-up edges of
+  envb and xhold off shiftg
 
 The 3 pF VOUT-to-fold MIM (C5, 44 um square) is placed just right of the trunk field, at
 the height of the fold track of the common-gate row, with its Metal5 bottom
@@ -168,7 +184,11 @@ the amplifier on Metal5 and TopMetal1, which the device wiring does not use.
 The FVF's C5 is described under the trunk field.
 
 The follower's 2 pF damping capacitor (C4, 36.5 um square) lies over the
-damping resistor's row. Its Metal5 plate is strapped to gnd and its
+damping resistor's row. The follower's other MIMs lie over the long
+resistors at the top, bottom up: C7 (xg to xs, 36.5 um square) next to the
+xg end of R4, C6 (xhold, 25.8 um square) and C8 (shiftg, 11.5 um square).
+Their plate straps run right to the xg, xs and shiftg trunks in the field
+and to the xhold and gnd trunks on the right, above every other bank. Its Metal5 plate is strapped to gnd and its
 TopMetal1 plate to a damp trunk, both on the right. damp is not speed
 critical, so it is not given a slot in the trunk field. The script keeps
 C4 above the fold cap (C5), because the plate straps of C4 would otherwise
@@ -194,13 +214,18 @@ jorldo_ea         0           match  12331
 jorldo_trim_dac   0           match  15844
 jorldo_fvf        0           match  19894
 jorldo_ssf        0           match  10561
-jorldo_core       0           match  70394
+jorldo_core       0           match  116997
 jorldo_bias       0           match  3116
 ================  ==========  =====  ==========
 
 The block areas include their own trunks, and jorldo_fvf also its two MIM
-banks, and jorldo_ssf its damping capacitor. The core is about 168 um by
-420 um. It grew by about 45 um in height with the damping resistor and
+banks, and jorldo_ssf its damping capacitor. They are from before the
+hardened power stage, and the blocks alone were not checked again. With the
+node-a diodes, the x hold, the boot clamp and the x level, the core has 242
+devices and is about 169 um by 694 um (116,997 um2, 70,394 um2 before). Of
+the 274 um that it grew in height, the row of long resistors takes about
+200 um, the boot clamp's row about 38 um and the two diode rows about
+33 um. Before that, the core grew by about 45 um in height with the damping resistor and
 capacitor, and the follower devices were resized to the present power stage
 (pull-up 96 um in 8 fingers, sink 16 um in 4 fingers, limiter 68 um in
 17 fingers). Most of its width right of the amplifier, FVF and follower is
@@ -285,6 +310,43 @@ a, fold, vout, gate, x, shunt, limit and xg taken out of the extracted
 netlist (0.5 pF C5), the fast_hot undershoot fell from 104.7 to 96.5 mV, and
 with all wiring taken out to 93.7 mV.
 
+With the hardened power stage drawn (commit 6537c74), the whole core sign-off
+passes::
+
+    signoff run signoff/jorldo_core.toml -j 2 --out build/signoff-core
+
+DRC is clean, LVS matches 242 devices and 23 ports, the planted fault is
+caught by LVS, and core_step gives the undershoot below. The wiring of the
+power stage's nets in the same extraction is also given.
+
+==========  ===============  ===============
+Corner      Before (mV)      6537c74 (mV)
+==========  ===============  ===============
+tt          76.7             76.4
+slow_cold   83.2             83.6
+fast_hot    84.5             86.3
+==========  ===============  ===============
+
+=======  ============  ============================================
+Net      Wiring (fF)   Largest parts (fF)
+=======  ============  ============================================
+a        115           gnd 23, fold 20, track 18, gate 15
+fold     129           gnd 71, a 20, vout 14
+gate     137           x 55, vin 22, a 15, shunt 14
+x        108           gate 55, gnd 35
+xg       25            gnd 7, xhold 6, gate 6, xs 5
+xs       97            shiftg 38, gnd 31
+shiftg   64            xs 38, gnd 20
+shunt    46            limit 25, gate 14
+limit    51            shunt 25, gnd 13
+=======  ============  ============================================
+
+The node-a diode rows add the 18 fF between a and track. shiftg and xs
+share 38 fF along their neighbouring trunks, which is small beside C8
+(0.2 pF) and C7 (2 pF). The figures before the hardened stage in the
+earlier table were taken with other banks and rows, so only this extraction
+should be compared with later ones.
+
 Planted fault
 -------------
 
@@ -292,10 +354,16 @@ tests/faults/layout_ea_out_open.patch leaves the amplifier output off the
 core's net map, so the amplifier drives a net of its own and is open from
 the FVF control gate and the set port. LVS of jorldo_core then fails on a
 port set that lacks three source and drain terminals. It is listed as the
-fault ea_out_open in signoff/jorldo_core.toml.
+fault ea_out_open in signoff/jorldo_core.toml. Its context was taken again
+when the ports of jorldo_ssf gained xs.
 
 Not done
 --------
+
+The row of long resistors at the top is about 200 um tall and no wider than
+three resistors, so most of the core's top third is empty under its MIMs.
+Folded resistors, or the resistors laid beside the lower rows, would give
+that area back.
 
 The node-a trunk still spans about 175 um between the FVF and the follower
 rows. The jorldo_fvf figure in the table above is from before the 3 pF C5
