@@ -801,8 +801,8 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x fold shunt limit xg xs ssf_shiftg ssf_replica vout fvf_vcg
-    fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
+set power_nets {a gate x fold shunt limit xg xs ssf_replica vout fvf_vcg
+    fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb ssf_shiftg}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because
 # a strap back to the field would land on the amplifier bank's ground plate
