@@ -734,3 +734,70 @@ The benches ran on 25b1911 in about 95 s (headroom, three corners), 115 s
 (loadstep, two corners and both bases), 270 s (loop, two corners and three
 loads), 306 s (startup, two corners and four runs each), 17 s (iq) and 5 s
 (shutdown), each with ``-j 2``.
+
+The hardened power stage drawn
+------------------------------
+
+The devices of "An x level that follows the pass gate" are drawn in the
+core (layout guide, rows and MIM capacitors). The drawn core passes DRC and
+LVS with 242 devices and is 116,997 um2, against 70,394 um2 before. The
+shunt's gate xs is a net of jorldo_core and keeps its name in the
+extraction, so that a bench can read it as ``v(xdut.xcore.xs)`` on either
+view. Extracted runs are ``signoff sim signoff/jorldo.toml BENCH --corner
+CORNER -j 1`` without ``--schematic``. The headroom bench runs the leaf
+sheets and lists the follower's ports itself, so it stops on the new port
+xs until its own instance line gains it. Its figures below come from a copy
+of its deck with that line alone changed, run in build/ outside the
+product.
+
+Long resistors under the follower rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing (392cdf4) put R3, R4 and R6 beside the damping resistor
+at the bottom of the follower. Their 191.5 um raised every follower row by
+about 154 um, so the trunks of a, x and the pass gate, which run between
+the FVF and the follower, grew by as much. The extraction (``signoff
+extract signoff/jorldo_core.toml jorldo_core``) gave a 126 fF of wiring and
+x 124 fF. The resistors now stand on a row of their own at the top of the
+core, which gives a 115 fF and x 108 fF, with their fast ends at the bottom
+of that row.
+
+shiftg beside the wake-up nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the resistors on top (9ea5279), shiftg had its trunk on the right
+beside the xhold trunk, and its track beside envb's, with 36 and 24 fF.
+Both fall by the whole rail at every wake-up, against the 0.2 pF of C8.
+shiftg then took the slot after xs in the trunk field (6537c74), which left
+38 fF between shiftg and xs. A copy of the extracted loop deck (fast_hot,
+5 mA, run in build/ outside the product) showed what that cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core (6537c74), loop at fast_hot and 5 mA
+     - pm_inner (deg)
+     - pm_ssf (deg)
+   * - as drawn
+     - 37.9
+     - 3.7
+   * - without the xs and shiftg coupling (38 fF)
+     - 42.8
+     - 5.1
+   * - without any wiring on xs and shiftg
+     - 47.2
+     - 8.4
+   * - without any wiring in the core
+     - 46.9
+     - 18.0
+   * - leaf sheets (25b1911, "Figures of the candidate")
+     - 43.8
+     - 18.2
+
+So the wiring on xs and shiftg takes about 9 degrees of the inner margin
+at fast_hot and 5 mA, half of it from the coupling alone, and 5 degrees of
+the follower margin. The rest of the core's wiring takes another 10 degrees
+of the follower margin and none of the inner margin. The cause inside the loop was not
+isolated further. shiftg now has the last slot of the field,
+beside enb, which is static in regulation (15ab8b5). xs keeps 6.6 fF to
+shiftg and 75 fF of wiring in all.

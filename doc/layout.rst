@@ -68,9 +68,11 @@ The fast nets of the power stage (a, fold, gate, x, xg, xs, shunt, limit
 and replica) and its other own nets, including the ports vout, en, boot and
 env that reach no other block, have their trunks in a field just right of
 the widest amplifier, FVF or follower row, about 38 um from the cell's left
-edge. The shift device's gate shiftg takes the slot after xs. On the right
-its trunk ran beside the xhold trunk, with 36 fF between the two, and xhold
-falls by the whole rail at every wake-up. Each net has a fixed slot in that field, and the fastest nets take the
+edge. The shift device's gate shiftg takes the last slot, beside enb,
+which is static in regulation. On the right its trunk ran beside the xhold
+trunk (36 fF), which falls by the whole rail at every wake-up, and in the
+slot after xs it cost the inner loop 5 degrees at fast_hot and 5 mA
+(design notes, the hardened power stage drawn). Each net has a fixed slot in that field, and the fastest nets take the
 slots nearest the devices, so their tracks are no longer than the rows
 themselves. The amplifier's own nets, foldp, foldn, fb and vref take the
 slots after them. set keeps its trunk on the right, because a strap back to
@@ -99,8 +101,8 @@ The rows are kept small, because every track runs to the field:
   R3 191.5 um, left to right) stand on a row of their own at the top of the
   core, so that they do not stretch the trunks of a, x and the pass gate.
   Their fast ends (gate and xg) are at the bottom, and shiftg, xs and envb
-  at the top. R4 stands between the other two to keep the wake-up edges of
-  envb and xhold off shiftg
+  at the top. R4 stands between the other two, so that shiftg's track does
+  not run beside envb's
 
 The 3 pF VOUT-to-fold MIM (C5, 44 um square) is placed just right of the trunk field, at
 the height of the fold track of the common-gate row, with its Metal5 bottom
@@ -310,7 +312,7 @@ a, fold, vout, gate, x, shunt, limit and xg taken out of the extracted
 netlist (0.5 pF C5), the fast_hot undershoot fell from 104.7 to 96.5 mV, and
 with all wiring taken out to 93.7 mV.
 
-With the hardened power stage drawn (commit 6537c74), the whole core sign-off
+With the hardened power stage drawn (commit 15ab8b5), the whole core sign-off
 passes::
 
     signoff run signoff/jorldo_core.toml -j 2 --out build/signoff-core
@@ -320,11 +322,11 @@ caught by LVS, and core_step gives the undershoot below. The wiring of the
 power stage's nets in the same extraction is also given.
 
 ==========  ===============  ===============
-Corner      Before (mV)      6537c74 (mV)
+Corner      Before (mV)      15ab8b5 (mV)
 ==========  ===============  ===============
-tt          76.7             76.4
-slow_cold   83.2             83.6
-fast_hot    84.5             86.3
+tt          76.7             76.3
+slow_cold   83.2             83.5
+fast_hot    84.5             86.2
 ==========  ===============  ===============
 
 =======  ============  ============================================
@@ -335,15 +337,13 @@ fold     129           gnd 71, a 20, vout 14
 gate     137           x 55, vin 22, a 15, shunt 14
 x        108           gate 55, gnd 35
 xg       25            gnd 7, xhold 6, gate 6, xs 5
-xs       97            shiftg 38, gnd 31
-shiftg   64            xs 38, gnd 20
+xs       75            gnd 38, shiftg 7, bootb 6, envb 6, xg 5
+shiftg   52            gnd 28, enb 12, xs 7
 shunt    46            limit 25, gate 14
 limit    51            shunt 25, gnd 13
 =======  ============  ============================================
 
-The node-a diode rows add the 18 fF between a and track. shiftg and xs
-share 38 fF along their neighbouring trunks, which is small beside C8
-(0.2 pF) and C7 (2 pF). The figures before the hardened stage in the
+The node-a diode rows add the 18 fF between a and track. The figures before the hardened stage in the
 earlier table were taken with other banks and rows, so only this extraction
 should be compared with later ones.
 
