@@ -801,3 +801,76 @@ of the follower margin and none of the inner margin. The cause inside the loop w
 isolated further. shiftg now has the last slot of the field,
 beside enb, which is static in regulation (15ab8b5). xs keeps 6.6 fF to
 shiftg and 75 fF of wiring in all.
+
+Extracted figures of the drawn stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Sheets" is 25b1911 on the leaf schematics ("Figures of the candidate").
+"Extracted" is 15ab8b5 with the core's extraction, loop with ``--at
+iload=5e-3``, loadstep with both bases, startup with ``--samples 0``, each
+with ``-j 1``. Headroom runs the leaf sheets in either view (copy of its
+deck with xs in the follower's instance, 15ab8b5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Sheets
+     - Extracted
+   * - loop, inner, outer and follower margin, 5 mA
+     - tt
+     - 45.2, 85.7, 17.9 deg
+     - 45.1, 85.4, 3.8 deg
+   * - loop, inner, outer and follower margin, 5 mA
+     - fast_hot
+     - 43.8, 86.4, 18.2 deg
+     - 40.6, 86.1, 4.4 deg
+   * - loadstep, undershoot_mv, 0.1 mA base and no load
+     - slow_cold
+     - 81.63, 90.67
+     - 83.46, 92.91
+   * - loadstep, undershoot_mv, 0.1 mA base and no load
+     - fast_hot
+     - 75.10, 83.19
+     - 86.35, 96.18
+   * - loadstep, release_peak_v, 0.1 mA base and no load
+     - slow_cold, fast_hot
+     - 1.2731, 1.2807 (0.1 mA)
+     - 1.2765 and 1.2808, 1.2870 and 1.2923
+   * - loadstep, settle_us, 0.1 mA base and no load
+     - slow_cold, fast_hot
+     - 0.7455, 0.3755 (0.1 mA)
+     - 0.7665 and 0.8695, 0.3745 and 0.3585
+   * - loadstep, follower pair, step and release, 0.1 mA base
+     - slow_cold, fast_hot
+     - 0.531 and 0.521, 0.782 and 0.988 V
+     - 0.530 and 0.521, 0.782 and 1.011 V
+   * - loadstep, follower pair, step and release, no base load
+     - slow_cold, fast_hot
+     - 0.541 and 1.105, 0.805 and 1.310 V
+     - 0.541 and 1.460, 0.805 and 1.571 V
+   * - loadstep, shunt pair (read on x), step and release, no base load
+     - slow_cold, fast_hot
+     - 0.764 and 1.169, 0.963 and 0.865 V
+     - 0.764 and 1.078, 0.966 and 0.838 V
+   * - headroom, margin_min_mv and follower VSD (5 mA, no load)
+     - slow_cold, fast_hot
+     - 3.70 and 0.131 V, 16.32 and 0.805 V
+     - 3.70 and 0.131 V, 16.32 and 0.805 V
+   * - headroom, lv_pair_max_v
+     - slow_cold, fast_hot
+     - not recorded, 1.320 V
+     - 1.105, 1.320 V (the boot limiter at the logic rail)
+
+The extracted core holds the outer margin and every crossing count at 5 mA
+(zero), and the inner margin at tt. It misses the inner margin at fast_hot
+by 4.4 degrees, and the follower margin at 5 mA falls from 18 to about
+4 degrees, against 10 to 11 degrees on the extracted core before the
+hardened stage. The release to no load starts from 5 mA, where the follower loop
+is least damped, and there the extracted follower pair is 1.460 and 1.571 V
+(slow_cold, fast_hot), over the 1.32 V rating, where the sheets gave 1.105
+and 1.310 V. That release was 1.487 and 1.765 V on the extracted core
+before. The undershoot from no load at fast_hot is 96.2 mV against the
+100 mV limit. The follower's damping is the other round's work, and these
+figures are what it starts from on the drawn core.
