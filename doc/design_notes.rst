@@ -862,6 +862,26 @@ deck with xs in the follower's instance, 15ab8b5).
      - slow_cold, fast_hot
      - not recorded, 1.320 V
      - 1.105, 1.320 V (the boot limiter at the logic rail)
+   * - startup, lv_pair_max_v, wake-up and VIN ramp
+     - fast_hot
+     - 1.3201, 1.320 V
+     - 1.32003 (pair_swap4), 1.31999 V
+   * - startup, follower, shunt and M1 pairs, wake-up
+     - fast_hot
+     - 1.277, 1.111, 1.013 V
+     - 1.3191, 1.111, 1.013 V
+   * - startup, swap pairs 1 to 4, wake-up
+     - fast_hot
+     - 1.292, 1.314, 1.283, 1.3201 V
+     - 1.292, 1.314, 1.283, 1.32003 V
+   * - startup, vout_error_mv and code, sense offset +15 and -15 mV
+     - fast_hot
+     - 1.535 and 1.625 mV, 20 and 10
+     - 1.535 and 1.625 mV, 20 and 10
+   * - startup, t_ready_us, wake-up and VIN ramp
+     - fast_hot
+     - 15.95 and 23.45
+     - 15.95 and 23.45
 
 The extracted core holds the outer margin and every crossing count at 5 mA
 (zero), and the inner margin at tt. It misses the inner margin at fast_hot
@@ -872,5 +892,8 @@ is least damped, and there the extracted follower pair is 1.460 and 1.571 V
 (slow_cold, fast_hot), over the 1.32 V rating, where the sheets gave 1.105
 and 1.310 V. That release was 1.487 and 1.765 V on the extracted core
 before. The undershoot from no load at fast_hot is 96.2 mV against the
-100 mV limit. The follower's damping is the other round's work, and these
+100 mV limit. At the wake-up the follower reaches 1.3191 V at fast_hot,
+0.8 mV under the rating (1.3204 V on 6537c74, with shiftg beside xs), and
+the row is still missed by 0.03 mV on pair_swap4, the VOUT dip after
+``on`` that the sheets show too. The follower's damping is the other round's work, and these
 figures are what it starts from on the drawn core.
