@@ -897,3 +897,9 @@ before. The undershoot from no load at fast_hot is 96.2 mV against the
 the row is still missed by 0.03 mV on pair_swap4, the VOUT dip after
 ``on`` that the sheets show too. The follower's damping is the other round's work, and these
 figures are what it starts from on the drawn core.
+
+With ``-j 1`` on 15ab8b5, the loop at one load took about 150 s, the
+load step at one corner (both bases) about 200 s, and the wake-up at
+fast_hot (four runs) about 570 s. The copy of the headroom deck took 47 s,
+and ``signoff run signoff/jorldo_core.toml -j 2`` (DRC, LVS, extraction,
+core_step at three corners and the planted fault) about 200 s.
