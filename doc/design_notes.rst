@@ -734,3 +734,172 @@ The benches ran on 25b1911 in about 95 s (headroom, three corners), 115 s
 (loadstep, two corners and both bases), 270 s (loop, two corners and three
 loads), 306 s (startup, two corners and four runs each), 17 s (iq) and 5 s
 (shutdown), each with ``-j 2``.
+
+The hardened power stage drawn
+------------------------------
+
+The devices of "An x level that follows the pass gate" are drawn in the
+core (layout guide, rows and MIM capacitors). The drawn core passes DRC and
+LVS with 242 devices and is 116,997 um2, against 70,394 um2 before. The
+shunt's gate xs is a net of jorldo_core and keeps its name in the
+extraction, so that a bench can read it as ``v(xdut.xcore.xs)`` on either
+view. Extracted runs are ``signoff sim signoff/jorldo.toml BENCH --corner
+CORNER -j 1`` without ``--schematic``. The headroom bench runs the leaf
+sheets and lists the follower's ports itself, so it stops on the new port
+xs until its own instance line gains it. Its figures below come from a copy
+of its deck with that line alone changed, run in build/ outside the
+product.
+
+Long resistors under the follower rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing (392cdf4) put R3, R4 and R6 beside the damping resistor
+at the bottom of the follower. Their 191.5 um raised every follower row by
+about 154 um, so the trunks of a, x and the pass gate, which run between
+the FVF and the follower, grew by as much. The extraction (``signoff
+extract signoff/jorldo_core.toml jorldo_core``) gave a 126 fF of wiring and
+x 124 fF. The resistors now stand on a row of their own at the top of the
+core, which gives a 115 fF and x 108 fF, with their fast ends at the bottom
+of that row.
+
+shiftg beside the wake-up nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the resistors on top (9ea5279), shiftg had its trunk on the right
+beside the xhold trunk, and its track beside envb's, with 36 and 24 fF.
+Both fall by the whole rail at every wake-up, against the 0.2 pF of C8.
+shiftg then took the slot after xs in the trunk field (6537c74), which left
+38 fF between shiftg and xs. A copy of the extracted loop deck (fast_hot,
+5 mA, run in build/ outside the product) showed what that cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core (6537c74), loop at fast_hot and 5 mA
+     - pm_inner (deg)
+     - pm_ssf (deg)
+   * - as drawn
+     - 37.9
+     - 3.7
+   * - without the xs and shiftg coupling (38 fF)
+     - 42.8
+     - 5.1
+   * - without any wiring on xs and shiftg
+     - 47.2
+     - 8.4
+   * - without any wiring in the core
+     - 46.9
+     - 18.0
+   * - leaf sheets (25b1911, "Figures of the candidate")
+     - 43.8
+     - 18.2
+
+So the wiring on xs and shiftg takes about 9 degrees of the inner margin
+at fast_hot and 5 mA, half of it from the coupling alone, and 5 degrees of
+the follower margin. The rest of the core's wiring takes another 10 degrees
+of the follower margin and none of the inner margin. The cause inside the loop was not
+isolated further. shiftg now has the last slot of the field,
+beside enb, which is static in regulation (15ab8b5). xs keeps 6.6 fF to
+shiftg and 75 fF of wiring in all.
+
+Extracted figures of the drawn stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Sheets" is 25b1911 on the leaf schematics ("Figures of the candidate").
+"Extracted" is 15ab8b5 with the core's extraction, loop with ``--at
+iload=5e-3``, loadstep with both bases, startup with ``--samples 0``, each
+with ``-j 1``. Headroom runs the leaf sheets in either view (copy of its
+deck with xs in the follower's instance, 15ab8b5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Sheets
+     - Extracted
+   * - loop, inner, outer and follower margin, 5 mA
+     - tt
+     - 45.2, 85.7, 17.9 deg
+     - 45.1, 85.4, 3.8 deg
+   * - loop, inner, outer and follower margin, 5 mA
+     - fast_hot
+     - 43.8, 86.4, 18.2 deg
+     - 40.6, 86.1, 4.4 deg
+   * - loadstep, undershoot_mv, 0.1 mA base and no load
+     - slow_cold
+     - 81.63, 90.67
+     - 83.46, 92.91
+   * - loadstep, undershoot_mv, 0.1 mA base and no load
+     - fast_hot
+     - 75.10, 83.19
+     - 86.35, 96.18
+   * - loadstep, release_peak_v, 0.1 mA base and no load
+     - slow_cold, fast_hot
+     - 1.2731, 1.2807 (0.1 mA)
+     - 1.2765 and 1.2808, 1.2870 and 1.2923
+   * - loadstep, settle_us, 0.1 mA base and no load
+     - slow_cold, fast_hot
+     - 0.7455, 0.3755 (0.1 mA)
+     - 0.7665 and 0.8695, 0.3745 and 0.3585
+   * - loadstep, follower pair, step and release, 0.1 mA base
+     - slow_cold, fast_hot
+     - 0.531 and 0.521, 0.782 and 0.988 V
+     - 0.530 and 0.521, 0.782 and 1.011 V
+   * - loadstep, follower pair, step and release, no base load
+     - slow_cold, fast_hot
+     - 0.541 and 1.105, 0.805 and 1.310 V
+     - 0.541 and 1.460, 0.805 and 1.571 V
+   * - loadstep, shunt pair (read on x), step and release, no base load
+     - slow_cold, fast_hot
+     - 0.764 and 1.169, 0.963 and 0.865 V
+     - 0.764 and 1.078, 0.966 and 0.838 V
+   * - headroom, margin_min_mv and follower VSD (5 mA, no load)
+     - slow_cold, fast_hot
+     - 3.70 and 0.131 V, 16.32 and 0.805 V
+     - 3.70 and 0.131 V, 16.32 and 0.805 V
+   * - headroom, lv_pair_max_v
+     - slow_cold, fast_hot
+     - not recorded, 1.320 V
+     - 1.105, 1.320 V (the boot limiter at the logic rail)
+   * - startup, lv_pair_max_v, wake-up and VIN ramp
+     - fast_hot
+     - 1.3201, 1.320 V
+     - 1.32003 (pair_swap4), 1.31999 V
+   * - startup, follower, shunt and M1 pairs, wake-up
+     - fast_hot
+     - 1.277, 1.111, 1.013 V
+     - 1.3191, 1.111, 1.013 V
+   * - startup, swap pairs 1 to 4, wake-up
+     - fast_hot
+     - 1.292, 1.314, 1.283, 1.3201 V
+     - 1.292, 1.314, 1.283, 1.32003 V
+   * - startup, vout_error_mv and code, sense offset +15 and -15 mV
+     - fast_hot
+     - 1.535 and 1.625 mV, 20 and 10
+     - 1.535 and 1.625 mV, 20 and 10
+   * - startup, t_ready_us, wake-up and VIN ramp
+     - fast_hot
+     - 15.95 and 23.45
+     - 15.95 and 23.45
+
+The extracted core holds the outer margin and every crossing count at 5 mA
+(zero), and the inner margin at tt. It misses the inner margin at fast_hot
+by 4.4 degrees, and the follower margin at 5 mA falls from 18 to about
+4 degrees, against 10 to 11 degrees on the extracted core before the
+hardened stage. The release to no load starts from 5 mA, where the follower loop
+is least damped, and there the extracted follower pair is 1.460 and 1.571 V
+(slow_cold, fast_hot), over the 1.32 V rating, where the sheets gave 1.105
+and 1.310 V. That release was 1.487 and 1.765 V on the extracted core
+before. The undershoot from no load at fast_hot is 96.2 mV against the
+100 mV limit. At the wake-up the follower reaches 1.3191 V at fast_hot,
+0.8 mV under the rating (1.3204 V on 6537c74, with shiftg beside xs), and
+the row is still missed by 0.03 mV on pair_swap4, the VOUT dip after
+``on`` that the sheets show too. The follower's damping is the other round's work, and these
+figures are what it starts from on the drawn core.
+
+With ``-j 1`` on 15ab8b5, the loop at one load took about 150 s, the
+load step at one corner (both bases) about 200 s, and the wake-up at
+fast_hot (four runs) about 570 s. The copy of the headroom deck took 47 s,
+and ``signoff run signoff/jorldo_core.toml -j 2`` (DRC, LVS, extraction,
+core_step at three corners and the planted fault) about 200 s.
