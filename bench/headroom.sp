@@ -46,7 +46,7 @@ foreach load 5m 0.14m 0
   let pair = max(pair, max(max(v(fold),v(xfvf.vfs)),max(0,0)) - min(min(v(fold),v(xfvf.vfs)),min(0,0)))
   let pair = max(pair, max(max(v(xfvf.vfs),v(xfvf.vfs)),max(0,0)) - min(min(v(xfvf.vfs),v(xfvf.vfs)),min(0,0)))
   let pair = max(pair, max(max(v(x),v(a)),max(v(gate),v(gate))) - min(min(v(x),v(a)),min(v(gate),v(gate))))
-  let pair = max(pair, max(max(v(shunt),v(xs)),max(v(limit),0)) - min(min(v(shunt),v(xs)),min(v(limit),0)))
+  let pair = max(pair, max(max(v(shunt),v(x)),max(v(limit),0)) - min(min(v(shunt),v(x)),min(v(limit),0)))
   let pair = max(pair, max(max(v(vbn),v(boot)),max(v(xssf.vlim),0)) - min(min(v(vbn),v(boot)),min(v(xssf.vlim),0)))
   echo "load $load: margin $&margin pair $&pair"
   let margin_min = min(margin_min, margin)

@@ -36,7 +36,7 @@ let pair = 0
 let pair = max(pair, max(max(v(xdut.xcore.fold), v(xdut.set)), v(vout)) - min(min(v(xdut.xcore.fold), v(xdut.set)), v(vout)))
 let pair = max(pair, max(v(xdut.xcore.fold), 0) - min(v(xdut.xcore.fold), 0))
 let pair = max(pair, max(max(v(x), v(xdut.xcore.a)), v(gate)) - min(min(v(x), v(xdut.xcore.a)), v(gate)))
-let pair = max(pair, max(max(v(xdut.xcore.shunt), v(xdut.xcore.xs)), max(v(xdut.xcore.limit), 0)) - min(min(v(xdut.xcore.shunt), v(xdut.xcore.xs)), min(v(xdut.xcore.limit), 0)))
+let pair = max(pair, max(max(v(xdut.xcore.shunt), v(x)), max(v(xdut.xcore.limit), 0)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0)))
 let pair = max(pair, max(max(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)) - min(min(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)))
 let pair = max(pair, max(max(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)) - min(min(v(xdut.cmp_p), v(xdut.xswap.refp_b)), v(vref)))
 let pair = max(pair, max(max(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)) - min(min(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)))

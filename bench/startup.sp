@@ -57,7 +57,7 @@ abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d do
 .control
 save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdut.trim1_b) v(xdut.trim0_b)
 + v(xdut.set) v(xdut.xcore.a) v(gate) v(xdut.xcore.fold) v(x) v(boot)
-+ v(xdut.xcore.xs) v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
++ v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.voutn_b) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
 + v(on) v(xdut.run) v(xdut.runl) v(vin) v(strobe)
 * cap the step at 20 ns, which gave the figures of a 2 ns cap at every corner in about half the time
@@ -127,7 +127,7 @@ let vout_peak_v = vecmax(v(vout))
 let pair_m1 = vecmax(max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold)))
 let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))
 let pair_follower = vecmax(follower_span)
-let shunt_span = max(max(v(xdut.xcore.shunt), v(xdut.xcore.xs)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(xdut.xcore.xs)), min(v(xdut.xcore.limit), 0))
+let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
 let pair_shunt = vecmax(shunt_span)
 * the start-up switch is hv, so it has no lv pair here
 let pair_swap1 = vecmax(max(max(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)) - min(min(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)))

@@ -629,14 +629,13 @@ proc ssf_block {x0 y0 map} {
         [list limit $hvn 4 1 17 [fingers 17 limit gnd] {vlim}] \
         ] $m ssf] x1 y
     lassign [mos_row ssf_r2 $x [expr {$y + 1.0}] [list \
-        [list clamp $lvn 4 0.13 8 {shunt limit shunt limit shunt limit shunt limit shunt} {xs}] \
+        [list clamp $lvn 4 0.13 8 {shunt limit shunt limit shunt limit shunt limit shunt} {xg}] \
         [list pass_en $lvn 1 0.13 1 {en vlim} {bootb}] \
         [list pass_vbn $lvn 1 0.13 1 {vbn vlim} {boot}] \
         [list invn $lvn 0.5 0.13 1 {bootb gnd} {boot}] \
         [list enn $lvn 0.5 0.13 1 {enb gnd} {en}] \
         [list leak $hvn 0.5 10 1 {x gnd} {enb}] \
         [list offx $hvn 4 0.45 1 {vlogic x} {xhold}] \
-        [list shift $hvn 1 4 1 {xs gnd} {shiftg}] \
         ] $m ssf 2.0] x2 y
     set nright [expr {max($x0r, $x1, $x2) + 2.0}]
     ptap_ring $x0 $y0 $nright [expr {$y + 0.5}]
@@ -689,28 +688,18 @@ proc ssf_block {x0 y0 map} {
     nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
     tie ssf_r4_s vlogic $qright [track_y ssf_r4_s vlogic]
 
-    # Long resistors on top, so that a, x and the pass gate keep their short
-    # trunks; their fast ends (xg, gate) are at the bottom. R4 stands between
-    # the filter and the hold resistor to keep the wake-up edges of envb and
-    # xhold off shiftg.
+    # Hold resistor on top, clear of the trunks of a, x and the pass gate
     set ty [expr {$y + 2.0}]
     lassign [mos_row ssf_r7 $x $ty [list \
-        [list rfilter rppd 0.5 191.5 1 {shiftg} {gate}] \
-        [list rshift rppd 0.5 143.6 1 {xs} {xg}] \
         [list rhold rppd 0.5 191.5 1 {envb} {xhold}] \
         ] $m ssf 2.0] x7 y
     set ::ssf_resistor_y $ty
     list [expr {max($nright, $pright, $qright, $rright, $bright, $x7) + 2.0}] [expr {$y + 2.0}]
 }
 
-# Follower MIMs over the long resistors, bottom up: the x level cap C7 next
-# to the xg end, the x hold cap C6 and the pass-gate filter cap C8; returns
-# the right and top
+# x hold cap over the hold resistor; returns the right and top
 proc ssf_caps {y} {
-    lassign [cap_bank ssf_c7 0 $y 36.5 1 1 xg xs] x7 y
-    lassign [cap_bank ssf_c6 0 [expr {$y + 5.0}] 25.8 1 1 ssf_xhold gnd] x6 y
-    lassign [cap_bank ssf_c8 0 [expr {$y + 5.0}] 11.5 1 1 ssf_shiftg gnd] x8 y
-    list [expr {max($x7, $x6, $x8)}] $y
+    cap_bank ssf_c6 0 $y 25.8 1 1 ssf_xhold gnd
 }
 
 # ---------------------------------------------------------------------------
@@ -801,8 +790,8 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x fold shunt limit xg xs ssf_replica vout fvf_vcg
-    fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb ssf_shiftg}
+set power_nets {a gate x fold shunt limit xg ssf_replica vout fvf_vcg
+    fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because
 # a strap back to the field would land on the amplifier bank's ground plate
@@ -833,19 +822,19 @@ proc draw_cell {top} {
             set ports {vin gnd vout set a vbn vbp vbpc envb fold}
         }
         jorldo_ssf {
-            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb xs xs}] right ytop
+            lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}] right ytop
             set right [local_field $right $::power_nets]
             lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
             lassign [ssf_caps [expr {$::ssf_resistor_y + 2.0}]] capx2 capy
             set right [expr {max($right, $capx, $capx2) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
-            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb xs}
+            set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb}
         }
         jorldo_core {
             set ea {inp vref inn fb out set vbn vbn vbp vbp vbpc vbpc envb envb foldp foldp foldn foldn}
             set dac {trim4 trim4 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0 vbn vbn foldp foldp foldn foldn}
             set fvf {vout vout set set a a vbn vbn vbp vbp vbpc vbpc envb envb fold fold}
-            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb xs xs}
+            set ssf {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}
             lassign [dac_block 0 0 $dac] r1 y
             lassign [ea_block 0 [expr {$y + 2.0}] $ea] r2 y
             set fy [expr {$y + 2.0}]
@@ -865,7 +854,7 @@ proc draw_cell {top} {
             lassign [cap_bank ssf_c4 0 $c4y 36.5 1 1 ssf_damp gnd] c4x c4y
             puts "damping cap top at y $c4y"
 
-            # Level, hold and filter caps over the long resistors
+            # Hold cap over the hold resistor
             lassign [ssf_caps [expr {$::ssf_resistor_y + 2.0}]] c6x c6y
             puts "follower caps top at y $c6y"
             set right [expr {max($r1, $r2, $r3, $r4, $c1x, $c2x, $c3x, $c4x, $c6x) + 2.0}]

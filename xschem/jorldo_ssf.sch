@@ -20,7 +20,6 @@ C {ipin.sym} 0 -620 0 0 {name=p12 lab=xg}
 C {iopin.sym} 0 -600 0 0 {name=p13 lab=shunt}
 C {iopin.sym} 0 -580 0 0 {name=p14 lab=limit}
 C {ipin.sym} 0 -560 0 0 {name=p15 lab=envb}
-C {opin.sym} 0 -540 0 0 {name=p16 lab=xs}
 T {pull-up source, 24 units, 120 uA;
 no cascode, gate may reach vin - 0.37 V} 240 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M1 l=1u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -53,7 +52,7 @@ T {shunt, 80 uA, 32u keeps x high enough at fast_hot
 and low enough at slow_cold for the follower} 540 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=M5 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l17 lab=shunt}
-C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=xs}
+C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=xg}
 C {lab_pin.sym} 520 -410 0 1 {name=l19 lab=limit}
 C {lab_pin.sym} 520 -440 0 1 {name=l20 lab=gnd}
 T {boot limit, 34 units at vbn, 50 uA over the pull-up;
@@ -190,28 +189,3 @@ C {lab_pin.sym} 2420 -110 0 1 {name=l103 lab=x}
 C {lab_pin.sym} 2380 -80 0 0 {name=l104 lab=bootb}
 C {lab_pin.sym} 2420 -50 0 1 {name=l105 lab=gnd}
 C {lab_pin.sym} 2420 -80 0 1 {name=l106 lab=x}
-T {x level over the shunt gate, R4 75 kohm: the shift grows with the pass gate,
-so x rises at light load and stays put at slow_cold and 5 mA} 2740 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2720 -600 0 0 {name=R4 w=0.5e-6 l=143.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2720 -630 0 1 {name=l107 lab=xg}
-C {lab_pin.sym} 2720 -570 0 1 {name=l108 lab=xs}
-T {2 pF across R4 passes the loops' own band to the shunt
-(0.5 pF cost 2.5 deg of inner margin at 5 mA)} 2740 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2720 -470 0 1 {name=l109 lab=xg}
-C {lab_pin.sym} 2720 -410 0 1 {name=l110 lab=xs}
-T {shift device, 1u/4u in triode from xs: its conductance follows the pass gate,
-so R4 lifts x at light load, and it is off at slow_cold and 5 mA (gate 0.72 V)} 3040 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -600 0 0 {name=M30 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -630 0 1 {name=l111 lab=xs}
-C {lab_pin.sym} 2980 -600 0 0 {name=l112 lab=shiftg}
-C {lab_pin.sym} 3020 -570 0 1 {name=l113 lab=gnd}
-C {lab_pin.sym} 3020 -600 0 1 {name=l114 lab=gnd}
-T {R6 (100 kohm) and C8 (0.2 pF) keep the pass gate's own band, 8 MHz and up,
-off the shift device, which only has to follow the load} 3040 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3020 -400 0 0 {name=R6 w=0.5e-6 l=191.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3020 -430 0 1 {name=l117 lab=gate}
-C {lab_pin.sym} 3020 -370 0 1 {name=l118 lab=shiftg}
-C {sg13g2_pr/cap_cmim.sym} 3220 -400 0 0 {name=C8 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3220 -430 0 1 {name=l119 lab=shiftg}
-C {lab_pin.sym} 3220 -370 0 1 {name=l120 lab=gnd}
