@@ -506,7 +506,7 @@ Layout
 ------
 
 The core (error amplifier, trim DAC, FVF and super source follower) is
-drawn in Magic by layout/jorldo_core.tcl and is 116,997 um2. The pass device
+drawn in Magic by layout/jorldo_core.tcl and is 83,458 um2. The pass device
 and the output capacitor are kit devices in jorldo_analog. The layout is
 described in the core layout guide.
 

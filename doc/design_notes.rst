@@ -286,6 +286,15 @@ sigma over 30 samples, because the reset devices are still partly on while
 the pair integrates. A 54 fF MIM holds the tail at 1.22 V, where the cmp_en
 edge had lifted it to 1.43 V.
 
+A copy of the comparator deck (fast_hot, no mismatch, 1.5 us) shows the
+rising-edge kick starting while the reset clock is still under 0.1 V,
+through the reset devices' overlap capacitance and on-resistance, which a
+wider device does not change. Half-size and full-size dummy PMOS on each
+latch node, driven by an inverted clock through an equal 60 kohm, cut the
+rising-edge peak from 1.3242 to 1.3218 and 1.3213 V but left the falling
+edge's 1.3234 V, so the latch stays 3 to 4 mV over a 1.32 V rail. The
+comparator's xp and xn reach 1.3214 V at the cmp_en edge on the same copy.
+
 Swap switches of unequal length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -439,467 +448,114 @@ and the case is on the pending list. At fast_cold the follower margin at 5 mA
 is 7.8 degrees, the lowest of any condition, and the load step is 61.7 mV
 (73.9 mV with 1 ns edges).
 
+Hardening the power stage
+-------------------------
 
-An x level that follows the pass gate
--------------------------------------
+The lv follower spans the pass gate minus x. The gate sits about one hv
+threshold under VIN at light load and reaches VIN on a release, when node a
+runs to VIN and the follower turns off, while x sits at the shunt's
+threshold and falls to ground once the follower is off. Its span is
+therefore VIN minus two thresholds by construction: 1.306 V at rest at
+fast_hot with no load, 1.36 to 1.77 V on releases and 1.6 to 1.9 V at every
+wake-up. At slow_cold, 1.62 V and 5 mA the same device has only 0.137 V of
+VSD (gate 0.723 V, x 0.586 V) against a VDSsat of 0.100 V, which is the
+constraint that every candidate below ran into. The follower loop's pair
+near 120 to 131 MHz sets the follower margin at 5 mA. Three candidates were
+built in the sheets side by side and measured on the same benches, and two
+rounds of damping followed. Figures are ``--schematic`` unless named
+extracted.
 
-The lv follower spans the pass gate minus x, and x used to sit at the
-shunt's own threshold, so the span grew with the gate at light load and on
-every release. In this candidate the shunt's gate is no longer x. A
-resistor R4 joins x to the shunt's gate xs, and a long hv NMOS (M30) in
-triode pulls xs to ground with a conductance that follows the pass gate.
-The pair forms a divider, so x sits at the shunt's threshold times
-(1 + G R4). At slow_cold and 5 mA the gate is at 0.72 V, M30 is off and x
-stays where it was. At fast_hot with no load the gate is at 1.64 V and x
-rises by 0.5 V. The divider keeps the follower loop's sign at every gate
-level, because xs falls less than x rises. C7 across R4 passes the loops'
-own band to the shunt, and R6 with C8 keeps the gate's fast signal off M30.
-The shunt keeps its whole pull-down, since the divider sits on its gate and
-not in its source.
+Cascode under the follower, the candidate that lost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wake-up candidate of the sections "Node-a diodes, an attempt" and "x
-hold and boot clamp" is drawn in the sheets unchanged. The start-up switch
-and the swap switches, which passed the rating at fast_hot behind it, are
-fixed in their own cells (see below).
+An hv cascode was ruled out on paper, because with its gate at ground it
+needs more VSG than the 0.72 V of the gate at slow_cold and 5 mA. A level
+that is a fraction of the gate leaves the follower in triode at slow_cold
+for any fraction that bounds it at fast_hot. The candidate (branch casc,
+f5a732d) put an lv PMOS cascode (100u/0.13u, own n-well) between the
+follower's drain and x, its gate 1.32 V under the pass gate through 156 kohm
+and 10 uA, with 0.5 pF across that resistor and a 500 kohm keeper from the
+gate to the cascode's source. It bounded the follower at rest (1.082 V at
+fast_hot) and on every release (1.071 V to 0.1 mA, 0.892 and 1.152 V to no
+load at slow_cold and fast_hot) and met the load step, but the pole at the
+cascode's source took the follower margin to 3.6 and -0.5 degrees at 5 mA
+(tt, fast_hot) and 21 to 25 degrees at light load, and the inner loop
+counted two extra crossings at fast_hot and 5 mA. At the wake-up the
+follower still saw 1.633 V at fast_hot, because the cascode's source fell
+with x when node a overshot and the keeper could not lift it again. A 1 pF
+or 0.5 pF capacitor from the gate to that node left the stage unsettled at
+fast_hot and 5 mA (VOUT 1.08 V).
 
-.. list-table::
-   :header-rows: 1
+x level that follows the pass gate, the candidate that lost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Device
-     - Type and size
-     - Connection
-     - Reason for the size
-   * - M12, M13 (jorldo_fvf)
-     - hv PMOS 8u/0.45u, each in its own n-well on its source
-     - diodes both ways across Ra, node a to track
-     - node a follows its own step at the wake-up without waiting on Cb;
-       Ra carries no DC current, so the pair is off in regulation
-   * - R3, C6 (jorldo_ssf)
-     - rppd 0.5u/191.5u (about 100 kohm), cap_cmim 25.8 um square (about 1 pF)
-     - runb to xhold, xhold to ground; the gate of the x clamp M15 moves
-       from runb to xhold
-     - the x clamp lets go about 100 ns after run, once node a has fallen
-   * - M29 (jorldo_ssf)
-     - hv PMOS 1u/0.45u
-     - vin to xhold, gate on run
-     - recharges xhold at once when run falls
-   * - M28 (jorldo_ssf)
-     - hv PMOS 30u/0.45u, one finger, n-well on x
-     - x to ground, gate on bootb
-     - holds x near an hv threshold while boot is high; three fingers
-       stopped the operating point at fast_hot
-   * - R4 (jorldo_ssf)
-     - rppd 0.5u/143.6u (about 75 kohm)
-     - x (the pin xg) to xs, the shunt's gate
-     - 30 and 50 kohm left the release to no load at 1.50 and 1.38 V
-       (fast_hot)
-   * - C7 (jorldo_ssf)
-     - cap_cmim 36.5 um square (about 2 pF)
-     - across R4
-     - 0.5 pF cost 2.5 degrees of inner margin at 5 mA
-   * - M30 (jorldo_ssf)
-     - hv NMOS 1u/4u
-     - xs to ground, gate on shiftg
-     - 7.9 uA at fast_hot with the gate at 1.64 V and 0.07 uA at slow_cold
-       with the gate at 0.72 V (the device alone, drain at the shunt's
-       threshold); at slow_cold and 5 mA each 0.1 uA of extra follower
-       current takes about 0.3 mV from the FVF cascode's 4.1 mV
-   * - R6, C8 (jorldo_ssf)
-     - rppd 0.5u/191.5u (about 100 kohm), cap_cmim 11.5 um square (about 0.2 pF)
-     - gate to shiftg, shiftg to ground
-     - an 8 MHz low pass, below the inner loop's 40 to 60 MHz crossing at 5 mA
-   * - M5 (jorldo_startup)
-     - hv NMOS 2u/0.45u, was lv NMOS 1u/0.5u
-     - plate to set, gate on bootb
-     - see "Start-up and swap switches at fast_hot" below
-   * - C5 (jorldo_startup)
-     - cap_cmim 5.8 um square (about 50 fF)
-     - bootb to ground
-     - cuts the inverter's own ring on bootb from 1.348 to 1.329 V
-   * - C4, C5 (jorldo_swap)
-     - cap_cmim 18.3 um square (about 0.5 pF) each
-     - outp and outn to ground
-     - three times the comparator's 1.5 ns reset kick through the switch's
-       on-resistance; 100 fF left the inputs at 1.314 V
+This candidate (branch clamp, 25b1911) moved the shunt's gate behind a
+divider: 75 kohm from x to the shunt's gate, bypassed by 2 pF, and a 1u/4u
+hv NMOS in triode from the shunt's gate to ground, driven by an 8 MHz
+low-pass copy of the pass gate. x then rises with the gate at light load and
+stays put at slow_cold and 5 mA. On the sheets it held the follower at
+0.805 V at rest at fast_hot and at 0.988 and 1.310 V on the releases to
+0.1 mA and to no load, with headroom (3.70 mV) and the load step met, but
+left the inner margin at fast_hot and 5 mA at 43.8 degrees. Lower bypass
+capacitance or a shift that fades at 5 mA cost either the inner margin or
+the release (0.5 pF: 40.9 degrees; the shift one threshold under the gate:
+1.554 V on the release). Drawn in the core (15ab8b5), the long resistors
+stretched the trunks of a, x and the gate, and the wiring on the shunt's
+gate and the filter node took about 9 degrees of inner margin: 40.6 degrees
+at fast_hot and 5 mA extracted, follower margin 4.4 degrees, and
+1.460 and 1.571 V on the release to no load (slow_cold, fast_hot). The
+divider was taken out again.
 
-The shunt's gate moved from the pin xg to xs. The pin stays, so the loop
-bench still breaks the follower loop between x and xg, ahead of the
-divider. The benches read the shunt's pair with x in place of its gate,
-which overstates it by the divider's drop.
+Wake-up clamps, kept
+~~~~~~~~~~~~~~~~~~~~
 
-Attempts on the way
-~~~~~~~~~~~~~~~~~~~
+The same branch drew the wake-up candidate into the sheets, and it is kept:
+diodes both ways across node a's damping resistor (M12, M13 in jorldo_fvf),
+an x clamp that lets go about 100 ns after ``run`` (R3 and C6 on its gate,
+recharged by M29 when ``run`` falls), and M28, which holds x near an hv
+threshold while boot is high. The start-up switch, an lv device with its
+gate on vlogic, rang to 1.348 V when boot rose and sat at 1.3204 V with set
+0.4 mV under ground before ``on``, so it is now an hv NMOS 2u/0.45u with
+50 fF on bootb. The comparator's reset kicked both swap outputs up by 0.11
+to 0.13 V (1.3225 V on the VREF-side switches), and 0.5 pF on each output
+absorbs it (1.314 V, the idle VREF-side switch with its output at 5.7 mV).
 
-Each was judged on the headroom bench (``signoff sim signoff/jorldo.toml
-headroom --corner slow_cold,fast_hot,tt -j 1 --schematic``) and, if it held
-there, on the load step at fast_hot with no base load.
+The VOUT-side switch of the second input held its gate at vlogic against a
+discharged VOUT, exactly at the rating at fast_hot, and the wake-up read
+1.3201 V when the pass gate's first fall coupled VOUT 0.11 mV under ground
+(the design review's E1). That switch now closes whenever cmp_en is low,
+so both VOUT-side gates are at ground while VOUT is low (the largest swap
+pair is then the VREF side's 1.3143 V).
 
-* M30 as a current sink from xs with a 100 kohm degeneration resistor:
-  xs at fast_hot is only 0.34 V, so the sink left its saturation and gave
-  about 3 uA at every load. x rose 0.09 V at fast_hot, and the 0.2 uA that
-  it drew at slow_cold and 5 mA took the headroom margin from 4.13 to
-  3.54 mV.
-* A shift current from an hv NMOS follower on the gate through R5 (50 kohm)
-  into an hv NMOS mirror: two thresholds under the gate leave only 0.1 V of
-  drive at fast_hot with no load, so x rose 0.07 V. More drive needs a
-  ratio of R4 to R5 above one, which turns the follower loop's sign at DC.
-* M30 in triode from xs with R4 at 30 kohm: x rose 0.2 V at fast_hot with
-  no load (follower 1.109 V), the release to 0.1 mA fell from 1.338 to
-  1.151 V, but the release to no load gave 1.503 V (loadstep, fast_hot).
-  At 50 kohm it gave 1.380 V, and 1.004 V at slow_cold.
-* C7 at 0.5 pF: the inner margin at 5 mA fell to 42.6 and 40.9 degrees
-  (tt, fast_hot). 2 pF gave 44.8 and 43.3 degrees, and R6 with C8 45.2 and
-  43.8 degrees (loop with ``--at iload=5e-3``). The wake-up clamps alone
-  give 46.6 and 45.4 degrees there. The release to no load pays for the
-  larger C7: 1.231 V with 0.5 pF, 1.310 V with 2 pF and the low pass, and
-  1.313 V with 4 pF and no low pass, which also gave only 43.7 degrees.
-* M30's gate one hv threshold under the pass gate (an hv NMOS follower
-  from VIN into 300 kohm), so that the shift fades at 5 mA: the body effect
-  left too little drive at rest, x rose only a little (follower 1.191 V on
-  the step from no load), the release to no load gave 1.554 V, and the
-  inner margin at 5 mA was 44.3 degrees (fast_hot). The inner margin lost
-  to the candidate thus comes with the higher x, not with the shift's
-  network.
+With EN low for 0.1 us in mid-calibration, the second wake-up at slow_cold
+stopped with a time step too small at the startup bench's 20 ns step cap.
+The EN-gap rows run with a 5 ns cap, which gave the figures of the run that
+stopped up to its stop (1.3033 V).
 
-Start-up and swap switches at fast_hot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Follower loop damping, fourth and fifth rounds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A copy of the startup deck (fast_hot, stopped at 13 us with a 0.5 ns step,
-run in build/ outside the product) wrote each terminal of both cells. The
-logic rail is an ideal source in every bench, so no source impedance lifts
-vlogic. Every excursion comes from a cell.
+With fb held, the pair obeys s^2 Cg Cx + s (Cg/R1 + gm2 Cx) + gm5 gm2 +
+gm2/R1 = 0 (Cg the pass gate, about 10 pF, Cx about 0.15 pF, gm2 and gm5 of
+the follower and the shunt, R1 the damping at x), which gives 134 MHz with
+Q 2.0 at tt and 5 mA, close to the fit of the third round. A conductance on
+the gate adds damping without moving the natural frequency. A pass replica
+as a diode on the gate (180u, about 3 mS at 5 mA), its DC current taken back
+by a mirrored sink behind a 50 ns filter, with a 200 ohm, 15 pF lead in the
+shunt's source (branch damp, 639150f), met every loop row on the sheets
+(follower 46.9 and 48.6 degrees at 5 mA, tt and fast_hot), but the sink kept
+its 225 uA for the filter's time on a release and stalled the gate: release
+peak 1.555 V at fast_hot, 373 mV of undershoot at slow_cold. A 3 ns filter
+gave 1.321 V but 39.2 degrees of inner margin. Diodes that let the sink
+follow large steps at once shortened the filter for small signals too
+(38.5 and 41.9 degrees). Extra follower current (125 uA at 5 mA from a
+replica) pulled node a down and the FVF cascode out of saturation at
+slow_cold (headroom -52 mV). Shunt leads of 1 to 4 kohm traded inner against
+follower margin at a fixed total (best 43.9 and 44.7 degrees at fast_hot)
+and broke the regulation at slow_cold (headroom -14 to -803 mV), because the
+shunt cascode's gate on en holds the shunt's source under about 0.22 V
+there, so any DC drop in a lead puts the shunt into triode.
 
-* The start-up switch M5 had its gate on bootb, its body on ground and
-  set or plate on its channel. bootb, the output of a kit inverter that
-  drives only this gate, rang to 1.348 V when boot rose, because the input
-  edge couples through the inverter's own gate-drain capacitance. Before
-  ``on`` the EA's bias edges also pull set and plate 0.4 mV under ground
-  while bootb sits at vlogic, which alone gives 1.3204 V. An lv switch with
-  a gate at vlogic and a grounded body sits exactly at the rating, so M5 is
-  now an hv device. It still closes while set is near ground and while
-  plate starts at ground after boot, and with plate floating C2 loads set
-  with no more than the plate's own 30 fF. The startup and shutdown benches
-  no longer count it as an lv pair.
-* The swap switches passed the rating with their gate at ground. When the
-  comparator resets, its input pair kicks both inputs up by 0.11 to 0.13 V
-  for about 3 ns (1.3225 V on both VREF-side pairs, and 1.341 V on a
-  VOUT-side pair in the bench's own run). With 0.5 pF on each input the largest swap pair is 1.314 V, which is
-  the idle state (gate at vlogic, input at VOUT, 5.7 mV above ground).
-* One excursion is left, outside both cells. About 20 ns after ``on`` VOUT
-  dips 0.11 mV under ground while the VOUT-side switch M4 is off with its
-  gate at vlogic, which gives 1.3201 V (pair_swap4). Some swap switch must
-  hold its gate at vlogic against VOUT while VOUT is at ground, whatever the
-  swap logic does, so the dip itself has to go.
-
-The calibration rows stay met with the same codes, but the 0.5 pF moved
-the untrimmed error at fast_hot from 1.07 to 0.05 mV, and the distance of
-the code from its expected value with the 15 mV sense offset from 0.54 to
-0.71 (startup, fast_hot, schematic).
-
-Figures of the candidate
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-"After" is commit 25b1911 on the leaf schematics (``signoff sim
-signoff/jorldo.toml BENCH --corner CORNER -j 2 --schematic``, startup with
-``--samples 0``, loop with ``--at iload=0,1e-4,5e-3`` and ``--at
-iload=1e-3``). "Before" is f1670f4 on the leaf schematics where it was run,
-"clamps" is the wake-up candidate alone on the same base with the hv
-start-up switch and the swap capacitors where marked, and "extracted" is the
-figure of the review or the pending list (whole run on 07d4cb4 or 34aabf7).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Before
-     - After
-   * - headroom, margin_min_mv
-     - slow_cold, tt, fast_hot
-     - 4.13, 16.5, 15.33
-     - 3.70, 16.59, 16.32
-   * - headroom, follower VSD at 5 mA (slow_cold) and with no load (fast_hot)
-     - slow_cold, fast_hot
-     - 0.137, 1.306 V
-     - 0.131, 0.805 V
-   * - headroom, lv_pair_max_v (the boot limiter at the logic rail)
-     - fast_hot
-     - 1.320 V
-     - 1.320 V
-   * - loadstep, undershoot_mv, 0.1 mA base
-     - slow_cold, fast_hot
-     - 81.49, 74.19
-     - 81.63, 75.10
-   * - loadstep, undershoot_mv from no load
-     - slow_cold, fast_hot
-     - 90.26, 81.57
-     - 90.67, 83.19
-   * - loadstep, release_peak_v
-     - slow_cold, fast_hot
-     - 1.2730, 1.2801
-     - 1.2731, 1.2807
-   * - loadstep, settle_us
-     - slow_cold, fast_hot
-     - 0.7655, 0.3725
-     - 0.7455, 0.3755
-   * - loadstep, follower pair, step and release, 0.1 mA base
-     - slow_cold, fast_hot
-     - 0.524 and 0.520, 1.260 and 1.338 V
-     - 0.531 and 0.521, 0.782 and 0.988 V
-   * - loadstep, follower pair, step and release, no base load
-     - slow_cold, fast_hot
-     - 0.526 and 1.185, 1.306 and 1.663 V
-     - 0.541 and 1.105, 0.805 and 1.310 V
-   * - loadstep, shunt pair (read on x), step and release, no base load
-     - slow_cold, fast_hot
-     - 0.683 and 0.595, 0.612 and 0.687 V
-     - 0.764 and 1.169, 0.963 and 0.865 V
-   * - loadstep, M1 pair, step and release, no base load
-     - slow_cold, fast_hot
-     - 1.109 and 1.137, 1.035 and 1.051 V
-     - 1.108 and 1.137, 1.035 and 1.052 V
-   * - startup, lv_pair_max_v, wake-up
-     - tt, fast_hot
-     - 1.294 (clamps, from "x hold and boot clamp"), 1.348 V (clamps)
-     - 1.294, 1.3201 V (pair_swap4)
-   * - startup, follower, shunt and M1 pairs, wake-up
-     - fast_hot
-     - 1.263, 1.253, 1.012 V (clamps)
-     - 1.277, 1.111, 1.013 V
-   * - startup, swap pairs 1 to 4, wake-up
-     - fast_hot
-     - 1.341, 1.3225, 1.3225, 1.3201 V (clamps)
-     - 1.292, 1.314, 1.283, 1.3201 V
-   * - startup, lv_pair_max_v, VIN ramp
-     - tt, fast_hot
-     - 1.278, 1.348 V (clamps, from "x hold and boot clamp")
-     - 1.266, 1.320 V
-   * - startup, vout_error_mv and code, wake-up
-     - tt, fast_hot
-     - 1.23 mV and 15 (README), 1.543 mV and 15 (clamps)
-     - 1.226 mV and 15, 1.538 mV and 15
-   * - startup, sense offset +15 and -15 mV, error and code
-     - fast_hot
-     - 1.54 and 1.63 mV, 20 and 10 (clamps)
-     - 1.535 and 1.625 mV, 20 and 10
-   * - startup, code_error at +15 and -15 mV
-     - tt, fast_hot
-     - not run, 0.538 and 0.497 (clamps)
-     - 0.598 and 0.632, 0.715 and 0.643
-   * - startup, t_ready_us, wake-up and VIN ramp
-     - tt, fast_hot
-     - 16.45 and 24.65 (README), 15.95 (clamps)
-     - 16.45 and 24.65, 15.95 and 23.45
-   * - loop, inner, outer and follower margin, no load
-     - tt
-     - 78.8, 80.3, 49.5 deg (clamps, from "x hold and boot clamp")
-     - 77.5, 80.6, 51.8 deg
-   * - loop, inner, outer and follower margin, no load
-     - fast_hot
-     - 73.7, 82.2, 49.5 deg (clamps, from "x hold and boot clamp")
-     - 72.5, 82.3, 55.0 deg
-   * - loop, inner, outer and follower margin, 0.1 mA
-     - tt, fast_hot
-     - 44 to 45.5 deg follower (extracted)
-     - 69.6, 84.0, 47.2 deg and 63.7, 84.6, 50.7 deg
-   * - loop, inner, outer and follower margin, 1 mA
-     - tt, fast_hot
-     - 29 to 30 deg follower (extracted)
-     - 58.5, 85.6, 33.4 deg and 54.8, 86.1, 36.3 deg
-   * - loop, inner, outer and follower margin, 5 mA
-     - tt, fast_hot
-     - 46.6, 85.7, 18.4 deg and 45.4, 86.4, 16.7 deg (clamps, hv start-up
-       switch, 0.5 pF swap capacitors)
-     - 45.2, 85.7, 17.9 deg and 43.8, 86.4, 18.2 deg
-   * - iq, iq_ua
-     - tt
-     - 279.6
-     - 279.55
-   * - shutdown, lv_pair_max_v, and VREF current at low rails
-     - fast_hot
-     - 1.32 V, 0.066 uA
-     - 1.32 V, 0.066 uA
-
-Every loop run counts zero extra crossings. The shutdown rows stay met at
-fast_hot (VIN absent 0.013 uA, 0.015 uA before).
-
-The candidate leaves three things open. The inner margin at 5 mA is 43.8
-degrees at fast_hot against the locked 45, 1.6 degrees under the clamps
-alone, which are themselves only 0.4 degrees over it on the schematic (the
-extracted core gave 54 to 56 degrees before). The follower's release to
-no load keeps only 10 mV at fast_hot. And the wake-up at fast_hot misses by
-0.11 mV on pair_swap4, from the VOUT dip after ``on``. The follower margin
-at 5 mA is where it was, since the damping is another candidate's work.
-The benches ran on 25b1911 in about 95 s (headroom, three corners), 115 s
-(loadstep, two corners and both bases), 270 s (loop, two corners and three
-loads), 306 s (startup, two corners and four runs each), 17 s (iq) and 5 s
-(shutdown), each with ``-j 2``.
-
-The hardened power stage drawn
-------------------------------
-
-The devices of "An x level that follows the pass gate" are drawn in the
-core (layout guide, rows and MIM capacitors). The drawn core passes DRC and
-LVS with 242 devices and is 116,997 um2, against 70,394 um2 before. The
-shunt's gate xs is a net of jorldo_core and keeps its name in the
-extraction, so that a bench can read it as ``v(xdut.xcore.xs)`` on either
-view. Extracted runs are ``signoff sim signoff/jorldo.toml BENCH --corner
-CORNER -j 1`` without ``--schematic``. The headroom bench runs the leaf
-sheets and lists the follower's ports itself, so it stops on the new port
-xs until its own instance line gains it. Its figures below come from a copy
-of its deck with that line alone changed, run in build/ outside the
-product.
-
-Long resistors under the follower rows
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first drawing (392cdf4) put R3, R4 and R6 beside the damping resistor
-at the bottom of the follower. Their 191.5 um raised every follower row by
-about 154 um, so the trunks of a, x and the pass gate, which run between
-the FVF and the follower, grew by as much. The extraction (``signoff
-extract signoff/jorldo_core.toml jorldo_core``) gave a 126 fF of wiring and
-x 124 fF. The resistors now stand on a row of their own at the top of the
-core, which gives a 115 fF and x 108 fF, with their fast ends at the bottom
-of that row.
-
-shiftg beside the wake-up nets
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the resistors on top (9ea5279), shiftg had its trunk on the right
-beside the xhold trunk, and its track beside envb's, with 36 and 24 fF.
-Both fall by the whole rail at every wake-up, against the 0.2 pF of C8.
-shiftg then took the slot after xs in the trunk field (6537c74), which left
-38 fF between shiftg and xs. A copy of the extracted loop deck (fast_hot,
-5 mA, run in build/ outside the product) showed what that cost:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Extracted core (6537c74), loop at fast_hot and 5 mA
-     - pm_inner (deg)
-     - pm_ssf (deg)
-   * - as drawn
-     - 37.9
-     - 3.7
-   * - without the xs and shiftg coupling (38 fF)
-     - 42.8
-     - 5.1
-   * - without any wiring on xs and shiftg
-     - 47.2
-     - 8.4
-   * - without any wiring in the core
-     - 46.9
-     - 18.0
-   * - leaf sheets (25b1911, "Figures of the candidate")
-     - 43.8
-     - 18.2
-
-So the wiring on xs and shiftg takes about 9 degrees of the inner margin
-at fast_hot and 5 mA, half of it from the coupling alone, and 5 degrees of
-the follower margin. The rest of the core's wiring takes another 10 degrees
-of the follower margin and none of the inner margin. The cause inside the loop was not
-isolated further. shiftg now has the last slot of the field,
-beside enb, which is static in regulation (15ab8b5). xs keeps 6.6 fF to
-shiftg and 75 fF of wiring in all.
-
-Extracted figures of the drawn stage
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-"Sheets" is 25b1911 on the leaf schematics ("Figures of the candidate").
-"Extracted" is 15ab8b5 with the core's extraction, loop with ``--at
-iload=5e-3``, loadstep with both bases, startup with ``--samples 0``, each
-with ``-j 1``. Headroom runs the leaf sheets in either view (copy of its
-deck with xs in the follower's instance, 15ab8b5).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Sheets
-     - Extracted
-   * - loop, inner, outer and follower margin, 5 mA
-     - tt
-     - 45.2, 85.7, 17.9 deg
-     - 45.1, 85.4, 3.8 deg
-   * - loop, inner, outer and follower margin, 5 mA
-     - fast_hot
-     - 43.8, 86.4, 18.2 deg
-     - 40.6, 86.1, 4.4 deg
-   * - loadstep, undershoot_mv, 0.1 mA base and no load
-     - slow_cold
-     - 81.63, 90.67
-     - 83.46, 92.91
-   * - loadstep, undershoot_mv, 0.1 mA base and no load
-     - fast_hot
-     - 75.10, 83.19
-     - 86.35, 96.18
-   * - loadstep, release_peak_v, 0.1 mA base and no load
-     - slow_cold, fast_hot
-     - 1.2731, 1.2807 (0.1 mA)
-     - 1.2765 and 1.2808, 1.2870 and 1.2923
-   * - loadstep, settle_us, 0.1 mA base and no load
-     - slow_cold, fast_hot
-     - 0.7455, 0.3755 (0.1 mA)
-     - 0.7665 and 0.8695, 0.3745 and 0.3585
-   * - loadstep, follower pair, step and release, 0.1 mA base
-     - slow_cold, fast_hot
-     - 0.531 and 0.521, 0.782 and 0.988 V
-     - 0.530 and 0.521, 0.782 and 1.011 V
-   * - loadstep, follower pair, step and release, no base load
-     - slow_cold, fast_hot
-     - 0.541 and 1.105, 0.805 and 1.310 V
-     - 0.541 and 1.460, 0.805 and 1.571 V
-   * - loadstep, shunt pair (read on x), step and release, no base load
-     - slow_cold, fast_hot
-     - 0.764 and 1.169, 0.963 and 0.865 V
-     - 0.764 and 1.078, 0.966 and 0.838 V
-   * - headroom, margin_min_mv and follower VSD (5 mA, no load)
-     - slow_cold, fast_hot
-     - 3.70 and 0.131 V, 16.32 and 0.805 V
-     - 3.70 and 0.131 V, 16.32 and 0.805 V
-   * - headroom, lv_pair_max_v
-     - slow_cold, fast_hot
-     - not recorded, 1.320 V
-     - 1.105, 1.320 V (the boot limiter at the logic rail)
-   * - startup, lv_pair_max_v, wake-up and VIN ramp
-     - fast_hot
-     - 1.3201, 1.320 V
-     - 1.32003 (pair_swap4), 1.31999 V
-   * - startup, follower, shunt and M1 pairs, wake-up
-     - fast_hot
-     - 1.277, 1.111, 1.013 V
-     - 1.3191, 1.111, 1.013 V
-   * - startup, swap pairs 1 to 4, wake-up
-     - fast_hot
-     - 1.292, 1.314, 1.283, 1.3201 V
-     - 1.292, 1.314, 1.283, 1.32003 V
-   * - startup, vout_error_mv and code, sense offset +15 and -15 mV
-     - fast_hot
-     - 1.535 and 1.625 mV, 20 and 10
-     - 1.535 and 1.625 mV, 20 and 10
-   * - startup, t_ready_us, wake-up and VIN ramp
-     - fast_hot
-     - 15.95 and 23.45
-     - 15.95 and 23.45
-
-The extracted core holds the outer margin and every crossing count at 5 mA
-(zero), and the inner margin at tt. It misses the inner margin at fast_hot
-by 4.4 degrees, and the follower margin at 5 mA falls from 18 to about
-4 degrees, against 10 to 11 degrees on the extracted core before the
-hardened stage. The release to no load starts from 5 mA, where the follower loop
-is least damped, and there the extracted follower pair is 1.460 and 1.571 V
-(slow_cold, fast_hot), over the 1.32 V rating, where the sheets gave 1.105
-and 1.310 V. That release was 1.487 and 1.765 V on the extracted core
-before. The undershoot from no load at fast_hot is 96.2 mV against the
-100 mV limit. At the wake-up the follower reaches 1.3191 V at fast_hot,
-0.8 mV under the rating (1.3204 V on 6537c74, with shiftg beside xs), and
-the row is still missed by 0.03 mV on pair_swap4, the VOUT dip after
-``on`` that the sheets show too. The follower's damping is the other round's work, and these
-figures are what it starts from on the drawn core.
-
-With ``-j 1`` on 15ab8b5, the loop at one load took about 150 s, the
-load step at one corner (both bases) about 200 s, and the wake-up at
-fast_hot (four runs) about 570 s. The copy of the headroom deck took 47 s,
-and ``signoff run signoff/jorldo_core.toml -j 2`` (DRC, LVS, extraction,
-core_step at three corners and the planted fault) about 200 s.
+The follower margin at 1 and 5 mA and the release rows stay on the pending
+list. Every fix found so far either adds a pole inside the follower loop,
+takes the inner margin, or needs headroom that slow_cold does not have.

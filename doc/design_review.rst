@@ -573,12 +573,16 @@ circuit of the macro, because the power stage is redesigned next.
        from gate to x, while VOUT stays under 1.32 V, so release_peak
        passes.
      - high
-     - Open until the power stage is redesigned. The loadstep bench prints
-       the largest pair of the follower, the shunt and M1 over the step and
-       over the release, with a 0.1 mA base and with no base load. The
-       follower reads 1.362 V at fast_hot on the release to 0.1 mA, and
-       1.472 and 1.765 V at slow_cold and fast_hot on the release to no
-       load. Both rows are pending.
+     - The loadstep bench prints the largest pair of the follower, the
+       shunt and M1 over the step and over the release, with a 0.1 mA base
+       and with no base load. Three redesigns of the power stage bounded the
+       release on the sheets (a cascode under the follower, an x level that
+       follows the gate, and earlier an lv cascode), and each lost a loop
+       margin (design notes, Hardening the power stage). The kept stage
+       bounds the wake-up, the VIN ramp and the rest state, and the
+       follower reads 1.368 V at fast_hot on the release to 0.1 mA and
+       1.525 and 1.787 V at slow_cold and fast_hot on the release to no
+       load. Both rows stay pending with those figures.
      - loadstep (rows loadstep_follower_release and
        loadstep_follower_release_no_load, with the step and the shunt and
        M1 rows)
@@ -611,9 +615,12 @@ circuit of the macro, because the power stage is redesigned next.
      - high
      - An estimated wire load of the 4 mm pass array's gate line is placed
        in jorldo_analog (100 fF over 3.5 ohm, from a 200 um Metal2 strap and
-       the fingers' poly heads). The damping comes with the redesign of the
-       power stage.
-     - loop (row pm_ssf, pending); loadstep
+       the fingers' poly heads). A two-node model of the pair and five
+       rounds of damping (design notes, Hardening the power stage) found no
+       fix that keeps the load release, the inner margin and the headroom
+       at slow_cold. The row stays pending at 8.7 and 6.9 degrees at 5 mA
+       (tt, fast_hot, extracted).
+     - loop (row pm_ssf at 0, 0.1, 1 and 5 mA, pending); loadstep
    * - D5
      - IREF came from an ideal 10 uA source into iref, which has no path
        until the enable latch of jorldo_bias resolves, so the 1 Tohm shunt
@@ -635,3 +642,133 @@ circuit of the macro, because the power stage is redesigned next.
        the margin.
      - loadstep (row undershoot_no_load, 93.5 mV at fast_hot with the wire
        load)
+
+Review of the hardened power stage
+----------------------------------
+
+The plan for the hardened power stage (an x level that follows the pass
+gate, the wake-up clamps, an hv start-up switch and the swap switches'
+input capacitors) was given with the specification alone to a reviewer who
+had no part in it, before the core was redrawn. The reviewer checked the
+plan's operating points on kit devices (pass gate 1.654 V at fast_hot and
+0.724 V at slow_cold, against 1.643 and 0.723 V in the plan) and worked the
+cases below. The x level was then drawn, lost 9 degrees of inner margin and
+the release on the extracted core, and was taken out again, so the rows
+below give the state of the kept stage (the clamps and the switch fixes).
+The damping of the follower loop (D4) was not part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - A VOUT-side swap switch holds its gate at vlogic against VOUT. With
+       VOUT discharged the pair sits at exactly 1.32 V at fast_hot, and the
+       wake-up reads 1.3201 V when the pass gate's first fall couples VOUT
+       0.11 mV under ground.
+     - high
+     - The VOUT-side switch of the second input now closes whenever cmp_en
+       is low (its gate comes from a NOR of swap and the inverted cmp_en),
+       so both VOUT-side gates sit at ground while VOUT is low. The largest
+       swap pair at fast_hot is now the VREF side's 1.3143 V.
+     - startup (wakeup_lv_pair, vin_ramp_lv_pair and both EN-fall rows at
+       every corner), shutdown (shutdown_lv_pair)
+   * - E2
+     - Only the fast_hot releases were shown after the change, while the
+       lift of x is smaller at tt (0.38 V against 0.58 V at fast_hot).
+     - high
+     - Every release runs at every corner in CI, to 0.1 mA and to no load.
+       Without the x level the releases miss (1.368 V, and 1.525 and
+       1.787 V to no load), and both rows are pending (D1).
+     - loadstep (rows loadstep_follower_release and
+       loadstep_follower_release_no_load at every corner)
+   * - E3
+     - The release to no load at fast_hot keeps 10 mV under the rating
+       with 20 ns edges, and a 1 ns edge leaves the follower off longer.
+     - medium
+     - Recorded outside CI with 1 ns edges (design notes, Load step with
+       1 ns edges).
+     - loadstep copy with 1 ns edges at tt, slow_cold and fast_hot
+   * - E4
+     - The hv start-up switch, its gate at vlogic, does not close at the
+       level of set at slow_cold (6.6 Gohm with set at 0.565 V).
+     - medium
+     - The switch only needs to close before the amplifier lifts set, and
+       after boot C2's floating plate loads set with its own 30 fF. The
+       wake-up rows stay met at slow_cold.
+     - startup at slow_cold (en_to_vout, wakeup_error, the sense-offset
+       rows)
+   * - E5
+     - At fast devices, -40 C and 1.98 V the divider lifts x to 1.25 V at
+       no load, and C7 holds the divider's drop through the first 100 ns
+       of a step from no load.
+     - medium
+     - The divider was taken out, so x keeps the shunt's threshold at this
+       crossing as before.
+     - none needed
+   * - E6
+     - The inner margin at fast_hot and 5 mA read 43.8 degrees on the
+       sheets after the change.
+     - medium
+     - Without the divider the extracted core gives 48.5 and 52.1 degrees
+       at fast_hot and tt (loop, 5 mA, f38a88f).
+     - loop at every corner and load (rows pm_inner, pm_inner_no_load)
+   * - E7
+     - The follower loop keeps 18 degrees at 5 mA and 36 degrees at 1 mA.
+     - medium
+     - D4 below.
+     - loop (row pm_ssf)
+   * - E8
+     - The undershoot from no load at slow_cold keeps 9 mV of margin, and
+       1 ns edges were not run.
+     - medium
+     - The row runs at every corner in CI, and 1 ns edges are recorded
+       outside CI.
+     - loadstep (row undershoot_no_load)
+   * - E9
+     - Iq is 279.6 uA at tt, 20 uA under the limit.
+     - medium
+     - No fix needed. The kept clamps carry no current in regulation, and
+       Iq is 279.6 uA at tt (iq, f38a88f).
+     - iq (row iq)
+   * - E10
+     - The headroom margin at slow_cold (3.7 mV) is about 3 sigma of the
+       threshold mismatch of the fold cascode and the follower.
+     - medium
+     - Accepted. The headroom row is a corner figure, and the dropout and
+       load-step rows at slow_cold show the regulator's margin.
+     - headroom (row headroom_margin); dropout
+   * - E11
+     - With VIN ramping and EN high, VIN good trips at about 1.55 V, before
+       VIN reaches 1.62 V.
+     - medium
+     - No fix needed. The ramp's rows read the error at the end and every
+       lv pair during the ramp.
+     - startup (rows vin_ramp_error and vin_ramp_lv_pair)
+   * - E12
+     - PSRR was not shown after the change, and below 1 MHz the divider
+       lowers the gain from x to the shunt by up to 7 dB.
+     - medium
+     - The rows run at every corner in CI.
+     - psrr (rows psrr_dc, psrr_100k)
+   * - E13
+     - EN falling during boot makes the x clamp fight M28 for as long as
+       boot stays high.
+     - medium
+     - A row now holds every lv pair with EN low for 0.1 us, 1 us after on,
+       and another with EN low at 10 us in the first search. Both miss at
+       fast_hot on the follower (1.481 and 1.766 V, extracted), which the
+       divider had held at 1.277 V on the sheets, and both are pending.
+     - startup (rows en_fall_boot_lv_pair and
+       en_fall_calibration_lv_pair at every corner)
+   * - E14
+     - The plan's rest figures did not agree with each other (x lifted by
+       0.5 or 0.59 V at fast_hot).
+     - low
+     - The divider was taken out.
+     - none needed

@@ -64,15 +64,11 @@ unit row.
 Trunk field
 -----------
 
-The fast nets of the power stage (a, fold, gate, x, xg, xs, shunt, limit
-and replica) and its other own nets, including the ports vout, en, boot and
-env that reach no other block, have their trunks in a field just right of
-the widest amplifier, FVF or follower row, about 38 um from the cell's left
-edge. The shift device's gate shiftg takes the last slot, beside enb,
-which is static in regulation. On the right its trunk ran beside the xhold
-trunk (36 fF), which falls by the whole rail at every wake-up, and in the
-slot after xs it cost the inner loop 5 degrees at fast_hot and 5 mA
-(design notes, the hardened power stage drawn). Each net has a fixed slot in that field, and the fastest nets take the
+The fast nets of the power stage (a, fold, gate, x, xg, shunt, limit and
+replica) and its other own nets, including the ports vout, en, boot and env
+that reach no other block, have their trunks in a field just right of the
+widest amplifier, FVF or follower row, about 38 um from the cell's left
+edge. Each net has a fixed slot in that field, and the fastest nets take the
 slots nearest the devices, so their tracks are no longer than the rows
 themselves. The amplifier's own nets, foldp, foldn, fb and vref take the
 slots after them. set keeps its trunk on the right, because a strap back to
@@ -95,14 +91,12 @@ The rows are kept small, because every track runs to the field:
   each in its own well
 * the boot clamp of x (M28, one 30 um finger) is a row of its own between
   the follower and the logic PMOS rows, in a well on x
-* the x-level device M30 sits in the logic NMOS row, and the hold pull-up
-  M29 in the VIN PMOS row
-* the three long resistors of the follower (R6 191.5 um, R4 143.6 um and
-  R3 191.5 um, left to right) stand on a row of their own at the top of the
-  core, so that they do not stretch the trunks of a, x and the pass gate.
-  Their fast ends (gate and xg) are at the bottom, and shiftg, xs and envb
-  at the top. R4 stands between the other two, so that shiftg's track does
-  not run beside envb's
+* the hold pull-up M29 sits in the VIN PMOS row
+* the x hold resistor R3 is five 38.3 um rppd segments in series beside the
+  damping resistor, so it fits that row. As one 191.5 um resistor on a row
+  of its own at the top it took about 200 um of height, and under the
+  follower it stretched the trunks of a, x and the pass gate (a 126 fF and
+  x 124 fF of wiring)
 
 The 3 pF VOUT-to-fold MIM (C5, 44 um square) is placed just right of the trunk field, at
 the height of the fold track of the common-gate row, with its Metal5 bottom
@@ -186,11 +180,9 @@ the amplifier on Metal5 and TopMetal1, which the device wiring does not use.
 The FVF's C5 is described under the trunk field.
 
 The follower's 2 pF damping capacitor (C4, 36.5 um square) lies over the
-damping resistor's row. The follower's other MIMs lie over the long
-resistors at the top, bottom up: C7 (xg to xs, 36.5 um square) next to the
-xg end of R4, C6 (xhold, 25.8 um square) and C8 (shiftg, 11.5 um square).
-Their plate straps run right to the xg, xs and shiftg trunks in the field
-and to the xhold and gnd trunks on the right, above every other bank. Its Metal5 plate is strapped to gnd and its
+damping resistor's row, and the x hold capacitor (C6, 25.8 um square) lies
+just above it, with its plate straps to the xhold and gnd trunks on the
+right. C4's Metal5 plate is strapped to gnd and its
 TopMetal1 plate to a damp trunk, both on the right. damp is not speed
 critical, so it is not given a slot in the trunk field. The script keeps
 C4 above the fold cap (C5), because the plate straps of C4 would otherwise
@@ -216,18 +208,16 @@ jorldo_ea         0           match  12331
 jorldo_trim_dac   0           match  15844
 jorldo_fvf        0           match  19894
 jorldo_ssf        0           match  10561
-jorldo_core       0           match  116997
+jorldo_core       0           match  83458
 jorldo_bias       0           match  3116
 ================  ==========  =====  ==========
 
 The block areas include their own trunks, and jorldo_fvf also its two MIM
 banks, and jorldo_ssf its damping capacitor. They are from before the
 hardened power stage, and the blocks alone were not checked again. With the
-node-a diodes, the x hold, the boot clamp and the x level, the core has 242
-devices and is about 169 um by 694 um (116,997 um2, 70,394 um2 before). Of
-the 274 um that it grew in height, the row of long resistors takes about
-200 um, the boot clamp's row about 38 um and the two diode rows about
-33 um. Before that, the core grew by about 45 um in height with the damping resistor and
+node-a diodes, the x hold and the boot clamp, the core is about 169 um by
+495 um (83,458 um2, 70,394 um2 before), mostly from the boot clamp's row and
+the two diode rows. Before that, the core grew by about 45 um in height with the damping resistor and
 capacitor, and the follower devices were resized to the present power stage
 (pull-up 96 um in 8 fingers, sink 16 um in 4 fingers, limiter 68 um in
 17 fingers). Most of its width right of the amplifier, FVF and follower is
@@ -312,40 +302,24 @@ a, fold, vout, gate, x, shunt, limit and xg taken out of the extracted
 netlist (0.5 pF C5), the fast_hot undershoot fell from 104.7 to 96.5 mV, and
 with all wiring taken out to 93.7 mV.
 
-With the hardened power stage drawn (commit 15ab8b5), the whole core sign-off
-passes::
-
-    signoff run signoff/jorldo_core.toml -j 2 --out build/signoff-core
-
-DRC is clean, LVS matches 242 devices and 23 ports, the planted fault is
-caught by LVS, and core_step gives the undershoot below. The wiring of the
-power stage's nets in the same extraction is also given.
+With the hardened power stage drawn, the whole core sign-off passes
+(``signoff run signoff/jorldo_core.toml -j 3`` on the commit that carries
+this layout). DRC is clean, LVS matches, the planted fault is caught by LVS,
+and core_step gives the undershoot below.
 
 ==========  ===============  ===============
-Corner      Before (mV)      15ab8b5 (mV)
+Corner      Before (mV)      Now (mV)
 ==========  ===============  ===============
-tt          76.7             76.3
-slow_cold   83.2             83.5
-fast_hot    84.5             86.2
+tt          76.7             76.7
+slow_cold   83.2             83.2
+fast_hot    84.5             85.7
 ==========  ===============  ===============
 
-=======  ============  ============================================
-Net      Wiring (fF)   Largest parts (fF)
-=======  ============  ============================================
-a        115           gnd 23, fold 20, track 18, gate 15
-fold     129           gnd 71, a 20, vout 14
-gate     137           x 55, vin 22, a 15, shunt 14
-x        108           gate 55, gnd 35
-xg       25            gnd 7, xhold 6, gate 6, xs 5
-xs       75            gnd 38, shiftg 7, bootb 6, envb 6, xg 5
-shiftg   52            gnd 28, enb 12, xs 7
-shunt    46            limit 25, gate 14
-limit    51            shunt 25, gnd 13
-=======  ============  ============================================
-
-The node-a diode rows add the 18 fF between a and track. The figures before the hardened stage in the
-earlier table were taken with other banks and rows, so only this extraction
-should be compared with later ones.
+A drawing of the x-level divider (design notes, Hardening the power stage)
+put its long resistors on a row at the top, whose fast ends stretched the
+gate and x trunks, and the wiring of the shunt's gate and the divider's
+filter node took about 9 degrees of inner margin. That drawing was taken out
+with the divider.
 
 Planted fault
 -------------
@@ -355,15 +329,10 @@ core's net map, so the amplifier drives a net of its own and is open from
 the FVF control gate and the set port. LVS of jorldo_core then fails on a
 port set that lacks three source and drain terminals. It is listed as the
 fault ea_out_open in signoff/jorldo_core.toml. Its context was taken again
-when the ports of jorldo_ssf gained xs.
+when the hardened power stage was drawn.
 
 Not done
 --------
-
-The row of long resistors at the top is about 200 um tall and no wider than
-three resistors, so most of the core's top third is empty under its MIMs.
-Folded resistors, or the resistors laid beside the lower rows, would give
-that area back.
 
 The node-a trunk still spans about 175 um between the FVF and the follower
 rows. The jorldo_fvf figure in the table above is from before the 3 pF C5

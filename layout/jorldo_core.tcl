@@ -362,8 +362,8 @@ proc mos_row {row x y specs map prefix {gap 1.0}} {
     set top $y
     foreach spec $rows {
         lassign $spec inst type w l nf contacts gates
-        if {$type eq "rppd"} {
-            device $inst rppd $x $y w $w l $l bar 0
+        if {$type in {rppd rhigh}} {
+            device $inst $type $x $y w $w l $l bar 0
         } else {
             mos $inst $type $x $y $w $l $nf [expr {$nf > 1 && [llength [unique $gates]] == 1}]
         }
@@ -374,7 +374,7 @@ proc mos_row {row x y specs map prefix {gap 1.0}} {
     set y [channel ${row}_s [expr {$top + 0.4}] [unique $above]]
     foreach spec $rows {
         lassign $spec inst type w l nf contacts gates
-        if {$type eq "rppd"} {
+        if {$type in {rppd rhigh}} {
             riser ${row}_s [lindex $contacts 0] {*}[label_at $inst R1]
             riser ${row}_g [lindex $gates 0] {*}[label_at $inst R2]
         } else {
@@ -618,11 +618,16 @@ proc ssf_block {x0 y0 map} {
     set lvp sg13_lv_pmos
     set x [expr {$x0 + 2.0}]
 
-    # Damping resistor on a row of its own, x end up next to the sink
+    # Damping and hold resistors on a row of their own, x end up next to the sink
     set y [expr {$y0 + 1.5}]
     lassign [mos_row ssf_r0 $x $y [list \
         [list rdamp rppd 0.5 38.3 1 {x} {damp}] \
-        ] $m ssf] x0r y
+        [list rhold1 rppd 0.5 38.3 1 {envb} {xh1}] \
+        [list rhold2 rppd 0.5 38.3 1 {xh2} {xh1}] \
+        [list rhold3 rppd 0.5 38.3 1 {xh2} {xh3}] \
+        [list rhold4 rppd 0.5 38.3 1 {xh4} {xh3}] \
+        [list rhold5 rppd 0.5 38.3 1 {xh4} {xhold}] \
+        ] $m ssf 2.0] x0r y
     lassign [mos_row ssf_r1 $x [expr {$y + 1.0}] [list \
         [list sink $hvn 4 1 4 [fingers 4 x gnd] {vbn}] \
         [list shunt $hvn 10 0.45 6 {gate shunt gate shunt gate shunt gate} {en}] \
@@ -688,16 +693,10 @@ proc ssf_block {x0 y0 map} {
     nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
     tie ssf_r4_s vlogic $qright [track_y ssf_r4_s vlogic]
 
-    # Hold resistor on top, clear of the trunks of a, x and the pass gate
-    set ty [expr {$y + 2.0}]
-    lassign [mos_row ssf_r7 $x $ty [list \
-        [list rhold rppd 0.5 191.5 1 {envb} {xhold}] \
-        ] $m ssf 2.0] x7 y
-    set ::ssf_resistor_y $ty
-    list [expr {max($nright, $pright, $qright, $rright, $bright, $x7) + 2.0}] [expr {$y + 2.0}]
+    list [expr {max($nright, $pright, $qright, $rright, $bright) + 2.0}] [expr {$y + 2.0}]
 }
 
-# x hold cap over the hold resistor; returns the right and top
+# x hold cap above the damping cap; returns the right and top
 proc ssf_caps {y} {
     cap_bank ssf_c6 0 $y 25.8 1 1 ssf_xhold gnd
 }
@@ -825,7 +824,7 @@ proc draw_cell {top} {
             lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}] right ytop
             set right [local_field $right $::power_nets]
             lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
-            lassign [ssf_caps [expr {$::ssf_resistor_y + 2.0}]] capx2 capy
+            lassign [ssf_caps [expr {$capy + 5.0}]] capx2 capy
             set right [expr {max($right, $capx, $capx2) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
             set ports {vin gnd vlogic en boot a gate vbn vbp env x xg shunt limit envb}
@@ -854,8 +853,8 @@ proc draw_cell {top} {
             lassign [cap_bank ssf_c4 0 $c4y 36.5 1 1 ssf_damp gnd] c4x c4y
             puts "damping cap top at y $c4y"
 
-            # Hold cap over the hold resistor
-            lassign [ssf_caps [expr {$::ssf_resistor_y + 2.0}]] c6x c6y
+            # Hold cap above the damping cap
+            lassign [ssf_caps [expr {$c4y + 5.0}]] c6x c6y
             puts "follower caps top at y $c6y"
             set right [expr {max($r1, $r2, $r3, $r4, $c1x, $c2x, $c3x, $c4x, $c6x) + 2.0}]
             set ytop [expr {max($ytop, $c3y, $c4y, $c6y)}]

@@ -170,9 +170,22 @@ C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
 T {x clamp lets go about 100 ns after run, once node a has fallen:
 R3 about 100 kohm, C6 about 1 pF} 2140 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -240 0 0 {name=R3 w=0.5e-6 l=191.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2120 -270 0 1 {name=l95 lab=envb}
-C {lab_pin.sym} 2120 -210 0 1 {name=l96 lab=xhold}
+T {R3, about 100 kohm of rppd in five 38.3 um segments, so it fits the damping resistor row} 3000 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 -240 0 0 {name=R3a w=0.5e-6 l=38.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 -270 0 1 {name=l200 lab=envb}
+C {lab_pin.sym} 3000 -210 0 1 {name=l201 lab=xh1}
+C {sg13g2_pr/rppd.sym} 3060 -240 0 0 {name=R3b w=0.5e-6 l=38.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3060 -270 0 1 {name=l202 lab=xh1}
+C {lab_pin.sym} 3060 -210 0 1 {name=l203 lab=xh2}
+C {sg13g2_pr/rppd.sym} 3120 -240 0 0 {name=R3c w=0.5e-6 l=38.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 -270 0 1 {name=l204 lab=xh2}
+C {lab_pin.sym} 3120 -210 0 1 {name=l205 lab=xh3}
+C {sg13g2_pr/rppd.sym} 3180 -240 0 0 {name=R3d w=0.5e-6 l=38.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3180 -270 0 1 {name=l206 lab=xh3}
+C {lab_pin.sym} 3180 -210 0 1 {name=l207 lab=xh4}
+C {sg13g2_pr/rppd.sym} 3240 -240 0 0 {name=R3e w=0.5e-6 l=38.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3240 -270 0 1 {name=l208 lab=xh4}
+C {lab_pin.sym} 3240 -210 0 1 {name=l209 lab=xhold}
 C {sg13g2_pr/cap_cmim.sym} 2120 -120 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -150 0 1 {name=l97 lab=xhold}
 C {lab_pin.sym} 2120 -90 0 1 {name=l98 lab=gnd}

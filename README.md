@@ -142,7 +142,7 @@ model_roots, 4 at every corner), the mean of the two searches
 truncated in the FSM (caught by cal_bench), the dead comparator tail (caught
 by sense_offset_error_negative, which reads 16.26 mV with the fault), and in
 jorldo_core.toml the amplifier output left open in the layout (caught by
-LVS). The drawn core passes DRC and LVS and is 116,997 um2, and the drawn
+LVS). The drawn core passes DRC and LVS and is 83,458 um2, and the drawn
 bias cell 3,116 um2.
 
 signoff/pending lists every open row with its reason. The design notes give
