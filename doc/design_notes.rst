@@ -559,3 +559,46 @@ there, so any DC drop in a lead puts the shunt into triode.
 The follower margin at 1 and 5 mA and the release rows stay on the pending
 list. Every fix found so far either adds a pole inside the follower loop,
 takes the inner margin, or needs headroom that slow_cold does not have.
+
+Load step with 1 ns edges
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's step has 20 ns edges. A copy of the loadstep deck with
+1 ns edges (0.1 to 5 mA and back, a 0.2 ns step cap, and the pass gate's
+peak to peak in 10 ns windows after each edge) was run by plain ngspice
+with signoff's start-up file on the extracted core of f38a88f, outside CI.
+That core differs from the final one only in where the x hold resistor is
+drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Undershoot
+     - 87.5 mV
+     - 84.1 mV
+     - 103.2 mV
+   * - Release peak
+     - 1.293 V
+     - 1.280 V
+     - 1.312 V
+   * - Pass gate, peak to peak, 10 to 20 ns and 20 to 30 ns after the step
+     - 14.6, 5.7 mV
+     - 37.2, 7.1 mV
+     - 14.0, 12.0 mV
+   * - Pass gate, peak to peak, 10 to 20 ns and 20 to 30 ns after the release
+     - 138, 21 mV
+     - 87, 4.3 mV
+     - 178, 18 mV
+   * - Follower pair on the release
+     - 1.104 V
+     - 0.663 V
+     - 1.501 V
+
+With 1 ns edges the undershoot at fast_hot passes 100 mV, which the
+specification does not ask for, and the follower pair on the release is
+higher than with 20 ns edges at tt and fast_hot. The gate's first 10 ns
+after each edge is its slew (0.23 to 0.28 V), not a ring.

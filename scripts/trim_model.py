@@ -124,7 +124,9 @@ while state lt 2
     let middle = (low + high) / 2
     let level = {vref} + middle
     alter vvout dc = $&level
-    tran 10n 1.25u
+    * Cap the step at 2 ns: with the default cap one mismatch sample stopped with a time step
+    * too small as the strobe rose.
+    tran 10n 1.25u 0 2n
     meas tran decision find v(dout) at=1.19u
     if (decision gt {half}) eq (state eq 0)
       let high = middle
