@@ -560,6 +560,54 @@ The follower margin at 1 and 5 mA and the release rows stay on the pending
 list. Every fix found so far either adds a pole inside the follower loop,
 takes the inner margin, or needs headroom that slow_cold does not have.
 
+Figures of the kept stage
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kept stage carries the wake-up clamps, the hv start-up switch and the
+swap fixes, and the x hold resistor is drawn as five 38.3 um rppd segments
+beside the damping resistor, which keeps the core at 83,458 um2. The whole
+run on e931d2d gives these figures (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest lv pair, wake-up and VIN ramp
+     - 1.265, 1.265 V
+     - 1.285, 1.278 V
+     - 1.314, 1.314 V
+   * - Largest lv pair, EN low for 0.1 us during boot and in calibration
+     - 1.244, 1.258 V
+     - 1.285, 1.285 V
+     - 1.483, 1.766 V
+   * - Follower on the release to 0.1 mA and to no load
+     - 0.851, 1.349 V
+     - 0.520, 1.524 V
+     - 1.368, 1.787 V
+   * - Inner margin at 0, 0.1, 1 and 5 mA
+     - 73.4, 65.9, 59.6, 51.8 deg
+     - 77.3, 70.0, 62.8, 57.3 deg
+     - 68.3, 60.7, 54.9, 48.2 deg
+   * - Follower margin at 0, 0.1, 1 and 5 mA
+     - 47.1, 42.5, 27.2, 8.1 deg
+     - 49.2, 44.0, 29.3, 16.6 deg
+     - 47.4, 43.3, 27.8, 6.3 deg
+   * - Undershoot from 0.1 mA and from no load
+     - 76.6, 84.5 mV
+     - 83.2, 92.3 mV
+     - 85.8, 95.3 mV
+
+The clamps cost about 2 degrees of follower margin at light load (44 to
+45.5 degrees at 0.1 mA before) and about 4 degrees of inner and follower
+margin at 5 mA, through their capacitance on node a and x. The largest swap
+pair (1.314 V at fast_hot) is the idle VREF-side switch, its gate at vlogic
+and its output a few mV above ground. The comparator's offset sigma fell
+from 3.53 to 2.77 mV over the 30 samples with the 0.5 pF on the swap
+outputs.
+
 Load step with 1 ns edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -581,8 +581,9 @@ circuit of the macro, because the power stage is redesigned next.
        margin (design notes, Hardening the power stage). The kept stage
        bounds the wake-up, the VIN ramp and the rest state, and the
        follower reads 1.368 V at fast_hot on the release to 0.1 mA and
-       1.525 and 1.787 V at slow_cold and fast_hot on the release to no
-       load. Both rows stay pending with those figures.
+       1.349, 1.524 and 1.787 V at tt, slow_cold and fast_hot on the
+       release to no load (whole run on e931d2d). Both rows stay pending
+       with those figures.
      - loadstep (rows loadstep_follower_release and
        loadstep_follower_release_no_load, with the step and the shunt and
        M1 rows)
@@ -618,8 +619,8 @@ circuit of the macro, because the power stage is redesigned next.
        the fingers' poly heads). A two-node model of the pair and five
        rounds of damping (design notes, Hardening the power stage) found no
        fix that keeps the load release, the inner margin and the headroom
-       at slow_cold. The row stays pending at 8.7 and 6.9 degrees at 5 mA
-       (tt, fast_hot, extracted).
+       at slow_cold. The row stays pending at 8.1, 16.6 and 6.3 degrees
+       at 5 mA (tt, slow_cold, fast_hot, whole run on e931d2d).
      - loop (row pm_ssf at 0, 0.1, 1 and 5 mA, pending); loadstep
    * - D5
      - IREF came from an ideal 10 uA source into iref, which has no path
@@ -683,8 +684,8 @@ The damping of the follower loop (D4) was not part of the plan.
        lift of x is smaller at tt (0.38 V against 0.58 V at fast_hot).
      - high
      - Every release runs at every corner in CI, to 0.1 mA and to no load.
-       Without the x level the releases miss (1.368 V, and 1.525 and
-       1.787 V to no load), and both rows are pending (D1).
+       Without the x level the releases miss (1.368 V at fast_hot, and
+       1.349, 1.524 and 1.787 V to no load), and both rows are pending (D1).
      - loadstep (rows loadstep_follower_release and
        loadstep_follower_release_no_load at every corner)
    * - E3
@@ -715,8 +716,8 @@ The damping of the follower loop (D4) was not part of the plan.
      - The inner margin at fast_hot and 5 mA read 43.8 degrees on the
        sheets after the change.
      - medium
-     - Without the divider the extracted core gives 48.5 and 52.1 degrees
-       at fast_hot and tt (loop, 5 mA, f38a88f).
+     - Without the divider the extracted core gives 48.2 and 51.8 degrees
+       at fast_hot and tt at 5 mA (whole run on e931d2d).
      - loop at every corner and load (rows pm_inner, pm_inner_no_load)
    * - E7
      - The follower loop keeps 18 degrees at 5 mA and 36 degrees at 1 mA.
@@ -734,7 +735,7 @@ The damping of the follower loop (D4) was not part of the plan.
      - Iq is 279.6 uA at tt, 20 uA under the limit.
      - medium
      - No fix needed. The kept clamps carry no current in regulation, and
-       Iq is 279.6 uA at tt (iq, f38a88f).
+       Iq is 279.6 uA at tt (whole run on e931d2d).
      - iq (row iq)
    * - E10
      - The headroom margin at slow_cold (3.7 mV) is about 3 sigma of the
@@ -762,7 +763,7 @@ The damping of the follower loop (D4) was not part of the plan.
      - medium
      - A row now holds every lv pair with EN low for 0.1 us, 1 us after on,
        and another with EN low at 10 us in the first search. Both miss at
-       fast_hot on the follower (1.481 and 1.766 V, extracted), which the
+       fast_hot on the follower (1.483 and 1.766 V, extracted), which the
        divider had held at 1.277 V on the sheets, and both are pending.
      - startup (rows en_fall_boot_lv_pair and
        en_fall_calibration_lv_pair at every corner)

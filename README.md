@@ -13,7 +13,9 @@ SAR searches whose mean cancels the comparator's own offset. A VIN monitor
 (jorldo_vinok) holds the power stage, the one-shot and the FSM off until VIN
 has passed about 1.55 V, so a host may raise VIN with EN already high. Its
 output `on` (EN and VIN good) is a port of jorldo_analog that drives the
-FSM's enable. The core (error
+FSM's enable. Clamps in the power stage hold node a and x through the first
+100 ns of every wake-up, so the lv follower and shunt stay inside their
+1.32 V rating there. The core (error
 amplifier, trim DAC, FVF and follower) and the bias cell are drawn in Magic,
 and every whole-circuit bench simulates both extractions. The VIN monitor,
 the start-up one-shot, the swap switches and the comparator are simulated as
@@ -42,16 +44,12 @@ row sets sense_offset.
 ## Results
 
 Every figure below comes from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit 07d4cb4 with an empty HOME (spec/values.csv of
-jorldo and of jorldo_core), in 26 min 25 s on 8 cores. jorldo_core signed off
-as PASS. jorldo met 62 of its 67 rows, every miss on the pending list, but
-that run failed on the planted C1 fault, whose model bench no longer reached
-an operating point at tt. Commit 34aabf7 reruns that deck with a smaller
-step (design notes, Planted C1 fault and the model bench), and its
-whole run, made the same way, passed in 24 min 44 s with every figure of the
-table unchanged and all four faults caught. The datasheet, doc/datasheet.rst, gives the pins, the
-sequencing, the noise, the model and a comparison with published FVF
-regulators.
+a clean clone of commit e931d2d with an empty HOME (spec/values.csv of
+jorldo and of jorldo_core), in 21 min 53 s on 8 cores. jorldo_core signed off
+as PASS. jorldo met 64 of its 69 rows, and every miss is on the pending
+list, and all four planted faults were caught. The datasheet,
+doc/datasheet.rst, gives the pins, the sequencing, the noise, the model and a
+comparison with published FVF regulators.
 
 The corners are those of the specification (tt: 1.8 V, 27 C; slow_cold: ss,
 1.62 V, -40 C; fast_hot: ff, 1.98 V, 105 C). The Source column says what was
@@ -70,36 +68,37 @@ RTL around it.
 |---|---|---|---|---|---|---|
 | EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | extracted | startup |
 | VOUT error 30 us after EN, 1 mA | 6 mV max | 1.23 mV | 1.07 mV | 1.54 mV | extracted | startup |
-| Same, five mismatch samples at tt | 6 mV max | 0.76 to 1.94 mV |  |  | extracted | startup |
+| Same, five mismatch samples at tt | 6 mV max | 0.02 to 1.37 mV |  |  | extracted | startup |
 | Same, fb 15 mV above VOUT | 6 mV max (project) | 1.07 mV | 2.12 mV | 1.54 mV | extracted | startup |
-| Final / expected code, fb 15 mV above VOUT | 1 step max (project) | 21 / 21.45 | 21 / 21.93 | 20 / 20.54 | extracted | startup |
+| Final / expected code, fb 15 mV above VOUT | 1 step max (project) | 21 / 21.44 | 21 / 21.92 | 20 / 20.53 | extracted | startup |
 | Error, final / expected code, fb 15 mV below VOUT | 6 mV, 1 step max (project) | 1.48 mV, 9 / 9.52 |  |  | extracted | startup |
-| VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.14 to 2.45 mV |  |  | model on extracted mismatch benches | trim_model |
-| VOUT error at the reset code, same samples | printed | 0.14 to 6.98 mV |  |  | model on extracted mismatch benches | trim_model |
-| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.7 mV | 83.2 mV | 84.5 mV | extracted | loadstep |
-| Same, jorldo_core's own sign-off | 100 mV max | 76.7 mV | 83.3 mV | 84.5 mV | extracted | core_step |
-| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.6 mV | 92.3 mV | 93.5 mV | extracted | loadstep |
-| Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.286 V | extracted | loadstep |
+| VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.02 to 2.05 mV |  |  | model on extracted mismatch benches | trim_model |
+| VOUT error at the reset code, same samples | printed | 0.54 to 8.35 mV |  |  | model on extracted mismatch benches | trim_model |
+| Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.2 mV | 85.8 mV | extracted | loadstep |
+| Same, jorldo_core's own sign-off | 100 mV max | 76.7 mV | 83.2 mV | 85.7 mV | extracted | core_step |
+| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.5 mV | 92.3 mV | 95.3 mV | extracted | loadstep |
+| Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.287 V | extracted | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | extracted | loadstep |
-| lv follower pair, step / release, 0.1 mA base | 1.32 V max (project) | 0.78 / 0.85 V | 0.52 / 0.52 V | 1.26 / 1.36 V | extracted | loadstep |
-| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.82 / 1.32 V | 0.53 / 1.49 V | 1.31 / 1.76 V | extracted | loadstep |
-| lv shunt pair, largest of step and release, either base | 1.32 V max (project) | 0.56 V | 0.68 V | 0.75 V | extracted | loadstep |
+| lv follower pair, step / release, 0.1 mA base | 1.32 V max (project) | 0.78 / 0.85 V | 0.52 / 0.52 V | 1.26 / 1.37 V | extracted | loadstep |
+| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.82 / 1.35 V | 0.53 / 1.52 V | 1.31 / 1.79 V | extracted | loadstep |
+| lv shunt pair, largest of step and release, either base | 1.32 V max (project) | 0.56 V | 0.68 V | 0.76 V | extracted | loadstep |
 | M1 pair, largest of step and release, either base | 1.32 V max (project) | 1.10 V | 1.14 V | 1.06 V | extracted | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 75/68/62/55 | 78/72/65/59 | 70/62/57/53 | extracted | loop |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 73/66/60/52 | 77/70/63/57 | 68/61/55/48 | extracted | loop |
 | Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | extracted | loop |
-| Follower loop margin, 0 / 0.1 / 5 mA | 45 deg min (project) | 49/44/11 | 51/45/19 | 50/45/10 | extracted | loop |
+| Follower loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min (project) | 47/43/27/8 | 49/44/29/17 | 47/43/28/6 | extracted | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | extracted | loop |
-| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/30 | 103/44/25 | 104/51/30 | extracted | psrr |
-| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.14 dB | 0.04 dB | 0.25 dB | model and extracted | model |
+| PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/29 | 103/44/25 | 104/51/30 | extracted | psrr |
+| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.19 dB | 0.01 dB | 0.26 dB | model and extracted | model |
 | Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model | model |
 | Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
-| Comparator offset sigma, 30 samples | 4 mV max | 3.53 mV |  |  | schematic | comparator |
+| Comparator offset sigma, 30 samples | 4 mV max | 2.77 mV |  |  | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.59 | 1.09/1.10/1.56 | 1.32/1.32/1.85 | extracted, leaf schematics | shutdown, headroom, startup |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.29 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.1 mV | 15.3 mV | leaf schematics | headroom |
-| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.49 V | 1.1 mV, 1.52 V | 1.5 mV, 1.38 V | extracted | startup |
+| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.27 V | 1.1 mV, 1.28 V | 1.5 mV, 1.31 V | extracted | startup |
+| EN low 0.1 us during boot / in calibration, lv pair | 1.32 V max (project) | 1.24 / 1.26 V | 1.29 / 1.29 V | 1.48 / 1.77 V | extracted | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | schematic | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | leaf schematics | dropout |
 | Failed cases of the calibration bench, 137 cases | 0 | 0 |  |  | RTL around the model | cal_bench |
@@ -112,29 +111,23 @@ a bench source between VOUT and fb (sense_offset, positive when fb sits above
 VOUT) gives calibration a known offset to remove, and the code rows compare
 the final code with the code expected from VOUT at code 16 and at the second
 trial code of the same run. The lv follower misses its 1.32 V rating on the
-release at fast_hot, and on the release to no load at slow_cold and
-fast_hot, and these rows, the follower margin at 5 mA and the wake-up pairs
-are on the pending list until the power stage is redesigned. The mismatch
+release at fast_hot, on the release to no load at slow_cold and fast_hot,
+and in the second wake-up after EN falls for 0.1 us at fast_hot. These rows
+and the follower margin at 1 and 5 mA are on the pending list with the
+attempts that failed (design notes, Hardening the power stage). The mismatch
 rows draw new samples from the same seeds since the reference mirror and the
 bias cell's extraction joined the decks, so their figures are not those of
 the same dice as before.
 
 ### CI time
 
-The run on 34aabf7 took 24 min 44 s: 1162 s for jorldo's spec check and
-311 s for its faults, which start when the spec check ends, with
-jorldo_core's run beside them (26 min 25 s on 07d4cb4, 35 min 29 s on
-4b4441f). The same run on ff6a605, which only simplifies the model bench's
-rerun, passed in 26 min 17 s with the same figures. The run is bound by simulation time, since
-`-j 8` keeps every core busy through the spec check. The benches of every
-state added four wake-ups against a known offset, a second load step at
-each corner and 5 us to every wake-up, about 2,000 core-seconds. A 20 ns
-step cap on the wake-up and trim-span transients, one operating point
-instead of two in the supply-rejection bench and a 12 us one in the load
-step took more than that back without moving a figure (design notes,
-Whole-run time). The comparator fault now
-runs one wake-up instead of five mismatch samples. The loop bench is the
-largest item, twelve runs with the longest at fast_hot and 5 mA.
+The run on e931d2d took 21 min 53 s: 1147 s for jorldo's spec check and
+158 s for its faults, which start when the spec check ends, with
+jorldo_core's run beside them (24 min 44 s on 34aabf7). The run is bound by
+simulation time, since `-j 8` keeps every core busy through the spec check.
+The two EN-gap rows add six short wake-ups (about 60 to 110 s each). The
+loop bench is the largest item, twelve runs with the longest at fast_hot and
+5 mA.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
