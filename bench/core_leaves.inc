@@ -28,7 +28,7 @@ vref vref 0 1.2
 xea vin 0 vref vout set vbn vbnc vbp vbpc envb foldp foldn jorldo_ea
 xdac vlogic 0 trim4 trim3 trim2 trim1 trim0 vbn vbnc foldp foldn jorldo_trim_dac
 xfvf vin 0 vout set a vbn vbp vbpc envb fold jorldo_fvf
-xssf vin 0 vlogic en boot a gate vbn vbp env x x shunt limit envb jorldo_ssf
+xssf vin 0 vlogic en boot a gate vbn vbp env x x shunt limit envb mid level jorldo_ssf
 xpass vout gate vin vin sg13_hv_pmos w=4000u l=0.45u ng=200
 xcout1 vout 0 cap_cmim w=224u l=224u
 xcout2 vout 0 cap_cmim w=224u l=224u

@@ -33,7 +33,7 @@ xdut vin 0 vout vout gate gate vref iref vlogic en
 * reach the operating point through a 12 us transient, since Newton and stepping fail at slow_cold
 optran 0 0 0 5n 12u 0
 
-save v(vout) v(gate) v(x) v(xdut.xcore.a) v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.set) v(xdut.xcore.fold)
+save v(vout) v(gate) v(x) v(xdut.xcore.a) v(xdut.xcore.mid) v(xdut.xcore.level) v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.set) v(xdut.xcore.fold)
 tran 1n 10u
 
 * levels before the step and at the end of the high-load interval
@@ -52,16 +52,19 @@ let settle_us = (vecmax(time * outside) - 2u) * 1e6
 * largest lv pairs over the step and over the release
 let step_window = (time ge 2u) * (time lt 6u)
 let release_window = time ge 6u
-let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))
+let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(xdut.xcore.mid)) - min(min(v(gate), v(xdut.xcore.a)), v(xdut.xcore.mid))
+let cascode_span = max(max(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x)) - min(min(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x))
 let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
 let m1_span = max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold))
 let pair_follower_step_v = vecmax(follower_span * step_window)
 let pair_follower_release_v = vecmax(follower_span * release_window)
+let pair_cascode_step_v = vecmax(cascode_span * step_window)
+let pair_cascode_release_v = vecmax(cascode_span * release_window)
 let pair_shunt_step_v = vecmax(shunt_span * step_window)
 let pair_shunt_release_v = vecmax(shunt_span * release_window)
 let pair_m1_step_v = vecmax(m1_span * step_window)
 let pair_m1_release_v = vecmax(m1_span * release_window)
-print pair_follower_step_v pair_follower_release_v pair_shunt_step_v pair_shunt_release_v pair_m1_step_v pair_m1_release_v
+print pair_follower_step_v pair_follower_release_v pair_cascode_step_v pair_cascode_release_v pair_shunt_step_v pair_shunt_release_v pair_m1_step_v pair_m1_release_v
 
 print undershoot_mv settle_us overshoot_mv release_peak_v
 .endc

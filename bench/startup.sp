@@ -54,7 +54,7 @@ abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d strobe_d cmp_en_d do
 
 .control
 save v(vout) v(en) v(done) v(xdut.trim4_b) v(xdut.trim3_b) v(xdut.trim2_b) v(xdut.trim1_b) v(xdut.trim0_b)
-+ v(xdut.set) v(xdut.xcore.a) v(gate) v(xdut.xcore.fold) v(x) v(boot)
++ v(xdut.set) v(xdut.xcore.a) v(xdut.xcore.mid) v(xdut.xcore.level) v(gate) v(xdut.xcore.fold) v(x) v(boot)
 + v(xdut.xcore.shunt) v(xdut.xcore.limit) v(xdut.xstartup.plate) v(xdut.xstartup.bootb)
 + v(xdut.cmp_p) v(xdut.cmp_n) v(vref) v(xdut.swap_b) v(xdut.xswap.swapb) v(xdut.xswap.refp_b) v(xdut.xswap.refn_b)
 + v(on) v(xdut.run) v(xdut.runl) v(vin) v(strobe)
@@ -121,8 +121,10 @@ end
 * wake-up stress
 let vout_peak_v = vecmax(v(vout))
 let pair_m1 = vecmax(max(max(v(vout), v(xdut.set)), v(xdut.xcore.fold)) - min(min(v(vout), v(xdut.set)), v(xdut.xcore.fold)))
-let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(x)) - min(min(v(gate), v(xdut.xcore.a)), v(x))
+let follower_span = max(max(v(gate), v(xdut.xcore.a)), v(xdut.xcore.mid)) - min(min(v(gate), v(xdut.xcore.a)), v(xdut.xcore.mid))
 let pair_follower = vecmax(follower_span)
+let cascode_span = max(max(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x)) - min(min(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x))
+let pair_cascode = vecmax(cascode_span)
 let shunt_span = max(max(v(xdut.xcore.shunt), v(x)), v(xdut.xcore.limit)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0))
 let pair_shunt = vecmax(shunt_span)
 let pair_startup = vecmax(max(max(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), v(xdut.set)) - min(min(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), min(v(xdut.set), 0)))
@@ -135,12 +137,13 @@ let pair_swap = max(max(pair_swap1, pair_swap4), max(pair_swap2, pair_swap3))
 let fall_window = (time ge gap_start) * (time le gap_start + en_gap + 2e-7)
 let pair_shunt_fall = vecmax(shunt_span * fall_window)
 let pair_follower_fall = vecmax(follower_span * fall_window)
+let pair_cascode_fall = vecmax(cascode_span * fall_window)
 
 * times of the largest stresses, for the edge order
 let t_vout_peak_us = vecmax(time * (v(vout) ge vout_peak_v - 1e-6)) * 1e6
 let t_pair_shunt_us = vecmax(time * (shunt_span ge pair_shunt - 1e-6)) * 1e6
-let lv_pair_max_v = max(max(max(pair_m1, pair_follower), max(pair_shunt, pair_startup)), pair_swap)
+let lv_pair_max_v = max(max(max(pair_m1, max(pair_follower, pair_cascode)), max(pair_shunt, pair_startup)), pair_swap)
 
-print t_ready_us ready_at_end vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_m1 pair_follower pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
+print t_ready_us ready_at_end vout_error_mv code vout_peak_v lv_pair_max_v vin_on_v vout_before_on_v t_vout_peak_us t_pair_shunt_us pair_shunt_fall pair_follower_fall pair_cascode_fall pair_m1 pair_follower pair_cascode pair_shunt pair_startup pair_swap1 pair_swap4 pair_swap2 pair_swap3
 .endc
 .end

@@ -10,9 +10,11 @@ from bench_lines import bench_lines, run_deck
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "loadstep_pairs_known.sp"
 BENCH = ROOT / "bench" / "loadstep.sp"
-NAMES = ["pair_follower_step_v", "pair_follower_release_v", "pair_shunt_step_v",
+NAMES = ["pair_follower_step_v", "pair_follower_release_v", "pair_cascode_step_v",
+         "pair_cascode_release_v", "pair_shunt_step_v",
          "pair_shunt_release_v", "pair_m1_step_v", "pair_m1_release_v"]
-EXPECTED = {"pair_follower_step_v": 1.2, "pair_follower_release_v": 1.4,
+EXPECTED = {"pair_follower_step_v": 1.25, "pair_follower_release_v": 1.45,
+            "pair_cascode_step_v": 0.55, "pair_cascode_release_v": 0.85,
             "pair_shunt_step_v": 0.6, "pair_shunt_release_v": 0.95,
             "pair_m1_step_v": 1.1, "pair_m1_release_v": 1.05}
 
@@ -38,7 +40,7 @@ def test_known_pairs(tmp_path):
         assert abs(figures[name] - EXPECTED[name]) < 1e-3
 
 
-@pytest.mark.parametrize("source", ["vshunt", "vset"])
+@pytest.mark.parametrize("source", ["vshunt", "vset", "vmid", "vlevel"])
 def test_missing_node_fails(tmp_path, source):
     print(f"running the case without {source}")
     result, figures = run_case(tmp_path, drop=source)

@@ -20,6 +20,8 @@ C {ipin.sym} 0 -620 0 0 {name=p12 lab=xg}
 C {iopin.sym} 0 -600 0 0 {name=p13 lab=shunt}
 C {iopin.sym} 0 -580 0 0 {name=p14 lab=limit}
 C {ipin.sym} 0 -560 0 0 {name=p15 lab=envb}
+C {iopin.sym} 0 -540 0 0 {name=p16 lab=mid}
+C {iopin.sym} 0 -520 0 0 {name=p17 lab=level}
 T {pull-up source, 24 units, 120 uA;
 no cascode, gate may reach vin - 0.37 V} 240 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M1 l=1u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -32,7 +34,7 @@ T {follower in its own n-well, 40 uA at
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M2 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} 180 -440 0 0 {name=l6 lab=a}
-C {lab_pin.sym} 220 -410 0 1 {name=l7 lab=x}
+C {lab_pin.sym} 220 -410 0 1 {name=l7 lab=mid}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 lab=gate}
 T {follower sink, 8 units, 40 uA for the
 follower gm that sets the loop's crossover} 240 -320 0 0 0.2 0.2 {}
@@ -168,3 +170,36 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
+T {follower cascode, lv in its own n-well on mid, as wide as
+the follower so that it drops a few mV where it runs in triode} 2440 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M22 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=mid}
+C {lab_pin.sym} 2380 -600 0 0 {name=l96 lab=level}
+C {lab_pin.sym} 2420 -570 0 1 {name=l97 lab=x}
+C {lab_pin.sym} 2420 -600 0 1 {name=l98 lab=mid}
+T {level sink, 2 units, 10 uA from vbn} 2440 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -440 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -470 0 1 {name=l99 lab=level}
+C {lab_pin.sym} 2380 -440 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 2420 -410 0 1 {name=l101 lab=gnd}
+C {lab_pin.sym} 2420 -440 0 1 {name=l102 lab=gnd}
+T {level shift, 156 kohm at 10 uA puts level 1.56 V under
+the gate (1.35 V at fast_hot), clipped at ground} 2740 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 -600 0 0 {name=R2 w=0.5e-6 l=300e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2720 -630 0 1 {name=l103 lab=gate}
+C {lab_pin.sym} 2720 -570 0 1 {name=l104 lab=level}
+T {carries the gate's edges onto level} 2740 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2720 -470 0 1 {name=l105 lab=gate}
+C {lab_pin.sym} 2720 -410 0 1 {name=l106 lab=level}
+T {keeper, holds mid on the gate side of the cascode
+while the follower is off} 3040 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3020 -600 0 0 {name=R3 w=0.5e-6 l=184e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3020 -630 0 1 {name=l107 lab=gate}
+C {lab_pin.sym} 3020 -570 0 1 {name=l108 lab=mid}
+C {sg13g2_pr/cap_cpara.sym} 560 -80 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 560 -110 0 1 {name=l111 lab=mid}
+C {lab_pin.sym} 560 -50 0 1 {name=l112 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 680 -80 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 680 -110 0 1 {name=l113 lab=level}
+C {lab_pin.sym} 680 -50 0 1 {name=l114 lab=gnd}
