@@ -35,7 +35,8 @@ let vin_current_ua = abs(i(vin)) * 1e6
 let pair = 0
 let pair = max(pair, max(max(v(xdut.xcore.fold), v(xdut.set)), v(vout)) - min(min(v(xdut.xcore.fold), v(xdut.set)), v(vout)))
 let pair = max(pair, max(v(xdut.xcore.fold), 0) - min(v(xdut.xcore.fold), 0))
-let pair = max(pair, max(max(v(x), v(xdut.xcore.a)), v(gate)) - min(min(v(x), v(xdut.xcore.a)), v(gate)))
+let pair = max(pair, max(max(v(xdut.xcore.mid), v(xdut.xcore.a)), v(gate)) - min(min(v(xdut.xcore.mid), v(xdut.xcore.a)), v(gate)))
+let pair = max(pair, max(max(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x)) - min(min(v(xdut.xcore.mid), v(xdut.xcore.level)), v(x)))
 let pair = max(pair, max(max(v(xdut.xcore.shunt), v(x)), max(v(xdut.xcore.limit), 0)) - min(min(v(xdut.xcore.shunt), v(x)), min(v(xdut.xcore.limit), 0)))
 let pair = max(pair, max(max(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), max(v(xdut.set), 0)) - min(min(v(xdut.xstartup.plate), v(xdut.xstartup.bootb)), min(v(xdut.set), 0)))
 let pair = max(pair, max(max(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)) - min(min(v(xdut.cmp_p), v(xdut.swap_b)), v(vout)))

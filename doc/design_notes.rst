@@ -4012,3 +4012,174 @@ The whole run on 34aabf7 (``CI=true bash .ci/run`` on a clean clone with an
 empty HOME) then caught all four faults, ea_c1_small with model_roots = 4 at
 every corner, and passed in 24 min 44 s on 8 cores (spec check 1162 s,
 faults 311 s), with every figure the same as on 07d4cb4.
+
+Follower cascode, second attempt
+--------------------------------
+
+This attempt bounds the lv follower (M2 of jorldo_ssf) by an lv PMOS cascode
+(M22) between its drain, now the node mid, and x. The gate of M22 (level)
+hangs a fixed drop under the pass gate, so mid follows the gate from below.
+With the gate at VIN and x at ground, the follower then sees the drop less
+the cascode's VSG, and the cascode sees level plus its VSG. An hv cascode
+was ruled out on paper. At slow_cold, 1.62 V and 5 mA the gate sits at
+0.723 V and x at 0.586 V, and an hv PMOS with its gate at ground needs more
+VSG than the gate's 0.72 V, so it would cut the follower off. A divider of
+the gate (level = k times the gate) was also ruled out. The bound at
+fast_hot needs k of 0.2 or more, which puts level at 0.15 V at slow_cold and
+mid above the gate less the follower's VDSsat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type and size
+     - Connection
+     - Reason for the size
+   * - M22
+     - sg13_lv_pmos 100u/0.13u, 10 fingers, own n-well
+     - source and n-well mid, drain x, gate level
+     - as wide as the follower, so that it drops 19 mV in triode at
+       slow_cold and 5 mA
+   * - M23
+     - sg13_hv_nmos 4u/1u
+     - level to ground, gate vbn
+     - two units of the follower sink, 10 uA; hv because level sits at the
+       gate while EN is low
+   * - R2
+     - rppd 0.5u by 300u, about 156 kohm
+     - gate to level
+     - 10 uA through it gives 1.32 V of drop at fast_hot (1.64 V gate, 0.32 V
+       level, no load); level clips at ground below that
+   * - C5
+     - cap_cmim 18 um square, about 0.5 pF
+     - gate to level
+     - carries the gate's edges onto level against the 0.2 pF of M22's gate
+   * - R3
+     - rhigh 0.5u by 184u, about 500 kohm
+     - gate to mid
+     - keeper that holds mid while the follower is off, 1 to 2 uA in
+       regulation
+   * - C7, C8
+     - cap_cpara 5 fF
+     - mid and level to ground
+     - wire loads
+
+The bounds worked on paper at fast_hot (gate up to 1.98 V, x at ground)
+give a drop between 1.2 V (cascode: level plus its VSG under 1.32 V) and
+1.55 V (follower: the drop less the cascode's subthreshold VSG under
+1.32 V). mid and level are ports of jorldo_ssf and nets of jorldo_core, so
+the benches probe them as xdut.xcore.mid and xdut.xcore.level. The headroom,
+loadstep, startup and shutdown benches read the follower's pairs on gate, a
+and mid, and print the cascode's pairs on mid, level and x beside them
+(pair_cascode_v, pair_cascode_step_v, pair_cascode_release_v, pair_cascode).
+The headroom bench prints the cascode's VDS and VDSsat but leaves it out of
+margin_min_mv, because it runs in triode wherever the gate is under about
+1.5 V and sets no gain there.
+
+Three versions failed before the one committed (f5a732d).
+
+- With a 1 pF cap_cmim from the gate to mid (C6) and R2 at 275 um, the
+  headroom bench at fast_hot and 5 mA ended its 30 us operating-point
+  transient with VOUT at 1.082 V and 0.86 mA in the shunt, so the stage was
+  still moving. Level sat at 0.28 V, which left the cascode half on at 5 mA.
+- Without C6, R2 at 275 um gave the same picture (0.20 mA in the shunt).
+- With R2 at 300 um the 5 mA point settles (VOUT 1.2014 V, level 0.167 V).
+  Putting C6 (0.5 pF) back on this version again gave VOUT 1.080 V at
+  fast_hot and 5 mA (headroom), and the loop bench there read an inner margin
+  of -62.7 deg at 1.4 MHz with no follower figure (scratch copy of the
+  worktree, not committed).
+
+The figures below come from ``signoff sim signoff/jorldo.toml BENCH --corner
+CORNER -j 1 --schematic`` on f5a732d. "Before" is the headroom bench on
+f1670f4 with ``--schematic`` where it was run, and otherwise the extracted
+figures of the whole run on 34aabf7 and 07d4cb4 that the pending list
+quotes. The loadstep bench at fast_hot from no load stopped in its first
+operating-point transient (timestep too small). Its figures come from a copy
+of that run's deck with a 2 ns step in optran, run with signoff's start-up
+file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Cascode
+     - Bench, corner
+   * - margin_min_mv
+     - 4.13, 15.33 (schematic)
+     - 3.27, 16.48, 15.50
+     - headroom, slow_cold, tt, fast_hot
+   * - Follower VSD and VDSsat, 5 mA
+     - 0.137, 0.100 V (schematic)
+     - 0.121, 0.100 V (cascode VDS 0.019 V)
+     - headroom, slow_cold
+   * - pair_follower_v, pair_cascode_v
+     - 1.320 V (gate to x, schematic)
+     - 1.082, 0.256 V
+     - headroom, fast_hot
+   * - pair_follower_release_v, 0.1 mA
+     - 1.362 V (extracted)
+     - 1.071 V (cascode 0.301 V)
+     - loadstep, fast_hot
+   * - pair_follower_release_v, no load
+     - 1.487, 1.765 V (extracted)
+     - 0.892 V, 1.152 V (copy)
+     - loadstep, slow_cold, fast_hot
+   * - Undershoot, 0.1 mA and no load
+     - 83.2, 84.5 and 92.3, 93.5 mV (extracted)
+     - 81.7, 72.8 and 90.5, 79.5 mV (copy)
+     - loadstep, slow_cold, fast_hot
+   * - release_peak_v, 0.1 mA and no load
+     -
+     - 1.273, 1.279 and 1.277, 1.284 V
+     - loadstep, slow_cold, fast_hot
+   * - pair_follower, pair_cascode, pair_shunt
+     - 1.59, 1.85, 1.72 V (extracted)
+     - 1.239, 1.088, 1.616 V and 1.633, 1.068, 1.746 V
+     - startup, tt and fast_hot
+   * - pair_follower, pair_cascode, pair_shunt, VIN ramp
+     - 1.49, 1.38 V (follower, extracted)
+     - 1.049, 1.025, 1.386 V and 1.164, 0.972, 1.369 V
+     - startup, tt and fast_hot
+   * - Inner, follower and outer margin, no load
+     - 49 to 51 deg (follower, extracted)
+     - 80.4, 23.7, 80.4 deg and 75.4, 24.6, 82.3 deg
+     - loop, tt and fast_hot
+   * - Inner, follower and outer margin, 0.1 mA
+     - 44 to 45 deg (follower, extracted)
+     - 73.7, 20.9, 83.8 deg and 67.2, 20.4 deg, outer not printed
+     - loop, tt and fast_hot
+   * - Inner, follower and outer margin, 5 mA
+     - 10.9, 10.2 deg (follower, extracted)
+     - 51.8, 3.6, 85.7 deg and 53.8, -0.5, 86.4 deg
+     - loop, tt and fast_hot
+   * - iq_ua
+     - 279.6 uA
+     - 279.6 uA
+     - iq, tt
+
+en_to_vout, wakeup_error and the sense-offset rows are met at tt and
+fast_hot with the same codes as before (16.45 and 15.95 us, 1.23 and
+1.54 mV). The shutdown rows are met at fast_hot, but that run read the
+follower's pair on x, before the shutdown bench was changed to mid. At fast_hot
+and 5 mA the inner loop counts two unity crossings after the first, and
+every other loop run counts none.
+
+The cascode bounds the follower in regulation, on every load step and on the
+VIN ramp, and leaves the headroom margin and Iq where they were. It fails on
+the follower loop and on the wake-up. The pole at mid (1/gm of the cascode,
+about 1 kohm at 40 uA, against the drain of the follower and the cascode's
+own gate and well) lies inside the follower loop at every load, even where
+the cascode runs in triode, because with level at ground it has only about
+0.1 V of overdrive. The follower margin falls to 20 to 25 deg at light load
+and to 3.6 and -0.5 deg at 5 mA, so the fast_hot 5 mA point oscillates.
+At the wake-up the follower still sees 1.63 V at fast_hot. In the edge where
+node a overshoots the gate and x falls (Wake-up edge, node by node), the
+follower is off, mid falls with x through the cascode, and the keeper's
+500 kohm cannot lift mid again when the pull-up returns the gate toward
+VIN. The lv shunt's 1.62 and 1.75 V at tt and fast_hot are not touched by
+this candidate.
+
+A next try would need the pole at mid above about 1 GHz. That means a much
+smaller cascode, with the headroom it then costs at slow_cold taken from x
+by a wider shunt, plus a faster hold of mid than the keeper.
