@@ -4147,7 +4147,7 @@ file.
      - loop, tt and fast_hot
    * - Inner, follower and outer margin, 0.1 mA
      - 44 to 45 deg (follower, extracted)
-     - 73.7, 20.9, 83.8 deg and 67.2, 20.4 deg, outer not printed
+     - 73.7, 20.9, 83.8 deg and 67.2, 20.4, 84.6 deg
      - loop, tt and fast_hot
    * - Inner, follower and outer margin, 5 mA
      - 10.9, 10.2 deg (follower, extracted)
