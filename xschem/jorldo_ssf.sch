@@ -58,7 +58,7 @@ C {lab_pin.sym} 520 -440 0 1 {name=l20 lab=gnd}
 T {boot limit, 34 units at vbn, 50 uA over the pull-up;
 fully on at en otherwise} 540 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -280 0 0 {name=M6 l=1u w=68u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=limit}
+C {lab_pin.sym} 520 -310 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 480 -280 0 0 {name=l22 lab=vlim}
 C {lab_pin.sym} 520 -250 0 1 {name=l23 lab=gnd}
 C {lab_pin.sym} 520 -280 0 1 {name=l24 lab=gnd}
@@ -136,9 +136,9 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l79 lab=gate}
 C {lab_pin.sym} 1480 -600 0 0 {name=l80 lab=a}
 C {lab_pin.sym} 1520 -570 0 1 {name=l81 lab=a}
 C {lab_pin.sym} 1520 -600 0 1 {name=l82 lab=vin}
-T {pass replica, 1/125, into node a:
+T {pass replica, 1/111, into node a, 36u for the 5 mA inner margin:
 its gm loads node a in step with the load} 1840 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=M20 l=0.45u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=M20 l=0.45u w=36u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 1 {name=l83 lab=replica}
 T {caps the replica at 50 uA, under the fold
 sink, so node a cannot latch high at wake-up} 1840 -480 0 0 0.2 0.2 {}
@@ -168,3 +168,45 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
+T {gate damping: a pass replica as a diode on the gate, 1/28.6
+of the pass, so its loss grows with the load (175 uA at 5 mA)} 2440 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=M22 l=0.45u w=140u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=vin}
+C {lab_pin.sym} 2380 -600 0 0 {name=l96 lab=gate}
+C {lab_pin.sym} 2420 -570 0 1 {name=l97 lab=gate}
+C {lab_pin.sym} 2420 -600 0 1 {name=l98 lab=vin}
+T {second replica, a quarter of M22, into the sink mirror} 2440 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -440 0 0 {name=M23 l=0.45u w=35u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -470 0 1 {name=l99 lab=vin}
+C {lab_pin.sym} 2380 -440 0 0 {name=l100 lab=gate}
+C {lab_pin.sym} 2420 -410 0 1 {name=l101 lab=sense}
+C {lab_pin.sym} 2420 -440 0 1 {name=l102 lab=vin}
+T {sink diode, 2.2 uA/um at 5 mA, near M3} 2440 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -280 0 0 {name=M24 l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -310 0 1 {name=l103 lab=sense}
+C {lab_pin.sym} 2380 -280 0 0 {name=l104 lab=sense}
+C {lab_pin.sym} 2420 -250 0 1 {name=l105 lab=gnd}
+C {lab_pin.sym} 2420 -280 0 1 {name=l106 lab=gnd}
+T {gate sink, four times M24, takes back the
+diode's current below the filter's 3 MHz} 2440 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -120 0 0 {name=M25 l=1u w=80u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -150 0 1 {name=l107 lab=gate}
+C {lab_pin.sym} 2380 -120 0 0 {name=l108 lab=sinkg}
+C {lab_pin.sym} 2420 -90 0 1 {name=l109 lab=gnd}
+C {lab_pin.sym} 2420 -120 0 1 {name=l110 lab=gnd}
+T {sink filter, 50 kohm and 1 pF (50 ns), so the
+diode's gm stays a loss at the follower crossover} 2740 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 -600 0 0 {name=R2 w=0.5e-6 l=95.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2720 -630 0 1 {name=l111 lab=sense}
+C {lab_pin.sym} 2720 -570 0 1 {name=l112 lab=sinkg}
+C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2720 -470 0 1 {name=l113 lab=sinkg}
+C {lab_pin.sym} 2720 -410 0 1 {name=l114 lab=gnd}
+T {shunt lead, 300 ohm from the shunt's source to the
+boot limit and 6 pF, only 25 mV of DC drop at 80 uA} 3040 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3020 -600 0 0 {name=R3 w=2e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3020 -630 0 1 {name=l115 lab=limit}
+C {lab_pin.sym} 3020 -570 0 1 {name=l116 lab=tail}
+C {sg13g2_pr/cap_cmim.sym} 3020 -440 0 0 {name=C6 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 -470 0 1 {name=l117 lab=limit}
+C {lab_pin.sym} 3020 -410 0 1 {name=l118 lab=gnd}
