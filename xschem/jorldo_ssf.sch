@@ -168,20 +168,20 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
-T {gate damping: a pass replica as a diode on the gate, 1/28.6
-of the pass, so its loss grows with the load (175 uA at 5 mA)} 2440 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=M22 l=0.45u w=140u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gate damping: a pass replica as a diode on the gate, 1/22
+of the pass, so its loss grows with the load (225 uA at 5 mA)} 2440 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=M22 l=0.45u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=vin}
 C {lab_pin.sym} 2380 -600 0 0 {name=l96 lab=gate}
 C {lab_pin.sym} 2420 -570 0 1 {name=l97 lab=gate}
 C {lab_pin.sym} 2420 -600 0 1 {name=l98 lab=vin}
 T {second replica, a quarter of M22, into the sink mirror} 2440 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -440 0 0 {name=M23 l=0.45u w=35u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -440 0 0 {name=M23 l=0.45u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -470 0 1 {name=l99 lab=vin}
 C {lab_pin.sym} 2380 -440 0 0 {name=l100 lab=gate}
 C {lab_pin.sym} 2420 -410 0 1 {name=l101 lab=sense}
 C {lab_pin.sym} 2420 -440 0 1 {name=l102 lab=vin}
-T {sink diode, 2.2 uA/um at 5 mA, near M3} 2440 -320 0 0 0.2 0.2 {}
+T {sink diode, 2.8 uA/um at 5 mA, near M3} 2440 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -280 0 0 {name=M24 l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -310 0 1 {name=l103 lab=sense}
 C {lab_pin.sym} 2380 -280 0 0 {name=l104 lab=sense}
@@ -202,11 +202,11 @@ C {lab_pin.sym} 2720 -570 0 1 {name=l112 lab=sinkg}
 C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 -470 0 1 {name=l113 lab=sinkg}
 C {lab_pin.sym} 2720 -410 0 1 {name=l114 lab=gnd}
-T {shunt lead, 300 ohm from the shunt's source to the
-boot limit and 6 pF, only 25 mV of DC drop at 80 uA} 3040 -680 0 0 0.2 0.2 {}
+T {shunt lead, 300 ohm from the shunt's source to the boot limit
+and 15 pF, only 25 mV of DC drop at 80 uA; 15 pF for the inner margin} 3040 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 -600 0 0 {name=R3 w=2e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -630 0 1 {name=l115 lab=limit}
 C {lab_pin.sym} 3020 -570 0 1 {name=l116 lab=tail}
-C {sg13g2_pr/cap_cmim.sym} 3020 -440 0 0 {name=C6 model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 -440 0 0 {name=C6 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -470 0 1 {name=l117 lab=limit}
 C {lab_pin.sym} 3020 -410 0 1 {name=l118 lab=gnd}
