@@ -202,9 +202,9 @@ C {lab_pin.sym} 2720 -570 0 1 {name=l112 lab=sinkg}
 C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 -470 0 1 {name=l113 lab=sinkg}
 C {lab_pin.sym} 2720 -410 0 1 {name=l114 lab=gnd}
-T {shunt lead, 300 ohm from the shunt's source to the boot limit
-and 15 pF, only 25 mV of DC drop at 80 uA; 15 pF for the inner margin} 3040 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3020 -600 0 0 {name=R3 w=2e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {shunt lead, 200 ohm from the shunt's source to the boot limit
+and 15 pF; 200 ohm keeps the follower saturated at slow_cold and 5 mA} 3040 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3020 -600 0 0 {name=R3 w=2e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -630 0 1 {name=l115 lab=limit}
 C {lab_pin.sym} 3020 -570 0 1 {name=l116 lab=tail}
 C {sg13g2_pr/cap_cmim.sym} 3020 -440 0 0 {name=C6 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
