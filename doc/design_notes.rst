@@ -4012,3 +4012,323 @@ The whole run on 34aabf7 (``CI=true bash .ci/run`` on a clean clone with an
 empty HOME) then caught all four faults, ea_c1_small with model_roots = 4 at
 every corner, and passed in 24 min 44 s on 8 cores (spec check 1162 s,
 faults 311 s), with every figure the same as on 07d4cb4.
+
+Follower loop at 5 mA, fourth round
+-----------------------------------
+
+This round damps the follower pair with a loss on the pass gate that grows
+with the load, together with a small lead in the shunt's source, both in
+jorldo_ssf. It meets every loop row that was run, but the load step's
+release peak is far over 1.32 V, so the branch that carries it cannot be
+merged as it is. The load-adaptive follower bias lost earlier, on the
+headroom at slow_cold.
+
+The pair can be read from two nodes. The pass gate (Cg, about 10 pF) is fed
+by the shunt (gm5, about 1.25 mS at 80 uA) and loses current into the
+follower's source (gm2, about 0.8 mS at 40 uA). Node x (Cx, about 0.15 pF)
+is fed by the follower and damped by R1 (20 kohm) above the 4 MHz zero of
+R1 and C4. With fb held, the characteristic equation is::
+
+   s^2 Cg Cx + s (Cg/R1 + gm2 Cx) + gm5 gm2 + gm2/R1 = 0
+
+It gives a pair at 134 MHz with Q 2.0 (tt, 5 mA), close to the 131 MHz
+and Q 2.1 of the fit in the third round. The natural frequency is set by
+gm5 gm2 over Cg Cx, and the damping by the two loss terms Cg/R1 and gm2 Cx,
+of which the first is about four times the second. A conductance g on the
+gate that is not part of the loop adds g Cx to the damping term and leaves
+the natural frequency almost where it is, so about 3 mS of gate loss raises
+the damping by about 70 %. Extra
+follower current raises gm2 in both terms, and the model does not say
+whether it helps, so it was measured.
+
+Load-adaptive follower bias, the candidate that lost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extra current through the follower was first added on a copy of the loop
+deck (tt, 5 mA, schematic) as an ideal sink at x and an equal ideal pull-up
+on the gate, so the shunt's current stays at 80 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extra follower current (tt, 5 mA, copy)
+     - Inner margin
+     - Follower margin
+   * - none
+     - 48.5 deg
+     - 22.1 deg
+   * - 100 uA
+     - 53.9 deg
+     - 31.4 deg at 158 MHz
+   * - 300 uA
+     - 54.6 deg
+     - 35.7 deg at 165 MHz
+   * - 150 uA, shunt lead 300 ohm and 6 pF
+     - 52.8 deg
+     - 45.2 deg
+   * - 150 uA, shunt lead 500 ohm and 4 pF
+     - 50.8 deg
+     - 50.8 deg
+
+The current then came from kit devices on a copy of the headroom deck
+(slow_cold, 1.62 V): a 20u/0.45u pass replica (1/200) into a 5-unit hv NMOS
+diode, mirrored six times into x and, through an hv PMOS mirror, onto the
+gate. At 5 mA it adds 125 uA to the follower, whose VSG then rises, and node
+a falls from 0.203 to 0.142 V. The FVF cascode xfvf.xm3 leaves saturation
+and the headroom margin falls from 4.13 to -52.1 mV. A 400 um follower
+keeps node a at 0.197 V, still 1.4 mV short (with the 300 ohm lead), and
+costs the inner loop (30.3 deg inner, 39.3 deg follower at tt and 5 mA,
+copy). The follower current at slow_cold and 5 mA is therefore fixed by the
+headroom, and this candidate was dropped.
+
+Less shunt current does the opposite of what the model suggests. An ideal
+40 uA sink on the gate, which takes the shunt from 80 to 40 uA at 5 mA, gave
+39.1 deg inner and 19.2 deg follower margin (tt, copy).
+
+Gate loss with a filtered sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pass replica connected as a diode on the gate (M22) is a conductance that
+follows the load. Its current is taken back by a second replica (M23, a
+quarter of M22) into a diode (M24) and a four times larger sink on the gate
+(M25). A 50 kohm and 1 pF filter (R2, C5) between them lets the sink follow
+only below about 3 MHz, so above it the diode's gm is a plain loss and
+below it the gate's DC level and the shunt's current do not move. The shunt
+lead (R3, 200 ohm, between the shunt's source and the boot limiter, and C6
+to ground) adds the inner margin back. Its DC drop, with the small
+difference between M22 and M25 that the shunt carries, lifts x by 26 mV at
+slow_cold and 5 mA, a third of the lift that the 1 kohm lead of the third
+round gave.
+
+The sizes were found on copies of the loop deck at 5 mA (schematic, ideal
+lead and filter, replica diode and sink 1:1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate loss (M22 width), lead, corner
+     - Inner margin
+     - Follower margin
+   * - none, 300 ohm and 8 pF, tt
+     - 48.9 deg
+     - 32.7 deg
+   * - none, 400 ohm and 6 pF, tt
+     - 47.4 deg
+     - 36.2 deg
+   * - 100u, none, tt
+     - 46.0 deg
+     - 33.3 deg
+   * - 200u, none, tt
+     - 44.2 deg
+     - 43.3 deg
+   * - 100u, 300 ohm and 6 pF, tt
+     - 47.0 deg
+     - 46.7 deg
+   * - 200u, 300 ohm and 6 pF, tt
+     - 46.9 deg
+     - 57.4 deg
+   * - 200u, 300 ohm and 6 pF, fast_hot
+     - 44.1 deg
+     - 56.1 deg
+   * - 150u, 300 ohm and 6 pF, M20 at 36u, fast_hot
+     - 45.6 deg
+     - 51.0 deg
+
+The gate loss buys follower margin and costs a little inner margin, and the
+lead capacitor trades the other way. In the sheets (rppd and cap_cmim, M20
+at 36u, sink mirror 1:4, R3 at 300 ohm unless named) the loop bench gave
+these margins at 5 mA (copies marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - M22, C6
+     - tt, inner and follower
+     - fast_hot, inner and follower
+   * - 140u, 6 pF
+     - 47.6, 51.2 deg
+     - 43.8, 50.3 deg
+   * - 140u, 10 pF
+     - not run
+     - 45.7, 47.1 deg (copy)
+   * - 140u, 15 pF
+     - not run
+     - 46.7, 44.1 deg (copy)
+   * - 200u, 10 pF
+     - not run
+     - 44.5, 53.8 deg (copy)
+   * - 160u, 15 pF
+     - 50.0, 44.9 deg
+     - 46.2, 46.4 deg
+   * - 200u, 15 pF
+     - 49.7, 49.1 deg (copy)
+     - not run
+   * - 180u, 15 pF
+     - 49.9, 47.0 deg
+     - operating point failed
+   * - 180u, 15 pF, R3 at 200 ohm (639150f)
+     - 49.4, 46.9 deg
+     - 45.2, 48.6 deg
+
+The 300 ohm lead with M22 at 180u lifted x at slow_cold and 5 mA from 0.586
+to 0.624 V, which left the follower 1.7 mV in triode (headroom_margin
+-1.68 mV, headroom, slow_cold). About 28 mV of that is the lead's drop and
+the rest is the shunt carrying the small difference between M22 and M25.
+The lead is now 200 ohm, and x sits at 0.612 V. The same version at 300 ohm
+also stopped in the loop bench's operating-point transient at fast_hot and
+5 mA ("Transient op failed, timestep too small").
+
+The devices added to jorldo_ssf are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type and size
+     - Connection
+     - Size reason
+   * - M22
+     - hv PMOS 180u/0.45u, 9 fingers
+     - diode from vin to the gate
+     - 1/22 of the pass, so about 225 uA and 3 mS at 5 mA and about 2 uA at
+       no load
+   * - M23
+     - hv PMOS 45u/0.45u, 9 fingers
+     - gate on the gate, vin to sense
+     - a quarter of M22
+   * - M24
+     - hv NMOS 20u/1u, 5 fingers
+     - diode on sense
+     - 2.8 uA/um at 5 mA, near the density of M3
+   * - M25
+     - hv NMOS 80u/1u, 20 fingers
+     - gate to ground, gate on sinkg
+     - four times M24, so it takes back M22's current
+   * - R2, C5
+     - rppd 0.5u/95.8u (49 kohm), cap_cmim 25.8 um square (1 pF)
+     - sense to sinkg, sinkg to ground
+     - 50 ns, so M25 follows only below about 3 MHz
+   * - R3
+     - rppd 2u/1.3u (about 200 ohm)
+     - shunt source (limit) to the boot limiter's drain (tail)
+     - lead, 16 mV of drop at 80 uA
+   * - C6
+     - cap_cmim 100 um square (15 pF)
+     - limit to ground
+     - the lead's zero, sized for the inner margin at fast_hot
+   * - M20 (changed)
+     - hv PMOS 36u/0.45u instead of 32u
+     - node-a replica
+     - about one degree of inner margin at 5 mA
+
+The node limit stays on the shunt's source, so the wake-up and load-step
+benches still probe the shunt's own terminals. The boot limiter's drain is
+the new node tail.
+
+The figures below compare the sheets before the change (f1670f4) with the
+candidate (639150f), all with ``--schematic``. Loop figures are inner,
+follower and outer margin, and no loop run counts a unity crossing after
+the first. Where no schematic run was made before the change, the extracted
+figures of the whole run on ff6a605 (README) or of the runs named in the
+sections above are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, corner
+     - Before
+     - Candidate
+     - Bench
+   * - Margins at 5 mA, tt
+     - 48.5, 22.1, 85.7 deg
+     - 49.4, 46.9, 85.6 deg
+     - loop
+   * - Margins at 5 mA, fast_hot
+     - 48.1, 22.2, 86.4 deg
+     - 45.2, 48.6, 86.3 deg
+     - loop
+   * - Margins at 0, 0.1 and 1 mA, tt
+     - not run (follower 49.1, 44.2, 28.6 deg extracted)
+     - 79.4, 55.3, 80.1 / 72.1, 52.0, 83.7 / 60.5, 45.8, 85.5 deg
+     - loop
+   * - Margins at 0, 0.1 and 1 mA, fast_hot
+     - not run (follower 49.9, 45.5, 29.8 deg extracted)
+     - 74.3, 57.6, 82.0 / 65.8, 54.6, 84.4 / 55.7, 48.7, 86.0 deg
+     - loop
+   * - headroom_margin, headroom_lv_pair, slow_cold
+     - 4.13 mV, 1.105 V
+     - 2.91 mV (xfvf.xm3), 1.106 V
+     - headroom
+   * - headroom_margin, headroom_lv_pair, fast_hot
+     - 15.3 mV, 1.320 V
+     - 15.4 mV, 1.320 V (follower 1.288 V instead of 1.306 V at no load)
+     - headroom
+   * - Undershoot, 0.1 mA base and no base load, slow_cold
+     - 83.2, 92.3 mV extracted
+     - 373.4, 452.1 mV
+     - loadstep
+   * - Release peak and settling, slow_cold
+     - 1.276 V, 0.78 us extracted
+     - 1.433 V, 0.96 us (1.450 V, 1.04 us from no load)
+     - loadstep
+   * - Undershoot, 0.1 mA base and no base load, fast_hot
+     - 84.5, 93.5 mV extracted
+     - 81.2, 89.1 mV
+     - loadstep
+   * - Release peak and settling, fast_hot
+     - 1.286 V, 0.37 us extracted
+     - 1.555 V, 0.38 us (1.578 V from no load)
+     - loadstep
+   * - Follower on the release, slow_cold and fast_hot
+     - 1.487, 1.765 V extracted (no base load)
+     - 1.620, 1.975 V (no base load)
+     - loadstep
+   * - Quiescent current, tt
+     - 279.6 uA extracted
+     - 282.8 uA
+     - iq
+   * - Follower and shunt at the wake-up, tt
+     - 1.589 V (follower) extracted
+     - 1.621, 1.674 V
+     - startup
+   * - en_to_vout, wakeup_error, tt
+     - met
+     - 16.45 us, 1.23 mV
+     - startup
+
+The release fails because the sink lags. When the load is let go, the pass
+gate must rise by about 0.2 V, M22's current falls at once, but M25 keeps
+its 5 mA current of about 225 uA for the filter's 50 ns and more, which is
+more than the 120 uA pull-up. The gate stalls and VOUT rises to 1.56 V at
+fast_hot. The 373 mV droop at slow_cold was not analysed. The same lag is
+the likely cause, with a follower that has only about 11 mV of VDS to spare
+at that corner. A copy of the load-step
+deck with R2 at 10 kohm (10 ns, fast_hot, 0.1 mA base) gave 80.7 mV and a
+release peak of 1.367 V, so a faster filter moves the release the right way
+but not far enough. On the loop deck at tt and 5 mA (copy) the same change
+gave 47.5 and 46.5 deg of inner and follower margin, against 49.4 and
+46.9 deg with 50 kohm. With R2 at about 3 kohm (3 ns) the load step at
+fast_hot gave 80.1 mV and 1.321 V, but only on a copy with a 2 ns step in
+its operating-point transient, because the 5 ns step ended in NaN. The loop
+at fast_hot and 5 mA then fell to 39.2 deg inner and 45.0 deg follower
+margin (copy). A filter fast enough for the release takes the inner margin
+with it.
+
+The wake-up at tt also got worse. The follower sees 1.621 V against the
+1.589 V of the extracted core before the change, and the shunt 1.674 V
+(startup, tt, schematic). The cause was not looked into. The loop at
+slow_cold and the PSRR bench were not run on the candidate.
+
+To rebuild the figures, run ``signoff sim signoff/jorldo.toml BENCH
+--corner CORNER -j 1 --schematic`` with loop (``--at iload=...``),
+headroom, loadstep (``--at base_load=1e-4,0``), iq and startup
+(``--samples 0``) on 639150f. The figures marked copy come from copies of
+the loop and load-step decks that signoff wrote for these runs, with the
+named change in the netlist, run by plain ngspice with signoff's start-up
+file. They are not part of the product.
+
+A next try must keep the loss from pulling on the gate in a large step. For
+example, M25 can take its gate from a faster filter with a clamp that lets
+sinkg fall at once, or M22 and M25 can be smaller with the shunt lead
+carrying more of the margin, which needs the x level at slow_cold given
+back by a wider shunt.

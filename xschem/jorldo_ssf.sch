@@ -168,7 +168,7 @@ C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
-T {gate damping: a pass replica as a diode on the gate, 1/22
+T {gate damping, a pass replica as a diode on the gate, 1/22
 of the pass, so its loss grows with the load (225 uA at 5 mA)} 2440 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=M22 l=0.45u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=vin}
@@ -202,8 +202,8 @@ C {lab_pin.sym} 2720 -570 0 1 {name=l112 lab=sinkg}
 C {sg13g2_pr/cap_cmim.sym} 2720 -440 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 -470 0 1 {name=l113 lab=sinkg}
 C {lab_pin.sym} 2720 -410 0 1 {name=l114 lab=gnd}
-T {shunt lead, 200 ohm from the shunt's source to the boot limit
-and 15 pF; 200 ohm keeps the follower saturated at slow_cold and 5 mA} 3040 -680 0 0 0.2 0.2 {}
+T {shunt lead, 200 ohm to the boot limit and 15 pF to ground,
+low enough to keep the follower saturated at slow_cold and 5 mA} 3040 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 -600 0 0 {name=R3 w=2e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -630 0 1 {name=l115 lab=limit}
 C {lab_pin.sym} 3020 -570 0 1 {name=l116 lab=tail}
