@@ -4018,9 +4018,9 @@ Follower loop at 5 mA, fourth round
 
 This round damps the follower pair with a loss on the pass gate that grows
 with the load, together with a small lead in the shunt's source, both in
-jorldo_ssf. It meets every loop row that was run, but the load step's
-release peak is far over 1.32 V, so the branch that carries it cannot be
-merged as it is. The load-adaptive follower bias lost earlier, on the
+jorldo_ssf. It lifts the follower margin at 5 mA from 22 to 47 deg and
+keeps the inner and outer margins, but the load step's release peak is far
+over 1.32 V, so the branch that carries it cannot be merged as it is. The load-adaptive follower bias lost earlier, on the
 headroom at slow_cold.
 
 The pair can be read from two nodes. The pass gate (Cg, about 10 pF) is fed
@@ -4255,6 +4255,11 @@ sections above are given.
      - not run (follower 49.9, 45.5, 29.8 deg extracted)
      - 74.3, 57.6, 82.0 / 65.8, 54.6, 84.4 / 55.7, 48.7, 86.0 deg
      - loop
+   * - Margins at 0, 0.1, 1 and 5 mA, slow_cold
+     - not run (follower 50.9, 45.3, 30.2, 18.9 deg extracted)
+     - 83.1, 54.9, 78.5 / 76.6, 50.9, 83.1 / 64.8, 44.9, 85.0 / 58.4, 52.2,
+       84.4 deg
+     - loop
    * - headroom_margin, headroom_lv_pair, slow_cold
      - 4.13 mV, 1.105 V
      - 2.91 mV (xfvf.xm3), 1.106 V
@@ -4295,6 +4300,10 @@ sections above are given.
      - met
      - 16.45 us, 1.23 mV
      - startup
+   * - PSRR at DC, 100 kHz and 1 MHz, tt
+     - 112, 50, 30 dB extracted
+     - 112.2, 50.3, 32.0 dB
+     - psrr
 
 The release fails because the sink lags. When the load is let go, the pass
 gate must rise by about 0.2 V, M22's current falls at once, but M25 keeps
@@ -4316,12 +4325,12 @@ with it.
 
 The wake-up at tt also got worse. The follower sees 1.621 V against the
 1.589 V of the extracted core before the change, and the shunt 1.674 V
-(startup, tt, schematic). The cause was not looked into. The loop at
-slow_cold and the PSRR bench were not run on the candidate.
+(startup, tt, schematic). The cause was not looked into. The follower
+margin at slow_cold and 1 mA (44.93 deg) also misses 45 deg, by 0.07 deg.
 
 To rebuild the figures, run ``signoff sim signoff/jorldo.toml BENCH
 --corner CORNER -j 1 --schematic`` with loop (``--at iload=...``),
-headroom, loadstep (``--at base_load=1e-4,0``), iq and startup
+headroom, loadstep (``--at base_load=1e-4,0``), iq, psrr and startup
 (``--samples 0``) on 639150f. The figures marked copy come from copies of
 the loop and load-step decks that signoff wrote for these runs, with the
 named change in the netlist, run by plain ngspice with signoff's start-up
