@@ -136,8 +136,8 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l79 lab=gate}
 C {lab_pin.sym} 1480 -600 0 0 {name=l80 lab=a}
 C {lab_pin.sym} 1520 -570 0 1 {name=l81 lab=a}
 C {lab_pin.sym} 1520 -600 0 1 {name=l82 lab=vin}
-T {pass replica, 1/111, into node a, 36u for the 5 mA inner margin:
-its gm loads node a in step with the load} 1840 -680 0 0 0.2 0.2 {}
+T {pass replica, 1/111, into node a, 36u for about
+one degree of inner margin at 5 mA: its gm loads node a in step with the load} 1840 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=M20 l=0.45u w=36u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 1 {name=l83 lab=replica}
 T {caps the replica at 50 uA, under the fold
@@ -214,80 +214,18 @@ C {lab_pin.sym} 3020 -370 0 1 {name=l118 lab=shiftg}
 C {sg13g2_pr/cap_cmim.sym} 3220 -400 0 0 {name=C8 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3220 -430 0 1 {name=l119 lab=shiftg}
 C {lab_pin.sym} 3220 -370 0 1 {name=l120 lab=gnd}
-T {gate loss: a pass replica as a diode on the gate, 1/22 of the pass,
-so its loss grows with the load (about 225 uA and 3 mS at 5 mA)} 3380 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -600 0 0 {name=M22 l=0.45u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3360 -630 0 1 {name=lM22s lab=vin}
-C {lab_pin.sym} 3320 -600 0 0 {name=lM22g lab=gate}
-C {lab_pin.sym} 3360 -570 0 1 {name=lM22d lab=gate}
-C {lab_pin.sym} 3360 -600 0 1 {name=lM22b lab=vin}
-T {second replica, a quarter of M22, into the sink mirror} 3380 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -440 0 0 {name=M23 l=0.45u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3360 -470 0 1 {name=lM23s lab=vin}
-C {lab_pin.sym} 3320 -440 0 0 {name=lM23g lab=gate}
-C {lab_pin.sym} 3360 -410 0 1 {name=lM23d lab=sense}
-C {lab_pin.sym} 3360 -440 0 1 {name=lM23b lab=vin}
-T {sink diode, 2.8 uA/um at 5 mA} 3380 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3340 -280 0 0 {name=M24 l=1u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3360 -310 0 1 {name=lM24d lab=sense}
-C {lab_pin.sym} 3320 -280 0 0 {name=lM24g lab=sense}
-C {lab_pin.sym} 3360 -250 0 1 {name=lM24s lab=gnd}
-C {lab_pin.sym} 3360 -280 0 1 {name=lM24b lab=gnd}
-T {gate sink, four times M24: takes the diode's
-DC current back off the gate} 3380 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3340 -120 0 0 {name=M25 l=1u w=80u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3360 -150 0 1 {name=lM25d lab=gate}
-C {lab_pin.sym} 3320 -120 0 0 {name=lM25g lab=sinkg}
-C {lab_pin.sym} 3360 -90 0 1 {name=lM25s lab=gnd}
-C {lab_pin.sym} 3360 -120 0 1 {name=lM25b lab=gnd}
-T {sink filter, 49 kohm and 1 pF (50 ns): the sink stays still
-in the loops' band, so M22 is a plain loss there} 3680 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3660 -600 0 0 {name=R7 w=0.5e-6 l=95.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3660 -630 0 1 {name=lR7p lab=sense}
-C {lab_pin.sym} 3660 -570 0 1 {name=lR7n lab=sinkg}
-C {sg13g2_pr/cap_cmim.sym} 3660 -440 0 0 {name=C9 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3660 -470 0 1 {name=lC9p lab=sinkg}
-C {lab_pin.sym} 3660 -410 0 1 {name=lC9n lab=gnd}
-T {shunt lead, 200 ohm from the shunt's source to the boot limit
-and 15 pF; 200 ohm keeps the follower saturated at slow_cold and 5 mA} 3680 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3660 -240 0 0 {name=R8 w=2e-6 l=1.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3660 -270 0 1 {name=lR8p lab=limit}
-C {lab_pin.sym} 3660 -210 0 1 {name=lR8n lab=tail}
-C {sg13g2_pr/cap_cmim.sym} 3660 -120 0 0 {name=C10 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3660 -150 0 1 {name=lC10p lab=limit}
-C {lab_pin.sym} 3660 -90 0 1 {name=lC10n lab=gnd}
-T {fast sink release: M27 carries 0.3 uA from M33, so M26 sits
-at its threshold and drains sinkg into sense within tens of mV
-once the replica current falls; 2:1 cancels M27's own current} 3980 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -600 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 -630 0 1 {name=lM26d lab=sinkg}
-C {lab_pin.sym} 3920 -600 0 0 {name=lM26g lab=hdn}
-C {lab_pin.sym} 3960 -570 0 1 {name=lM26s lab=sense}
-C {lab_pin.sym} 3960 -600 0 1 {name=lM26b lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -440 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 -470 0 1 {name=lM27d lab=hdn}
-C {lab_pin.sym} 3920 -440 0 0 {name=lM27g lab=hdn}
-C {lab_pin.sym} 3960 -410 0 1 {name=lM27s lab=sinkg}
-C {lab_pin.sym} 3960 -440 0 1 {name=lM27b lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4240 -440 0 0 {name=M33 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4260 -470 0 1 {name=lM33s lab=vin}
-C {lab_pin.sym} 4220 -440 0 0 {name=lM33g lab=vbp}
-C {lab_pin.sym} 4260 -410 0 1 {name=lM33d lab=hdn}
-C {lab_pin.sym} 4260 -440 0 1 {name=lM33b lab=vin}
-T {fast sink rise: the same pair upward, M31 pulls sinkg
-up to sense on a load step} 3980 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -240 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 -270 0 1 {name=lM31d lab=vin}
-C {lab_pin.sym} 3920 -240 0 0 {name=lM31g lab=hup}
-C {lab_pin.sym} 3960 -210 0 1 {name=lM31s lab=sinkg}
-C {lab_pin.sym} 3960 -240 0 1 {name=lM31b lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3940 -80 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 -110 0 1 {name=lM32d lab=hup}
-C {lab_pin.sym} 3920 -80 0 0 {name=lM32g lab=hup}
-C {lab_pin.sym} 3960 -50 0 1 {name=lM32s lab=sense}
-C {lab_pin.sym} 3960 -80 0 1 {name=lM32b lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4240 -80 0 0 {name=M34 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4260 -110 0 1 {name=lM34s lab=vin}
-C {lab_pin.sym} 4220 -80 0 0 {name=lM34g lab=vbp}
-C {lab_pin.sym} 4260 -50 0 1 {name=lM34d lab=hup}
-C {lab_pin.sym} 4260 -80 0 1 {name=lM34b lab=vin}
+T {shunt lead, 4 kohm from the shunt's source to the boot limit with 4.5 pF to ground:
+degenerates the shunt below its zero and adds phase at the follower crossover} 3380 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 -600 0 0 {name=R8 w=1u l=15.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 -630 0 1 {name=l121 lab=limit}
+C {lab_pin.sym} 3360 -570 0 1 {name=l122 lab=tail}
+C {sg13g2_pr/cap_cmim.sym} 3360 -440 0 0 {name=C10 model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3360 -470 0 1 {name=l123 lab=limit}
+C {lab_pin.sym} 3360 -410 0 1 {name=l124 lab=gnd}
+T {x level back: about 4.3 uA from vbp into xs lowers x by about 0.32 V through R4,
+the lead's own drop at the shunt's 80 uA} 3380 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -240 0 0 {name=M35 l=1u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 -270 0 1 {name=l125 lab=vin}
+C {lab_pin.sym} 3320 -240 0 0 {name=l126 lab=vbp}
+C {lab_pin.sym} 3360 -210 0 1 {name=l127 lab=xs}
+C {lab_pin.sym} 3360 -240 0 1 {name=l128 lab=vin}
