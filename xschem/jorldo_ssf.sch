@@ -214,17 +214,17 @@ C {lab_pin.sym} 3020 -370 0 1 {name=l118 lab=shiftg}
 C {sg13g2_pr/cap_cmim.sym} 3220 -400 0 0 {name=C8 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3220 -430 0 1 {name=l119 lab=shiftg}
 C {lab_pin.sym} 3220 -370 0 1 {name=l120 lab=gnd}
-T {shunt lead, 2 kohm from the shunt's source to the boot limit with 4 pF to ground:
+T {shunt lead, 1 kohm from the shunt's source to the boot limit with 3 pF to ground:
 degenerates the shunt below its zero and adds phase at the follower crossover} 3380 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3360 -600 0 0 {name=R8 w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3360 -600 0 0 {name=R8 w=1u l=3.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3360 -630 0 1 {name=l121 lab=limit}
 C {lab_pin.sym} 3360 -570 0 1 {name=l122 lab=tail}
-C {sg13g2_pr/cap_cmim.sym} 3360 -440 0 0 {name=C10 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3360 -440 0 0 {name=C10 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3360 -470 0 1 {name=l123 lab=limit}
 C {lab_pin.sym} 3360 -410 0 1 {name=l124 lab=gnd}
-T {x level back: about 2 uA from vbp into xs lowers x by about 0.16 V through R4,
+T {x level back: about 1.1 uA from vbp into xs lowers x by about 80 mV through R4,
 the lead's own drop at the shunt's 80 uA} 3380 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -240 0 0 {name=M35 l=1u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -240 0 0 {name=M35 l=1u w=0.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -270 0 1 {name=l125 lab=vin}
 C {lab_pin.sym} 3320 -240 0 0 {name=l126 lab=vbp}
 C {lab_pin.sym} 3360 -210 0 1 {name=l127 lab=xs}
