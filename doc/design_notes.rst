@@ -734,3 +734,265 @@ The benches ran on 25b1911 in about 95 s (headroom, three corners), 115 s
 (loadstep, two corners and both bases), 270 s (loop, two corners and three
 loads), 306 s (startup, two corners and four runs each), 17 s (iq) and 5 s
 (shutdown), each with ``-j 2``.
+
+
+Follower loop at 5 mA, fifth round
+----------------------------------
+
+This round looked for follower damping on top of the x level of the section
+"An x level that follows the pass gate" (c6c390f). No candidate met every
+row. The branch carries the one candidate that regulates at every corner
+tried (079b5fb, a 1 kohm shunt lead with the x level given back through
+R4), which is not fit to merge, because it misses the headroom and the load
+step at slow_cold and loses inner margin. The sheets of c6c390f remain the
+working state, with the follower margin at 5 mA at 17.9 and 18.2 degrees
+(tt, fast_hot).
+
+Every figure below comes from ``signoff sim signoff/jorldo.toml BENCH
+--corner CORNER -j 1 --schematic`` on the commit named, or, where marked
+probe, from a copy of the loop deck that signoff wrote for fast_hot and
+5 mA (or tt and 5 mA), with the named change made in its netlist and run
+by plain ngspice with signoff's start-up file in build/. The probes are not
+part of the product. Ideal resistors and capacitors stand in for rppd and
+cap_cmim in the probes of the shunt lead and of R1.
+
+Gate loss with a sink that tracks large steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate loss of the fourth round (M22 to M25, a 50 ns sink filter and a
+200 ohm, 15 pF shunt lead, M20 at 36u) was drawn onto the c6c390f sheet
+with two threshold-compensated diodes across the filter resistor, so that
+the sink follows a large fall or rise of the replica current within a few
+tens of mV while the filter stays in place for small signals. Each diode
+is an hv NMOS whose gate sits one hv NMOS threshold above the node it
+follows, from a 0.3 uA vbp source (6f30797).
+
+It failed on the loop at 5 mA: 38.5 and 41.9 degrees of inner and follower
+margin at tt, and 28.4 and 35.1 degrees at fast_hot (loop, 6f30797). The
+same netlist without the two diodes gave 46.4 and 45.2 degrees at tt
+(probe). The diodes' own small-signal conductance shortens the filter, and
+it cannot be made small without a large lag. An exponential device that
+carries the slew current C dV/dt on a step and has a small-signal
+conductance of C/tau at rest lags by about n kT/q ln(tau dV/dt / (n kT/q)),
+independent of C. For a 0.25 V step of the sense node in 20 ns and a
+50 ns filter that is about 0.1 V, which leaves about half the sink error
+of the plain filter. The diodes also run out of headroom at slow_cold:
+their gate sits about 0.8 V above the sense node (1.64 V at tt and 5 mA
+with VIN at 1.8 V), which is above VIN at 1.62 V.
+
+The gate loss cannot pass the load step with a linear filter either. A
+loss of about 3 mS on the gate is 225 uA of replica current at 5 mA, and
+the sink that returns it must follow a 20 ns edge. Any lag leaves up to
+225 uA against the 120 uA pull-up of M1 on a release, and the same current
+for the shunt to absorb on a step at slow_cold. The loss was dropped.
+
+Shunt lead and R1
+~~~~~~~~~~~~~~~~~
+
+A resistor between the shunt's source and the boot limiter, with a
+capacitor from the source to ground, was swept without the gate loss, with
+M20 at 36u (probe, fast_hot, 5 mA). Main gives 43.8 and 18.2 degrees there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead, R1
+     - Inner margin
+     - Follower margin
+   * - 1 kohm and 3 pF, 20 kohm
+     - 38.8 deg
+     - 43.4 deg
+   * - 1 kohm and 3 pF, 20 kohm, shunt 96u
+     - 38.3 deg
+     - 37.8 deg
+   * - 1 kohm and 10 pF, 20 kohm
+     - 47.2 deg
+     - 28.7 deg
+   * - 500 ohm and 15 pF, 20 kohm
+     - 48.0 deg
+     - 25.2 deg
+   * - 1 kohm and 10 pF, 10 kohm
+     - 44.3 deg
+     - 35.2 deg
+   * - 1 kohm and 10 pF, 5 kohm
+     - 38.3 deg
+     - 41.9 deg
+   * - 1 kohm and 5 pF, 10 kohm
+     - 40.6 deg
+     - 44.2 deg
+   * - 1.5 kohm and 4 pF, 15 kohm
+     - 41.8 deg
+     - 44.3 deg
+   * - 2 kohm and 2.5 pF, 20 kohm
+     - 38.2 deg
+     - 51.1 deg
+   * - 2 kohm and 4 pF, 20 kohm
+     - 43.1 deg
+     - 43.1 deg
+   * - 3 kohm and 3 pF, 20 kohm
+     - 41.2 deg
+     - 51.0 deg
+   * - 3 kohm and 4 pF, 20 kohm
+     - 43.6 deg
+     - 44.4 deg
+   * - 4 kohm and 3 pF, 20 kohm
+     - 41.3 deg
+     - 54.4 deg
+   * - 4 kohm and 4.5 pF, 20 kohm
+     - 43.9 deg
+     - 44.7 deg
+   * - 6 kohm and 4 pF, 20 kohm
+     - inner crossing at 2.7 MHz
+     - not measured
+
+The lead capacitor and R1 each trade the inner margin against the follower
+margin at a fixed sum. A larger lead resistor raises the sum (from about
+80 degrees at 1 kohm to 96 degrees at 4 kohm and 3 pF), and half the gate
+loss of the fourth round (M22 at 90u) on a 1 kohm, 10 pF lead added 10.4
+degrees of follower margin for 2.7 degrees of inner margin (44.5 and 39.1
+degrees, probe). No setting gave 45 degrees on both.
+
+The lead's resistor carries the shunt's 80 uA, and its drop was given back
+to x by a current from vbp into xs (M35), which lowers x by that current
+times R4. The load step and the headroom then decided against it.
+
+* 4 kohm and 4.5 pF (9274fe9): at slow_cold the regulator does not
+  regulate (VOUT at 0 V, x at the pass gate, headroom_margin -802.9 mV,
+  headroom_lv_pair 2.815 V, headroom, slow_cold). The shunt's cascode M4
+  has its gate at en, so the shunt's source can rise only to about 0.23 V
+  at slow_cold, and the lead then passes less than the shunt's 80 uA. At
+  fast_hot the load step gave 99.2 mV of undershoot (137.4 mV from no
+  load), the follower 1.425 V on the release to no load and the shunt
+  1.347 V on the step and 1.393 V on the step from no load (loadstep,
+  fast_hot), because the lead also bounds the shunt's pull-down on a step.
+* 2 kohm and 4 pF (2a34eff): the same collapse at slow_cold and 5 mA
+  (headroom_margin -402.1 mV, headroom_lv_pair 2.787 V, the shunt at
+  7 mV VDS). At fast_hot the undershoot is 83.5 and 96.0 mV (75.1 and
+  83.2 mV on c6c390f), the release peak 1.284 and 1.289 V, and the follower
+  1.363 V on the release to no load, over its 1.32 V rating.
+  The loop at fast_hot and 5 mA gave 42.2 and 44.2 degrees of inner and
+  follower margin with the kit devices (loop, fast_hot, 2a34eff).
+* 1 kohm and 3 pF (079b5fb): the regulator holds at slow_cold, but the
+  shunt is 14.2 mV into triode at 5 mA (headroom_margin -14.2 mV on
+  xssf.xm5, x at 0.610 V against 0.586 V, headroom, slow_cold), the
+  undershoot is 139.0 mV and 196.2 mV from no load, and the follower sees
+  1.523 V on the release to no load (loadstep, slow_cold). The loop at
+  fast_hot and 5 mA gave 37.7 and 42.1 degrees.
+
+A lead of this kind needs the shunt's source to rise by the lead's drop
+with the shunt still saturated, so the shunt cascode's gate would have to
+rise with it, and it needs a way around the resistor for a large pull-down.
+Both were left for a later round. Even 1 kohm, about 0.1 V of drop, takes
+the shunt into triode at slow_cold, and the sweep gives about 80 degrees of
+margin in all at that size. A load-adaptive R1 (a triode device across R1
+driven from the pass gate) was not drawn, since R1 moves the two margins
+at a fixed sum at 5 mA (table above) and would only help where the inner
+margin is large.
+
+Devices of the branch's candidate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the changes of 079b5fb against c6c390f, all in jorldo_ssf. The
+gate loss of 6f30797 is not in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type and size
+     - Connection
+     - Reason for the size
+   * - R8
+     - rppd 1u/3.6u (about 1 kohm)
+     - shunt source (limit) to the boot limiter's drain (tail)
+     - the largest lead that still regulates at slow_cold (2 and 4 kohm
+       do not)
+   * - C10
+     - cap_cmim 44.7 um square (about 3 pF)
+     - limit to ground
+     - the lead's zero, 3 pF for the follower margin (10 pF trades it for
+       inner margin)
+   * - M35
+     - hv PMOS 0.85u/1u
+     - vin to xs, gate on vbp
+     - about 1.1 uA, which lowers x by the lead's 80 mV through R4
+   * - M20 (changed)
+     - hv PMOS 36u/0.45u instead of 32u
+     - node-a replica
+     - about one degree of inner margin at 5 mA (fourth round)
+   * - M6 (reconnected)
+     - unchanged
+     - drain on tail instead of limit
+     - the lead sits between the shunt and the boot limiter
+
+Figures
+~~~~~~~
+
+"Before" is c6c390f, whose sheets, benches and configuration equal those of
+25b1911, so its figures are those of the section "An x level that follows
+the pass gate" (run there, not rerun here). The candidates were run on the
+commits named, with ``-j 1 --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before (c6c390f)
+     - 079b5fb (1 kohm lead)
+     - Other candidates
+   * - loop at 5 mA, inner and follower margin
+     - tt
+     - 45.2, 17.9 deg
+     - 40.6, 45.1 deg
+     - 38.5, 41.9 deg (6f30797)
+   * - loop at 5 mA, inner and follower margin
+     - fast_hot
+     - 43.8, 18.2 deg
+     - 37.7, 42.1 deg
+     - 28.4, 35.1 deg (6f30797), 42.2, 44.2 deg (2a34eff)
+   * - loop at 5 mA, outer margin and extra crossings
+     - tt, fast_hot
+     - 85.7, 86.4 deg, none
+     - 85.6, 86.3 deg, none
+     - 85.6, 86.3 deg, none (6f30797 and 2a34eff)
+   * - headroom_margin
+     - slow_cold
+     - 3.70 mV
+     - -14.2 mV (xssf.xm5)
+     - -402.1 mV (2a34eff), -802.9 mV (9274fe9), no regulation
+   * - loadstep, undershoot, 0.1 mA base and no load
+     - slow_cold
+     - 81.6, 90.7 mV
+     - 139.0, 196.2 mV
+     - not run
+   * - loadstep, undershoot, 0.1 mA base and no load
+     - fast_hot
+     - 75.1, 83.2 mV
+     - not run
+     - 83.5, 96.0 mV (2a34eff), 99.2, 137.4 mV (9274fe9)
+   * - loadstep, release peak, 0.1 mA base and no load
+     - slow_cold, fast_hot
+     - 1.273, 1.281 V at 0.1 mA
+     - 1.277, 1.281 V (slow_cold)
+     - 1.284, 1.289 V (2a34eff, fast_hot)
+   * - loadstep, follower on the release to no load
+     - slow_cold, fast_hot
+     - 1.105, 1.310 V
+     - 1.523 V (slow_cold)
+     - 1.363 V (2a34eff), 1.425 V (9274fe9), fast_hot
+   * - loadstep, shunt on the step, 0.1 mA base and no load
+     - fast_hot
+     - not listed
+     - not run
+     - 1.242, 1.308 V (2a34eff), 1.347, 1.393 V (9274fe9)
+   * - iq
+     - tt
+     - 279.55 uA
+     - 280.81 uA
+     - not run
+
+The loop at 0, 0.1 and 1 mA, the loop at slow_cold, the headroom at
+fast_hot, PSRR, startup and shutdown were not run on any candidate, since
+each had already missed a met row at 5 mA or at slow_cold. One loop run (one
+corner, one load) took 101 to 103 s with ``-j 1``.
