@@ -955,7 +955,7 @@ commits named, with ``-j 1 --schematic``.
      - tt, fast_hot
      - 85.7, 86.4 deg, none
      - 85.6, 86.3 deg, none
-     - 85.6, 86.3 deg, none (6f30797 and 2a34eff)
+     - 85.6, 86.3 deg, none (6f30797), 86.3 deg, none (2a34eff, fast_hot)
    * - headroom_margin
      - slow_cold
      - 3.70 mV
@@ -971,11 +971,11 @@ commits named, with ``-j 1 --schematic``.
      - 75.1, 83.2 mV
      - not run
      - 83.5, 96.0 mV (2a34eff), 99.2, 137.4 mV (9274fe9)
-   * - loadstep, release peak, 0.1 mA base and no load
+   * - loadstep, release peak, 0.1 mA base
      - slow_cold, fast_hot
-     - 1.273, 1.281 V at 0.1 mA
-     - 1.277, 1.281 V (slow_cold)
-     - 1.284, 1.289 V (2a34eff, fast_hot)
+     - 1.273, 1.281 V
+     - 1.277 V (slow_cold, 1.281 V from no load)
+     - 1.284 V (2a34eff, fast_hot, 1.289 V from no load)
    * - loadstep, follower on the release to no load
      - slow_cold, fast_hot
      - 1.105, 1.310 V
