@@ -775,10 +775,11 @@ it cannot be made small without a large lag. An exponential device that
 carries the slew current C dV/dt on a step and has a small-signal
 conductance of C/tau at rest lags by about n kT/q ln(tau dV/dt / (n kT/q)),
 independent of C. For a 0.25 V step of the sense node in 20 ns and a
-50 ns filter that is about 0.1 V, which leaves about half the sink error
-of the plain filter. The diodes also run out of headroom at slow_cold:
-their gate sits about 0.8 V above the sense node (1.64 V at tt and 5 mA
-with VIN at 1.8 V), which is above VIN at 1.62 V.
+50 ns filter that estimate is about 0.1 V, about half the sink error of
+the plain filter (not simulated). The diodes would also run out of
+headroom at slow_cold, where VIN is 1.62 V, because their gates sit about
+0.8 V above the sense node (1.64 V at tt and 5 mA with VIN at 1.8 V, from
+the operating point of a probe). 6f30797 was not run at slow_cold.
 
 The gate loss cannot pass the load step with a linear filter either. A
 loss of about 3 mS on the gate is 225 uA of replica current at 5 mA, and
