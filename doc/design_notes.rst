@@ -471,7 +471,7 @@ Cascode under the follower, the candidate that lost
 An hv cascode was ruled out on paper, because with its gate at ground it
 needs more VSG than the 0.72 V of the gate at slow_cold and 5 mA. A level
 that is a fraction of the gate leaves the follower in triode at slow_cold
-for any fraction that bounds it at fast_hot. The candidate (branch casc,
+for any fraction that bounds it at fast_hot. The candidate (commit
 f5a732d) put an lv PMOS cascode (100u/0.13u, own n-well) between the
 follower's drain and x, its gate 1.32 V under the pass gate through 156 kohm
 and 10 uA, with 0.5 pF across that resistor and a 500 kohm keeper from the
@@ -489,7 +489,7 @@ fast_hot and 5 mA (VOUT 1.08 V).
 x level that follows the pass gate, the candidate that lost
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This candidate (branch clamp, 25b1911) moved the shunt's gate behind a
+This candidate (commit 25b1911) moved the shunt's gate behind a
 divider: 75 kohm from x to the shunt's gate, bypassed by 2 pF, and a 1u/4u
 hv NMOS in triode from the shunt's gate to ground, driven by an 8 MHz
 low-pass copy of the pass gate. x then rises with the gate at light load and
@@ -509,7 +509,7 @@ divider was taken out again.
 Wake-up clamps, kept
 ~~~~~~~~~~~~~~~~~~~~
 
-The same branch drew the wake-up candidate into the sheets, and it is kept:
+The same commit drew the wake-up candidate into the sheets, and it is kept:
 diodes both ways across node a's damping resistor (M12, M13 in jorldo_fvf),
 an x clamp that lets go about 100 ns after ``run`` (R3 and C6 on its gate,
 recharged by M29 when ``run`` falls), and M28, which holds x near an hv
@@ -542,7 +542,7 @@ Q 2.0 at tt and 5 mA, close to the fit of the third round. A conductance on
 the gate adds damping without moving the natural frequency. A pass replica
 as a diode on the gate (180u, about 3 mS at 5 mA), its DC current taken back
 by a mirrored sink behind a 50 ns filter, with a 200 ohm, 15 pF lead in the
-shunt's source (branch damp, 639150f), met every loop row on the sheets
+shunt's source (commit 639150f), met every loop row on the sheets
 (follower 46.9 and 48.6 degrees at 5 mA, tt and fast_hot), but the sink kept
 its 225 uA for the filter's time on a release and stalled the gate: release
 peak 1.555 V at fast_hot, 373 mV of undershoot at slow_cold. A 3 ns filter
