@@ -384,6 +384,17 @@ proc mos_row {row x y specs map prefix {gap 1.0}} {
     list [expr {$x - $gap}] $y
 }
 
+# Place a one-row PMOS group in an n-well of its own, tied to body on the
+# right; returns the ring's right edge and the row's top
+proc well_row {row x0 x y specs map prefix body} {
+    set wy [expr {$y + 3.0}]
+    lassign [mos_row $row $x [expr {$wy + 1.0}] $specs $map $prefix] xr y
+    set right [expr {$xr + 2.0}]
+    nwell_ring $x0 $wy $right [expr {$y + 0.5}]
+    tie ${row}_s $body $right [track_y ${row}_s $body]
+    list $right $y
+}
+
 # ---------------------------------------------------------------------------
 # Error amplifier
 # ---------------------------------------------------------------------------
@@ -579,29 +590,17 @@ proc fvf_block {x0 y0 map} {
     tie fvf_r3_s vin $pright [track_y fvf_r3_s vin]
 
     # Control PMOS in its own well on VOUT
-    set qy [expr {$y + 3.0}]
-    lassign [mos_row fvf_r4 $x [expr {$qy + 1.0}] [list \
+    lassign [well_row fvf_r4 $x0 $x $y [list \
         [list ctrl sg13_lv_pmos 4 0.5 4 [fingers 4 fold vout] {set}] \
-        ] $m fvf] x4 y
-    set qright [expr {$x4 + 2.0}]
-    nwell_ring $x0 $qy $qright [expr {$y + 0.5}]
-    tie fvf_r4_s vout $qright [track_y fvf_r4_s vout]
+        ] $m fvf vout] qright y
 
     # Node-a diodes, each in a well of its own on its source
-    set dy [expr {$y + 3.0}]
-    lassign [mos_row fvf_r5 $x [expr {$dy + 1.0}] [list \
+    lassign [well_row fvf_r5 $x0 $x $y [list \
         [list diodea $hvp 8 0.45 1 {track a} {track}] \
-        ] $m fvf] x5 y
-    set dright [expr {$x5 + 2.0}]
-    nwell_ring $x0 $dy $dright [expr {$y + 0.5}]
-    tie fvf_r5_s a $dright [track_y fvf_r5_s a]
-    set ey [expr {$y + 3.0}]
-    lassign [mos_row fvf_r6 $x [expr {$ey + 1.0}] [list \
+        ] $m fvf a] dright y
+    lassign [well_row fvf_r6 $x0 $x $y [list \
         [list diodet $hvp 8 0.45 1 {a track} {a}] \
-        ] $m fvf] x6 y
-    set eright [expr {$x6 + 2.0}]
-    nwell_ring $x0 $ey $eright [expr {$y + 0.5}]
-    tie fvf_r6_s fvf_track $eright [track_y fvf_r6_s fvf_track]
+        ] $m fvf fvf_track] eright y
     list [expr {max($nright, $pright, $qright, $dright, $eright) + 2.0}] [expr {$y + 2.0}]
 }
 
@@ -664,22 +663,14 @@ proc ssf_block {x0 y0 map} {
     tie ssf_r3_s vin $pright [track_y ssf_r3_s vin]
 
     # Follower PMOS in its own well on the gate node
-    set ry [expr {$y + 3.0}]
-    lassign [mos_row ssf_r5 $x [expr {$ry + 1.0}] [list \
+    lassign [well_row ssf_r5 $x0 $x $y [list \
         [list follow $lvp 10 0.13 10 {x gate x gate x gate x gate x gate x} {a}] \
-        ] $m ssf] x5 y
-    set rright [expr {$x5 + 2.0}]
-    nwell_ring $x0 $ry $rright [expr {$y + 0.5}]
-    tie ssf_r5_s gate $rright [track_y ssf_r5_s gate]
+        ] $m ssf gate] rright y
 
     # Boot clamp of x in a well of its own on x
-    set by [expr {$y + 3.0}]
-    lassign [mos_row ssf_r6 $x [expr {$by + 1.0}] [list \
+    lassign [well_row ssf_r6 $x0 $x $y [list \
         [list bootclamp $hvp 30 0.45 1 {gnd x} {bootb}] \
-        ] $m ssf] x6 y
-    set bright [expr {$x6 + 2.0}]
-    nwell_ring $x0 $by $bright [expr {$y + 0.5}]
-    tie ssf_r6_s x $bright [track_y ssf_r6_s x]
+        ] $m ssf x] bright y
 
     # Logic-rail PMOS
     set qy [expr {$y + 3.0}]
