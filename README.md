@@ -47,7 +47,9 @@ Every figure below comes from the whole `signoff run` that `.ci/run` made on
 a clean clone of commit e931d2d with an empty HOME (spec/values.csv of
 jorldo and of jorldo_core), in 21 min 53 s on 8 cores. jorldo_core signed off
 as PASS. jorldo met 64 of its 69 rows, and every miss is on the pending
-list, and all four planted faults were caught. The datasheet,
+list, and all four planted faults were caught. The same run on 1a3dea8,
+whose layout script draws the same GDS with one procedure less, passed in
+21 min 32 s with the same figures. The datasheet,
 doc/datasheet.rst, gives the pins, the sequencing, the noise, the model and a
 comparison with published FVF regulators.
 
