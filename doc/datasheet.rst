@@ -34,7 +34,9 @@ vref        in     1.2 V                 reference, loaded by gates only
 iref        in     10 uA into the pin    bias reference current
 vlogic      power  1.08 to 1.32 V        logic rail, comparator supply
 en          in     vlogic                regulator on; low shuts the macro down
-on          out    vlogic                EN and VIN good; drives the FSM's en
+on          out    vlogic                EN and VIN good (can pulse below the
+                                       trip during a VIN ramp with EN high);
+                                       drives the FSM's en
 boot        out    vlogic                start-up one-shot active (FSM)
 trim[4:0]   in     vlogic                trim code from the FSM
 swap        in     vlogic                comparator input swap (FSM)
@@ -60,7 +62,11 @@ Supplies and sequencing
 VIN and vlogic may come up in either order. With VIN at 0 V, EN low and
 vlogic up, at most 10 nA flows in the VIN pin at any corner. The macro
 starts when EN is high and VIN has passed the rising trip of its monitor (about 1.55 V), so you may
-raise EN before VIN. Below the falling trip (about 1.50 V) the power stage,
+raise EN before VIN. With EN already high, a VIN ramp of up to a few hundred
+microseconds makes on and boot pulse for up to a few microseconds while VIN
+is still under 1 V, so the FSM starts and is reset again. The wake-up from
+the rising trip is normal, so take done, not on, as the sign that VOUT is
+ready. Below the falling trip (about 1.50 V) the power stage,
 the one-shot and the FSM are held off again. The monitor's output ``on``
 must drive the FSM's en input.
 

@@ -773,3 +773,23 @@ The damping of the follower loop (D4) was not part of the plan.
      - low
      - The divider was taken out.
      - none needed
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With EN high and VIN ramping from 0 V, on and boot pulse while VIN is
+       under 1 V, before the monitor's trip.
+     - low
+     - The macro recovers. The datasheet and README say so and name done as
+       the ready sign.
+     - none (documents only)

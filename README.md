@@ -11,9 +11,10 @@ lower one at 5 mA. At every wake-up a calibration FSM trims the amplifier's
 offset with a StrongARM comparator behind input-swap switches, in two 5-bit
 SAR searches whose mean cancels the comparator's own offset. A VIN monitor
 (jorldo_vinok) holds the power stage, the one-shot and the FSM off until VIN
-has passed about 1.55 V, so a host may raise VIN with EN already high. Its
-output `on` (EN and VIN good) is a port of jorldo_analog that drives the
-FSM's enable. Clamps in the power stage hold node a and x through the first
+has passed about 1.55 V, apart from a brief pulse while VIN is still under
+1 V when it ramps with EN already high, so a host may raise VIN with EN
+already high. Its output `on` (EN and VIN good) is a port of jorldo_analog
+that drives the FSM's enable. Clamps in the power stage hold node a and x through the first
 100 ns of every wake-up, so the lv follower and shunt stay inside their
 1.32 V rating there. The core (error
 amplifier, trim DAC, FVF and follower) and the bias cell are drawn in Magic,
