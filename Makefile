@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CORE_LEAVES := jorldo_ea jorldo_trim_dac jorldo_fvf jorldo_ssf
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test model flow sim test records records-modes records-noise trim-record clean
+.PHONY: all netlist layout layout-picture plots rtl rtl-check rtl-test model flow sim test records records-loop records-modes records-noise trim-record clean
 all: netlist build/jorldo_core.spice layout rtl model
 
 netlist: $(NETLISTS)
@@ -85,6 +85,16 @@ records: all
 	for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do echo "$$bench $$corner"; done; done | \
 	  xargs -P $(RECORD_JOBS) -n 2 sh -c 'signoff sim records/crossings.toml $$0 --corner $$1 --samples 0 $(RECORD_VIEW) \
 	  --out build/records/$$0-$$1 > build/records/$$0-$$1.log 2>&1; grep -h "^$$0 " build/records/$$0-$$1.log || echo "$$0 $$1: no figures"'
+
+# inner, outer and follower margins at every crossing of process, VIN and temperature, logic rail low
+LOOP_CROSSINGS := $(foreach corner,tt slow_cold fast_hot,$(foreach vdd,1.62 1.98,$(foreach temp,-40 105,$(corner):$(vdd):$(temp))))
+
+records-loop: all
+	mkdir -p build/records
+	for crossing in $(LOOP_CROSSINGS); do echo $$crossing | tr : ' '; done | \
+	  xargs -P $(RECORD_JOBS) -n 3 sh -c 'name=loop-$$0-$$1-$$2; signoff sim signoff/jorldo.toml loop --corner $$0 --at vdd=$$1 --at temp=$$2 \
+	  --at vlogic=1.08 --at iload=1e-4,1e-3,5e-3 --samples 0 -j 1 $(RECORD_VIEW) --out build/records/$$name > build/records/$$name.log 2>&1; \
+	  grep -h "^loop " build/records/$$name.log || echo "loop $$0 vdd=$$1 temp=$$2: no figures"'
 
 # wake-up with EN low in mid-calibration at tt, then the settle count at slow_cold
 records-modes: all

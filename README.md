@@ -203,6 +203,7 @@ lie. The plots need matplotlib (`python3 -m pip install matplotlib`), which
 | `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
 | `make test` | the test command: pytest, then `signoff run` on signoff/jorldo_core.toml and on signoff/jorldo.toml with `-j 8`, failing unless both end in PASS or OPEN |
 | `make records` | runs each block's shortest bench at the crossings of the ranges (outside CI) |
+| `make records-loop` | runs the loop bench at 0.1, 1 and 5 mA at every crossing of tt, ss and ff with VIN 1.62 and 1.98 V and -40 and 105 C, logic rail at 1.08 V (outside CI) |
 | `make records-modes` | runs the wake-up with EN low in mid-calibration at tt, and with settle counts of 6, 10 and 14 at slow_cold (outside CI) |
 | `make records-noise` | runs the noise bench at the three corners from records/noise.toml (outside CI) |
 | `make trim-record` | runs trim_model on 200 mismatch samples at tt and VOUT at every code on five, and writes build/trim-record/summary.rst (outside CI, `TRIM_JOBS=2` by default) |
