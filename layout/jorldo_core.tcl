@@ -51,12 +51,15 @@ proc device {inst type x y args} {
 # vias crowd the gate pad, so the vias are lifted clear of the device instead.
 # Fingers on one gate net share a Metal1 gate strap with a single lifted via,
 # because separate pads at 0.13 um length are too close together.
-proc mos {inst type x y w l nf {joined 0}} {
-    global lifted strapped fingers
+# A device drawn with tops set has one via at the top of each contact column,
+# so its columns carry no Metal2 along their length.
+proc mos {inst type x y w l nf {joined 0} {tops 0}} {
+    global lifted strapped fingers topvia
     set fingers($inst) $nf
     set lifted($inst) [expr {$w < 1.0}]
     set strapped($inst) $joined
-    set vias [expr {$lifted($inst) ? 0 : 100}]
+    set topvia($inst) [expr {$tops && !$lifted($inst) ? $w / 2.0 - 0.35 : 0}]
+    set vias [expr {$lifted($inst) ? 0 : ($tops ? "-1" : 100)}]
     set gatevias [expr {$lifted($inst) || $joined ? 0 : 100}]
     device $inst $type $x $y w $w l $l nf $nf guard 0 topc 0 botc 1 conn_gates $joined \
         viasrc $vias viadrn $vias viagate $gatevias
@@ -104,13 +107,30 @@ proc gate {inst k} {
 proc channel {name y nets} {
     global track pitch
     set y [expr {$y + $pitch / 2.0}]
+    set previous {}
     foreach group $nets {
+        if {[apart $previous $group]} { set y [expr {$y + $pitch}] }
         foreach net $group {
             set track($name,$net) [list $y {}]
         }
         set y [expr {$y + $pitch}]
+        set previous $group
     }
     return [expr {$y}]
+}
+
+# Keep the tracks of x and the pass gate one empty pitch apart, because their
+# coupling sets the follower's pole pair
+set apart_nets {gate x}
+
+proc apart {lower upper} {
+    set hits 0
+    foreach group [list $lower $upper] {
+        foreach net $group {
+            if {$net in $::apart_nets} { incr hits; break }
+        }
+    }
+    expr {$hits == 2}
 }
 
 proc track_y {chan net} {
@@ -149,10 +169,11 @@ proc tie {chan net x y} {
 
 # Hook up every contact column and gate of a placed MOS
 proc wire_mos {inst below above contacts gates} {
-    global lifted
+    global lifted topvia
     set k 0
     foreach net $contacts {
         lassign [column $inst $k] x y
+        set y [expr {$y + $topvia($inst)}]
         if {$lifted($inst)} {
             rect metal1 [expr {$x - 0.15}] [expr {$y - 0.08}] [expr {$x + 0.15}] [expr {$y + 0.6}]
             if {$net ne "-"} {
@@ -349,23 +370,23 @@ proc mos_row {row x y specs map prefix {gap 1.0}} {
     set above {}
     set rows {}
     foreach spec $specs {
-        lassign $spec inst type w l nf contacts gates
+        lassign $spec inst type w l nf contacts gates tops
         if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
         set contacts [lmap c $contacts {net_name $map $prefix $c}]
         set gates [lmap g $gates {net_name $map $prefix $g}]
         lappend below {*}$gates
         lappend above {*}$contacts
-        lappend rows [list ${prefix}_$inst $type $w $l $nf $contacts $gates]
+        lappend rows [list ${prefix}_$inst $type $w $l $nf $contacts $gates [expr {$tops eq "tops"}]]
     }
     set y [channel ${row}_g $y [unique $below]]
     set y [expr {$y + 0.4}]
     set top $y
     foreach spec $rows {
-        lassign $spec inst type w l nf contacts gates
+        lassign $spec inst type w l nf contacts gates tops
         if {$type in {rppd rhigh}} {
             device $inst $type $x $y w $w l $l bar 0
         } else {
-            mos $inst $type $x $y $w $l $nf [expr {$nf > 1 && [llength [unique $gates]] == 1}]
+            mos $inst $type $x $y $w $l $nf [expr {$nf > 1 && [llength [unique $gates]] == 1}] $tops
         }
         set b [bbox $inst]
         set x [expr {[lindex $b 2] + $gap}]
@@ -664,12 +685,12 @@ proc ssf_block {x0 y0 map} {
 
     # Follower PMOS in its own well on the gate node
     lassign [well_row ssf_r5 $x0 $x $y [list \
-        [list follow $lvp 10 0.13 10 {x gate x gate x gate x gate x gate x} {a}] \
+        [list follow $lvp 10 0.13 10 {x gate x gate x gate x gate x gate x} {a} tops] \
         ] $m ssf gate] rright y
 
     # Boot clamp of x in a well of its own on x
     lassign [well_row ssf_r6 $x0 $x $y [list \
-        [list bootclamp $hvp 30 0.45 1 {gnd x} {bootb}] \
+        [list bootclamp $hvp 10 0.45 1 {gnd x} {bootb}] \
         ] $m ssf x] bright y
 
     # Logic-rail PMOS
@@ -780,7 +801,7 @@ proc local_field {x nets} {
     expr {$local_x + [llength $nets] * $trunk_pitch + 2.0}
 }
 
-set power_nets {a gate x fold shunt limit xg ssf_replica vout fvf_vcg
+set power_nets {a gate vout x fold shunt limit xg ssf_replica fvf_vcg
     fvf_vfs fvf_pcas env en boot ssf_vlim ssf_bootb ssf_enb}
 
 # Amplifier nets in the same field; set keeps its trunk on the right, because

@@ -195,9 +195,9 @@ C {lab_pin.sym} 2420 -270 0 1 {name=l99 lab=vin}
 C {lab_pin.sym} 2380 -240 0 0 {name=l100 lab=env}
 C {lab_pin.sym} 2420 -210 0 1 {name=l101 lab=xhold}
 C {lab_pin.sym} 2420 -240 0 1 {name=l102 lab=vin}
-T {boot clamp of x, one 30u finger in an n-well on x: holds x near an
+T {boot clamp of x, one 10u finger in an n-well on x: holds x near an
 hv threshold while boot is high, off after boot (one finger converges)} 2440 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -80 0 0 {name=M28 l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -80 0 0 {name=M28 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -110 0 1 {name=l103 lab=x}
 C {lab_pin.sym} 2380 -80 0 0 {name=l104 lab=bootb}
 C {lab_pin.sym} 2420 -50 0 1 {name=l105 lab=gnd}
