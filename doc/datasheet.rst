@@ -96,7 +96,9 @@ Electrical characteristics
 Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
 1.98 V, 105 C). Each comes from the whole sign-off run on a clean clone of
-commit e931d2d. The source says what was simulated: "extracted" is the
+commit e931d2d, except those of the loop, loadstep, startup, psrr, iq,
+headroom and trim_span benches, which were run again with ``signoff sim`` on
+commit 309ed96 after the boot clamp of x was narrowed. The source says what was simulated: "extracted" is the
 capacitance-only extraction of the drawn core and bias cell with the other
 cells as schematics, a reference current from VIN through a PMOS mirror of
 the testbench, and an estimated wire load on the pass array's gate line,
@@ -183,13 +185,13 @@ shutdown.
    * - Same, jorldo_core's own sign-off
      - 100 mV max
      - 76.7 mV
-     - 83.2 mV
+     - 83.3 mV
      - 85.7 mV
      - extracted
      - core_step
    * - Undershoot, 0 to 5 mA in 20 ns
      - 100 mV max (project)
-     - 84.5 mV
+     - 84.6 mV
      - 92.3 mV
      - 95.3 mV
      - extracted
@@ -218,7 +220,7 @@ shutdown.
    * - lv follower pair, step / release, no base load
      - 1.32 V max (project)
      - 0.82 / 1.35 V
-     - 0.53 / 1.52 V
+     - 0.53 / 1.53 V
      - 1.31 / 1.79 V
      - extracted
      - loadstep
@@ -238,9 +240,9 @@ shutdown.
      - loadstep
    * - Inner loop margin, 0 / 0.1 / 1 / 5 mA
      - 45 deg min
-     - 73/66/60/52
-     - 77/70/63/57
-     - 68/61/55/48
+     - 73/66/60/54
+     - 77/70/63/59
+     - 68/61/55/51
      - extracted
      - loop
    * - Outer loop margin, 0 / 0.1 / 1 / 5 mA
@@ -252,9 +254,9 @@ shutdown.
      - loop
    * - Follower loop margin, 0 / 0.1 / 1 / 5 mA
      - 45 deg min (project)
-     - 47/43/27/8
-     - 49/44/29/17
-     - 47/43/28/6
+     - 50/45/31/13
+     - 52/47/33/21
+     - 50/46/32/12
      - extracted
      - loop
    * - Extra unity crossings, every loop and load
@@ -323,7 +325,7 @@ shutdown.
    * - Largest lv pair: shutdown / headroom / wake-up
      - 1.32 V max
      - 1.20/1.20/1.27
-     - 1.09/1.10/1.29
+     - 1.09/1.10/1.28
      - 1.32/1.32/1.31
      - extracted, leaf schematics
      - shutdown, headroom, startup
@@ -344,8 +346,8 @@ shutdown.
    * - EN low 0.1 us during boot / in calibration, lv pair
      - 1.32 V max (project)
      - 1.24 / 1.26 V
-     - 1.29 / 1.29 V
-     - 1.48 / 1.77 V
+     - 1.28 / 1.28 V
+     - 1.59 / 1.86 V
      - extracted
      - startup
    * - VIN monitor trips, rising / falling, every vlogic
@@ -519,7 +521,7 @@ Layout
 ------
 
 The core (error amplifier, trim DAC, FVF and super source follower) is
-drawn in Magic by layout/jorldo_core.tcl and is 83,458 um2. The pass device
+drawn in Magic by layout/jorldo_core.tcl and is 80,188 um2. The pass device
 and the output capacitor are kit devices in jorldo_analog. The layout is
 described in the core layout guide.
 

@@ -650,3 +650,45 @@ With 1 ns edges the undershoot at fast_hot passes 100 mV, which the
 specification does not ask for, and the follower pair on the release is
 higher than with 20 ns edges at tt and fast_hot. The gate's first 10 ns
 after each edge is its slew (0.23 to 0.28 V), not a ring.
+
+Inner margin at ff with VIN low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ff devices, VIN at 1.62 V and the logic rail at 1.08 V, the inner loop
+kept only 42.6 degrees at 5 mA at 105 C and about 42.4 degrees at -40 C
+(rows pm_inner_fast_hot_low and pm_inner_fast_cold_low, extracted core),
+against 45. The follower's pole pair falls to about 85 MHz there, close to
+the inner crossover, and the capacitance on x (Cx above) sets that pair.
+The wake-up clamps had raised x to 111 fF of wiring. The 30 um boot clamp
+M28 sat in a well of its own on x, and x and the pass gate shared 51 fF of
+coupling, most of it Metal2 along the follower's ten fingers, which
+alternate x and gate.
+
+M28 is now one 10 um finger. The follower has one via at the top of each
+contact column, the x and gate tracks in its channel are a pitch apart, and
+the vout trunk stands between the gate and x trunks. x now has 76 fF of
+wiring, of which 24 fF is coupling to the gate, and the core is 80,188 um2
+(83,458 before). ``make records-loop`` on commit 309ed96 gives the inner
+margin below, as the lowest of the four VIN and temperature crossings of
+each process, logic rail at 1.08 V. There are no extra crossings at any of
+the 36 points, and the outer margin is 83 to 86 degrees.
+
+=======  ======  ======  ======
+Process  0.1 mA  1 mA    5 mA
+=======  ======  ======  ======
+tt       64.8    58.7    51.0
+ss       69.0    62.5    54.5
+ff       60.3    54.9    47.0
+=======  ======  ======  ======
+
+The two rows read 61.2, 55.2 and 47.4 degrees (105 C) and 61.2, 55.4 and
+47.0 degrees (-40 C) at 0.1, 1 and 5 mA.
+
+At the three corners the inner margin at 5 mA is 54.0, 58.5 and 51.2
+degrees (51.8, 57.3 and 48.2 before), and the follower margin rises by 3 to
+5 degrees at every load, to 13.0, 20.7 and 11.8 degrees at 5 mA and 45.4 to
+46.7 degrees at 0.1 mA. The outer margin, the load step, the releases and
+the wake-up moved by 3 mV or less. The EN-gap rows at fast_hot rose from
+1.483 to 1.588 V during boot and from 1.766 to 1.860 V in calibration (7.1
+and 5.3 %). These are the rows where M28 acts, and it now has a third of its
+width. Both were already on the pending list and moved by less than a tenth.

@@ -53,6 +53,12 @@ Metal1 stub, because the kit's own vias crowd the gate pad at that width.
 Fingers on one gate net share a Metal1 gate strap with a single via,
 because separate pads at 0.13 um gate length violate M1.b.
 
+The follower (M2 of jorldo_ssf) has one via at the top of each contact
+column instead of Metal2 along the whole 10 um finger, and its risers start
+there. Its columns alternate x and the pass gate, so full-length Metal2
+doubled their coupling. Where a channel carries both x and gate, their
+tracks are placed two pitches apart.
+
 NMOS rows sit inside a substrate guard ring tied to gnd. PMOS rows sit in an
 n-well with its own tap ring, tied to the body net: vin for the hv PMOS,
 vlogic for the logic PMOS, vout for the FVF control device, the gate node
@@ -70,7 +76,8 @@ that reach no other block, have their trunks in a field just right of the
 widest amplifier, FVF or follower row, about 38 um from the cell's left
 edge. Each net has a fixed slot in that field, and the fastest nets take the
 slots nearest the devices, so their tracks are no longer than the rows
-themselves. The amplifier's own nets, foldp, foldn, fb and vref take the
+themselves. The vout trunk is placed between the gate and x trunks as a
+shield, since vout is quiet at the follower's frequencies. The amplifier's own nets, foldp, foldn, fb and vref take the
 slots after them. set keeps its trunk on the right, because a strap back to
 the field would land on the ground plate of the amplifier's MIM bank.
 
@@ -89,7 +96,7 @@ The rows are kept small, because every track runs to the field:
   one row less
 * the node-a diodes (M12, M13) are two rows of their own on top of the FVF,
   each in its own well
-* the boot clamp of x (M28, one 30 um finger) is a row of its own between
+* the boot clamp of x (M28, one 10 um finger) is a row of its own between
   the follower and the logic PMOS rows, in a well on x
 * the hold pull-up M29 sits in the VIN PMOS row
 * the x hold resistor R3 is five 38.3 um rppd segments in series beside the
@@ -208,7 +215,7 @@ jorldo_ea         0           match  12331
 jorldo_trim_dac   0           match  15844
 jorldo_fvf        0           match  19894
 jorldo_ssf        0           match  10561
-jorldo_core       0           match  83458
+jorldo_core       0           match  80188
 jorldo_bias       0           match  3116
 ================  ==========  =====  ==========
 
@@ -216,11 +223,13 @@ The block areas include their own trunks, and jorldo_fvf also its two MIM
 banks, and jorldo_ssf its damping capacitor. They are from before the
 hardened power stage, and the blocks alone were not checked again. With the
 node-a diodes, the x hold and the boot clamp, the core is about 169 um by
-495 um (83,458 um2, 70,394 um2 before), mostly from the boot clamp's row and
-the two diode rows. Before that, the core grew by about 45 um in height with the damping resistor and
-capacitor, and the follower devices were resized to the present power stage
-(pull-up 96 um in 8 fingers, sink 16 um in 4 fingers, limiter 68 um in
-17 fingers). Most of its width right of the amplifier, FVF and follower is
+476 um (80,188 um2, 70,394 um2 before), mostly from the boot clamp's row and
+the two diode rows. The boot clamp was 30 um wide until the inner margin at
+VIN 1.62 V was mended, and the core was then 495 um high (83,458 um2).
+Before that, the core grew by about 45 um in height with the damping
+resistor and capacitor, and the follower devices were resized to the
+present power stage (pull-up 96 um in 8 fingers, sink 16 um in 4 fingers,
+limiter 68 um in 17 fingers). Most of its width right of the amplifier, FVF and follower is
 taken by the shared tracks that run out to the trunks on the right. The
 bias cell is about 45 um by 70 um, and about half of its width is taken by
 its trunks.
@@ -262,6 +271,13 @@ The trunk field columns were taken before the follower was damped and
 resized. With the present power stage, x has 89 fF of wiring (the damping
 resistor's track included), gate 121 fF, a 85 fF, fold 77 fF, shunt 48 fF
 and limit 53 fF.
+
+With the wake-up clamps x had 111 fF of wiring and gate 122 fF, with 51 fF
+of mutual coupling. With the follower's vias at the column tops, the two
+tracks a pitch apart, vout between their trunks and the 10 um boot clamp,
+x has 76 fF and gate 95 fF, and their coupling is 24 fF. The boot clamp's
+source junction in the x well, which is not wiring, fell from 10.2 to
+3.4 um2 of area as well.
 
 The load-step undershoot is measured with the core_step bench, on the
 extracted core unless ``--schematic`` is given::

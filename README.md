@@ -50,7 +50,13 @@ jorldo and of jorldo_core), in 21 min 53 s on 8 cores. jorldo_core signed off
 as PASS. jorldo met 64 of its 69 rows, and every miss is on the pending
 list, and all four planted faults were caught. The same run on 1a3dea8,
 whose layout script draws the same GDS with one procedure less, passed in
-21 min 32 s with the same figures. The datasheet,
+21 min 32 s with the same figures. The boot clamp of x was then narrowed
+and the follower's wiring redrawn to mend the inner margin at ff with VIN
+low (design notes, Inner margin at ff with VIN low). That core was signed
+off on its own, and the whole-circuit benches that it moves (loop, loadstep,
+startup, psrr, iq, headroom and trim_span) were run again on commit 309ed96
+with `signoff sim`, one corner at a time. The table gives their figures and
+keeps the whole run's elsewhere. The datasheet,
 doc/datasheet.rst, gives the pins, the sequencing, the noise, the model and a
 comparison with published FVF regulators.
 
@@ -78,17 +84,17 @@ RTL around it.
 | VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.02 to 2.05 mV |  |  | model on extracted mismatch benches | trim_model |
 | VOUT error at the reset code, same samples | printed | 0.54 to 8.35 mV |  |  | model on extracted mismatch benches | trim_model |
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.2 mV | 85.8 mV | extracted | loadstep |
-| Same, jorldo_core's own sign-off | 100 mV max | 76.7 mV | 83.2 mV | 85.7 mV | extracted | core_step |
-| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.5 mV | 92.3 mV | 95.3 mV | extracted | loadstep |
+| Same, jorldo_core's own sign-off | 100 mV max | 76.7 mV | 83.3 mV | 85.7 mV | extracted | core_step |
+| Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.6 mV | 92.3 mV | 95.3 mV | extracted | loadstep |
 | Release peak of VOUT | 1.32 V max | 1.278 V | 1.276 V | 1.287 V | extracted | loadstep |
 | Settling into 2 mV after the step | 1 us (stretch) | 0.39 us | 0.78 us | 0.37 us | extracted | loadstep |
 | lv follower pair, step / release, 0.1 mA base | 1.32 V max (project) | 0.78 / 0.85 V | 0.52 / 0.52 V | 1.26 / 1.37 V | extracted | loadstep |
-| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.82 / 1.35 V | 0.53 / 1.52 V | 1.31 / 1.79 V | extracted | loadstep |
+| lv follower pair, step / release, no base load | 1.32 V max (project) | 0.82 / 1.35 V | 0.53 / 1.53 V | 1.31 / 1.79 V | extracted | loadstep |
 | lv shunt pair, largest of step and release, either base | 1.32 V max (project) | 0.56 V | 0.68 V | 0.76 V | extracted | loadstep |
 | M1 pair, largest of step and release, either base | 1.32 V max (project) | 1.10 V | 1.14 V | 1.06 V | extracted | loadstep |
-| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 73/66/60/52 | 77/70/63/57 | 68/61/55/48 | extracted | loop |
+| Inner loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 73/66/60/54 | 77/70/63/59 | 68/61/55/51 | extracted | loop |
 | Outer loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min | 80/84/85/85 | 78/83/85/84 | 82/84/86/86 | extracted | loop |
-| Follower loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min (project) | 47/43/27/8 | 49/44/29/17 | 47/43/28/6 | extracted | loop |
+| Follower loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min (project) | 50/45/31/13 | 52/47/33/21 | 50/46/32/12 | extracted | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | extracted | loop |
 | PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/29 | 103/44/25 | 104/51/30 | extracted | psrr |
 | Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.19 dB | 0.01 dB | 0.26 dB | model and extracted | model |
@@ -98,10 +104,10 @@ RTL around it.
 | Comparator offset sigma, 30 samples | 4 mV max | 2.77 mV |  |  | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.29 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.28 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.1 mV | 15.3 mV | leaf schematics | headroom |
 | VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.27 V | 1.1 mV, 1.28 V | 1.5 mV, 1.31 V | extracted | startup |
-| EN low 0.1 us during boot / in calibration, lv pair | 1.32 V max (project) | 1.24 / 1.26 V | 1.29 / 1.29 V | 1.48 / 1.77 V | extracted | startup |
+| EN low 0.1 us during boot / in calibration, lv pair | 1.32 V max (project) | 1.24 / 1.26 V | 1.28 / 1.28 V | 1.59 / 1.86 V | extracted | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | schematic | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | leaf schematics | dropout |
 | Failed cases of the calibration bench, 137 cases | 0 | 0 |  |  | RTL around the model | cal_bench |
@@ -138,7 +144,7 @@ model_roots, 4 at every corner), the mean of the two searches
 truncated in the FSM (caught by cal_bench), the dead comparator tail (caught
 by sense_offset_error_negative, which reads 16.26 mV with the fault), and in
 jorldo_core.toml the amplifier output left open in the layout (caught by
-LVS). The drawn core passes DRC and LVS and is 83,458 um2, and the drawn
+LVS). The drawn core passes DRC and LVS and is 80,188 um2, and the drawn
 bias cell 3,116 um2.
 
 signoff/pending lists every open row with its reason. The design notes give
