@@ -331,6 +331,10 @@ slow_cold   83.2             83.2
 fast_hot    84.5             85.7
 ==========  ===============  ===============
 
+With the 10 um boot clamp and the follower's vias at the column tops, the
+core sign-off passes again (commit 309ed96), and core_step gives 76.7, 83.3
+and 85.7 mV.
+
 A drawing of the x-level divider (design notes, Hardening the power stage)
 put its long resistors on a row at the top, whose fast ends stretched the
 gate and x trunks, and the wiring of the shunt's gate and the divider's
