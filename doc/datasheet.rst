@@ -97,8 +97,8 @@ Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
 1.98 V, 105 C). Each comes from the whole sign-off run on a clean clone of
 commit e931d2d, except those of the loop, loadstep, startup, psrr, iq,
-headroom and trim_span benches, which were run again with ``signoff sim`` on
-commit 309ed96 after the boot clamp of x was narrowed. The source says what was simulated: "extracted" is the
+headroom, trim_span and model benches, which were run again with
+``signoff sim`` on commit 309ed96 after the boot clamp of x was narrowed. The source says what was simulated: "extracted" is the
 capacitance-only extraction of the drawn core and bias cell with the other
 cells as schematics, a reference current from VIN through a PMOS mirror of
 the testbench, and an estimated wire load on the pass array's gate line,
@@ -275,9 +275,9 @@ shutdown.
      - psrr
    * - Model PSRR at 100 kHz against the transistors, 5 mA
      - 3 dB max
-     - 0.19 dB
+     - 0.21 dB
      - 0.01 dB
-     - 0.26 dB
+     - 0.24 dB
      - model and extracted
      - model
    * - Model roots with a positive real part, no load to 5 mA

@@ -685,10 +685,13 @@ The two rows read 61.2, 55.2 and 47.4 degrees (105 C) and 61.2, 55.4 and
 47.0 degrees (-40 C) at 0.1, 1 and 5 mA.
 
 At the three corners the inner margin at 5 mA is 54.0, 58.5 and 51.2
-degrees (51.8, 57.3 and 48.2 before), and the follower margin rises by 3 to
-5 degrees at every load, to 13.0, 20.7 and 11.8 degrees at 5 mA and 45.4 to
-46.7 degrees at 0.1 mA. The outer margin, the load step, the releases and
-the wake-up moved by 3 mV or less. The EN-gap rows at fast_hot rose from
+degrees (51.8, 57.3 and 48.2 before), and the follower margin rises by 2.7
+to 5.5 degrees at every load, to 13.0, 20.7 and 11.8 degrees at 5 mA and
+45.4 to 46.7 degrees at 0.1 mA. The outer margin keeps its rounded figures,
+and the load step, the releases and the wake-up moved by 3 mV or less. The EN-gap rows at fast_hot rose from
 1.483 to 1.588 V during boot and from 1.766 to 1.860 V in calibration (7.1
 and 5.3 %). These are the rows where M28 acts, and it now has a third of its
 width. Both were already on the pending list and moved by less than a tenth.
+The model bench, which fits its parameters from the extracted core at each
+run, agrees within 0.24 dB and finds no unstable root, and the planted C1
+fault still gives four unstable roots at tt.

@@ -54,9 +54,10 @@ whose layout script draws the same GDS with one procedure less, passed in
 and the follower's wiring redrawn to mend the inner margin at ff with VIN
 low (design notes, Inner margin at ff with VIN low). That core was signed
 off on its own, and the whole-circuit benches that it moves (loop, loadstep,
-startup, psrr, iq, headroom and trim_span) were run again on commit 309ed96
-with `signoff sim`, one corner at a time. The table gives their figures and
-keeps the whole run's elsewhere. The datasheet,
+psrr, iq, headroom, trim_span, model, and startup for the plain wake-up, the
+EN-gap rows and at fast_hot the VIN ramp and the 15 mV offset) were run
+again on commit 309ed96 with `signoff sim`, one corner at a time. The table
+gives their figures and keeps the whole run's elsewhere. The datasheet,
 doc/datasheet.rst, gives the pins, the sequencing, the noise, the model and a
 comparison with published FVF regulators.
 
@@ -97,7 +98,7 @@ RTL around it.
 | Follower loop margin, 0 / 0.1 / 1 / 5 mA | 45 deg min (project) | 50/45/31/13 | 52/47/33/21 | 50/46/32/12 | extracted | loop |
 | Extra unity crossings, every loop and load | 0 | 0 | 0 | 0 | extracted | loop |
 | PSRR at 5 mA, DC / 100 kHz / 1 MHz | 55 / 30 / 20 dB (1 MHz stretch) | 112/50/29 | 103/44/25 | 104/51/30 | extracted | psrr |
-| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.19 dB | 0.01 dB | 0.26 dB | model and extracted | model |
+| Model PSRR at 100 kHz against the transistors, 5 mA | 3 dB max | 0.21 dB | 0.01 dB | 0.24 dB | model and extracted | model |
 | Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model | model |
 | Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
