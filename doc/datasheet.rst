@@ -339,7 +339,7 @@ shutdown.
    * - VIN ramp in 10 us with EN high: error, lv pair
      - 6 mV, 1.32 V
      - 1.2 mV, 1.27 V
-     - 1.1 mV, 1.28 V
+     - 1.1 mV, 1.27 V
      - 1.5 mV, 1.31 V
      - extracted
      - startup

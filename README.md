@@ -54,9 +54,9 @@ whose layout script draws the same GDS with one procedure less, passed in
 and the follower's wiring redrawn to mend the inner margin at ff with VIN
 low (design notes, Inner margin at ff with VIN low). That core was signed
 off on its own, and the whole-circuit benches that it moves (loop, loadstep,
-psrr, iq, headroom, trim_span, model, and startup for the plain wake-up, the
-EN-gap rows and at fast_hot the VIN ramp and the 15 mV offset) were run
-again on commit 309ed96 with `signoff sim`, one corner at a time. The table
+psrr, iq, headroom, trim_span, model, and startup for every row but the
+mismatch samples) were run again on commit 309ed96 with `signoff sim`, one
+corner at a time. The table
 gives their figures and keeps the whole run's elsewhere. The datasheet,
 doc/datasheet.rst, gives the pins, the sequencing, the noise, the model and a
 comparison with published FVF regulators.
@@ -107,7 +107,7 @@ RTL around it.
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
 | Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.28 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.1 mV | 15.3 mV | leaf schematics | headroom |
-| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.27 V | 1.1 mV, 1.28 V | 1.5 mV, 1.31 V | extracted | startup |
+| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.27 V | 1.1 mV, 1.27 V | 1.5 mV, 1.31 V | extracted | startup |
 | EN low 0.1 us during boot / in calibration, lv pair | 1.32 V max (project) | 1.24 / 1.26 V | 1.28 / 1.28 V | 1.59 / 1.86 V | extracted | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | schematic | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | leaf schematics | dropout |
