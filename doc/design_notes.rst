@@ -695,3 +695,25 @@ width. Both were already on the pending list and moved by less than a tenth.
 The model bench, which fits its parameters from the extracted core at each
 run, agrees within 0.24 dB and finds no unstable root, and the planted C1
 fault still gives four unstable roots at tt.
+
+The competing change kept the wiring and raised the damping at x from
+20 kohm and 2 pF to 21 kohm and 2.4 pF (a 40 um square of cap_cmim, core
+83,778 um2, DRC and LVS clean). It was measured on the extracted core with
+the same benches on commit c9a7822, and it lost. It lifts the inner margin
+at 5 mA by only 0.2 to 0.4 degrees and takes 0.3 to 0.5 degrees from the
+follower at every corner and load.
+
+===============================================  ==============  ==================
+Figure (extracted core)                          Before          21 kohm, 2.4 pF
+===============================================  ==============  ==================
+Inner, 0.1 / 1 / 5 mA, ff, 105 C, 1.62 V          61.0/54.6/42.6  61.0/54.7/43.0
+Inner, 0.1 / 1 / 5 mA, ff, -40 C, 1.62 V          60.9/54.8/42.4  no op. point/54.8/42.8
+Inner at 5 mA, tt / slow_cold / fast_hot          51.8/57.3/48.2  52.1/57.5/48.5
+Follower at 5 mA, tt / slow_cold / fast_hot       8.1/16.6/6.3    7.8/16.3/5.9
+EN gap, boot / calibration, fast_hot (V)          1.483/1.766     1.485/1.771
+===============================================  ==============  ==================
+
+At ff, -40 C, 1.62 V and 0.1 mA its loop run stopped in optran with a time
+step too small, where the unchanged core converges. The load step, the
+releases, the headroom at slow_cold, the wake-up and the amplifier's gain
+moved by less than 1 %.
