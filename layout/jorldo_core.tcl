@@ -620,7 +620,7 @@ proc ssf_block {x0 y0 map} {
     # Damping and hold resistors on a row of their own, x end up next to the sink
     set y [expr {$y0 + 1.5}]
     lassign [mos_row ssf_r0 $x $y [list \
-        [list rdamp rppd 0.5 38.3 1 {x} {damp}] \
+        [list rdamp rppd 0.5 40.2 1 {x} {damp}] \
         [list rhold1 rppd 0.5 38.3 1 {envb} {xh1}] \
         [list rhold2 rppd 0.5 38.3 1 {xh2} {xh1}] \
         [list rhold3 rppd 0.5 38.3 1 {xh2} {xh3}] \
@@ -814,7 +814,7 @@ proc draw_cell {top} {
         jorldo_ssf {
             lassign [ssf_block 0 0 {en en boot boot a a gate gate vbn vbn vbp vbp env env x x xg xg shunt shunt limit limit envb envb}] right ytop
             set right [local_field $right $::power_nets]
-            lassign [cap_bank ssf_c4 0 0 36.5 1 1 ssf_damp gnd] capx capy
+            lassign [cap_bank ssf_c4 0 0 40 1 1 ssf_damp gnd] capx capy
             lassign [ssf_caps [expr {$capy + 5.0}]] capx2 capy
             set right [expr {max($right, $capx, $capx2) + 2.0}]
             set ytop [expr {max($ytop, $capy)}]
@@ -841,7 +841,7 @@ proc draw_cell {top} {
 
             # Damping cap over the follower, with its plate straps clear of the fold cap
             set c4y [expr {max($sy, $c2y + 5.0, $c3y + 5.0)}]
-            lassign [cap_bank ssf_c4 0 $c4y 36.5 1 1 ssf_damp gnd] c4x c4y
+            lassign [cap_bank ssf_c4 0 $c4y 40 1 1 ssf_damp gnd] c4x c4y
             puts "damping cap top at y $c4y"
 
             # Hold cap above the damping cap

@@ -160,12 +160,12 @@ C {lab_pin.sym} 320 -50 0 1 {name=l64 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 440 -80 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 440 -110 0 1 {name=l65 lab=shunt}
 C {lab_pin.sym} 440 -50 0 1 {name=l66 lab=gnd}
-T {damps the follower loop: 20 kohm and 2 pF from x,
+T {damps the follower loop: 21 kohm and 2.4 pF from x,
 so x looks resistive near the 100 MHz crossover} 2140 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 -600 0 0 {name=R1 w=0.5e-6 l=38.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 -600 0 0 {name=R1 w=0.5e-6 l=40.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 -630 0 1 {name=l91 lab=x}
 C {lab_pin.sym} 2120 -570 0 1 {name=l92 lab=damp}
-C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2120 -440 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l93 lab=damp}
 C {lab_pin.sym} 2120 -410 0 1 {name=l94 lab=gnd}
 T {x clamp lets go about 100 ns after run, once node a has fallen:
