@@ -650,3 +650,86 @@ With 1 ns edges the undershoot at fast_hot passes 100 mV, which the
 specification does not ask for, and the follower pair on the release is
 higher than with 20 ns edges at tt and fast_hot. The gate's first 10 ns
 after each edge is its slew (0.23 to 0.28 V), not a ring.
+
+Inner margin at low VIN, larger damping at x
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ff devices and VIN at 1.62 V the inner margin at 5 mA is 42.6 degrees
+at 105 C and 42.4 degrees at -40 C, because the follower's pole pair falls
+toward the inner crossover near 57 MHz. The damping at x was raised from
+20 kohm and 2 pF to 21 kohm and 2.4 pF (R1 40.2 um of rppd, C4 a 40 um
+square of cap_cmim), which grows the drawn core to 83,778 um2. The core
+passes DRC and LVS, and its own load step gives 76.7, 83.3 and
+85.8 mV (signoff run of jorldo_core.toml).
+
+The larger damping lifts the inner margin at 5 mA by only 0.2 to 0.4
+degrees, so neither low-VIN crossing reaches 45 degrees. It costs 0.3 to
+0.5 degrees of follower margin at every corner and load (5.9 against 6.3
+degrees at fast_hot and 5 mA, a loss of 6 %), and at ff, -40 C, 1.62 V and
+0.1 mA the loop bench stops in optran with a time step too small, where the
+same run on the unchanged core converges. The lv follower figures moved by
+less than 1 %, and the amplifier's gain not at all. The comparator's bench
+holds only the swap and comparator cells, which did not change, so it was
+not rerun. The change closes neither row, so it is recorded as a failed
+attempt. The unchanged core's figures come from the whole run on e931d2d and
+the pending list, and at ff, -40 C and 1.62 V from loop runs on the
+unchanged core. Every figure is from the extracted core, with the logic rail
+at the corner's own level unless a row names 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unchanged core
+     - 21 kohm, 2.4 pF
+   * - Inner margin at 0.1, 1 and 5 mA, ff, 105 C, 1.62 V, vlogic 1.08 V
+     - 61.0, 54.6, 42.6 deg
+     - 61.0, 54.7, 43.0 deg
+   * - Inner margin at 0.1, 1 and 5 mA, ff, -40 C, 1.62 V, vlogic 1.08 V
+     - 60.9, 54.8, 42.4 deg
+     - no operating point, 54.8, 42.8 deg
+   * - Follower margin at 0.1, 1 and 5 mA, ff, -40 C, 1.62 V, vlogic 1.08 V
+     - 42.0, 26.2, 5.4 deg
+     - no operating point, 25.8, 5.1 deg
+   * - Inner margin at 0, 0.1, 1 and 5 mA, tt
+     - 73.4, 65.9, 59.6, 51.8 deg
+     - 73.4, 65.9, 59.6, 52.1 deg
+   * - Inner margin at 0, 0.1, 1 and 5 mA, slow_cold
+     - 77.3, 70.0, 62.8, 57.3 deg
+     - 77.2, 70.0, 62.8, 57.5 deg
+   * - Inner margin at 0, 0.1, 1 and 5 mA, fast_hot
+     - 68.3, 60.7, 54.9, 48.2 deg
+     - 68.3, 60.7, 55.0, 48.5 deg
+   * - Follower margin at 0, 0.1, 1 and 5 mA, tt
+     - 47.1, 42.5, 27.2, 8.1 deg
+     - 46.7, 42.1, 26.8, 7.8 deg
+   * - Follower margin at 0, 0.1, 1 and 5 mA, slow_cold
+     - 49.2, 44.0, 29.3, 16.6 deg
+     - 48.9, 43.7, 29.0, 16.3 deg
+   * - Follower margin at 0, 0.1, 1 and 5 mA, fast_hot
+     - 47.4, 43.3, 27.8, 6.3 deg
+     - 46.9, 42.8, 27.3, 5.9 deg
+   * - lv follower on the release to 0.1 mA and to no load, fast_hot
+     - 1.368, 1.787 V
+     - 1.368, 1.785 V
+   * - lv follower on the release to no load, tt and slow_cold
+     - 1.349, 1.524 V
+     - 1.349, 1.518 V
+   * - Largest lv pair, EN low for 0.1 us during boot and in calibration, fast_hot
+     - 1.483, 1.766 V
+     - 1.485, 1.771 V
+   * - Undershoot from 0.1 mA at tt, slow_cold and fast_hot
+     - 76.6, 83.2, 85.8 mV
+     - 76.6, 83.2, 85.9 mV
+   * - Headroom margin, slow_cold
+     - 4.1 mV
+     - 4.1 mV
+   * - EN to VOUT, error and largest lv pair of the wake-up, tt
+     - 16.4 us, 1.23 mV, 1.265 V
+     - 16.4 us, 1.23 mV, 1.265 V
+   * - Same, slow_cold
+     - 17.1 us, 1.07 mV, 1.285 V
+     - 17.1 us, 1.07 mV, 1.285 V
+   * - Amplifier DC gain, ff, 105 C, 1.62 V
+     - 38.6 dB
+     - 38.6 dB
