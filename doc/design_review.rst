@@ -793,3 +793,9 @@ Findings after sign-off
      - The macro recovers. The datasheet and README say so and name done as
        the ready sign.
      - none (documents only)
+   * - F2
+     - ff devices, VIN 1.62 V: inner margin 42.4 to 42.6 degrees at 5 mA.
+     - low
+     - Boot clamp narrowed to 10 um, x drawn apart from the gate. At least
+       47.0 degrees at every crossing.
+     - pm_inner_fast_hot_low, pm_inner_fast_cold_low, make records-loop
