@@ -39,7 +39,7 @@ Xcmp vlogic 0 outp outn strobe cmp_en dout jorldo_comparator
 Xload dout_load dout vlogic 0 sg13g2_buf_1
 
 .control
-save v(vout) v(vref) v(vref_source) v(dout) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
+save v(vout) v(vref) v(vref_source) v(dout) v(strobe) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
 tran 100n 97u
 
 * set the logic threshold and the input difference
@@ -55,6 +55,11 @@ let strobe_low = 1.1e-6 + 1.2e-6*floor((flip_low - 1.1e-6)/1.2e-6) - 1e-9
 let strobe_high = 1.1e-6 + 1.2e-6*floor((flip_high - 1.1e-6)/1.2e-6) - 1e-9
 meas tran difference_low find difference at=$&strobe_low
 meas tran difference_high find difference at=$&strobe_high
+
+* decision time from the strobe at the comparator pin to dout, the slower of the two flips
+meas tran strobe_edge_low when v(strobe)=$&half rise=1 from=$&strobe_low
+meas tran strobe_edge_high when v(strobe)=$&half rise=1 from=$&strobe_high
+let decision_ns = 1e9*max(flip_low - strobe_edge_low, flip_high - strobe_edge_high)
 
 * kickback on the VREF pin over ten strobes in each half
 meas tran vref_max_low max v(vref) from=24u to=36u
@@ -73,6 +78,7 @@ echo "offset_mv = $&offset_mv"
 echo "offset_swapped_mv = $&offset_swapped_mv"
 echo "offset_mean_mv = $&offset_mean_mv"
 echo "kick_mv = $&kick_mv"
+echo "decision_ns = $&decision_ns"
 
 * inner nodes against ground, the largest pair of the lv latch, pair and tail devices
 let latch_peak_v = vecmax(max(v(xcmp.lm), v(xcmp.lp)))

@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {StrongARM comparator} -800 -720 0 0 0.5 0.5 {}
-T {input pair, 9.6 um2 a device, 1.8 mV sigma of the pair} -420 250 0 0 0.2 0.2 {}
-T {NMOS pair because inputs sit at 1.2 V on a 1.08 V rail} -420 280 0 0 0.2 0.2 {}
-T {tail, long channel, about 65 uA} 60 440 0 0 0.2 0.2 {}
+T {latch input pair, 9.6 um2 a device, driven by the preamplifier} -420 250 0 0 0.2 0.2 {}
+T {tail, long channel, about 85 uA} 60 440 0 0 0.2 0.2 {}
 T {The tail stays on while cmp_en is high, so the pair's gate charge does not move at the strobe.} -220 480 0 0 0.2 0.2 {}
 T {This keeps kickback into the VREF side small during the decision.} -220 505 0 0 0.2 0.2 {}
 T {latch NMOS, small so the pair keeps control, 0.4 of their offset reaches the input} 260 -10 0 0 0.2 0.2 {}
@@ -24,15 +23,15 @@ C {ipin.sym} -800 -400 0 0 {name=p6 lab=cmp_en}
 C {opin.sym} -800 -360 0 0 {name=p7 lab=dout}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M1 l=1.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=l1 sig_type=std_logic lab=xp}
-C {lab_pin.sym} -220 200 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -220 200 0 0 {name=l2 sig_type=std_logic lab=an}
 C {lab_pin.sym} -180 230 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 200 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=1.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M0 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=cmp_en}
 C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=gnd}
@@ -141,3 +140,42 @@ T {holds the tail against the kick of cmp_en} 400 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C9 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 1 {name=l92 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 400 630 0 1 {name=l93 sig_type=std_logic lab=gnd}
+T {preamplifier, hv pair on the inputs} -1400 -200 0 0 0.4 0.4 {}
+T {The inputs sit at 1.2 V, above a 1.08 V rail. An lv pair there has to keep its drains within one threshold} -1400 -160 0 0 0.2 0.2 {}
+T {of its gates, 0.22 V at fast_hot, so its loads can drop only about 0.1 V and its gain falls under 1.} -1400 -135 0 0 0.2 0.2 {}
+T {The hv pair's threshold of 0.6 to 0.8 V leaves room for 0.24 to 0.33 V across the loads at every corner.} -1400 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1300 200 0 0 {name=M12 l=1.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 170 0 1 {name=l100 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -1320 200 0 0 {name=l101 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -1280 230 0 1 {name=l102 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} -1280 200 0 1 {name=l103 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 200 0 0 {name=M13 l=1.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 170 0 1 {name=l104 sig_type=std_logic lab=an}
+C {lab_pin.sym} -1020 200 0 0 {name=l105 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -980 230 0 1 {name=l106 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} -980 200 0 1 {name=l107 sig_type=std_logic lab=gnd}
+T {loads, 28 kohm} -1400 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1280 50 0 0 {name=R2 w=0.5e-6 l=55e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1280 20 0 1 {name=l108 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -1280 80 0 1 {name=l109 sig_type=std_logic lab=ap}
+C {sg13g2_pr/rppd.sym} -980 50 0 0 {name=R3 w=0.5e-6 l=55e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -980 20 0 1 {name=l110 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -980 80 0 1 {name=l111 sig_type=std_logic lab=an}
+T {tail, 20 kohm, about 20 uA, off with cmp_en} -1400 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1140 360 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1140 330 0 1 {name=l112 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} -1140 390 0 1 {name=l113 sig_type=std_logic lab=pbot}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1160 480 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1140 450 0 1 {name=l114 sig_type=std_logic lab=pbot}
+C {lab_pin.sym} -1180 480 0 0 {name=l115 sig_type=std_logic lab=cmp_en}
+C {lab_pin.sym} -1140 510 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1140 480 0 1 {name=l117 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -800 0 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} -800 -30 0 1 {name=l118 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -800 30 0 1 {name=l119 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -700 0 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} -700 -30 0 1 {name=l120 sig_type=std_logic lab=an}
+C {lab_pin.sym} -700 30 0 1 {name=l121 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -900 370 0 1 {name=l122 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} -900 430 0 1 {name=l123 sig_type=std_logic lab=gnd}
