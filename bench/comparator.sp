@@ -40,7 +40,9 @@ Xload dout_load dout vlogic 0 sg13g2_buf_1
 
 .control
 save v(vout) v(vref) v(vref_source) v(dout) v(strobe) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
-tran 100n 97u
+* Cap the step at 10 ns: uncapped, one mismatch sample at slow_cold on a 1.32 V rail stopped with a time
+* step too small at a strobe.
+tran 100n 97u 0 10n
 
 * set the logic threshold and the input difference
 let half = 0.5*v(vlogic)[0]
