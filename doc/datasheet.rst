@@ -96,7 +96,9 @@ Electrical characteristics
 Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
 1.98 V, 105 C). Each comes from the whole sign-off run on a clean clone of
-commit e931d2d. The source says what was simulated: "extracted" is the
+commit e931d2d, except the comparator's, which come from runs of its bench
+on efc9627 and 58efa40 after it gained its hv preamplifier (README, Results).
+The source says what was simulated: "extracted" is the
 capacitance-only extraction of the drawn core and bias cell with the other
 cells as schematics, a reference current from VIN through a PMOS mirror of
 the testbench, and an estimated wire load on the pass array's gate line,
@@ -299,11 +301,32 @@ shutdown.
      - 46.2 mV
      - extracted
      - trim_span
-   * - Comparator offset sigma, 30 samples
+   * - Comparator offset sigma, 30 samples, the corner's own logic rail
      - 4 mV max
-     - 2.77 mV
+     - 1.52 mV
+     - 1.52 mV
+     - 1.68 mV
+     - schematic
+     - comparator
+   * - Same, logic rail at 1.08 / 1.32 V
+     - 4 mV max
+     - 1.52 / 1.52 mV
+     - 1.52 / 1.52 mV
+     - 1.72 / 1.68 mV
+     - schematic
+     - comparator
+   * - Same, 100 samples (fast_hot: 1.32 / 1.08 V)
+     - 4 mV max
      -
-     -
+     - 1.47 mV
+     - 1.53 / 1.61 mV
+     - schematic
+     - comparator
+   * - Comparator decision, strobe to dout, slowest sample of every rail
+     - 60 ns max (project)
+     - 7.7 ns
+     - 9.2 ns
+     - 8.3 ns
      - schematic
      - comparator
    * - Amplifier alone in unity feedback
@@ -392,7 +415,8 @@ lightly damped pole pair near 120 to 134 MHz. The lv follower passes its
 release to no load) and in the second wake-up after a 0.1 us EN gap at
 fast_hot. Clamps of node a and x hold the follower and the shunt inside the
 rating through every first wake-up and VIN ramp. The comparator's latch
-nodes reach 1.324 V at fast_hot on a 1.32 V logic rail. All of these are
+nodes reach 1.3235 V at fast_hot on a 1.32 V logic rail, and with mismatch
+its tail reaches up to 1.337 V as cmp_en rises. All of these are
 device stress or damping, and none is a limit of the specification.
 
 VOUT error after trim comes from the model over 20 mismatch samples: short
@@ -445,7 +469,9 @@ with the strobe low, weights it by the sinc squared of the decision window
 timed in a transient of the same deck, and integrates it from 10 kHz. The
 reset devices conduct in that bias and add noise that they do not add
 during a decision, so the estimate is high. Against the offset sigma of
-about 3.5 mV it is small, and the two searches see it independently.
+about 3.5 mV that the comparator then had it is small, and the two searches
+see it independently. These comparator figures were taken before the
+comparator gained its hv preamplifier and have not been taken again.
 
 =============================================  ==========  ==========  ==========
 Figure                                          tt          slow_cold   fast_hot

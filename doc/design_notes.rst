@@ -316,6 +316,105 @@ comparator left every wake-up inside 6 mV. The startup bench now places a
 source between VOUT and the sense input fb (a sense-line drop of
 +-15 mV), and the fault aims at the -15 mV row, where it reads 16.26 mV.
 
+Offset on a low logic rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The StrongARM alone missed the 4 mV offset sigma wherever the logic rail sat
+at 1.08 V: 4.65 mV at slow_cold and 5.04 mV at tt with vlogic at 1.08 V over
+30 samples, against about 2.5 mV at tt on 1.2 V. Its input pair had its
+gates at 1.2 V, so its drains started only 0.12 V under its gates on a
+1.08 V rail. The pair then left saturation while its drains were still
+falling towards the point where the latch NMOS turn on, and the lower the
+rail, the larger the part of the latch's own offset that reached the input.
+
+A resistively loaded lv NMOS preamplifier in front of the latch pair
+(16u/1.2u with four fingers, 11.4 kohm rppd loads, a 35 kohm rppd tail
+switched by cmp_en) moves the latch pair's gates under the rail, but it
+cannot keep its own gain there. An lv pair with its gates at 1.2 V must keep
+its drains within one threshold of them, and at fast_hot that threshold is
+only 0.225 V with the body effect, so on a 1.08 V rail its loads can drop
+about 0.1 V. At fast_hot on 1.08 V its source sat at 0.871 V and its drain
+at 0.942 V, 70 mV of VDS against a VDSsat of 173 mV, and its differential
+gain was 0.74 against 2.1 to 2.7 at the other corners (operating point with
+cmp_en high and the strobe low). Its offset sigma there was 3.94 mV over 10
+samples (a copy of the comparator deck that bisects the trip point). A
+smaller W/L of the same area (4u/4.8u) does not help, because the long lv
+device has an even lower threshold (0.178 V at fast_hot) and its gain fell
+to 0.30 to 0.50 at every corner.
+
+The preamplifier is now an hv NMOS pair, 40u/1.5u with four fingers
+(60 um2 a device, which matches about as well as the lv 16u/1.2u), with
+28 kohm rppd loads and a 20.6 kohm rppd tail through the lv switch M14 on
+cmp_en. Its threshold of 0.63 V (fast_hot) to 0.78 V (slow_cold) lets the
+loads drop 0.24 to 0.33 V with the pair saturated at every corner and at
+both ends of the rail. The smallest margin, VDS less VDSsat, is 96 mV at
+fast_hot on 1.08 V, and the differential gain stays between 3.9 and 4.5.
+The latch pair now sees a common mode of 0.76 to 1.08 V. The preamplifier
+draws about 20 uA while cmp_en is high and nothing when it is low. The kick
+on the VREF pin fell from 3.6 to 5.5 mV (no mismatch, five pairs of corner
+and rail) to 0.43 mV or less over the samples below, because the latch no
+longer couples into the inputs.
+
+With its gates lower the latch pair left M0 deeper in triode, so less tail
+current pulled the integrating nodes down at the rising strobe, and the
+latch nodes' peak at fast_hot rose from 1.3241 to 1.3248 V (no mismatch,
+copy of the comparator deck over the first strobes). M0 at 1.5 um instead
+of 1 um restores the current (86 uA at tt in reset) and gives 1.3235 V. On a
+1.32 V rail at tt and slow_cold the old comparator reached 1.3252 and
+1.3255 V, and the largest inner node of the new one, latch or tail, reaches
+1.3246 V over 30 samples.
+
+With mismatch the latch's tail node, the drain of the lv device M0, rises
+to 1.327 to 1.337 V at fast_hot when cmp_en rises (the 100 samples of
+the record on 1.32 V). The old comparator reached 1.3243 V with the seed of
+the worst sample. While cmp_en is low the preamplifier's loads hold the
+latch pair's gates at the rail, so the floating tail rests about a threshold under
+1.32 V instead of under VOUT, and the cmp_en edge kicks it from there
+through M0's overlap capacitance. Its resting level follows the leakage of
+the pair, which mismatch moves. A copy of the record's worst sample with the
+switch moved to the top of the loads (an lv PMOS, 4u/0.13u on enb, and the
+tail resistor to ground) keeps the pair's gates low while cmp_en is low and
+held the tail at 0.99 V, with the latch nodes unchanged at 1.3235 V over the
+first 4 us. That change is not in the circuit yet, because it needs the
+comparator's runs again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator, hv preamplifier
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Offset sigma, 30 samples, the corner's own rail
+     - 1.52 mV
+     - 1.52 mV
+     - 1.68 mV
+   * - Same, rail at 1.08 V
+     - 1.52 mV
+     - 1.52 mV
+     - 1.72 mV
+   * - Same, rail at 1.32 V
+     - 1.52 mV
+     - 1.52 mV
+     - 1.68 mV
+   * - Offset sigma, 100 samples (fast_hot: 1.32 and 1.08 V)
+     -
+     - 1.47 mV
+     - 1.53, 1.61 mV
+   * - Slowest decision, strobe to dout, every rail
+     - 7.7 ns
+     - 9.2 ns
+     - 8.3 ns
+
+The figures come from the comparator bench with mismatch. The runs at tt
+and at slow_cold on 1.32 V are on efc9627, the 100-sample records on
+58efa40, and the 30-sample figures at slow_cold and fast_hot are the first
+30 of those records, which draw the same seeds. On efc9627 one sample at
+slow_cold on 1.32 V stopped with a time step too small at a strobe. The
+bench now caps its step at 10 ns, which ran that sample through (offset
+2.58 mV) in 40 s instead of the 62 s that a 5 ns cap took. The planted
+comparator fault still reads 16.26 mV on the -15 mV wake-up at tt.
+
 Wake-up time that could not fail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -951,6 +951,10 @@ the code lines. The fault's run costs about 225 s of one core, against five
 mismatch wake-ups while it aimed at startup_mismatch. The wake-ups that end
 15 mV off also show the new t_ready_us reading over its limit.
 
+On a copy of efc9627, where the latch sits behind an hv preamplifier and the
+patch grounds the latch's tail gate, the -15 mV run gives the same final
+code, expected code, error and t_ready_us as the table above.
+
 Reference current with a compliance
 -----------------------------------
 

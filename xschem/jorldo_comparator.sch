@@ -141,9 +141,8 @@ C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C9 model=cap_cmim w=6e-6 l=6e-6 m=1
 C {lab_pin.sym} 400 570 0 1 {name=l92 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 400 630 0 1 {name=l93 sig_type=std_logic lab=gnd}
 T {preamplifier, hv pair on the inputs} -1400 -200 0 0 0.4 0.4 {}
-T {The inputs sit at 1.2 V, above a 1.08 V rail. An lv pair there has to keep its drains within one threshold} -1400 -160 0 0 0.2 0.2 {}
-T {of its gates, 0.22 V at fast_hot, so its loads can drop only about 0.1 V and its gain falls under 1.} -1400 -135 0 0 0.2 0.2 {}
-T {The hv pair's threshold of 0.6 to 0.8 V leaves room for 0.24 to 0.33 V across the loads at every corner.} -1400 -110 0 0 0.2 0.2 {}
+T {The inputs sit at 1.2 V, above a 1.08 V rail, where an lv pair's loads could drop only about 0.1 V} -1400 -160 0 0 0.2 0.2 {}
+T {before it left saturation. The hv pair's higher threshold leaves room for 0.24 to 0.33 V at every corner.} -1400 -135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1300 200 0 0 {name=M12 l=1.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1280 170 0 1 {name=l100 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -1320 200 0 0 {name=l101 sig_type=std_logic lab=inp}

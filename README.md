@@ -95,7 +95,11 @@ RTL around it.
 | Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model | model |
 | Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
-| Comparator offset sigma, 30 samples | 4 mV max | 2.77 mV |  |  | schematic | comparator |
+| Comparator offset sigma, 30 samples | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
+| Same, logic rail at 1.08 V | 4 mV max | 1.52 mV |  | 1.72 mV | schematic | comparator |
+| Same, logic rail at 1.32 V | 4 mV max | 1.52 mV | 1.52 mV |  | schematic | comparator |
+| Same, 100 samples, and fast_hot at 1.08 V | 4 mV max | | 1.47 mV | 1.53 / 1.61 mV | schematic | comparator |
+| Comparator decision, strobe to dout, every rail | 60 ns max (project) | 7.7 ns | 9.2 ns | 8.3 ns | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
 | Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.29 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
@@ -107,6 +111,18 @@ RTL around it.
 | Failed cases of the calibration bench, 137 cases | 0 | 0 |  |  | RTL around the model | cal_bench |
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
+
+The comparator rows are newer than the whole run. They come from `signoff
+sim` of the comparator bench after the comparator gained its hv
+preamplifier: 30 samples at tt (every rail) and at slow_cold on 1.32 V on
+efc9627, and the 100-sample records at slow_cold and fast_hot (which hold
+the fast_hot samples on 1.08 V as well) on 58efa40, whose only change is a
+10 ns step cap in the bench. The 30-sample figures at slow_cold and
+fast_hot are the first 30 of those records, which draw the same seeds. On
+efc9627 one sample at slow_cold on 1.32 V stopped with a time step too
+small, and its rerun with the step cap enters the 1.52 mV above. The
+slowest decision is the largest over the samples of every rail at that
+corner, and the FSM's constraints leave it 60 ns.
 
 The wake-up bench stops 30 us after EN, so en_to_vout reads over its limit
 when the rail is not ready by then. In the rows with fb above or below VOUT
@@ -136,7 +152,8 @@ The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
 model_roots, 4 at every corner), the mean of the two searches
 truncated in the FSM (caught by cal_bench), the dead comparator tail (caught
-by sense_offset_error_negative, which reads 16.26 mV with the fault), and in
+by sense_offset_error_negative, which reads 16.26 mV with the fault, also
+behind the preamplifier on efc9627), and in
 jorldo_core.toml the amplifier output left open in the layout (caught by
 LVS). The drawn core passes DRC and LVS and is 83,458 um2, and the drawn
 bias cell 3,116 um2.
