@@ -155,20 +155,22 @@ C {lab_pin.sym} -980 230 0 1 {name=l106 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -980 200 0 1 {name=l107 sig_type=std_logic lab=gnd}
 T {loads, 28 kohm} -1400 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1280 50 0 0 {name=R2 w=0.5e-6 l=55e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1280 20 0 1 {name=l108 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -1280 20 0 1 {name=l108 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -1280 80 0 1 {name=l109 sig_type=std_logic lab=ap}
 C {sg13g2_pr/rppd.sym} -980 50 0 0 {name=R3 w=0.5e-6 l=55e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -980 20 0 1 {name=l110 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -980 20 0 1 {name=l110 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -980 80 0 1 {name=l111 sig_type=std_logic lab=an}
-T {tail, 20 kohm, about 20 uA, off with cmp_en} -1400 290 0 0 0.2 0.2 {}
+T {tail, 20 kohm, about 20 uA} -1400 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -1140 360 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1140 330 0 1 {name=l112 sig_type=std_logic lab=ptail}
-C {lab_pin.sym} -1140 390 0 1 {name=l113 sig_type=std_logic lab=pbot}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1160 480 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1140 450 0 1 {name=l114 sig_type=std_logic lab=pbot}
-C {lab_pin.sym} -1180 480 0 0 {name=l115 sig_type=std_logic lab=cmp_en}
-C {lab_pin.sym} -1140 510 0 1 {name=l116 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -1140 480 0 1 {name=l117 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1140 390 0 1 {name=l113 sig_type=std_logic lab=gnd}
+T {load switch, off with cmp_en low. The loads then let the latch pair's gates fall, so the cmp_en edge
+cannot kick the latch tail over the rail.} -1400 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1160 -250 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1140 -280 0 1 {name=l114 sig_type=std_logic lab=vlogic}
+C {lab_pin.sym} -1180 -250 0 0 {name=l115 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1140 -220 0 1 {name=l116 sig_type=std_logic lab=ptop}
+C {lab_pin.sym} -1140 -250 0 1 {name=l117 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/cap_cpara.sym} -800 0 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} -800 -30 0 1 {name=l118 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -800 30 0 1 {name=l119 sig_type=std_logic lab=gnd}
