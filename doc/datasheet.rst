@@ -9,7 +9,7 @@ folded-cascode error amplifier drives the gate of the FVF control device
 directly as the slow outer loop, and a super source follower drives a 4 mm
 hv PMOS pass device inside the fast FVF loop. At every wake-up a calibration
 FSM trims the amplifier's offset with a StrongARM comparator behind
-input-swap switches, so VOUT lands within 6 mV of VREF without a factory
+input-swap switches and an hv NMOS preamplifier, so VOUT lands within 6 mV of VREF without a factory
 trim.
 
 Pins
@@ -315,7 +315,7 @@ shutdown.
      - 4 mV max
      - 1.52 / 1.52 mV
      - 1.52 / 1.52 mV
-     - 1.72 / 1.68 mV
+     - 1.68 / 1.68 mV
      - schematic
      - comparator
    * - Same, 100 samples (fast_hot: 1.32 / 1.08 V)
@@ -327,8 +327,8 @@ shutdown.
      - comparator
    * - Comparator decision, strobe to dout, slowest sample of every rail
      - 60 ns max (project)
-     - 7.7 ns
-     - 9.2 ns
+     - 7.9 ns
+     - 8.0 ns
      - 8.3 ns
      - schematic
      - comparator
@@ -418,8 +418,8 @@ lightly damped pole pair near 120 to 134 MHz. The lv follower passes its
 release to no load) and in the second wake-up after a 0.1 us EN gap at
 fast_hot. Clamps of node a and x hold the follower and the shunt inside the
 rating through every first wake-up and VIN ramp. The comparator's latch
-nodes reach 1.3235 V at fast_hot on a 1.32 V logic rail, and with mismatch
-its tail reaches up to 1.337 V as cmp_en rises. All of these are
+nodes reach 1.3236 V at fast_hot on a 1.32 V logic rail, and up to
+1.3247 V over mismatch samples at tt and slow_cold on that rail. All of these are
 device stress or damping, and none is a limit of the specification.
 
 VOUT error after trim comes from the model over 20 mismatch samples: short

@@ -322,98 +322,60 @@ Offset on a low logic rail
 The StrongARM alone missed the 4 mV offset sigma wherever the logic rail sat
 at 1.08 V: 4.65 mV at slow_cold and 5.04 mV at tt with vlogic at 1.08 V over
 30 samples, against about 2.5 mV at tt on 1.2 V. Its input pair had its
-gates at 1.2 V, so its drains started only 0.12 V under its gates on a
-1.08 V rail. The pair then left saturation while its drains were still
-falling towards the point where the latch NMOS turn on, and the lower the
-rail, the larger the part of the latch's own offset that reached the input.
+gates at 1.2 V, so on a 1.08 V rail its drains started only 0.12 V under its
+gates. The pair left saturation while its drains were still falling towards
+the point where the latch NMOS turn on, and the lower the rail, the larger
+the part of the latch's own offset that reached the input.
 
-A resistively loaded lv NMOS preamplifier in front of the latch pair
-(16u/1.2u with four fingers, 11.4 kohm rppd loads, a 35 kohm rppd tail
-switched by cmp_en) moves the latch pair's gates under the rail, but it
-cannot keep its own gain there. An lv pair with its gates at 1.2 V must keep
-its drains within one threshold of them, and at fast_hot that threshold is
-only 0.225 V with the body effect, so on a 1.08 V rail its loads can drop
-about 0.1 V. At fast_hot on 1.08 V its source sat at 0.871 V and its drain
-at 0.942 V, 70 mV of VDS against a VDSsat of 173 mV, and its differential
-gain was 0.74 against 2.1 to 2.7 at the other corners (operating point with
-cmp_en high and the strobe low). Its offset sigma there was 3.94 mV over 10
-samples (a copy of the comparator deck that bisects the trip point). A
-smaller W/L of the same area (4u/4.8u) does not help, because the long lv
-device has an even lower threshold (0.178 V at fast_hot) and its gain fell
-to 0.30 to 0.50 at every corner.
+A resistively loaded lv NMOS preamplifier (16u/1.2u with four fingers,
+11.4 kohm loads, 35 kohm tail) moves the latch pair's gates under the rail
+but cannot keep its own gain there. At fast_hot the lv threshold is only
+0.225 V with the body effect, so with its gates at 1.2 V its loads can drop
+about 0.1 V on a 1.08 V rail. Its VDS was 70 mV against a VDSsat of 173 mV,
+its gain 0.74 (2.1 to 2.7 at the other corners) and its offset sigma
+3.94 mV over 10 samples. An lv pair of the same area at 4u/4.8u has an even
+lower threshold and a gain of 0.30 to 0.50. Two earlier attempts whose runs
+were not kept gave 2.65 to 3.00 mV with NMOS source followers as a level
+shift and 3.25 mV at tt on 1.08 V with a larger latch.
 
-The preamplifier is now an hv NMOS pair, 40u/1.5u with four fingers
-(60 um2 a device, which matches about as well as the lv 16u/1.2u), with
-28 kohm rppd loads and a 20.6 kohm rppd tail through the lv switch M14 on
-cmp_en. Its threshold of 0.63 V (fast_hot) to 0.78 V (slow_cold) lets the
-loads drop 0.24 to 0.33 V with the pair saturated at every corner and at
-both ends of the rail. The smallest margin, VDS less VDSsat, is 96 mV at
-fast_hot on 1.08 V, and the differential gain stays between 3.9 and 4.5.
-The latch pair now sees a common mode of 0.76 to 1.08 V. The preamplifier
-draws about 20 uA while cmp_en is high and nothing when it is low. The kick
-on the VREF pin fell from 3.6 to 5.5 mV (no mismatch, five pairs of corner
-and rail) to 0.43 mV or less over the samples below, because the latch no
-longer couples into the inputs.
+The preamplifier is now an hv NMOS pair, 40u/1.5u with four fingers, with
+28 kohm rppd loads and a 20.6 kohm rppd tail. Its threshold of 0.63 to
+0.78 V lets the loads drop 0.24 to 0.33 V with the pair saturated at every
+corner and both ends of the rail (96 mV above VDSsat at fast_hot on
+1.08 V), and its gain stays between 3.9 and 4.5. The latch no longer
+couples into the inputs, so the kick on VREF fell from 3.6 to 5.5 mV to
+under 0.5 mV. The latch tail M0 went from 1 to 1.5 um, because the lower
+gate level had left it deeper in triode and raised the latch nodes' peak at
+fast_hot from 1.3241 to 1.3248 V, and 1.5 um gives 1.3235 V.
 
-With its gates lower the latch pair left M0 deeper in triode, so less tail
-current pulled the integrating nodes down at the rising strobe, and the
-latch nodes' peak at fast_hot rose from 1.3241 to 1.3248 V (no mismatch,
-copy of the comparator deck over the first strobes). M0 at 1.5 um instead
-of 1 um restores the current (86 uA at tt in reset) and gives 1.3235 V. On a
-1.32 V rail at tt and slow_cold the old comparator reached 1.3252 and
-1.3255 V, and the largest inner node of the new one, latch or tail, reaches
-1.3246 V over 30 samples.
+The preamplifier was first switched by an NMOS under its tail. With cmp_en
+low its loads then held the latch pair's gates at the rail, the floating
+latch tail rested about a threshold under 1.32 V, and the cmp_en edge
+kicked it to 1.327 to 1.337 V at fast_hot with mismatch (100 samples on
+58efa40, against 1.3243 V for the StrongARM alone). The switch is now an lv
+PMOS on enb above the loads, and the tail resistor returns to ground, so
+the gates fall while cmp_en is low.
 
-With mismatch the latch's tail node, the drain of the lv device M0, rises
-to 1.327 to 1.337 V at fast_hot when cmp_en rises (the 100 samples of
-the record on 1.32 V). The old comparator reached 1.3243 V with the seed of
-the worst sample. While cmp_en is low the preamplifier's loads hold the
-latch pair's gates at the rail, so the floating tail rests about a threshold under
-1.32 V instead of under VOUT, and the cmp_en edge kicks it from there
-through M0's overlap capacitance. Its resting level follows the leakage of
-the pair, which mismatch moves. A copy of the record's worst sample with the
-switch moved to the top of the loads (an lv PMOS, 4u/0.13u on enb, and the
-tail resistor to ground) keeps the pair's gates low while cmp_en is low and
-held the tail at 0.99 V, with the latch nodes unchanged at 1.3235 V over the
-first 4 us. That change is not in the circuit yet, because it needs the
-comparator's runs again.
+The figures below come from the comparator bench with 30 mismatch samples
+on 907081b (``signoff sim`` at each corner with the rail at 1.08 and
+1.32 V, and at tt also 1.2 V). The preamplifier's mismatch sets the offset,
+and the bench's 0.5 mV steps quantise it, so each corner gives the same
+sigma on every rail.
 
-.. list-table::
-   :header-rows: 1
+=========================================  ==========  ==========  ==========
+Comparator, 30 samples                     tt          slow_cold   fast_hot
+=========================================  ==========  ==========  ==========
+Offset sigma, every rail                   1.52 mV     1.52 mV     1.68 mV
+Slowest decision, strobe to dout           7.9 ns      8.0 ns      8.3 ns
+Largest VREF kick                          0.32 mV     0.28 mV     0.44 mV
+Largest inner node on a 1.32 V rail        1.3247 V    1.3247 V    1.3241 V
+=========================================  ==========  ==========  ==========
 
-   * - Comparator, hv preamplifier
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Offset sigma, 30 samples, the corner's own rail
-     - 1.52 mV
-     - 1.52 mV
-     - 1.68 mV
-   * - Same, rail at 1.08 V
-     - 1.52 mV
-     - 1.52 mV
-     - 1.72 mV
-   * - Same, rail at 1.32 V
-     - 1.52 mV
-     - 1.52 mV
-     - 1.68 mV
-   * - Offset sigma, 100 samples (fast_hot: 1.32 and 1.08 V)
-     -
-     - 1.47 mV
-     - 1.53, 1.61 mV
-   * - Slowest decision, strobe to dout, every rail
-     - 7.7 ns
-     - 9.2 ns
-     - 8.3 ns
-
-The figures come from the comparator bench with mismatch. The runs at tt
-and at slow_cold on 1.32 V are on efc9627, the 100-sample records on
-58efa40, and the 30-sample figures at slow_cold and fast_hot are the first
-30 of those records, which draw the same seeds. On efc9627 one sample at
-slow_cold on 1.32 V stopped with a time step too small at a strobe. The
-bench now caps its step at 10 ns, which ran that sample through (offset
-2.58 mV) in 40 s instead of the 62 s that a 5 ns cap took. The planted
-comparator fault still reads 16.26 mV on the -15 mV wake-up at tt.
+Over 100 samples the sigma is 1.47 mV at slow_cold (``make
+records-comparator`` on 67fb12e, which holds this comparator), and 1.53 mV
+at fast_hot and 1.61 mV at fast_hot on 1.08 V with the switch still under
+the tail (58efa40). Moving the switch moved one of the 60 samples compared
+at tt and at fast_hot on 1.08 V, by 1 mV (1.72 to 1.68 mV there).
 
 Wake-up time that could not fail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

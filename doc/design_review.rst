@@ -799,3 +799,9 @@ Findings after sign-off
      - Boot clamp narrowed to 10 um, x drawn apart from the gate. At least
        47.0 degrees at every crossing.
      - pm_inner_fast_hot_low, pm_inner_fast_cold_low, make records-loop
+   * - F3
+     - Comparator offset sigma 4.4 to 5.0 mV with the logic rail at 1.08 V.
+     - medium
+     - hv NMOS preamplifier ahead of the StrongARM, 1.47 to 1.68 mV at every
+       corner and rail.
+     - comparator_offset_sigma_corners, comparator_offset_sigma_low_rail

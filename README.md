@@ -8,8 +8,8 @@ drives the FVF control gate, and a super source follower drives a 4 mm hv
 PMOS pass device. A small replica of the pass device loads node a in step
 with the load current, so the fast path has a high gain at light load and a
 lower one at 5 mA. At every wake-up a calibration FSM trims the amplifier's
-offset with a StrongARM comparator behind input-swap switches, in two 5-bit
-SAR searches whose mean cancels the comparator's own offset. A VIN monitor
+offset with a StrongARM comparator, behind input-swap switches and an hv
+NMOS preamplifier, in two 5-bit SAR searches whose mean cancels the comparator's own offset. A VIN monitor
 (jorldo_vinok) holds the power stage, the one-shot and the FSM off until VIN
 has passed about 1.55 V, apart from a brief pulse while VIN is still under
 1 V when it ramps with EN already high, so a host may raise VIN with EN
@@ -103,10 +103,10 @@ RTL around it.
 | Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
 | Comparator offset sigma, 30 samples | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
-| Same, logic rail at 1.08 V | 4 mV max | 1.52 mV |  | 1.72 mV | schematic | comparator |
-| Same, logic rail at 1.32 V | 4 mV max | 1.52 mV | 1.52 mV |  | schematic | comparator |
+| Same, logic rail at 1.08 V | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
+| Same, logic rail at 1.32 V | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
 | Same, 100 samples, and fast_hot at 1.08 V | 4 mV max | | 1.47 mV | 1.53 / 1.61 mV | schematic | comparator |
-| Comparator decision, strobe to dout, every rail | 60 ns max (project) | 7.7 ns | 9.2 ns | 8.3 ns | schematic | comparator |
+| Comparator decision, strobe to dout, every rail | 60 ns max (project) | 7.9 ns | 8.0 ns | 8.3 ns | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
 | Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.28 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
@@ -119,15 +119,11 @@ RTL around it.
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
-The comparator rows are newer than the whole run. They come from `signoff
-sim` of the comparator bench after the comparator gained its hv
-preamplifier: 30 samples at tt (every rail) and at slow_cold on 1.32 V on
-efc9627, and the 100-sample records at slow_cold and fast_hot (which hold
-the fast_hot samples on 1.08 V as well) on 58efa40, whose only change is a
-10 ns step cap in the bench. The 30-sample figures at slow_cold and
-fast_hot are the first 30 of those records, which draw the same seeds. On
-efc9627 one sample at slow_cold on 1.32 V stopped with a time step too
-small, and its rerun with the step cap enters the 1.52 mV above. The
+The comparator rows are newer than the whole run. The 30-sample rows come
+from `signoff sim` of the comparator bench on 907081b at each corner with
+the logic rail at 1.08 and 1.32 V (tt also 1.2 V). The 100-sample rows come
+from `make records-comparator`, at slow_cold on 67fb12e and at fast_hot on
+58efa40, where the preamplifier's switch still sat under its tail. The
 slowest decision is the largest over the samples of every rail at that
 corner, and the FSM's constraints leave it 60 ns.
 
@@ -227,6 +223,7 @@ lie. The plots need matplotlib (`python3 -m pip install matplotlib`), which
 | `make rtl-test` | runs the FSM's RTL self-check and its Icarus reset test (`make rtl-check` runs the self-check alone) |
 | `make test` | the test command: pytest, then `signoff run` on signoff/jorldo_core.toml and on signoff/jorldo.toml with `-j 8`, failing unless both end in PASS or OPEN |
 | `make records` | runs each block's shortest bench at the crossings of the ranges (outside CI) |
+| `make records-comparator` | runs the comparator bench with 100 mismatch samples at slow_cold and fast_hot, fast_hot also with the logic rail at 1.08 V (outside CI) |
 | `make records-loop` | runs the loop bench at 0.1, 1 and 5 mA at every crossing of tt, ss and ff with VIN 1.62 and 1.98 V and -40 and 105 C, logic rail at 1.08 V (outside CI) |
 | `make records-modes` | runs the wake-up with EN low in mid-calibration at tt, and with settle counts of 6, 10 and 14 at slow_cold (outside CI) |
 | `make records-noise` | runs the noise bench at the three corners from records/noise.toml (outside CI) |
