@@ -354,7 +354,13 @@ latch tail rested about a threshold under 1.32 V, and the cmp_en edge
 kicked it to 1.327 to 1.337 V at fast_hot with mismatch (100 samples on
 58efa40, against 1.3243 V for the StrongARM alone). The switch is now an lv
 PMOS on enb above the loads, and the tail resistor returns to ground, so
-the gates fall while cmp_en is low.
+the gates fall while cmp_en is low. With only that switch the loads, the
+latch pair's gates and the preamplifier's tail floated while cmp_en was
+low, and the plain wake-up at slow_cold stopped at 1.47 us with a time step
+too small (whole run on 15b30d2, the only case of 74 that gave no value).
+An lv NMOS on enb (M15) now holds the top of the loads at ground while
+cmp_en is low, and that wake-up runs through (``signoff sim`` of startup at
+slow_cold after the change).
 
 The figures below come from the comparator bench with 30 mismatch samples
 on 907081b (``signoff sim`` at each corner with the rail at 1.08 and

@@ -171,6 +171,12 @@ C {lab_pin.sym} -1140 -280 0 1 {name=l114 sig_type=std_logic lab=vlogic}
 C {lab_pin.sym} -1180 -250 0 0 {name=l115 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1140 -220 0 1 {name=l116 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -1140 -250 0 1 {name=l117 sig_type=std_logic lab=vlogic}
+T {holds the loads and the latch pair's gates at ground while cmp_en is low, so no node floats} -1400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 -250 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -280 0 1 {name=l124 sig_type=std_logic lab=ptop}
+C {lab_pin.sym} -920 -250 0 0 {name=l125 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -880 -220 0 1 {name=l126 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -880 -250 0 1 {name=l127 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -800 0 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} -800 -30 0 1 {name=l118 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -800 30 0 1 {name=l119 sig_type=std_logic lab=gnd}
