@@ -86,13 +86,15 @@ records: all
 	  xargs -P $(RECORD_JOBS) -n 2 sh -c 'signoff sim records/crossings.toml $$0 --corner $$1 --samples 0 $(RECORD_VIEW) \
 	  --out build/records/$$0-$$1 > build/records/$$0-$$1.log 2>&1; grep -h "^$$0 " build/records/$$0-$$1.log || echo "$$0 $$1: no figures"'
 
-# comparator offset over 100 fixed-seed samples at slow_cold and fast_hot; the low-rail row adds fast_hot at 1.08 V
+# comparator offset over 100 fixed-seed samples at slow_cold, and at fast_hot on both ends of the logic rail
+# Each corner names its rails, so the low-rail row does not repeat the corner's own samples.
 COMPARATOR_JOBS ?= 4
+COMPARATOR_RECORDS := slow_cold:1.08 fast_hot:1.08,1.32
 
 records-comparator: all
 	mkdir -p build/records
-	for corner in slow_cold fast_hot; do \
-	  signoff sim signoff/jorldo.toml comparator --corner $$corner --samples 100 -j $(COMPARATOR_JOBS) \
+	for record in $(COMPARATOR_RECORDS); do corner=$${record%%:*}; \
+	  signoff sim signoff/jorldo.toml comparator --corner $$corner --at vlogic=$${record#*:} --samples 100 -j $(COMPARATOR_JOBS) \
 	    --out build/records/comparator-$$corner > build/records/comparator-$$corner.log 2>&1; \
 	  grep -h "^comparator " build/records/comparator-$$corner.log || echo "comparator $$corner: no figures"; done
 

@@ -5,8 +5,9 @@ Comparator offset behind the swap switches
 * supplies
 Vlogic vlogic 0 {vlogic}
 
-* VOUT ramps 40 mV in each half, 1 mV a strobe
-Vvout vout_source 0 PWL(0 1.18 1u 1.18 49u 1.22 49.01u 1.18 97u 1.22)
+* VOUT ramps 20 mV in each half, 1 mV a strobe
+* A sample whose offset lies outside +-10 mV finds no flip and fails its run
+Vvout vout_source 0 PWL(0 1.19 1u 1.19 25u 1.21 25.01u 1.19 49u 1.21)
 Rvout vout_source vout 1
 
 * regulator output capacitor, 300 pF
@@ -23,7 +24,7 @@ Rstrobe strobe_source strobe_in 100
 Xstrobe strobe strobe_in vlogic 0 sg13g2_buf_2
 
 * swap high for the second half
-Vswap swap_source 0 PULSE(0 {vlogic} 49u 2n 2n 100u 200u)
+Vswap swap_source 0 PULSE(0 {vlogic} 25u 2n 2n 100u 200u)
 Rswap swap_source swap_in 100
 Xswap_buffer swap swap_in vlogic 0 sg13g2_buf_2
 
@@ -42,15 +43,15 @@ Xload dout_load dout vlogic 0 sg13g2_buf_1
 save v(vout) v(vref) v(vref_source) v(dout) v(strobe) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
 * Cap the step at 10 ns: uncapped, one mismatch sample at slow_cold on a 1.32 V rail stopped with a time
 * step too small at a strobe.
-tran 100n 97u 0 10n
+tran 100n 49u 0 10n
 
 * set the logic threshold and the input difference
 let half = 0.5*v(vlogic)[0]
 let difference = v(vout) - v(vref_source)
 
 * find the first flip in each half
-meas tran flip_low when v(dout)=$&half rise=1 from=1u to=49u
-meas tran flip_high when v(dout)=$&half fall=1 from=49.05u to=97u
+meas tran flip_low when v(dout)=$&half rise=1 from=1u to=25u
+meas tran flip_high when v(dout)=$&half fall=1 from=25.05u to=49u
 
 * sample the input against the VREF source just before the strobe that flipped
 let strobe_low = 1.1e-6 + 1.2e-6*floor((flip_low - 1.1e-6)/1.2e-6) - 1e-9
@@ -64,10 +65,10 @@ meas tran strobe_edge_high when v(strobe)=$&half rise=1 from=$&strobe_high
 let decision_ns = 1e9*max(flip_low - strobe_edge_low, flip_high - strobe_edge_high)
 
 * kickback on the VREF pin over ten strobes in each half
-meas tran vref_max_low max v(vref) from=24u to=36u
-meas tran vref_min_low min v(vref) from=24u to=36u
-meas tran vref_max_high max v(vref) from=72u to=84u
-meas tran vref_min_high min v(vref) from=72u to=84u
+meas tran vref_max_low max v(vref) from=7u to=19u
+meas tran vref_min_low min v(vref) from=7u to=19u
+meas tran vref_max_high max v(vref) from=31u to=43u
+meas tran vref_min_high min v(vref) from=31u to=43u
 
 * report the midpoint of the flipping step
 let offset_mv = 1e3*difference_low - 0.5

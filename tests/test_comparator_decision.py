@@ -10,8 +10,8 @@ from bench_lines import bench_lines, run_deck
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "comparator_decision_known.sp"
 BENCH = ROOT / "bench" / "comparator.sp"
-FIRST_FLIP = "25.110u 0 25.111u 1.2"
-SECOND_FLIP = "73.114u 1.2 73.115u 0"
+FIRST_FLIP = "13.110u 0 13.111u 1.2"
+SECOND_FLIP = "37.114u 1.2 37.115u 0"
 
 
 def run_case(tmp_path, changes=()):
@@ -37,7 +37,7 @@ def test_known_flips(tmp_path):
 
 def test_slower_flip_first(tmp_path):
     print("running the flips in the other order: 12 ns after the strobe, then 8 ns")
-    changes = [(FIRST_FLIP, "25.114u 0 25.115u 1.2"), (SECOND_FLIP, "73.110u 1.2 73.111u 0")]
+    changes = [(FIRST_FLIP, "13.114u 0 13.115u 1.2"), (SECOND_FLIP, "37.110u 1.2 37.111u 0")]
     result, figures = run_case(tmp_path, changes)
     assert "decision_ns" in figures, result.stdout + result.stderr
     assert abs(figures["decision_ns"] - 12) < 0.1
@@ -45,14 +45,14 @@ def test_slower_flip_first(tmp_path):
 
 def test_flip_a_strobe_later(tmp_path):
     print("running with the first flip one strobe later, 30 ns after it")
-    changes = [(FIRST_FLIP, "26.332u 0 26.333u 1.2")]
+    changes = [(FIRST_FLIP, "14.332u 0 14.333u 1.2")]
     result, figures = run_case(tmp_path, changes)
     assert "decision_ns" in figures, result.stdout + result.stderr
     assert abs(figures["decision_ns"] - 30) < 0.1
     assert abs(figures["offset_mv"] + 0.4175 - 1) < 0.002
 
 
-@pytest.mark.parametrize("change", [(SECOND_FLIP, "73.114u 1.2"), ("vstrobe strobe", "vstrobe strobe_elsewhere")],
+@pytest.mark.parametrize("change", [(SECOND_FLIP, "37.114u 1.2"), ("vstrobe strobe", "vstrobe strobe_elsewhere")],
                          ids=["dout never falls", "no strobe"])
 def test_missing_input_fails(tmp_path, change):
     print(f"running with {change[1]}")
