@@ -502,6 +502,16 @@ block deck, and one wake-up instead of five for the comparator fault.
 reltol 1e-3 in the loop bench and a 20 ns optran step both hit the NaN
 above and were dropped.
 
+The comparator rows for the other corners and the low rail brought 120 more
+mismatch runs of the comparator bench, which took the whole run on 15b30d2
+to about 50 minutes (2520 s for jorldo's spec check). The bench now ramps VOUT over 20 mV instead of 40 mV in
+each swap state, at the same 1 mV a strobe, which halves each run (26 s
+at tt) and gives the same offset, in both swap states, for each of the 61
+runs at tt on 1.2 and 1.08 V. An offset beyond 10 mV, 2.5 times the limit,
+now finds no flip and fails its run. Without the 10 ns step cap the run
+took 26.8 s, with a 20 ns cap 29.2 s and with reltol 1e-4 30.1 s, against
+26.3 s, so the cap and the tolerance stay.
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
