@@ -19,7 +19,11 @@ vt0 trim0 0 0
 vswap swap 0 0
 vstrobe strobe 0 0
 vcmp cmp_en 0 0
-iload vout 0 {iload}
+* load: iload to 0.01 % with VOUT above 0.5 V, falling to zero at 0 V. An ideal source pulls the
+* 300 pF below ground in optran's first steps, before the regulator starts, and the forward-biased
+* junctions then turned the solution to NaN (0.1 mA at tt, 0.1 and 5 mA at slow_cold). At the
+* operating point tanh(12) leaves the current exact and adds no conductance worth a digit.
+bload vout 0 i = {iload}*tanh(v(vout)/0.1)
 
 xdut vin 0 vout fb gate pgate vref iref vlogic en
 + trim4 trim3 trim2 trim1 trim0 swap strobe cmp_en dout boot x xg on jorldo_analog

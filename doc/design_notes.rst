@@ -475,8 +475,28 @@ point to 4 nV. An ideal 10 uA reference, which drove the 1 Tohm shunt until
 the bias cell's enable latch gave iref a path, was one trigger, and every
 deck now takes IREF from a 1:1 hv PMOS mirror with a compliance of 0.2 to
 0.27 V (bench/iref_mirror.inc). A copy of the loop deck at reltol 1e-3 still
-turns to NaN at fast_hot and 5 mA, so the case stays on the pending list.
-Ramping the sources over 1 us of optran reached a wrong state (VOUT 1.143 V).
+turned to NaN at fast_hot and 5 mA. Ramping the sources over 1 us of optran
+reached a wrong state (VOUT 1.143 V, and 1.146, 1.287 and 1.399 V in three
+loop decks of the whole run on f2a849c).
+
+The whole run on f2a849c then lost three loop runs to the same NaN (0.1 mA
+at tt, 0.1 and 5 mA at slow_cold), in the first optran or in those before
+the sweeps, although nothing in the loop had changed but the comparator's
+M15, which only moves the solver's path. The trigger is the ideal load
+source: from time zero it draws its current out of the 300 pF before the
+regulator starts, so VOUT stood at -53 mV after 0.2 us at 0.1 mA (a copy of
+the failing deck with a 0.2 us optran), and at 5 mA it reaches the
+junctions' forward voltage within about 40 ns; the failing optran crawls
+between 0.2 and 0.5 us and then stops. The loop bench's load is now
+iload*tanh(VOUT/0.1 V), exact to 0.01 % above 0.5 V and zero at 0 V, as a
+real load is. Copies of eight of the whole run's loop decks with this load,
+run in plain ngspice, went through, the three failing ones among them, and
+gave the margins of the run on f2a849c to 0.0002 degree where it had them;
+the reltol 1e-3 copy at fast_hot and 5 mA went through as well. A 10 ns
+optran step with this load moved no margin by more than 0.03 degree but
+saved little time, since the truncation error sets most steps, so the step
+stays at 5 ns. The model's block deck and the other benches still draw an
+ideal load, and the model bench keeps its rerun at 2 ns.
 
 Dropout sweep stopped short
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
