@@ -96,11 +96,9 @@ Electrical characteristics
 Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
 1.98 V, 105 C). Each comes from the whole sign-off run on a clean clone of
-commit e931d2d, except those of the loop, loadstep, startup, psrr, iq,
-headroom, trim_span and model benches, which were run again with
-``signoff sim`` on commit 309ed96 after the boot clamp of x was narrowed,
-and the comparator's, which come from runs of its bench after it gained its
-hv preamplifier (README, Results). The source says what was simulated:
+commit 790d0e3, except the comparator's rows on a 1.32 V rail at tt and
+slow_cold, its decision over the samples and its 100-sample records, which
+come from runs of its bench named in the README (Results). The source says what was simulated:
 "extracted" is the
 capacitance-only extraction of the drawn core and bias cell with the other
 cells as schematics, a reference current from VIN through a PMOS mirror of
@@ -138,7 +136,7 @@ shutdown.
      - startup
    * - Same, five mismatch samples at tt
      - 6 mV max
-     - 0.02 to 1.37 mV
+     - 0.37 to 1.61 mV
      -
      -
      - extracted
@@ -152,28 +150,28 @@ shutdown.
      - startup
    * - Final / expected code, fb 15 mV above VOUT
      - 1 step max (project)
-     - 21 / 21.44
-     - 21 / 21.92
-     - 20 / 20.54
+     - 21 / 21.41
+     - 21 / 21.90
+     - 20 / 20.48
      - extracted
      - startup
    * - Error, final / expected code, fb 15 mV below VOUT
      - 6 mV, 1 step max (project)
-     - 1.48 mV, 9 / 9.52
+     - 1.48 mV, 9 / 9.51
      -
      -
      - extracted
      - startup
    * - VOUT error after trim, 20 mismatch samples at tt
      - 6 mV max
-     - 0.02 to 2.05 mV
+     - 0.17 to 2.13 mV
      -
      -
      - model on extracted mismatch benches
      - trim_model
    * - VOUT error at the reset code, same samples
      - printed
-     - 0.54 to 8.35 mV
+     - 0.29 to 7.20 mV
      -
      -
      - model on extracted mismatch benches
@@ -348,9 +346,9 @@ shutdown.
      - oneshot
    * - Largest lv pair: shutdown / headroom / wake-up
      - 1.32 V max
-     - 1.20/1.20/1.27
-     - 1.09/1.10/1.28
-     - 1.32/1.32/1.31
+     - 1.200/1.200/1.255
+     - 1.098/1.105/1.282
+     - 1.320/1.320/1.316
      - extracted, leaf schematics
      - shutdown, headroom, startup
    * - Headroom margin (VDS - VDSsat)
@@ -362,16 +360,16 @@ shutdown.
      - headroom
    * - VIN ramp in 10 us with EN high: error, lv pair
      - 6 mV, 1.32 V
-     - 1.2 mV, 1.27 V
-     - 1.1 mV, 1.27 V
-     - 1.5 mV, 1.31 V
+     - 1.2 mV, 1.256 V
+     - 1.1 mV, 1.274 V
+     - 1.5 mV, 1.316 V
      - extracted
      - startup
    * - EN low 0.1 us during boot / in calibration, lv pair
      - 1.32 V max (project)
-     - 1.24 / 1.26 V
-     - 1.28 / 1.28 V
-     - 1.59 / 1.86 V
+     - 1.245 / 1.245 V
+     - 1.282 / 1.282 V
+     - 1.588 / 1.860 V
      - extracted
      - startup
    * - VIN monitor trips, rising / falling, every vlogic

@@ -532,6 +532,24 @@ now finds no flip and fails its run. Without the 10 ns step cap the run
 took 26.8 s, with a 20 ns cap 29.2 s and with reltol 1e-4 30.1 s, against
 26.3 s, so the cap and the tolerance stay.
 
+The whole run on 790d0e3 took 59 min 11 s, with a four-job loop
+simulation beside its first quarter hour, and the landing run of e762acc
+44 min 43 s, against the 30 minutes aimed at. Summed over the runs, each
+timed from its log's creation to its last write under the run's load, the
+loop bench took 6,300 s (18 runs), the wake-ups 6,000 s (21), the comparator
+4,800 s (153) and trim_model 2,900 s (20). Three more cuts were tried on
+copies of the run's decks. A strobe every 0.6 us instead of 1.2 us, with
+the ramp twice as fast, took 19 % fewer time points (10,416 against
+12,828 for a sample at tt, 106 against 122 s side by side), since the
+latch's edges, not the waits between strobes, set the steps, and it moved
+that sample's offset from 0.58 to 0.66 mV, where the strobes fall on the
+ramp; it was not taken. In the loop bench a 10 ns optran step moved no
+margin by more than 0.03 degree but ran nearly as long, and trapezoidal
+integration ran slower than gear; neither was taken. A shorter optran
+before each sweep does not start from the last operating point: 1 us gave
+29.7 instead of 54.0 degrees of inner margin at tt and 5 mA. The time
+stays on the pending list (ci-time).
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 

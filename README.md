@@ -45,19 +45,11 @@ row sets sense_offset.
 ## Results
 
 Every figure below comes from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit e931d2d with an empty HOME (spec/values.csv of
-jorldo and of jorldo_core), in 21 min 53 s on 8 cores. jorldo_core signed off
-as PASS. jorldo met 64 of its 69 rows, and every miss is on the pending
-list, and all four planted faults were caught. The same run on 1a3dea8,
-whose layout script draws the same GDS with one procedure less, passed in
-21 min 32 s with the same figures. The boot clamp of x was then narrowed
-and the follower's wiring redrawn to mend the inner margin at ff with VIN
-low (design notes, Inner margin at ff with VIN low). That core was signed
-off on its own, and the whole-circuit benches that it moves (loop, loadstep,
-psrr, iq, headroom, trim_span, model, and startup for every row but the
-mismatch samples) were run again on commit 309ed96 with `signoff sim`, one
-corner at a time. The table
-gives their figures and keeps the whole run's elsewhere. The datasheet,
+a clean clone of commit 790d0e3 with an empty HOME (spec/values.csv of
+jorldo and of jorldo_core), except the comparator rows named below.
+jorldo_core signed off as PASS. jorldo ended SIGNOFF OPEN: it met 69 of its
+74 items, every miss is on the pending list, and all four planted faults
+were caught. The datasheet,
 doc/datasheet.rst, gives the pins, the sequencing, the noise, the model and a
 comparison with published FVF regulators.
 
@@ -78,12 +70,12 @@ RTL around it.
 |---|---|---|---|---|---|---|
 | EN to VOUT within 1 %, calibration done | 25 us max | 16.4 us | 17.1 us | 15.9 us | extracted | startup |
 | VOUT error 30 us after EN, 1 mA | 6 mV max | 1.23 mV | 1.07 mV | 1.54 mV | extracted | startup |
-| Same, five mismatch samples at tt | 6 mV max | 0.02 to 1.37 mV |  |  | extracted | startup |
+| Same, five mismatch samples at tt | 6 mV max | 0.37 to 1.61 mV |  |  | extracted | startup |
 | Same, fb 15 mV above VOUT | 6 mV max (project) | 1.07 mV | 2.12 mV | 1.54 mV | extracted | startup |
-| Final / expected code, fb 15 mV above VOUT | 1 step max (project) | 21 / 21.44 | 21 / 21.92 | 20 / 20.53 | extracted | startup |
-| Error, final / expected code, fb 15 mV below VOUT | 6 mV, 1 step max (project) | 1.48 mV, 9 / 9.52 |  |  | extracted | startup |
-| VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.02 to 2.05 mV |  |  | model on extracted mismatch benches | trim_model |
-| VOUT error at the reset code, same samples | printed | 0.54 to 8.35 mV |  |  | model on extracted mismatch benches | trim_model |
+| Final / expected code, fb 15 mV above VOUT | 1 step max (project) | 21 / 21.41 | 21 / 21.90 | 20 / 20.48 | extracted | startup |
+| Error, final / expected code, fb 15 mV below VOUT | 6 mV, 1 step max (project) | 1.48 mV, 9 / 9.51 |  |  | extracted | startup |
+| VOUT error after trim, 20 mismatch samples at tt | 6 mV max | 0.17 to 2.13 mV |  |  | model on extracted mismatch benches | trim_model |
+| VOUT error at the reset code, same samples | printed | 0.29 to 7.20 mV |  |  | model on extracted mismatch benches | trim_model |
 | Undershoot, 0.1 to 5 mA in 20 ns | 100 mV max | 76.6 mV | 83.2 mV | 85.8 mV | extracted | loadstep |
 | Same, jorldo_core's own sign-off | 100 mV max | 76.7 mV | 83.3 mV | 85.7 mV | extracted | core_step |
 | Undershoot, 0 to 5 mA in 20 ns | 100 mV max (project) | 84.6 mV | 92.3 mV | 95.3 mV | extracted | loadstep |
@@ -109,23 +101,26 @@ RTL around it.
 | Comparator decision, strobe to dout, every rail | 60 ns max (project) | 7.9 ns | 8.0 ns | 8.3 ns | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
-| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.20/1.20/1.27 | 1.09/1.10/1.28 | 1.32/1.32/1.31 | extracted, leaf schematics | shutdown, headroom, startup |
+| Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.200/1.200/1.255 | 1.098/1.105/1.282 | 1.320/1.320/1.316 | extracted, leaf schematics | shutdown, headroom, startup |
 | Headroom margin (VDS - VDSsat) | 0 min | 16.5 mV | 4.1 mV | 15.3 mV | leaf schematics | headroom |
-| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.27 V | 1.1 mV, 1.27 V | 1.5 mV, 1.31 V | extracted | startup |
-| EN low 0.1 us during boot / in calibration, lv pair | 1.32 V max (project) | 1.24 / 1.26 V | 1.28 / 1.28 V | 1.59 / 1.86 V | extracted | startup |
+| VIN ramp in 10 us with EN high: error, lv pair | 6 mV, 1.32 V | 1.2 mV, 1.256 V | 1.1 mV, 1.274 V | 1.5 mV, 1.316 V | extracted | startup |
+| EN low 0.1 us during boot / in calibration, lv pair | 1.32 V max (project) | 1.245 / 1.245 V | 1.282 / 1.282 V | 1.588 / 1.860 V | extracted | startup |
 | VIN monitor trips, rising / falling, every vlogic | project rows | 1.552 / 1.502 V | 1.547 / 1.503 V | 1.549 / 1.500 V | schematic | vinok |
 | Minimum VIN for a 6 mV drop at 1 mA | 1.45 V max (project) | 1.224 V | 1.383 V | 1.214 V | leaf schematics | dropout |
 | Failed cases of the calibration bench, 137 cases | 0 | 0 |  |  | RTL around the model | cal_bench |
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
-The comparator rows are newer than the whole run. The 30-sample rows come
-from `signoff sim` of the comparator bench on 907081b at each corner with
-the logic rail at 1.08 and 1.32 V (tt also 1.2 V). The 100-sample rows come
+The whole run gives the 30-sample comparator rows at tt on 1.2 and 1.08 V,
+at slow_cold on 1.08 V and at fast_hot on 1.32 and 1.08 V (1.52, 1.52,
+1.52, 1.68 and 1.68 mV); tt and slow_cold on 1.32 V come from `signoff sim`
+of the comparator bench on 907081b, before the preamplifier's pull-down
+(M15, off while the comparator runs) and the shorter ramp, which gave the
+same offset for each of 61 runs at tt. The 100-sample rows come
 from `make records-comparator`, at slow_cold on 67fb12e and at fast_hot on
 58efa40, where the preamplifier's switch still sat under its tail. The
 slowest decision is the largest over the samples of every rail at that
-corner, and the FSM's constraints leave it 60 ns.
+corner (signoff sim on 907081b), and the FSM's constraints leave it 60 ns.
 
 The wake-up bench stops 30 us after EN, so en_to_vout reads over its limit
 when the rail is not ready by then. In the rows with fb above or below VOUT
@@ -143,13 +138,17 @@ the same dice as before.
 
 ### CI time
 
-The run on e931d2d took 21 min 53 s: 1147 s for jorldo's spec check and
-158 s for its faults, which start when the spec check ends, with
-jorldo_core's run beside them (24 min 44 s on 34aabf7). The run is bound by
-simulation time, since `-j 8` keeps every core busy through the spec check.
-The two EN-gap rows add six short wake-ups (about 60 to 110 s each). The
-loop bench is the largest item, twelve runs with the longest at fast_hot and
-5 mA.
+The run on 790d0e3 took 59 min 11 s: 3180 s for jorldo's spec check and
+357 s for its faults, which start when the spec check ends, with
+jorldo_core's run beside them; a four-job `signoff sim` of the loop bench ran
+beside it for its first quarter hour. The landing run of e762acc, which
+stopped on the loop bench, took 44 min 43 s. Both are over the 30 minutes that the specification aims at,
+and the pending list says so (ci-time). The run is bound by simulation
+time, since `-j 8` keeps every core busy through the spec check. The
+largest items, in seconds of each run under that load summed over the
+runs of the run on 790d0e3, are the loop bench
+(18 runs, 6,300), the wake-ups (21 runs, 6,000), the comparator's 153
+mismatch and nominal runs (4,800) and trim_model (20 samples, 2,900).
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
