@@ -532,9 +532,10 @@ now finds no flip and fails its run. Without the 10 ns step cap the run
 took 26.8 s, with a 20 ns cap 29.2 s and with reltol 1e-4 30.1 s, against
 26.3 s, so the cap and the tolerance stay.
 
-The whole run on 790d0e3 took 59 min 11 s, with a four-job loop
-simulation beside its first quarter hour, and the landing run of e762acc
-44 min 43 s, against the 30 minutes aimed at. Summed over the runs, each
+The whole run on b8ab26a took 54 min 41 s alone on the machine, that on
+790d0e3 59 min 11 s with a four-job loop simulation beside its first
+quarter hour, and the landing run of e762acc 44 min 43 s, against the
+30 minutes aimed at. Summed over the runs, each
 timed from its log's creation to its last write under the run's load, the
 loop bench took 6,300 s (18 runs), the wake-ups 6,000 s (21), the comparator
 4,800 s (153) and trim_model 2,900 s (20). Three more cuts were tried on

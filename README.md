@@ -138,11 +138,12 @@ the same dice as before.
 
 ### CI time
 
-The run on 790d0e3 took 59 min 11 s: 3180 s for jorldo's spec check and
-357 s for its faults, which start when the spec check ends, with
-jorldo_core's run beside them; a four-job `signoff sim` of the loop bench ran
-beside it for its first quarter hour. The landing run of e762acc, which
-stopped on the loop bench, took 44 min 43 s. Both are over the 30 minutes that the specification aims at,
+The run on b8ab26a, alone on the machine, took 54 min 41 s: 2931 s for
+jorldo's spec check and 336 s for its faults, which start when the spec
+check ends, with jorldo_core's run beside them. The run on 790d0e3 took
+59 min 11 s with a four-job `signoff sim` of the loop bench beside its first
+quarter hour, and the landing run of e762acc, which stopped on the loop
+bench, 44 min 43 s. All are over the 30 minutes that the specification aims at,
 and the pending list says so (ci-time). The run is bound by simulation
 time, since `-j 8` keeps every core busy through the spec check. The
 largest items, in seconds of each run under that load summed over the
