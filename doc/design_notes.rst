@@ -492,10 +492,7 @@ iload*tanh(VOUT/0.1 V), exact to 0.01 % above 0.5 V and zero at 0 V, as a
 real load is. Copies of eight of the whole run's loop decks with this load,
 run in plain ngspice, went through, the three failing ones among them, and
 gave the margins of the run on f2a849c to 0.0002 degree where it had them;
-the reltol 1e-3 copy at fast_hot and 5 mA went through as well. A 10 ns
-optran step with this load moved no margin by more than 0.03 degree but
-saved little time, since the truncation error sets most steps, so the step
-stays at 5 ns. The model's block deck and the other benches still draw an
+the reltol 1e-3 copy at fast_hot and 5 mA went through as well. The model's block deck and the other benches still draw an
 ideal load, and the model bench keeps its rerun at 2 ns.
 
 Dropout sweep stopped short
@@ -544,8 +541,9 @@ the ramp twice as fast, took 19 % fewer time points (10,416 against
 12,828 for a sample at tt, 106 against 122 s side by side), since the
 latch's edges, not the waits between strobes, set the steps, and it moved
 that sample's offset from 0.58 to 0.66 mV, where the strobes fall on the
-ramp; it was not taken. In the loop bench a 10 ns optran step moved no
-margin by more than 0.03 degree but ran nearly as long, and trapezoidal
+ramp; it was not taken. In the loop bench a 10 ns optran step, with the
+new load, moved no margin by more than 0.03 degree but ran nearly as long,
+since the truncation error sets most steps, and trapezoidal
 integration ran slower than gear; neither was taken. A shorter optran
 before each sweep does not start from the last operating point: 1 us gave
 29.7 instead of 54.0 degrees of inner margin at tt and 5 mA. The time

@@ -145,11 +145,8 @@ check ends, with jorldo_core's run beside them. The run on 790d0e3 took
 quarter hour, and the landing run of e762acc, which stopped on the loop
 bench, 44 min 43 s. All are over the 30 minutes that the specification aims at,
 and the pending list says so (ci-time). The run is bound by simulation
-time, since `-j 8` keeps every core busy through the spec check. The
-largest items, in seconds of each run under that load summed over the
-runs of the run on 790d0e3, are the loop bench
-(18 runs, 6,300), the wake-ups (21 runs, 6,000), the comparator's 153
-mismatch and nominal runs (4,800) and trim_model (20 samples, 2,900).
+time, since `-j 8` keeps every core busy through the spec check; the design
+notes (Whole-run time) give the benches that take it and the cuts tried.
 
 The planted faults are the crossed DAC steering (caught by
 regulation_typical), the amplifier's C1 drawn at 0.5 pF (caught by
