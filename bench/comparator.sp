@@ -40,8 +40,8 @@ Xcmp vlogic 0 outp outn strobe cmp_en dout jorldo_comparator
 Xload dout_load dout vlogic 0 sg13g2_buf_1
 
 .control
-save v(vout) v(vref) v(vref_source) v(dout) v(strobe) v(vlogic) v(cmp_en) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
-+ v(xcmp.ap) v(xcmp.an) v(xcmp.clk) v(xcmp.ptop) v(xcmp.enb)
+save v(vout) v(vref) v(vref_source) v(dout) v(strobe) v(vlogic) v(xcmp.lm) v(xcmp.lp) v(xcmp.xp) v(xcmp.xn) v(xcmp.tail)
++ v(xcmp.ap) v(xcmp.an) v(xcmp.clk)
 * Cap the step at 10 ns: uncapped, one mismatch sample at slow_cold on a 1.32 V rail stopped with a time
 * step too small at a strobe.
 tran 100n 49u 0 10n
@@ -84,18 +84,12 @@ echo "offset_mean_mv = $&offset_mean_mv"
 echo "kick_mv = $&kick_mv"
 echo "decision_ns = $&decision_ns"
 
-* inner nodes against ground, the largest pair of the lv latch, pair and tail devices
-let latch_peak_v = vecmax(max(v(xcmp.lm), v(xcmp.lp)))
-let pair_peak_v = vecmax(max(max(v(xcmp.xp), v(xcmp.xn)), v(xcmp.tail)))
-let lv_peak_v = max(latch_peak_v, pair_peak_v)
-echo "lv_peak_v = $&lv_peak_v"
-
 * largest terminal-pair voltage of every lv device of the comparator, drain gate source bulk
+* The tail and the preamplifier's switches are hv, so only the pair, the latch and the reset devices count.
 let vl = v(vlogic)
 let zero = 0*v(vlogic)
 let pair_m1 = vecmax(max(max(v(xcmp.xp), v(xcmp.an)), max(v(xcmp.tail), zero)) - min(min(v(xcmp.xp), v(xcmp.an)), min(v(xcmp.tail), zero)))
 let pair_m2 = vecmax(max(max(v(xcmp.xn), v(xcmp.ap)), max(v(xcmp.tail), zero)) - min(min(v(xcmp.xn), v(xcmp.ap)), min(v(xcmp.tail), zero)))
-let pair_m0 = vecmax(max(max(v(xcmp.tail), v(cmp_en)), zero) - min(min(v(xcmp.tail), v(cmp_en)), zero))
 let pair_m3 = vecmax(max(max(v(xcmp.lm), v(xcmp.lp)), max(v(xcmp.xp), zero)) - min(min(v(xcmp.lm), v(xcmp.lp)), min(v(xcmp.xp), zero)))
 let pair_m4 = vecmax(max(max(v(xcmp.lp), v(xcmp.lm)), max(v(xcmp.xn), zero)) - min(min(v(xcmp.lp), v(xcmp.lm)), min(v(xcmp.xn), zero)))
 let pair_m56 = vecmax(max(max(v(xcmp.lm), v(xcmp.lp)), vl) - min(min(v(xcmp.lm), v(xcmp.lp)), vl))
@@ -104,17 +98,13 @@ let pair_m8 = vecmax(max(max(v(xcmp.lp), v(xcmp.clk)), vl) - min(min(v(xcmp.lp),
 let pair_m9 = vecmax(max(max(v(xcmp.xp), v(xcmp.clk)), vl) - min(min(v(xcmp.xp), v(xcmp.clk)), vl))
 let pair_m10 = vecmax(max(max(v(xcmp.xn), v(xcmp.clk)), vl) - min(min(v(xcmp.xn), v(xcmp.clk)), vl))
 let pair_m11 = vecmax(max(max(v(xcmp.lp), v(xcmp.clk)), max(v(xcmp.lm), vl)) - min(min(v(xcmp.lp), v(xcmp.clk)), min(v(xcmp.lm), vl)))
-let pair_m14 = vecmax(max(max(v(xcmp.ptop), v(xcmp.enb)), vl) - min(min(v(xcmp.ptop), v(xcmp.enb)), vl))
-let pair_m15 = vecmax(max(max(v(xcmp.ptop), v(xcmp.enb)), zero) - min(min(v(xcmp.ptop), v(xcmp.enb)), zero))
 let pair_input = max(pair_m1, pair_m2)
 let pair_latch = max(max(pair_m3, pair_m4), pair_m56)
 let pair_reset = max(max(max(pair_m7, pair_m8), max(pair_m9, pair_m10)), pair_m11)
-let pair_switch = max(max(pair_m0, pair_m14), pair_m15)
-let lv_pair_max_v = max(max(pair_input, pair_latch), max(pair_reset, pair_switch))
+let lv_pair_max_v = max(max(pair_input, pair_latch), pair_reset)
 echo "pair_input_v = $&pair_input"
 echo "pair_latch_v = $&pair_latch"
 echo "pair_reset_v = $&pair_reset"
-echo "pair_switch_v = $&pair_switch"
 echo "lv_pair_max_v = $&lv_pair_max_v"
 .endc
 .end

@@ -43,8 +43,6 @@ let pair = max(pair, max(max(v(xdut.cmp_n), v(xdut.xswap.refn_b)), v(vref)) - mi
 let pair = max(pair, max(max(v(xdut.cmp_n), v(xdut.xswap.voutn_b)), v(vout)) - min(min(v(xdut.cmp_n), v(xdut.xswap.voutn_b)), v(vout)))
 let pair = max(pair, max(max(v(xdut.xcmp.xp), v(xdut.xcmp.an)), max(v(xdut.xcmp.tail), 0)) - min(min(v(xdut.xcmp.xp), v(xdut.xcmp.an)), min(v(xdut.xcmp.tail), 0)))
 let pair = max(pair, max(max(v(xdut.xcmp.xn), v(xdut.xcmp.ap)), max(v(xdut.xcmp.tail), 0)) - min(min(v(xdut.xcmp.xn), v(xdut.xcmp.ap)), min(v(xdut.xcmp.tail), 0)))
-let pair = max(pair, max(max(v(xdut.xcmp.ptop), v(xdut.xcmp.enb)), v(vlogic)) - min(min(v(xdut.xcmp.ptop), v(xdut.xcmp.enb)), v(vlogic)))
-let pair = max(pair, max(max(v(xdut.xcmp.ptop), v(xdut.xcmp.enb)), 0) - min(min(v(xdut.xcmp.ptop), v(xdut.xcmp.enb)), 0))
 let lv_pair_max_v = pair
 print vout_off_v vref_current_ua vin_current_ua lv_pair_max_v
 .endc

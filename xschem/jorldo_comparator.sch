@@ -6,7 +6,7 @@ S {}
 E {}
 T {StrongARM comparator} -800 -720 0 0 0.5 0.5 {}
 T {latch input pair, 9.6 um2 a device, driven by the preamplifier} -420 250 0 0 0.2 0.2 {}
-T {tail, long channel, about 85 uA} 60 440 0 0 0.2 0.2 {}
+T {tail, hv so that edges on cmp_en meet no lv pair, about 70 to 140 uA over the rail} 60 440 0 0 0.2 0.2 {}
 T {The tail stays on while cmp_en is high, so the pair's gate charge does not move at the strobe.} -220 480 0 0 0.2 0.2 {}
 T {This keeps kickback into the VREF side small during the decision.} -220 505 0 0 0.2 0.2 {}
 T {latch NMOS, small so the pair keeps control, 0.4 of their offset reaches the input} 260 -10 0 0 0.2 0.2 {}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M0 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=cmp_en}
 C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=gnd}
@@ -165,14 +165,14 @@ C {sg13g2_pr/rppd.sym} -1140 360 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=g
 C {lab_pin.sym} -1140 330 0 1 {name=l112 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -1140 390 0 1 {name=l113 sig_type=std_logic lab=gnd}
 T {load switch, off with cmp_en low. The loads then let the latch pair's gates fall, so the cmp_en edge
-cannot kick the latch tail over the rail.} -1400 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1160 -250 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+cannot kick the latch tail over the rail. hv, since enb and ptop swing past the rails, and wide for about 2 kohm.} -1400 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1160 -250 0 0 {name=M14 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1140 -280 0 1 {name=l114 sig_type=std_logic lab=vlogic}
 C {lab_pin.sym} -1180 -250 0 0 {name=l115 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1140 -220 0 1 {name=l116 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -1140 -250 0 1 {name=l117 sig_type=std_logic lab=vlogic}
-T {holds the loads and the latch pair's gates at ground while cmp_en is low, so no node floats} -1400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 -250 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the loads and the latch pair's gates at ground while cmp_en is low, so no node floats, hv as the load switch} -1400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -250 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -280 0 1 {name=l124 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -920 -250 0 0 {name=l125 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -880 -220 0 1 {name=l126 sig_type=std_logic lab=gnd}
@@ -186,3 +186,17 @@ C {lab_pin.sym} -700 30 0 1 {name=l121 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -900 370 0 1 {name=l122 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -900 430 0 1 {name=l123 sig_type=std_logic lab=gnd}
+T {hold the latch pair's gates, 0.34 pF each. As the strobe falls the reset edge couples through the pair} -1800 -60 0 0 0.2 0.2 {}
+T {into its gates, which kicked them to 1.6 V on a 1.32 V rail behind the loads alone.} -1800 -35 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1700 100 0 0 {name=C13 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1700 70 0 1 {name=l128 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -1700 130 0 1 {name=l129 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -1600 100 0 0 {name=C14 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1600 70 0 1 {name=l130 sig_type=std_logic lab=an}
+C {lab_pin.sym} -1600 130 0 1 {name=l131 sig_type=std_logic lab=gnd}
+T {holds the tail at ground while cmp_en is low, since the hv tail leaks too little to set it} -1800 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1700 400 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1680 370 0 1 {name=l132 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -1720 400 0 0 {name=l133 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1680 430 0 1 {name=l134 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1680 400 0 1 {name=l135 sig_type=std_logic lab=gnd}
