@@ -96,9 +96,8 @@ Electrical characteristics
 Every figure below is a simulation at the three corners of the
 specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, -40 C; fast_hot: ff,
 1.98 V, 105 C). Each comes from the whole sign-off run on a clean clone of
-commit 790d0e3, except the comparator's rows on a 1.32 V rail at tt and
-slow_cold, its decision over the samples and its 100-sample records, which
-come from runs of its bench named in the README (Results). The source says what was simulated:
+commit 790d0e3, except the comparator's rows, which come from runs of its
+bench on 95bc830 named in the README (Results). The source says what was simulated:
 "extracted" is the
 capacitance-only extraction of the drawn core and bias cell with the other
 cells as schematics, a reference current from VIN through a PMOS mirror of
@@ -304,30 +303,37 @@ shutdown.
      - trim_span
    * - Comparator offset sigma, 30 samples, the corner's own logic rail
      - 4 mV max
+     - 1.56 mV
      - 1.52 mV
-     - 1.52 mV
-     - 1.68 mV
+     - 1.83 mV
      - schematic
      - comparator
    * - Same, logic rail at 1.08 / 1.32 V
      - 4 mV max
+     - 1.52 / 1.56 mV
      - 1.52 / 1.52 mV
-     - 1.52 / 1.52 mV
-     - 1.68 / 1.68 mV
+     - 1.71 / 1.83 mV
      - schematic
      - comparator
    * - Same, 100 samples (fast_hot: 1.32 / 1.08 V)
      - 4 mV max
      -
      - 1.47 mV
-     - 1.53 / 1.61 mV
+     - 1.65 / 1.61 mV
      - schematic
      - comparator
    * - Comparator decision, strobe to dout, slowest sample of every rail
      - 60 ns max (project)
-     - 7.9 ns
-     - 8.0 ns
-     - 8.3 ns
+     - 7.5 ns
+     - 9.6 ns
+     - 6.5 ns
+     - schematic
+     - comparator
+   * - Comparator's largest lv pair, 1.32 V logic rail
+     - 1.32 V max (project)
+     - 1.3233 V
+     - 1.3231 V
+     - 1.3232 V
      - schematic
      - comparator
    * - Amplifier alone in unity feedback
@@ -415,9 +421,9 @@ lightly damped pole pair near 120 to 134 MHz. The lv follower passes its
 1.32 V rating on a release from 5 mA at fast_hot (and at slow_cold on a
 release to no load) and in the second wake-up after a 0.1 us EN gap at
 fast_hot. Clamps of node a and x hold the follower and the shunt inside the
-rating through every first wake-up and VIN ramp. The comparator's latch
-nodes reach 1.3236 V at fast_hot on a 1.32 V logic rail, and up to
-1.3247 V over mismatch samples at tt and slow_cold on that rail. All of these are
+rating through every first wake-up and VIN ramp. On a 1.32 V logic rail the
+comparator's latch nodes reach 1.3233 V at tt, and up to 1.3236 V over
+mismatch samples, with xp, xn and the reset clock 1 to 2 mV over the rail. All of these are
 device stress or damping, and none is a limit of the specification.
 
 VOUT error after trim comes from the model over 20 mismatch samples: short
@@ -472,7 +478,8 @@ reset devices conduct in that bias and add noise that they do not add
 during a decision, so the estimate is high. Against the offset sigma of
 about 3.5 mV that the comparator then had it is small, and the two searches
 see it independently. These comparator figures were taken before the
-comparator gained its hv preamplifier and have not been taken again.
+comparator gained its hv preamplifier and the capacitors on its latch pair's
+gates, and have not been taken again.
 
 =============================================  ==========  ==========  ==========
 Figure                                          tt          slow_cold   fast_hot

@@ -352,13 +352,13 @@ The preamplifier was first switched by an NMOS under its tail. With cmp_en
 low its loads then held the latch pair's gates at the rail, the floating
 latch tail rested about a threshold under 1.32 V, and the cmp_en edge
 kicked it to 1.327 to 1.337 V at fast_hot with mismatch (100 samples on
-58efa40, against 1.3243 V for the StrongARM alone). The switch is now an lv
+58efa40, against 1.3243 V for the StrongARM alone). The switch became a
 PMOS on enb above the loads, and the tail resistor returns to ground, so
 the gates fall while cmp_en is low. With only that switch the loads, the
 latch pair's gates and the preamplifier's tail floated while cmp_en was
 low, and the plain wake-up at slow_cold stopped at 1.47 us with a time step
 too small (whole run on 15b30d2, the only case of 74 that gave no value).
-An lv NMOS on enb (M15) now holds the top of the loads at ground while
+An NMOS on enb (M15) holds the top of the loads at ground while
 cmp_en is low, and that wake-up runs through (``signoff sim`` of startup at
 slow_cold after the change).
 
@@ -382,6 +382,63 @@ records-comparator`` on 67fb12e, which holds this comparator), and 1.53 mV
 at fast_hot and 1.61 mV at fast_hot on 1.08 V with the switch still under
 the tail (58efa40). Moving the switch moved one of the 60 samples compared
 at tt and at fast_hot on 1.08 V, by 1 mV (1.72 to 1.68 mV there).
+
+Latch pair's gates over the logic rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Behind the preamplifier the gates of the lv latch pair (ap and an) rose to
+1.598 V at tt and 1.614 V at fast_hot on a 1.32 V rail as each strobe ended
+(comparator bench, no mismatch, ``signoff sim`` on fc99b15). The reset
+devices pull xp, xn and the tail back to the rail within about 3 ns, and
+the pair couples that edge through its gate capacitance into gates that only
+the 28 kohm loads held. Before the preamplifier the swap outputs and their
+MIM capacitors held them. The bench's comparator_lv_pair row now holds every
+lv device of the comparator at tt and fast_hot on that rail.
+
+A 15 um cap_cmim (0.34 pF) on each gate holds the pair at 1.3204 V at tt,
+where xp itself sits, and cuts the VREF kick from 0.31 to 0.11 mV (copy of
+the bench). The same copy showed three lv pairs over the rating that logic
+edges set. ptop fell 38 mV under ground at the enable edge, across the load
+switch M14 (1.358 V). enb went 15 mV over the rail as cmp_en rose and 18 mV
+under ground as the output latch flipped, across M15 (1.335 V). A 5 mV bump
+on cmp_en at the swap edge reached the tail M0 (1.325 V). A 0.15 pF MIM on
+ptop and 37 fF on enb left 1.334 and 1.328 V, so the three are now hv: M14
+at 16u/0.45u with two fingers, M15 at 0.5u/0.45u and M0 at 4u/0.6u. An hv
+tail at 2.5u/0.6u leaked too little to set the tail while cmp_en was low,
+and 12 of 30 samples at slow_cold lost their operating point (``signoff
+sim`` before 95bc830). An hv NMOS on enb (M16) now holds the tail at ground,
+and 4u in place of 2.5u takes the slowest decision at slow_cold from 10.5 to
+7.5 ns on a copy of one sample.
+
+The candidate that lost left the gates without capacitors and slowed the
+edge at its source instead: xp and xn reset devices of 0.3u/0.2u, a reset
+clock that falls in about 20 ns through a 10 um MIM, and an inverter with an
+hv PMOS that still turns the reset devices off in about 3 ns as a strobe
+rises (commit 973520e, off the main line). On the same bench its pair, latch
+and reset devices peaked at 1.3216 V at tt and fast_hot on a 1.32 V rail,
+its offset sigma was 1.75 to 1.99 mV over 30 samples (1.87 mV at
+slow_cold, 1.99 mV at tt on 1.32 V), its decision 4.7 to 6.1 ns, and its
+VREF kick 0.16 to 0.20 mV. Its lv load switch still saw 1.358 V. The
+capacitors won on offset and kick and with fewer parts. Neither brings the
+latch nodes under the rail.
+
+=========================================  ==========  ==========  ==========
+Comparator, 30 samples, on 95bc830         tt          slow_cold   fast_hot
+=========================================  ==========  ==========  ==========
+Offset sigma, own rail                     1.56 mV     1.52 mV     1.83 mV
+Offset sigma, 1.08 / 1.32 V                1.52/1.56   1.52/1.52   1.71/1.83
+Slowest decision over samples, every rail  7.5 ns      9.6 ns      6.5 ns
+VREF kick, own rail, no mismatch           0.10 mV     0.06 mV     0.14 mV
+Latch nodes, 1.32 V rail, largest sample   1.3236 V    1.3234 V    1.3235 V
+Latch pair with its gates, 1.32 V rail     1.3211 V    1.3211 V    1.3208 V
+=========================================  ==========  ==========  ==========
+
+The figures come from ``signoff sim`` of the comparator bench at each
+corner and rail. Over 100 samples (``make records-comparator`` on 95bc830)
+the sigma is 1.47 mV at slow_cold, 1.65 mV at fast_hot and 1.61 mV at
+fast_hot on 1.08 V. The latch nodes stay 3 mV over the rail, no higher than
+before (1.3236 to 1.3247 V), and xp, xn and the reset clock 1 to 2 mV, for
+the reason of the section on the latch nodes.
 
 Wake-up time that could not fail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -805,3 +805,9 @@ Findings after sign-off
      - hv NMOS preamplifier ahead of the StrongARM, 1.47 to 1.68 mV at every
        corner and rail.
      - comparator_offset_sigma_corners, comparator_offset_sigma_low_rail
+   * - F4
+     - The comparator's latch pair gates reach 1.60 to 1.61 V on a 1.32 V
+       rail as each strobe ends.
+     - medium
+     - A 0.34 pF MIM on each gate, and hv tail and preamplifier switches.
+     - comparator_lv_pair

@@ -94,11 +94,12 @@ RTL around it.
 | Model roots with a positive real part, no load to 5 mA | 0 | 0 | 0 | 0 | model | model |
 | Quiescent current, no load, calibration off | 300 uA max | 279.6 uA |  |  | extracted | iq |
 | Trim span from mid-scale, smaller side | 32 mV min | 38.8 mV | 35.8 mV | 46.2 mV | extracted | trim_span |
-| Comparator offset sigma, 30 samples | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
-| Same, logic rail at 1.08 V | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
-| Same, logic rail at 1.32 V | 4 mV max | 1.52 mV | 1.52 mV | 1.68 mV | schematic | comparator |
-| Same, 100 samples, and fast_hot at 1.08 V | 4 mV max | | 1.47 mV | 1.53 / 1.61 mV | schematic | comparator |
-| Comparator decision, strobe to dout, every rail | 60 ns max (project) | 7.9 ns | 8.0 ns | 8.3 ns | schematic | comparator |
+| Comparator offset sigma, 30 samples | 4 mV max | 1.56 mV | 1.52 mV | 1.83 mV | schematic | comparator |
+| Same, logic rail at 1.08 V | 4 mV max | 1.52 mV | 1.52 mV | 1.71 mV | schematic | comparator |
+| Same, logic rail at 1.32 V | 4 mV max | 1.56 mV | 1.52 mV | 1.83 mV | schematic | comparator |
+| Same, 100 samples, and fast_hot at 1.08 V | 4 mV max | | 1.47 mV | 1.65 / 1.61 mV | schematic | comparator |
+| Comparator decision, strobe to dout, every rail | 60 ns max (project) | 7.5 ns | 9.6 ns | 6.5 ns | schematic | comparator |
+| Comparator's largest lv pair, 1.32 V logic rail | 1.32 V max (project) | 1.3233 V | 1.3231 V | 1.3232 V | schematic | comparator |
 | Amplifier alone in unity feedback | 45 deg min | 88.6 deg | 88.8 deg | 88.5 deg | extracted | ea |
 | One-shot pulse after 0.1 us of EN low | 2 us min | 2.83 us | 3.45 us | 2.40 us | schematic | oneshot |
 | Largest lv pair: shutdown / headroom / wake-up | 1.32 V max | 1.200/1.200/1.255 | 1.098/1.105/1.282 | 1.320/1.320/1.316 | extracted, leaf schematics | shutdown, headroom, startup |
@@ -111,16 +112,14 @@ RTL around it.
 | Unknown FSM outputs after reset | 0 | 0 |  |  | RTL in Icarus | cal_reset |
 | Routing violations / worst slack, slow and fast library | 0 / 0 ns min | 0 / 0.385 / 0.133 ns |  |  | routed FSM | flow |
 
-The whole run gives the 30-sample comparator rows at tt on 1.2 and 1.08 V,
-at slow_cold on 1.08 V and at fast_hot on 1.32 and 1.08 V (1.52, 1.52,
-1.52, 1.68 and 1.68 mV); tt and slow_cold on 1.32 V come from `signoff sim`
-of the comparator bench on 907081b, before the preamplifier's pull-down
-(M15, off while the comparator runs) and the shorter ramp, which gave the
-same offset for each of 61 runs at tt. The 100-sample rows come
-from `make records-comparator`, at slow_cold on 67fb12e and at fast_hot on
-58efa40, where the preamplifier's switch still sat under its tail. The
-slowest decision is the largest over the samples of every rail at that
-corner (signoff sim on 907081b), and the FSM's constraints leave it 60 ns.
+The comparator's rows come from `signoff sim` of its bench on the circuit
+of 95bc830 at each corner and rail, with 30 mismatch samples, and the
+100-sample row from `make records-comparator` on 95bc830. The slowest
+decision is the largest over the samples of every rail at that corner, and
+the FSM's constraints leave it 60 ns. The lv pair row holds every lv device
+of the comparator over a run with strobes (slow_cold on 1.32 V is outside
+the row's corners). Its latch nodes, with xp, xn and the reset clock, stay
+1 to 3.3 mV over the rail, which the pending list carries.
 
 The wake-up bench stops 30 us after EN, so en_to_vout reads over its limit
 when the rail is not ready by then. In the rows with fb above or below VOUT
