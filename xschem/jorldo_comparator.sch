@@ -66,12 +66,12 @@ C {lab_pin.sym} 420 -230 0 1 {name=l33 sig_type=std_logic lab=vlogic}
 C {lab_pin.sym} 380 -200 0 0 {name=l34 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 -170 0 1 {name=l35 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 420 -200 0 1 {name=l36 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M9 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l37 sig_type=std_logic lab=vlogic}
 C {lab_pin.sym} -420 0 0 0 {name=l38 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -380 30 0 1 {name=l39 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -380 0 0 1 {name=l40 sig_type=std_logic lab=vlogic}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M10 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l41 sig_type=std_logic lab=vlogic}
 C {lab_pin.sym} 380 0 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 420 30 0 1 {name=l43 sig_type=std_logic lab=xn}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l79 sig_type=std_logic lab=lm}
 C {lab_pin.sym} 1180 -200 0 0 {name=l80 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1220 -170 0 1 {name=l81 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1220 -200 0 1 {name=l82 sig_type=std_logic lab=vlogic}
-T {slow clock edge, about 1 ns, so the reset devices still hold the latch nodes while the edge couples in} 1400 -560 0 0 0.2 0.2 {}
+T {clock fall of about 20 ns with C13, so the reset devices turn on slowly as a strobe ends} 1400 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -480 0 0 {name=R1 w=0.5e-6 l=115e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -510 0 1 {name=l90 sig_type=std_logic lab=clka}
 C {lab_pin.sym} 1400 -450 0 1 {name=l91 sig_type=std_logic lab=clk}
@@ -186,3 +186,18 @@ C {lab_pin.sym} -700 30 0 1 {name=l121 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -900 370 0 1 {name=l122 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -900 430 0 1 {name=l123 sig_type=std_logic lab=gnd}
+T {xp and xn reset, weak: against the tail current xp and xn rest near 0.8 V, not 1.22 V,} -560 -90 0 0 0.2 0.2 {}
+T {so their rise at the end of a strobe kicks the pair's gates about 0.2 V, not 0.58 V} -560 -65 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -480 0 0 {name=C13 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -510 0 1 {name=l128 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1500 -450 0 1 {name=l129 sig_type=std_logic lab=gnd}
+T {clock rise switch, about 5 ns, so the reset devices are off before the pair integrates.} 1600 -620 0 0 0.2 0.2 {}
+T {hv because clka and clkb overshoot the rail by up to 60 mV.} 1600 -595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -480 0 0 {name=M16 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -510 0 1 {name=l130 sig_type=std_logic lab=clka}
+C {lab_pin.sym} 1680 -480 0 0 {name=l131 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1720 -450 0 1 {name=l132 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1720 -480 0 1 {name=l133 sig_type=std_logic lab=vlogic}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 -550 0 0 {name=x8 VDD=vlogic VSS=gnd prefix=sg13g2_}
+C {lab_pin.sym} 960 -550 0 0 {name=l134 sig_type=std_logic lab=clka}
+C {lab_pin.sym} 1040 -550 0 1 {name=l135 sig_type=std_logic lab=clkb}
