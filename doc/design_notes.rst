@@ -410,17 +410,27 @@ sim`` before 95bc830). An hv NMOS on enb (M16) now holds the tail at ground,
 and 4u in place of 2.5u takes the slowest decision at slow_cold from 10.5 to
 7.5 ns on a copy of one sample.
 
+The capacitors first returned to ground. The whole run on e717e28 then
+stopped the wake-up with VIN ramping at tt at 4.878 us, with a time step
+too small and no node named, while VIN passed 0.88 V and the comparator
+sat idle with cmp_en low. Copies of that deck went through with the old
+comparator, without the two capacitors, with reltol at 5e-5, and with the
+capacitors returned to vlogic (at every corner), but not with a 10 ns step
+cap. The capacitors now return to vlogic. With the bench's ideal rails the
+comparator's figures are the same to the last digit (tt and fast_hot on a
+1.32 V rail, no mismatch).
+
 The candidate that lost left the gates without capacitors and slowed the
 edge at its source instead: xp and xn reset devices of 0.3u/0.2u, a reset
 clock that falls in about 20 ns through a 10 um MIM, and an inverter with an
-hv PMOS that still turns the reset devices off in about 3 ns as a strobe
-rises (commit 973520e, off the main line). On the same bench its pair, latch
-and reset devices peaked at 1.3216 V at tt and fast_hot on a 1.32 V rail,
-its offset sigma was 1.75 to 1.99 mV over 30 samples (1.87 mV at
-slow_cold, 1.99 mV at tt on 1.32 V), its decision 4.7 to 6.1 ns, and its
-VREF kick 0.16 to 0.20 mV. Its lv load switch still saw 1.358 V. The
-capacitors won on offset and kick and with fewer parts. Neither brings the
-latch nodes under the rail.
+hv PMOS that still turns the reset devices off in about 5 ns as a strobe
+rises (commit 973520e, merged without its changes). On the same bench its
+pair, latch and reset devices peaked at 1.3216 V at tt and fast_hot on a
+1.32 V rail, its gates at 1.19 V, its offset sigma 1.75 to 1.99 mV over 30
+samples (1.87 mV at slow_cold, 1.99 mV at tt on 1.32 V), its decision 4.7 to
+6.8 ns, and its VREF kick 0.16 to 0.30 mV. Its lv load switch still saw
+1.358 V. The capacitors won on offset and kick and with fewer parts. Neither
+brings the latch nodes under the rail.
 
 =========================================  ==========  ==========  ==========
 Comparator, 30 samples, on 95bc830         tt          slow_cold   fast_hot

@@ -187,13 +187,14 @@ C {sg13g2_pr/cap_cpara.sym} -900 400 0 0 {name=C12 model=cparasitic C=2f spicepr
 C {lab_pin.sym} -900 370 0 1 {name=l122 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -900 430 0 1 {name=l123 sig_type=std_logic lab=gnd}
 T {hold the latch pair's gates, 0.34 pF each. As the strobe falls the reset edge couples through the pair} -1800 -60 0 0 0.2 0.2 {}
-T {into its gates, which kicked them to 1.6 V on a 1.32 V rail behind the loads alone.} -1800 -35 0 0 0.2 0.2 {}
+T {into its gates, which kicked them to 1.6 V on a 1.32 V rail behind the loads alone. Returned to vlogic, since} -1800 -35 0 0 0.2 0.2 {}
+T {to ground they stopped the wake-up with VIN ramping at tt with a time step too small.} -1800 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1700 100 0 0 {name=C13 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1700 70 0 1 {name=l128 sig_type=std_logic lab=ap}
-C {lab_pin.sym} -1700 130 0 1 {name=l129 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1700 130 0 1 {name=l129 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/cap_cmim.sym} -1600 100 0 0 {name=C14 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1600 70 0 1 {name=l130 sig_type=std_logic lab=an}
-C {lab_pin.sym} -1600 130 0 1 {name=l131 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -1600 130 0 1 {name=l131 sig_type=std_logic lab=vlogic}
 T {holds the tail at ground while cmp_en is low, since the hv tail leaks too little to set it} -1800 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1700 400 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1680 370 0 1 {name=l132 sig_type=std_logic lab=tail}

@@ -114,7 +114,10 @@ RTL around it.
 
 The comparator's rows come from `signoff sim` of its bench on the circuit
 of 95bc830 at each corner and rail, with 30 mismatch samples, and the
-100-sample row from `make records-comparator` on 95bc830. The slowest
+100-sample row from `make records-comparator` on 95bc830. Its capacitors on
+the latch pair's gates have since returned to vlogic in place of ground,
+which gives the same figures on the bench's ideal rails (design notes,
+Latch pair's gates over the logic rail). The slowest
 decision is the largest over the samples of every rail at that corner, and
 the FSM's constraints leave it 60 ns. The lv pair row holds every lv device
 of the comparator over a run with strobes (slow_cold on 1.32 V is outside
