@@ -420,6 +420,13 @@ cap. The capacitors now return to vlogic. With the bench's ideal rails the
 comparator's figures are the same to the last digit (tt and fast_hot on a
 1.32 V rail, no mismatch).
 
+The whole run on 851feaa, with the capacitors on vlogic, then stopped the
+wake-up at slow_cold with fb 15 mV above VOUT at 1.467 us, again with no
+node named and the comparator idle (the same instant as the stop on
+15b30d2 above). A copy went through with the capacitors on ground, or with
+M15 and M16 at 2u in place of 0.5u, and the copy of the VIN-ramp wake-up
+at tt went through with the wider pair too. M15 and M16 are now 2 um wide.
+
 The candidate that lost left the gates without capacitors and slowed the
 edge at its source instead: xp and xn reset devices of 0.3u/0.2u, a reset
 clock that falls in about 20 ns through a 10 um MIM, and an inverter with an

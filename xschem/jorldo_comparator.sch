@@ -172,7 +172,7 @@ C {lab_pin.sym} -1180 -250 0 0 {name=l115 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1140 -220 0 1 {name=l116 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -1140 -250 0 1 {name=l117 sig_type=std_logic lab=vlogic}
 T {holds the loads and the latch pair's gates at ground while cmp_en is low, so no node floats, hv as the load switch} -1400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -250 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -250 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -280 0 1 {name=l124 sig_type=std_logic lab=ptop}
 C {lab_pin.sym} -920 -250 0 0 {name=l125 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -880 -220 0 1 {name=l126 sig_type=std_logic lab=gnd}
@@ -195,8 +195,9 @@ C {lab_pin.sym} -1700 130 0 1 {name=l129 sig_type=std_logic lab=vlogic}
 C {sg13g2_pr/cap_cmim.sym} -1600 100 0 0 {name=C14 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1600 70 0 1 {name=l130 sig_type=std_logic lab=an}
 C {lab_pin.sym} -1600 130 0 1 {name=l131 sig_type=std_logic lab=vlogic}
-T {holds the tail at ground while cmp_en is low, since the hv tail leaks too little to set it} -1800 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1700 400 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the tail at ground while cmp_en is low, since the hv tail leaks too little to set it. M15 and M16 are 2 um wide,} -1800 320 0 0 0.2 0.2 {}
+T {since at 0.5 um the wake-up at slow_cold with fb 15 mV above VOUT stopped with a time step too small.} -1800 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1700 400 0 0 {name=M16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1680 370 0 1 {name=l132 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -1720 400 0 0 {name=l133 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1680 430 0 1 {name=l134 sig_type=std_logic lab=gnd}
